@@ -1,0 +1,152 @@
+Measurements
+============
+
+Each bench of mudflat_pa leaves its raw results in its run folder (``$SIGNOFF_DIR``), and
+``python3 -m mudflat_pa.post BENCH`` turns them into figures, one ``name = number`` line each.
+The numeric work is in ``mudflat_pa.sparams`` and ``mudflat_pa.power``, and the tests call the
+same functions that the benches use. A figure that can't be decided is an error. The script then
+prints one line on stderr, prints no figures and exits non-zero. A missing file, a missing
+column or vector, a NaN and an unparsed line are all treated this way.
+
+S-parameters
+------------
+
+The sp bench writes ``sp.dat`` with ngspice's ``wrdata`` after a linear sweep from 1 to 300 GHz.
+Port 1 is RFIN, ports 2 and 3 are RFOUTP and RFOUTN, all 50 ohm. ``wrdata`` writes three columns
+for every vector (frequency, real, imaginary). The nine vectors come in the order S_1_1,
+S_2_1, S_3_1, S_1_2 and so on, with the first index running fastest.
+
+The three-port is turned into a two-port from the single-ended input to the differential
+output with scikit-rf's ``se2gmm``. The differential port is referred to 100 ohm and the
+common mode to 25 ohm, which is the same as 50 ohm from each output to ground. Note that
+``se2gmm`` on an odd number of ports pairs the first two ports and leaves the last one
+single-ended. We therefore move RFIN behind the output pair before the conversion. The differential
+wave is (b_P - b_N) / sqrt(2), so an ideal balun gives Sds21 = 1 and swapping RFOUTP and RFOUTN
+flips its sign. K is scikit-rf's Rollett factor and Delta is the determinant of the two-port's
+S matrix.
+
+=============== ==== =====================================================================
+Figure          Unit Definition
+=============== ==== =====================================================================
+s21_db          dB   20 log10 abs(Sds21) at 140 GHz, interpolated in dB between sweep points
+s11_db          dB   20 log10 abs(S11) at 140 GHz, interpolated in the same way
+bw3db_ghz       GHz  f3db_high_ghz minus f3db_low_ghz, or 0 when there is no band
+f3db_low_ghz    GHz  lower edge of the band around 140 GHz, or 140 when there is no band
+f3db_high_ghz   GHz  upper edge of the band around 140 GHz, or 140 when there is no band
+k_min                least Rollett K of the two-port from 1 to 300 GHz
+delta_max            greatest abs(Delta) of the two-port from 1 to 300 GHz
+=============== ==== =====================================================================
+
+The band is the contiguous range around 140 GHz in which abs(Sds21) is within 3.0 dB of its
+peak over the whole sweep. We walk out from 140 GHz in both directions and stop at the first
+sweep point that falls below the peak minus 3 dB. The edge is interpolated linearly in dB
+between that point and the one inside. For example, a response with a 20 dB peak that dips
+to 15 dB at 132 GHz has a band from 133.6 to 176 GHz, although it is above 17 dB again from
+114 to 130.4 GHz. If 140 GHz itself is more
+than 3 dB below the peak, the bench prints a width of 0 and both edges at 140 GHz, which fails
+the bandwidth rows. A response that stays within 3 dB up to an end of the sweep has no edge
+there and is an error. The sweep must cover 1 to 300 GHz, and points outside that range are
+not used for K and Delta.
+
+Common-mode stability
+---------------------
+
+The cm bench writes ``cm.dat`` in the same format for the four-port of the three stages and
+their networks, with 16 vectors from S_1_1 to S_4_4. Ports 1 and 2 are the positive and
+negative inputs and ports 3 and 4 the positive and negative outputs, 50 ohm each. This is
+the pairing that ``se2gmm`` expects, and the four-port is converted as it stands. The
+differential two-port is referred to 100 ohm and the common-mode two-port to 25 ohm, and the
+mode-conversion terms are not used.
+
+=========== ==== ===========================================================
+Figure      Unit Definition
+=========== ==== ===========================================================
+kdd_min          least Rollett K of the differential two-port, 1 to 300 GHz
+deltadd_max      greatest abs(Delta) of the differential two-port
+kcm_min          least Rollett K of the common-mode two-port, 1 to 300 GHz
+deltacm_max      greatest abs(Delta) of the common-mode two-port
+=========== ==== ===========================================================
+
+Power sweep
+-----------
+
+The power bench drives RFIN from a 140 GHz source behind 50 ohm and steps its amplitude up
+through a set of levels without restarting. It writes ``power.raw`` as an ngspice binary raw
+file (``set filetype=binary``) holding one real transient plot. The reader refuses an ASCII
+file, a complex plot and a file shorter than its header promises. ngspice writes a vector of
+voltage type as ``v(name)`` and one of current type as ``i(name)``, and both are found under
+their bare names.
+
+======== ==== =================================================================
+Vector   Unit Meaning
+======== ==== =================================================================
+time     s    simulation time, not uniformly stepped
+env      V    open-circuit amplitude of the source, piecewise constant
+vout     V    v(RFOUTP) - v(RFOUTN) across the 100 ohm differential load
+ivcc     A    supply current drawn, positive
+vsup     V    supply voltage
+tj*      K    junction temperature rise of selected transistors, one or more
+======== ==== =================================================================
+
+Levels are the plateaus of env that last at least 2 ns, and the zero plateau of the bias
+start-up is not a level. The levels must step up, and each must hold for at least 4 ns.
+Every level is judged on the last two 2 ns windows of its plateau. It counts as settled when the mean supply current changes by less
+than 0.2 % between the two windows and the largest junction rise (the greatest window mean
+over the tj vectors) changes by less than 0.2 % of its value or 0.05 K, whichever is larger.
+An unsettled level is an error that names the level.
+
+The fundamental is read over the last window, which holds exactly 280 periods. vout is
+resampled onto a uniform grid of 64 points a period with a cubic spline, and the 140 GHz
+component V1 is taken from it. A linear resampling would lose about 0.1 dB at 20 samples a
+period. The window must hold at least 10 simulator points a period on average. The
+available input power is env^2 / (8 x 50 ohm), the output power is abs(V1)^2 / (2 x 100 ohm)
+and the DC power is the time mean of vsup x ivcc over the same window.
+
+=================== ==== ========================================================================
+Figure              Unit Definition
+=================== ==== ========================================================================
+gain_ss_db          dB   transducer gain Pout / Pavs of the lowest level
+gain_change_5dbm_db dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated on Pout in dBm
+op1db_dbm           dBm  output power where the gain is 1 dB below gain_ss_db
+psat_dbm            dBm  largest Pout of all levels
+pae_op1db_pct       %    (Pout - Pavs) / PDC x 100 at the 1-dB point
+level_k_pin_dbm     dBm  available input power of level k, counted from 1 at the lowest
+level_k_pout_dbm    dBm  output power of level k
+level_k_gain_db     dB   gain of level k
+=================== ==== ========================================================================
+
+The 1-dB point lies between the first level whose gain is at least 1 dB below gain_ss_db and
+the level before it. Input power in dBm, gain in dB and DC power are interpolated linearly
+between those two levels, and OP1dB and the PAE follow from them. The lowest level's input
+must be at least 25 dB below the input 1-dB point for gain_ss_db to count as a small-signal gain.
+A sweep that never compresses by 1 dB, or in which no level reaches 5 dBm output, is an error.
+
+The frequency, the load, the window and the thresholds are named once at the top of
+``mudflat_pa.power``.
+
+Trim procedure
+--------------
+
+The production tester runs the part at 27 C and 2.5 V, reads IREP for every trim code from 0
+to 15 and logs one ``code reading_mA`` pair a line. Comments start with ``#``.
+
+::
+
+    # IREP at 27 C, 2.5 V
+    0 3.6592
+    1 3.7812
+    ...
+    15 5.4888
+
+``python3 -m mudflat_pa.trim LOGFILE [--ratio 8]`` prints ``code = N``, the code whose reading
+is nearest 36 mA divided by the replica ratio (4.5 mA at the nominal ratio of 8). Two codes
+within 1e-9 mA of the same distance are a tie, and the lower code is taken. The procedure
+exits non-zero with a ``TrimError`` for any of these:
+
+- a line that is not a code and a number,
+- a code outside 0 to 15, a missing code or a repeated code,
+- a reading that is NaN or inf, zero or negative, or above 4 times the target,
+- a reading that does not rise with code.
+
+The last one is there because the DAC's current rises with code at every step. A step down
+points to a bad contact on the tester.

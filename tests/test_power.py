@@ -1,0 +1,290 @@
+import numpy as np
+import pytest
+
+from mudflat_pa.power import (check_settled, dbm, find_levels, fundamental, measure_levels, power_figures,
+                              sweep_figures, window_mean)
+from mudflat_pa.readers import MeasurementError
+
+FREQUENCY = 140e9
+PERIOD = 1 / FREQUENCY
+
+
+def uneven_time(stop, per_period=20, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = PERIOD / per_period * rng.uniform(0.3, 1.7, size=int(1.2 * stop / PERIOD * per_period) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < stop], stop)
+
+
+# fundamental
+
+@pytest.mark.parametrize("amplitude", [0.8, 1.6])
+def test_fundamental_of_a_sine_on_an_uneven_grid(amplitude):
+    time = uneven_time(6e-9)
+    omega = 2 * np.pi * FREQUENCY
+    vout = 0.3 + amplitude * np.sin(omega * time + 0.4) + 0.5 * np.sin(2 * omega * time) \
+        + 0.4 * np.cos(3 * omega * time + 1)
+    phasor = fundamental(time, vout, time[-1])
+    power_db = dbm(abs(phasor) ** 2 / 200)
+    assert power_db == pytest.approx(dbm(amplitude ** 2 / 200), abs=0.01)
+
+
+def test_harmonics_do_not_leak_into_the_fundamental():
+    time = uneven_time(6e-9, seed=2)
+    omega = 2 * np.pi * FREQUENCY
+    vout = 1.0 * np.sin(2 * omega * time) + 1.0 * np.sin(3 * omega * time + 0.5) + 0.5
+    assert abs(fundamental(time, vout, time[-1])) < 1e-3
+
+
+def test_fundamental_reads_only_the_last_window():
+    time = uneven_time(6e-9, seed=3)
+    amplitude = np.where(time < 3.95e-9, 0.4, 0.8)
+    vout = amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+    assert abs(fundamental(time, vout, 6e-9)) == pytest.approx(0.8, rel=0.001)
+
+
+def test_coarse_timestep_is_refused():
+    time = uneven_time(6e-9, per_period=6)
+    with pytest.raises(MeasurementError, match="samples in the window"):
+        fundamental(time, np.sin(2 * np.pi * FREQUENCY * time), time[-1])
+
+
+def test_window_of_a_fractional_period_count_is_refused():
+    time = uneven_time(6e-9)
+    with pytest.raises(MeasurementError, match="whole number"):
+        fundamental(time, np.sin(2 * np.pi * FREQUENCY * time), time[-1], window=2.01e-9)
+
+
+def test_window_mean_on_an_uneven_grid():
+    time = uneven_time(6e-9)
+    assert window_mean(time, 3 + 1e9 * time, 2e-9, 4e-9) == pytest.approx(6, rel=1e-12)
+
+
+# levels
+
+def stepped_env(time, amplitudes, start=2e-9, ramp=0.1e-9, hold=4.5e-9):
+    corners_t, corners_v = [0.0, start], [0.0, 0.0]
+    for amplitude in amplitudes:
+        corners_t += [corners_t[-1] + ramp, corners_t[-1] + ramp + hold]
+        corners_v += [amplitude, amplitude]
+    return np.interp(time, corners_t, corners_v), corners_t
+
+
+def test_levels_are_found_and_the_zero_start_is_skipped():
+    time = uneven_time(15.8e-9)
+    env, corners = stepped_env(time, [0.01, 0.1, 0.3])
+    levels = find_levels(time, env)
+    assert [level[2] for level in levels] == [0.01, 0.1, 0.3]
+    for (start, stop, _), expected_start, expected_stop in zip(levels, corners[2::2], corners[3::2]):
+        assert start == pytest.approx(expected_start, abs=PERIOD / 10)
+        assert stop == pytest.approx(expected_stop, abs=PERIOD / 10)
+
+
+def test_levels_that_step_down_are_refused():
+    time = uneven_time(16e-9)
+    env, _ = stepped_env(time, [0.01, 0.3, 0.1])
+    with pytest.raises(MeasurementError, match="step up"):
+        find_levels(time, env)
+
+
+def test_env_without_plateaus_is_refused():
+    time = uneven_time(6e-9)
+    with pytest.raises(MeasurementError, match="no env plateau"):
+        find_levels(time, 1e8 * time)
+
+
+# settling
+
+TIME = np.linspace(0, 10e-9, 2001)
+FLAT = np.full_like(TIME, 0.1)
+
+
+def drift(start, change_per_window):
+    return start + change_per_window * TIME / 2e-9
+
+
+def test_settled_level_passes():
+    check_settled(TIME, FLAT, [np.full_like(TIME, 40.0)], 10e-9)
+
+
+def test_drifting_current_fails():
+    current = 0.1 * (1 + 0.05 * np.exp(-TIME / 5e-9))
+    with pytest.raises(MeasurementError, match="level 3: supply current"):
+        check_settled(TIME, current, [np.full_like(TIME, 40.0)], 10e-9, label="level 3")
+
+
+def test_current_limit_is_relative():
+    check_settled(TIME, drift(0.1, 0.00019), [np.full_like(TIME, 40.0)], 10e-9)
+    with pytest.raises(MeasurementError, match="supply current"):
+        check_settled(TIME, drift(0.1, 0.00021), [np.full_like(TIME, 40.0)], 10e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_drifting_hottest_device_fails_in_either_order(reverse):
+    temperatures = [drift(40.0, 0.3), np.full_like(TIME, 2.0)]
+    with pytest.raises(MeasurementError, match="junction"):
+        check_settled(TIME, FLAT, temperatures[::-1] if reverse else temperatures, 10e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_only_the_hottest_device_is_judged(reverse):
+    temperatures = [np.full_like(TIME, 40.0), drift(2.0, 0.2)]
+    check_settled(TIME, FLAT, temperatures[::-1] if reverse else temperatures, 10e-9)
+
+
+@pytest.mark.parametrize("start, change, settled", [
+    (1.0, 0.03, True), (1.0, 0.07, False),       # the 0.05 K floor
+    (40.0, 0.07, True), (40.0, 0.09, False),     # 0.2 % of 40 K
+])
+def test_temperature_limit(start, change, settled):
+    temperatures = [drift(start, change)]
+    if settled:
+        check_settled(TIME, FLAT, temperatures, 10e-9)
+    else:
+        with pytest.raises(MeasurementError, match="junction"):
+            check_settled(TIME, FLAT, temperatures, 10e-9)
+
+
+def test_level_without_two_windows_is_refused():
+    with pytest.raises(MeasurementError, match="two 2 ns windows"):
+        check_settled(TIME, FLAT, [FLAT], 3e-9)
+
+
+# sweep figures
+
+def gain_compressing(pin):
+    # flat 20 dB, then 0.25 dB less for every dB above -20 dBm
+    return np.where(pin <= -20, 20.0, 20 - 0.25 * (pin + 20))
+
+
+def sweep(pins, gain, pdc=None):
+    pins = np.asarray(pins, dtype=float)
+    pavs = 1e-3 * 10 ** (pins / 10)
+    pout = pavs * 10 ** (gain(pins) / 10)
+    if pdc is None:
+        pdc = 2.5 * (0.1 + 0.001 * (pins + 50))
+    return pavs, pout, pdc
+
+
+def test_known_compression_curve():
+    # 1 dB down at -16 dBm in, 3 dBm out; 5 dBm out at -13.33 dBm in, 1.667 dB down
+    figures = sweep_figures(*sweep(np.arange(-44, -4, 3), gain_compressing))
+    assert figures["gain_ss_db"] == pytest.approx(20, abs=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(3, abs=1e-9)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(5 / 3, abs=1e-9)
+    assert figures["psat_dbm"] == pytest.approx(-5 + 20 - 0.25 * 15, abs=1e-9)
+    pdc = 2.5 * (0.1 + 0.001 * 34)
+    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** 0.3 - 10 ** -1.6) * 1e-3 / pdc, rel=1e-9)
+
+
+def test_gain_drop_prints_as_a_positive_change():
+    # expands to 20.5 dB at -20 dBm in, then drops 0.5 dB a dB; 5 dBm out at -11 dBm in, 16 dB
+    def gain(pin):
+        return np.where(pin <= -30, 20.0, np.where(pin <= -20, 20 + 0.05 * (pin + 30), 20.5 - 0.5 * (pin + 20)))
+    figures = sweep_figures(*sweep(np.arange(-60, 0), gain))
+    assert figures["gain_change_5dbm_db"] == pytest.approx(4, abs=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(-17 + 19, abs=1e-9)
+
+
+def test_gain_rise_at_5dbm_also_prints_positive():
+    def gain(pin):
+        return np.where(pin <= -30, 20.0, np.where(pin <= -10, 20 + 0.1 * (pin + 30), 22 - (pin + 10)))
+    figures = sweep_figures(*sweep(np.arange(-44, -1), gain))
+    assert figures["gain_change_5dbm_db"] == pytest.approx(20 + 0.1 * (-18 / 1.1 + 30) - 20, abs=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(12, abs=1e-9)
+
+
+def test_psat_is_the_largest_level_not_the_last():
+    # output falls 1 dB a dB above -10 dBm in, so 10 dBm at -10 dBm is the largest
+    figures = sweep_figures(*sweep(np.arange(-44, 1), lambda pin: np.where(pin <= -10, 20.0, 20 - 2 * (pin + 10))))
+    assert figures["psat_dbm"] == pytest.approx(10, abs=1e-9)
+
+
+def test_rapp_curve_one_db_point():
+    # Rapp, p = 2: 1 dB down where (A / Asat)^4 = 10^0.2 - 1, 20 dB gain, Asat for 12 dBm
+    pins = np.arange(-40, 2, 0.5)
+    pavs = 1e-3 * 10 ** (pins / 10)
+    saturation = 10 ** 1.2 * 1e-3
+    linear = 100 * pavs
+    pout = linear / (1 + (linear / saturation) ** 2) ** 0.5
+    ratio = 10 ** -0.05
+    op1db = dbm(ratio ** 2 * saturation * (10 ** 0.2 - 1) ** 0.5)
+    figures = sweep_figures(pavs, pout, np.full_like(pins, 0.3))
+    assert figures["op1db_dbm"] == pytest.approx(op1db, abs=0.01)
+
+
+def test_small_signal_level_too_close_to_compression_is_refused():
+    with pytest.raises(MeasurementError, match="25 dB"):
+        sweep_figures(*sweep(np.arange(-38, -4, 3), gain_compressing))
+
+
+def test_sweep_without_compression_is_refused():
+    with pytest.raises(MeasurementError, match="never falls"):
+        sweep_figures(*sweep(np.arange(-44, -10, 3), lambda pin: np.full_like(pin, 20.0)))
+
+
+def test_sweep_short_of_5dbm_is_refused():
+    with pytest.raises(MeasurementError, match="reaches 5 dBm"):
+        sweep_figures(*sweep(np.arange(-60, -10), lambda pin: np.where(pin < -30, 20.0, 20 - (pin + 30))))
+
+
+# whole waveform
+
+def waveform(pins, gain, drifting_level=None, seed=4):
+    pins = np.asarray(pins, dtype=float)
+    amplitudes = np.sqrt(400 * 1e-3 * 10 ** (pins / 10))
+    stop = 2e-9 + len(pins) * 4.6e-9
+    time = uneven_time(stop, seed=seed)
+    env, corners = stepped_env(time, amplitudes)
+    pin = np.interp(time, corners[2:], np.repeat(pins, 2), left=pins[0])
+    amplitude = np.sqrt(200 * 1e-3 * 10 ** ((pin + gain(pin)) / 10)) * (env > 0)
+    omega = 2 * np.pi * FREQUENCY
+    vout = amplitude * (np.sin(omega * time + 1) + 0.3 * np.sin(2 * omega * time))
+    ivcc = 0.1 + 0.001 * (pin + 50)
+    if drifting_level is not None:
+        begin, end = corners[2 * drifting_level], corners[2 * drifting_level + 1]
+        inside = (time >= begin) & (time <= end)
+        ivcc = ivcc + inside * 0.01 * np.exp(-(time - begin) / 5e-9)
+    return {"time": time, "env": env, "vout": vout, "ivcc": ivcc, "vsup": np.full_like(time, 2.5),
+            "tj1": 20 + 10 * env, "tj2": np.full_like(time, 25.0)}
+
+
+PINS = np.arange(-44, -4, 3)
+
+
+def test_figures_from_a_waveform():
+    figures = power_figures(waveform(PINS, gain_compressing))
+    assert figures["gain_ss_db"] == pytest.approx(20, abs=0.01)
+    assert figures["op1db_dbm"] == pytest.approx(3, abs=0.01)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(5 / 3, abs=0.01)
+    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** 0.3 - 10 ** -1.6) / 335, rel=0.005)
+    for number, pin in enumerate(PINS, start=1):
+        assert figures[f"level_{number}_pin_dbm"] == pytest.approx(pin, abs=1e-9)
+        assert figures[f"level_{number}_gain_db"] == pytest.approx(gain_compressing(pin), abs=0.01)
+
+
+def test_levels_give_dc_power():
+    _, _, pdc = measure_levels(waveform(PINS, gain_compressing))
+    assert pdc == pytest.approx(2.5 * (0.1 + 0.001 * (PINS + 50)), rel=1e-6)
+
+
+def test_drifting_level_is_named():
+    with pytest.raises(MeasurementError, match="level 3 .*supply current"):
+        power_figures(waveform(PINS, gain_compressing, drifting_level=3))
+
+
+@pytest.mark.parametrize("name", ["vout", "ivcc", "tj1"])
+def test_missing_vector_is_refused(name):
+    vectors = waveform(PINS[:3], gain_compressing)
+    vectors.pop(name)
+    if name == "tj1":
+        vectors.pop("tj2")
+    with pytest.raises(MeasurementError, match="missing vectors"):
+        measure_levels(vectors)
+
+
+def test_nan_in_a_vector_is_refused():
+    vectors = waveform(PINS[:3], gain_compressing)
+    vectors["vout"][100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        measure_levels(vectors)
