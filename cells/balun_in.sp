@@ -1,0 +1,18 @@
+* Input balun, 50 ohm single-ended to 100 ohm differential, with DC blocks
+.subckt balun_in rfin outp outn gnd params: lp=60p ls=60p k=0.75 cblock=7u
+
+* transformer model, Q = 10 at 140 GHz
+lpri rfin pri {lp}
+rpri pri gnd {2*3.14159265*140e9*lp/10}
+lsecp secp gnd {ls}
+rsecp tapp secp {2*3.14159265*140e9*ls/10}
+lsecn gnd secn {ls}
+rsecn secn tapn {2*3.14159265*140e9*ls/10}
+kps lpri lsecp {k}
+kpn lpri lsecn {k}
+kss lsecp lsecn {k}
+
+* DC blocks
+xcbp tapp outp cap_cmim w={cblock} l={cblock}
+xcbn tapn outn cap_cmim w={cblock} l={cblock}
+.ends balun_in

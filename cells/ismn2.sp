@@ -1,0 +1,24 @@
+* Interstage network 2: stage 2 collectors to stage 3 bases, tuned near 120 GHz
+.subckt ismn2 inp inn outp outn vcc gnd
+
+* collector feeds
+xlcp inp vccf ind_q10 l=338p  $ feed choke, also tunes out the stage 2 output capacitance
+xlcn inn vccf ind_q10 l=338p
+
+* series match and DC blocks
+xlsp inp midp ind_q10 l=29p  $ series resonance with the next stage's input capacitance
+xlsn inn midn ind_q10 l=29p
+xcsp midp outp cap_cmim w=25.4u l=25.4u  $ DC block, large enough to stay out of the match
+xcsn midn outn cap_cmim w=25.4u l=25.4u
+
+* damped supply decoupling
+xcf vccf gnd cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds
+xrdamp vccf damp gnd rppd w=10u l=0.5u  $ about 15 ohm, damps the decoupling against the supply wiring
+xcdamp damp gnd cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
+xrsup vcc vccf gnd rppd w=40u l=0.5u  $ about 4 ohm, isolates the stages' feeds on the shared supply
+
+* estimated wire loads
+xwmp midp gnd cparasitic c=3f
+xwmn midn gnd cparasitic c=3f
+xwfp vccf gnd cparasitic c=10f
+.ends ismn2
