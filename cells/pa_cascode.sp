@@ -29,7 +29,8 @@ xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm, damps the decoupling against
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference unit and beta helper
-xqref ib refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqref refc refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqrefcb ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xrref refb bias gnd rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
 xqhelp vcc ib bias gnd npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
 xrhelp bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
@@ -95,7 +96,8 @@ xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm, damps the decoupling against
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference unit and beta helper
-xqref ib refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqref refc refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqrefcb ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xrref refb bias gnd rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
 xqhelp vcc ib bias gnd npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
 xrhelp bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper

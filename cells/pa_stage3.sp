@@ -62,8 +62,10 @@ xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm damping against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference array, two units
-xqref1 ib refb gnd gnd npn13G2 Nx=1  $ two units average the area spread
-xqref2 ib refb gnd gnd npn13G2 Nx=1
+xqref1 refc refb gnd gnd npn13G2 Nx=1  $ two units average the area spread
+xqref2 refc refb gnd gnd npn13G2 Nx=1
+xqrefcb1 ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
+xqrefcb2 ib ib refc gnd npn13G2 Nx=1
 xrref1 bias ref1 gnd rppd w=0.5u l=4.5u  $ six feed segments for two units
 xrref2 ref1 ref2 gnd rppd w=0.5u l=4.5u
 xrref3 ref2 ref3 gnd rppd w=0.5u l=4.5u

@@ -1,0 +1,60 @@
+* mudflat_pa idle currents and DC power, from a settled transient at code 8
+.include cells/pa_core.sp
+.include cells/pa_top.sp
+
+xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
+
+* supply and reference ramp up from a small value
+vsup vcc 0 pwl(0 0.1 2n {vdd})
+iref vcc iref pwl(0 1u 2n 100u)
+rref vcc iref 1meg
+vt3 t3 0 pwl(0 0.1 2n {vdd})
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* idle ports
+rsrc rfin 0 50
+rlp rfoutp 0 50
+rln rfoutn 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save vcc vsup#branch l.xdut.xcore.xismn1.xlcp.l1#branch l.xdut.xcore.xismn1.xlcn.l1#branch
++ l.xdut.xcore.xismn2.xlcp.l1#branch l.xdut.xcore.xismn2.xlcn.l1#branch
++ l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
++ xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.c3p xdut.xcore.vcb
++ xdut.xcore.xstage3.xqrcb1.t xdut.xcore.xstage3.xqrce1.t xdut.xcore.xstage3.xcbp1.t
+tran 10p 40n
+let psup = -v(vcc)*i(vsup)
+let istage1 = -i(l.xdut.xcore.xismn1.xlcp.l1)-i(l.xdut.xcore.xismn1.xlcn.l1)
+let istage2 = -i(l.xdut.xcore.xismn2.xlcp.l1)-i(l.xdut.xcore.xismn2.xlcn.l1)
+let istage3 = -i(l.xdut.xcore.xomn.xlcp.l1)-i(l.xdut.xcore.xomn.xlcn.l1)
+let vcerepcb = v(vcc)-v(xdut.xcore.xstage3.rmid)
+meas tran pdc_w avg psup from=36n to=40n
+meas tran i1 avg istage1 from=36n to=40n
+meas tran i2 avg istage2 from=36n to=40n
+meas tran i3 avg istage3 from=36n to=40n
+meas tran vce_rep avg v(xdut.xcore.xstage3.rmid) from=36n to=40n
+meas tran vce_out avg v(xdut.xcore.xstage3.midp) from=36n to=40n
+meas tran vce_repcb avg vcerepcb from=36n to=40n
+meas tran vcb avg v(xdut.xcore.vcb) from=36n to=40n
+meas tran tj_rep avg v(xdut.xcore.xstage3.xqrcb1.t) from=36n to=40n
+meas tran tj_out avg v(xdut.xcore.xstage3.xcbp1.t) from=36n to=40n
+let pdc_mw = pdc_w*1000
+let i_stage1_ma = i1*1000
+let i_stage2_ma = i2*1000
+let i_stage3_ma = i3*1000
+echo "pdc_mw = $&pdc_mw"
+echo "i_stage1_ma = $&i_stage1_ma"
+echo "i_stage2_ma = $&i_stage2_ma"
+echo "i_stage3_ma = $&i_stage3_ma"
+echo "vce_replica_v = $&vce_rep"
+echo "vce_output_ce_v = $&vce_out"
+echo "vce_replica_cb_v = $&vce_repcb"
+echo "vcb_v = $&vcb"
+echo "tj_rise_replica_k = $&tj_rep"
+echo "tj_rise_output_cb_k = $&tj_out"
+.endc
+.end

@@ -1,0 +1,54 @@
+* mudflat_pa 140 GHz power sweep: input stepped up without restarting, code 8
+.include cells/pa_core.sp
+.include cells/pa_top.sp
+
+xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
+
+* supply and reference ramp up from a small value
+vsup vcc 0 {vdd}
+iref vcc iref 100u
+rref vcc iref 1meg
+vt3 t3 0 pwl(0 0.1 2n {vdd})
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+
+* stepped 140 GHz source behind 50 ohm, env is its open-circuit amplitude
+.param tw=20n th=15n tr=0.1n
+.param a1={sqrt(8*50*1e-3*pwr(10,-40/10))}
+.param a2={sqrt(8*50*1e-3*pwr(10,-22/10))}
+.param a3={sqrt(8*50*1e-3*pwr(10,-19/10))}
+.param a4={sqrt(8*50*1e-3*pwr(10,-16/10))}
+.param a5={sqrt(8*50*1e-3*pwr(10,-13/10))}
+.param a6={sqrt(8*50*1e-3*pwr(10,-10/10))}
+.param a7={sqrt(8*50*1e-3*pwr(10,-7/10))}
+.param a8={sqrt(8*50*1e-3*pwr(10,-4/10))}
+venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tw+th} {a1}
++ {tw+1*th+tr} {a2} {tw+2*th} {a2} {tw+2*th+tr} {a3} {tw+3*th} {a3}
++ {tw+3*th+tr} {a4} {tw+4*th} {a4} {tw+4*th+tr} {a5} {tw+5*th} {a5}
++ {tw+5*th+tr} {a6} {tw+6*th} {a6} {tw+6*th+tr} {a7} {tw+7*th} {a7}
++ {tw+7*th+tr} {a8} {tw+8*th} {a8})
+bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
+rsrc src rfin 50
+
+* load, 50 ohm from each output to ground
+rlp rfoutp 0 50
+rln rfoutn 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set filetype=binary
+save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
+tran 0.6p 140n 0 0.6p
+let vout = v(rfoutp)-v(rfoutn)
+let ivcc = -i(vsup)
+let vsup = v(vcc)
+let tj1 = v(xdut.xcore.xstage3.xcbp1.t)
+let tj2 = v(xdut.xcore.xstage3.xcbn1.t)
+let tj3 = v(xdut.xcore.xstage3.xcep1.t)
+let tj4 = v(xdut.xcore.xstage2.xcbp1.t)
+let tj5 = v(xdut.xcore.xstage3.xqrcb1.t)
+write power.raw env vout ivcc vsup tj1 tj2 tj3 tj4 tj5
+.endc
+.end
