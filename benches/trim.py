@@ -1,0 +1,160 @@
+"""Trim bench: the tester's procedure at 27 C and 2.5 V, then the idle current at the corner."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from mudflat_pa import trim  # noqa: E402
+
+TESTER_TEMP = 27
+TESTER_VDD = 2.5
+SETTLE_NS = 30
+
+TOP = """\
+.include {netlist}
+.include {root}/cells/pa_core.sp
+.include {root}/cells/pa_top.sp
+.param code=8
+
+xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 irep pa_top
+iref vcc iref {iref}
+rref vcc iref 1meg
+vt3 t3d 0 {{vdd*floor(code/8)}}
+vt2 t2d 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
+vt1 t1d 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+vt0 t0d 0 {{vdd*(code-2*floor(code/2))}}
+rt3 t3d t3 1k
+rt2 t2d t2 1k
+rt1 t1d t1 1k
+rt0 t0d t0 1k
+rsrc rfin 0 50
+rlp rfoutp 0 50
+rln rfoutn 0 50
+"""
+
+# The tester holds IREP at VCC and reads the current in that pin.
+TESTER = """\
+* tester: IREP at every code, 27 C, 2.5 V
+{header}
+{top}
+vsup vcc 0 {{vdd}}
+virep irep vcc 0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+TESTER_STEP = """\
+alterparam code={code}
+reset
+op
+let irep_ma = -i(virep)*1000
+echo "reading {code} $&irep_ma"
+destroy all
+"""
+
+# Idle current from a settled transient, because a failed operating point goes unnoticed.
+IDLE = """\
+* idle current at the corner, code {code}
+{header}
+{top}
+.param code={code}
+vsup vcc 0 pwl(0 0.1 2n {{vdd}})
+virep irep vcc 0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save vcc vsup#branch virep#branch l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
+tran 20p {settle}n
+let iq = -(i(l.xdut.xcore.xomn.xlcp.l1)+i(l.xdut.xcore.xomn.xlcn.l1))*1000
+let irep = -i(virep)*1000
+meas tran iq_ma avg iq from={late}n to={settle}n
+meas tran irep_ma avg irep from={late}n to={settle}n
+meas tran iq_early avg iq from={early}n to={late}n
+echo "idle $&iq_ma $&irep_ma $&iq_early"
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def header_at(header, temp=None, vdd=None):
+    """The corner's header, with its temperature and supply moved for the tester."""
+    if temp is not None:
+        header, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", header)
+        if count != 1:
+            raise BenchError("the header has no single .temp line")
+    if vdd is not None:
+        header, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
+        if count != 1:
+            raise BenchError("the header has no single .param vdd line")
+    return header
+
+
+def run(deck_text, name, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?i)error|aborted|timestep too small|transient op", log):
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return log
+
+
+def readings(log):
+    found = [line.split()[1:] for line in log.splitlines() if line.startswith("reading ")]
+    try:
+        return [(int(code), float(value)) for code, value in found]
+    except ValueError:
+        raise BenchError("tester: unparsed reading") from None
+
+
+def idle(log):
+    lines = [line.split()[1:] for line in log.splitlines() if line.startswith("idle ")]
+    if len(lines) != 1:
+        raise BenchError("idle: no result line")
+    iq, irep, early = map(float, lines[0])
+    if abs(iq - early) > 0.002 * abs(iq):
+        raise BenchError(f"idle: not settled ({early} then {iq} mA)")
+    return iq, irep
+
+
+def main():
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    top = TOP.format(netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, iref="100u")
+
+    # tester at 27 C and 2.5 V
+    steps = "".join(TESTER_STEP.format(code=code) for code in trim.CODES)
+    tester_header = header_at(header, temp=TESTER_TEMP, vdd=TESTER_VDD)
+    log = run(TESTER.format(header=tester_header, top=top, steps=steps), "tester", workdir)
+    code = trim.pick_code(readings(log))
+
+    # idle current at the corner, untrimmed and trimmed
+    timing = dict(settle=SETTLE_NS, late=SETTLE_NS - 2, early=SETTLE_NS - 4)
+    iq_untrimmed, _ = idle(run(IDLE.format(header=header, top=top, code=8, **timing), "idle_code8", workdir))
+    iq, irep = idle(run(IDLE.format(header=header, top=top, code=code, **timing), "idle_trimmed", workdir))
+
+    print(f"code = {code}")
+    print(f"iq_ma = {iq:.6g}")
+    print(f"iq_untrimmed_ma = {iq_untrimmed:.6g}")
+    print(f"irep_ratio = {irep / iq:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, trim.TrimError, KeyError, OSError) as error:
+        print(f"trim bench: {error}", file=sys.stderr)
+        sys.exit(1)
