@@ -7,13 +7,13 @@ CORNERS = tt ss_hot ss_cold ff_cold ff_hot
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-signoff:
+signoff: setup
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # design sweeps, recorded under runs/sweeps

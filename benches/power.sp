@@ -4,30 +4,29 @@
 
 xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
 
-* supply and reference ramp up from a small value
+* supply and reference, from the DC operating point so that the junctions start warm
 vsup vcc 0 {vdd}
 iref vcc iref 100u
 rref vcc iref 1meg
-vt3 t3 0 pwl(0 0.1 2n {vdd})
+vt3 t3d 0 {vdd}
+rt3 t3d t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
 * stepped 140 GHz source behind 50 ohm, env is its open-circuit amplitude
-.param tw=20n th=15n tr=0.1n
+.param tw=2n th=15n tr=0.1n
 .param a1={sqrt(8*50*1e-3*pwr(10,-40/10))}
-.param a2={sqrt(8*50*1e-3*pwr(10,-22/10))}
-.param a3={sqrt(8*50*1e-3*pwr(10,-19/10))}
+.param a2={sqrt(8*50*1e-3*pwr(10,-24/10))}
+.param a3={sqrt(8*50*1e-3*pwr(10,-20/10))}
 .param a4={sqrt(8*50*1e-3*pwr(10,-16/10))}
-.param a5={sqrt(8*50*1e-3*pwr(10,-13/10))}
-.param a6={sqrt(8*50*1e-3*pwr(10,-10/10))}
-.param a7={sqrt(8*50*1e-3*pwr(10,-7/10))}
-.param a8={sqrt(8*50*1e-3*pwr(10,-4/10))}
+.param a5={sqrt(8*50*1e-3*pwr(10,-12/10))}
+.param a6={sqrt(8*50*1e-3*pwr(10,-8/10))}
+.param a7={sqrt(8*50*1e-3*pwr(10,-4/10))}
 venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tw+th} {a1}
 + {tw+1*th+tr} {a2} {tw+2*th} {a2} {tw+2*th+tr} {a3} {tw+3*th} {a3}
 + {tw+3*th+tr} {a4} {tw+4*th} {a4} {tw+4*th+tr} {a5} {tw+5*th} {a5}
-+ {tw+5*th+tr} {a6} {tw+6*th} {a6} {tw+6*th+tr} {a7} {tw+7*th} {a7}
-+ {tw+7*th+tr} {a8} {tw+8*th} {a8})
++ {tw+5*th+tr} {a6} {tw+6*th} {a6} {tw+6*th+tr} {a7} {tw+7*th} {a7})
 bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
 rsrc src rfin 50
 
@@ -35,12 +34,12 @@ rsrc src rfin 50
 rlp rfoutp 0 50
 rln rfoutn 0 50
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 trtol=20
 .control
 set num_threads=1
 set filetype=binary
 save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
-tran 0.6p 140n 0 0.6p
+tran 0.7p 107n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)

@@ -1,0 +1,66 @@
+Design notes
+============
+
+These notes keep what the design sweeps showed and every design failure met so far, with its
+cause and fix. All figures are schematic simulations in ngspice 45 with the kit's models. The
+sweep tables are under ``runs/sweeps`` and are remade by ``make sweeps``.
+
+Unit current
+------------
+
+One npn13G2 unit (Nx = 1) was swept in ``sweeps/unit_ft.sp`` at VCE = 0.9 V, the CE device's
+bias in the cascode. fT is read from h21 at 20 GHz and the junction rise from the model's
+thermal node.
+
+========= ================ ================= ==============
+Corner    fT at 1.45 mA    peak fT           rise at 1.45 mA
+========= ================ ================= ==============
+tt        325 GHz          343 GHz, 2.4 mA   14.8 K
+ss_hot    236 GHz          245 GHz, 2.2 mA   14.8 K
+ss_cold   308 GHz (1.3 mA) 324 GHz, 2.6 mA   13.4 K
+ff_hot    337 GHz (1.4 mA) 362 GHz, 2.5 mA   14.5 K
+========= ================ ================= ==============
+
+At 1.5 mA a unit we keep 95 % of the peak fT at tt and 96 % at ss_hot, while the unit stays
+well below the card's 3 mA limit at the peak of full swing. The thermal resistance read from
+the sweep is about 11.4 kK/W, so a CB unit at 1.5 mA and 1.85 V (2.7 V supply) rises about
+32 K. The unit current of every stage is therefore 1.5 mA.
+
+Load line and VCB
+-----------------
+
+One cascode slice (CE unit under CB unit) was swept in ``sweeps/cascode_ivce.sp`` at ss_cold
+for VCB from 1.55 to 1.85 V, at the idle base current (2.6 uA, 1.5 mA) and at twice that
+(the peak of full swing). The collector voltage at which IC falls to 95 % of its value at
+2.3 V is 0.9 V at VCB = 1.75 V for both currents, and the CE's own VCE is then 0.75 to 0.79 V.
+A 40 ohm load a half at 18 mA swings the collector by about 0.72 V peak, down to 1.58 V at a
+2.3 V supply, which leaves 0.68 V to the knee. We keep VCB at 1.75 V. Lower values push the
+CE towards its internal knee at the peak current (0.55 V at VCB = 1.55 V).
+
+Failures met
+------------
+
+``.if`` blocks are not kept by the sign-off netlister
+  pa_cascode first set its unit count with ``.if (n >= k)`` blocks around the extra units.
+  The sign-off tool sorts device lines out of such blocks, so stage 1 was simulated with seven
+  units a half (its input match moved and S21 at tt read 28.8 dB instead of 25.2 dB). The
+  stage cell now holds two explicit subcircuits, pa_cascode4 and pa_cascode7.
+
+Reference arrays hotter than the output devices
+  The first reference array had its collector on the IB node, at about 1.8 V. Its units
+  dissipated twice the power of the output CE units (0.85 V), ran about 16 K hotter and so
+  needed less VBE for the same current. Stage 3 idled at 30.6 mA instead of 36 mA (dc bench,
+  tt, stand-in bias). Each reference array now has its own CB units, as the replica does.
+
+Cascode reference locked up
+  With the reference CB bases on VCB, the IB node can settle below VCB. The reference CB then
+  saturates, the beta helper turns off and stage 3 idled at 62.9 mA (dc bench, tt). The
+  reference CB units are now diode-connected (base on the IB node), so the loop has one
+  operating point. The reference CE's VCE is then 0.90 V against 0.85 V for the output CE units.
+
+Gain at ss_hot
+  The first tuned chain gives 25.2 dB at 140 GHz at tt but 14.2 dB at ss_hot and 32.4 dB at
+  ff_cold (sp bench, stand-in bias). At ss_hot beta falls to 193 and fT at 1.5 mA to 236 GHz,
+  and the gm-boosted stages lose more than the 7 dB that the plan allowed. At ff_cold the
+  response peaks more than 3 dB above its 140 GHz value, so there is no 3-dB band around
+  140 GHz. Both stand open in signoff/pending.

@@ -1,0 +1,64 @@
+# mudflat_pa
+
+mudflat_pa is a D-band power amplifier hard macro on IHP SG13G2 for the transmit end of a
+short-range dielectric-waveguide link. A lumped balun turns the 50 ohm single-ended input into
+a differential pair, and three pseudo-differential npn13G2 cascode stages drive a 100 ohm
+differential load. Every common-base base reaches its decoupling capacitor through a small
+series inductor (inductive gm-boosting), which lifts each stage's available gain by about 5 dB
+at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias block with a
+4-bit trim DAC and a cascode replica of the output stage sets the currents.
+
+```
+          balun_in        stage 1        ismn1         stage 2        ismn2        stage 3          omn
+ RFIN --[ SE -> diff ]--[ CE/CB x2 ]--[ ~162 GHz ]--[ CE/CB x2 ]--[ ~120 GHz ]--[ CE/CB x2 ]--[ 40 ohm ]-- RFOUTP/N
+ 50 ohm                  4 units        Lb 6 pH        7 units       Lb 3.4 pH     12 units       100 ohm diff
+                         12 mA                         20 mA                       36 mA, replica --> IREP
+ IREF, T[3:0] --[ pa_bias: trim DAC, mirrors, VCB ]------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| RFIN | in | single-ended RF input, 50 ohm |
+| RFOUTP, RFOUTN | out | differential RF output into 100 ohm |
+| VCC | supply | 2.3 to 2.7 V |
+| GND | supply | ground |
+| IREF | in | 100 uA reference current, sunk by the bias block |
+| T3, T2, T1, T0 | in | static trim code, logic 1 at VCC, mid-scale 8 = 1000 |
+| IREP | out | collector of the replica slice, tied to VCC in use and held at VCC by the tester |
+
+## Getting started
+
+The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`, Python 3.11 with pip, and `signoff`, the sign-off command that judges
+every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine. The first installs the Python packages and
+runs the whole sign-off, the second installs them and runs the tests:
+
+    make signoff
+    make test
+
+`signoff sim signoff/mudflat_pa.toml BENCH --corner tt` runs one bench at one corner while
+designing. `make sweeps` reruns the design sweeps recorded under `runs/sweeps`.
+
+The kit ships npn13G2 as the VBIC model that is built into ngspice, so that is what every bench
+simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one block a file: balun_in, pa_cascode (stages 1 and 2), pa_stage3, pa_bias, ismn1, ismn2, omn, and the levels pa_core and pa_top |
+| passives | lumped inductor and line models, Q = 10 at 140 GHz |
+| benches | ngspice decks and the trim bench |
+| mudflat_pa | measurements, the tester's trim procedure |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design notes, the design review, measurement definitions |
+| sweeps, runs/sweeps | design sweeps and their recorded tables |
