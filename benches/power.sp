@@ -18,15 +18,12 @@ rt0 t0 0 1k
 .param tw=2n th=15n tr=0.1n
 .param a1={sqrt(8*50*1e-3*pwr(10,-40/10))}
 .param a2={sqrt(8*50*1e-3*pwr(10,-24/10))}
-.param a3={sqrt(8*50*1e-3*pwr(10,-20/10))}
-.param a4={sqrt(8*50*1e-3*pwr(10,-16/10))}
-.param a5={sqrt(8*50*1e-3*pwr(10,-12/10))}
-.param a6={sqrt(8*50*1e-3*pwr(10,-8/10))}
-.param a7={sqrt(8*50*1e-3*pwr(10,-4/10))}
+.param a3={sqrt(8*50*1e-3*pwr(10,-17/10))}
+.param a4={sqrt(8*50*1e-3*pwr(10,-11/10))}
+.param a5={sqrt(8*50*1e-3*pwr(10,-5/10))}
 venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tw+th} {a1}
 + {tw+1*th+tr} {a2} {tw+2*th} {a2} {tw+2*th+tr} {a3} {tw+3*th} {a3}
-+ {tw+3*th+tr} {a4} {tw+4*th} {a4} {tw+4*th+tr} {a5} {tw+5*th} {a5}
-+ {tw+5*th+tr} {a6} {tw+6*th} {a6} {tw+6*th+tr} {a7} {tw+7*th} {a7})
++ {tw+3*th+tr} {a4} {tw+4*th} {a4} {tw+4*th+tr} {a5} {tw+5*th} {a5})
 bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
 rsrc src rfin 50
 
@@ -34,12 +31,13 @@ rsrc src rfin 50
 rlp rfoutp 0 50
 rln rfoutn 0 50
 
-.options method=gear reltol=1e-3 trtol=20
+* reltol 1e-4 keeps the -40 dBm level within 0.2 dB of S21; 1e-3 read it 5 dB low
+.options method=gear reltol=1e-4 trtol=20
 .control
 set num_threads=1
 set filetype=binary
 save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
-tran 0.7p 107n 0 0.7p
+tran 0.7p 77n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)

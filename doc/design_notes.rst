@@ -64,3 +64,12 @@ Gain at ss_hot
   and the gm-boosted stages lose more than the 7 dB that the plan allowed. At ff_cold the
   response peaks more than 3 dB above its 140 GHz value, so there is no 3-dB band around
   140 GHz. Both stand open in signoff/pending.
+
+Transient tolerance at small signal
+  The first power sweeps ran with reltol = 1e-3 to save time. The -40 dBm level drives the
+  stage 1 bases with about 3 mV, close to the Newton tolerance on nodes that sit near 1 V,
+  and the small-signal gain read 19.5 dB against 25.3 dB with reltol = 1e-4 (2 ns at -40 dBm,
+  tt, stand-in bias, gear, 0.7 ps steps). S21 at 140 GHz is 25.2 dB. The power and stress
+  benches now use reltol = 1e-4. With trtol = 20 the step stays at the 0.7 ps limit (ten points
+  a period), which the fundamental's resampling needs, and the run takes about 20 s of CPU
+  for each nanosecond at full drive.
