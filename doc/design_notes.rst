@@ -73,3 +73,32 @@ Transient tolerance at small signal
   benches now use reltol = 1e-4. With trtol = 20 the step stays at the 0.7 ps limit (ten points
   a period), which the fundamental's resampling needs, and the run takes about 20 s of CPU
   for each nanosecond at full drive.
+
+Tuning the chain
+----------------
+
+The networks were tuned on the half circuit in Python: each stage's two-port came from an
+ngspice .sp run of one pseudo-differential half at 1.5 mA a unit at each corner, and the
+lumped networks (inductors with Q = 10 at 140 GHz, capacitors scaled with the corner's cap
+section) were cascaded as ABCD matrices. A differential evolution search (fixed seed) set the
+element values, which were then moved into the cells and checked on the whole amplifier with
+the sp bench.
+
+=========== ================================================ ======== ======== ========= ==========
+Attempt     Objective                                        tt       ss_hot   ff_cold   Result
+=========== ================================================ ======== ======== ========= ==========
+1           worst corner of min(band gain - 18.5 dB, band    26.0     14.2     35.0      in the
+            gain - (peak - 2.5 dB)), and a 3-dB band of                                  cells
+            117 to 163 GHz at tt
+2           worst corner of the rows themselves: S21 at 140  27.2     15.8     36.7      not used
+            GHz - 17.5 dB, band covering 125 to 155 GHz                                  (band at
+            with 0.5 dB to spare, peak below 38 dB                                       ss_hot
+                                                                                         fails)
+ceiling     S21 at 140 GHz at ss_hot alone                   37.1     23.0     44.8      analysis
+=========== ================================================ ======== ======== ========= ==========
+
+Figures are the half-circuit model's S21 at 140 GHz in dB (band gain is the least gain from
+125 to 155 GHz). The ceiling shows that the stages have enough gain at ss_hot only with a
+narrow match, which costs the band at every corner and puts 45 to 54 dB at ff_cold. The
+18 dB spread between ss_hot and ff_cold is the real problem, and a bias for stages 1 and 2
+that rises with temperature is the next step.
