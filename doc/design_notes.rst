@@ -94,6 +94,8 @@ Attempt     Objective                                        tt       ss_hot   f
             GHz - 17.5 dB, band covering 125 to 155 GHz                                  (band at
             with 0.5 dB to spare, peak below 38 dB                                       ss_hot
                                                                                          fails)
+3           as attempt 2, with the gm-boost inductors 1.5    27.0     15.6     36.6      not used
+            times larger (36 pH x unit)                                                  (no gain)
 ceiling     S21 at 140 GHz at ss_hot alone                   37.1     23.0     44.8      analysis
 =========== ================================================ ======== ======== ========= ==========
 
