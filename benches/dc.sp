@@ -5,10 +5,11 @@
 xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
 
 * supply and reference ramp up from a small value
-vsup vcc 0 pwl(0 0.1 2n {vdd})
-iref vcc iref pwl(0 1u 2n 100u)
+vsup vcc 0 {vdd}
+iref vcc iref 100u
 rref vcc iref 1meg
-vt3 t3 0 pwl(0 0.1 2n {vdd})
+vt3 t3d 0 {vdd}
+rt3 t3d t3 1k
 rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k

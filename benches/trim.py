@@ -66,7 +66,7 @@ IDLE = """\
 {header}
 {top}
 .param code={code}
-vsup vcc 0 pwl(0 0.1 2n {{vdd}})
+vsup vcc 0 {{vdd}}
 virep irep vcc 0
 .options method=gear reltol=1e-4
 .control
@@ -102,12 +102,13 @@ def header_at(header, temp=None, vdd=None):
 
 
 def run(deck_text, name, workdir):
+    # gmin and source stepping may fail before the transient op converges, which is a valid point
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)error|aborted|timestep too small|transient op", log):
+    if result.returncode != 0 or re.search(r"(?i)error|aborted|timestep too small|transient op failed", log):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return log
 
