@@ -1,0 +1,426 @@
+pa_bias
+=======
+
+pa_bias biases the three cascode stages of mudflat_pa. It sinks the 100 uA reference on
+IREF, sources a trimmed current into the reference array of each stage (IB1 to IB3), and
+drives VCB, the common-base node that all three stages share. The block is one
+hand-written netlist of kit devices, ``cells/pa_bias.sp``. It holds no ideal source,
+switch or amplifier.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Port
+     - Function
+   * - VCC, GND
+     - Supply, 2.3 to 2.7 V, -40 to 105 C
+   * - IREF
+     - 100 uA reference current, sunk by the block. The pin sits at about 0.93 V.
+   * - T3 to T0
+     - Static trim code, code = 8 T3 + 4 T2 + 2 T1 + T0. Logic 1 is VCC. The pins are
+       gate inputs only.
+   * - IB1, IB2, IB3
+     - Currents sourced into the stage reference arrays, 1.5, 1.43 and 3.0 mA at code 8,
+       each scaled by (30 + code) / 38
+   * - VCB
+     - Common-base bias, 1.75 V at typical. It sources and sinks 0.5 mA.
+
+Reference and trim
+------------------
+
+Every NMOS mirror device in the block is built from one unit finger, 2 um wide and 4 um
+long, which carries IREF/38 (2.63 uA). The reference diode has 38 units, so it carries
+IREF. Each output has its own copy of the trim legs: a fixed leg of 30 units and legs of
+1, 2, 4 and 8 units. A leg is switched at its gate, which a pass device connects to IREF
+when its bit is 1 and a pull-down device grounds when it is 0. The switches carry no
+current and add no drop, and all legs of one output share a single drain node. An NMOS
+cascode holds that node near the reference diode's own drain voltage, since its gate
+comes from two stacked diodes at the densities of a unit and of a cascode. Each copy
+therefore sinks IREF x (30 + code) / 38, which is 100 uA at code 8 and steps by 2.6 %.
+
+We chose three copies of the legs over one master current and a PMOS mirror because
+each output needs its reference current delivered into a replica device of its own, as
+the next section explains. The gate lines of the four bits are shared by the three
+copies.
+
+Output currents
+---------------
+
+The outputs feed nodes at about two VBE plus 80 mV, up to 2.05 V at the slow cold corner
+with a 2.3 V supply, so an output PMOS may have only 0.25 V across it. A plain hv PMOS
+mirror cannot hold 1 % there. We simulated one at ss_cold carrying 3 mA. Against its
+current at 0.5 V, a 1.6 mm x 0.45 um device lost 4.4 % at 0.25 V and even a 6.4 mm x 1 um
+device lost 0.9 %.
+
+Each output is therefore a regulated mirror. A replica PMOS of 10 fingers carries the
+output's copy of the trim current. The output device has the same finger (5 um x 0.5 um)
+and the same gate, with 150, 143 or 300 fingers, so it carries 15, 14.3 or 30 times the
+replica current. A folded-cascode amplifier drives the common gate so that the replica's
+drain sits at the output voltage. Both devices then see the same Vds, and the ratio holds
+whether they are saturated or near the triode region. The amplifier has an NMOS input
+pair because its inputs sit between 1.5 and 2.05 V. Its top devices get the 0.35 V drop
+of the PMOS cascode bias resistor, and its output swings from about 0.2 V to within about
+0.45 V of VCC. That covers the gate voltages we see, from 1.3 V (ss_cold, output at
+2.05 V) to 2.0 V (ff_hot, output at 1.5 V).
+
+The replica drain is a high-impedance node, so a 10 kohm resistor from it to the output
+sets the loop's second pole. Its error current is the amplifier's offset over 10 kohm,
+about 0.1 % of the replica current and nearly constant. In a transient run with a 200 uA
+step pushed into the IB3 array node, IB3 came back within 0.1 % in 5 to 17 ns at the
+five corners, with under 0.1 % of overshoot.
+A weak start device pulls the gate down through the amplifier's tail while both inputs
+are low. Without it the loop can rest with both the output and the replica off, and at
+ss_cold a power-up sat there for over 2 us. In normal operation the tail sits at most
+0.43 V below the device's gate, which keeps it well under threshold.
+
+VCB regulator
+-------------
+
+VCB is set by one resistor, Rset (``xrset``), as
+
+    VCB = VBE(qref at 1.5 mA) + 100 uA x (Rset + 164 ohm)
+
+qref is an npn13G2 unit biased at 1.5 mA, like a common-base device, so the CE devices'
+collector voltage (VCB less the CB device's VBE) stays close to 100 uA x 8.4 kohm over
+temperature. Rset is 8.2 kohm (rppd, 1 um x 31.5 um). Each um of length moves VCB by about
+26 mV. The 164 ohm segment above it is the injection point of the loop-gain testbench.
+
+The 100 uA is drawn from VCB through the string by a 38-unit NMOS copy of IREF, and a
+PMOS-input amplifier holds the bottom of the string at the VBE of qref. We put the
+resistor drop on the feedback side for two reasons. The current that sets it then comes
+from an NMOS whose drain sits at a fixed VBE, so VCB does not follow the supply. The
+amplifier also works at a common mode of about 0.9 V, where a PMOS pair fits at 2.3 V.
+
+The output stage is a fixed 1.3 mA PMOS pull-up and a PMOS follower that sinks the
+rest. An NPN follower would need its base above VCC at 2.3 V. The follower carries
+0.7 mA when the block sources 0.5 mA and 1.7 mA when it sinks 0.5 mA. Its output pole
+against the stages' 7.2 pF sits far above the crossover, which a 1.0 pF capacitor at the
+amplifier output sets at 8 to 13 MHz. The phase margin is 72 to 76 degrees.
+
+The regulator starts from IREF alone. With VCB at ground the bottom of the string is low,
+the amplifier turns the follower off and the pull-up charges VCB.
+
+Bias
+----
+
+A 4-unit NMOS leg feeds the PMOS bias diode (one 5 um x 1 um finger at 10.5 uA), and every
+PMOS current source is a whole number of these fingers. A second 4-unit leg feeds the
+PMOS cascode bias, a diode on a 33 kohm resistor from VCC. A PMOS finger feeds the NMOS
+cascode bias. The block draws 3.2 to 3.4 mA of its own from VCC, of which 1.5 mA is qref
+and 1.3 mA the VCB pull-up.
+
+Device sizes
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Devices
+     - Size
+     - Reason
+   * - xmref
+     - 38 NMOS units (2 um x 4 um)
+     - carries IREF, long for matching
+   * - xmfix, xmbit0 to xmbit3
+     - 30, 1, 2, 4 and 8 units per output
+     - trim weights, (30 + code) / 38
+   * - xmcasc1 to 3
+     - 80 um x 0.5 um, 16 fingers
+     - up to 118 uA at low Vgs for headroom
+   * - xmrep1 to 3
+     - 10 fingers of 5 um x 0.5 um
+     - 100 uA at code 8
+   * - xmout1, 2, 3
+     - 150, 143, 300 fingers
+     - 15, 14.3 and 30 times the replica
+   * - xriso1 to 3
+     - rppd 1 um x 38 um, 10 kohm
+     - second pole of the output loop
+   * - xmina, xminb
+     - 10 um x 1 um, 2 fingers
+     - weak inversion at 5.3 uA for gain
+   * - xmqfeed
+     - 143 PMOS bias fingers
+     - 1.5 mA into qref
+   * - xrset
+     - rppd 1 um x 31.5 um, 8.2 kohm
+     - sets VCB
+   * - xmshift
+     - 38 NMOS units
+     - 100 uA through Rset
+   * - xmpullup
+     - 124 PMOS bias fingers
+     - 1.3 mA, leaves 0.7 mA in the follower at 0.5 mA sourced
+   * - xmpulldown
+     - 200 um x 0.5 um, own well
+     - 0.7 to 1.7 mA at 0.8 to 1.2 V Vsg
+   * - xccomp
+     - cap_cmim 26 um x 26 um, 1.0 pF
+     - dominant pole of the VCB loop
+
+Each device carries a short note on its size in the netlist. Matched devices of
+different size are separate instances. The long nets carry kit ``cparasitic`` loads of
+5 fF (IB1 to IB3) and 8 fF (VCB).
+
+Testbenches
+-----------
+
+Both testbenches load each output with a stage reference array: one npn13G2 unit for IB1
+and IB2 and two for IB3, with a beta-helper follower, an rppd base resistor of about
+80 mV drop at typical and a 100 uA pull-down. VCB carries three 2.4 pF cap_cmim and a DC
+load. IREF comes from a current source with 1 Mohm across it, from a source at VCC. The
+trim pins are driven through 1 kohm from the parameter ``code``. Every source ramps from
+2 % of its value, since the HBT self-heating stalls a simulation at exactly zero current.
+
+``benches/bias_dc.sp`` takes its values from settled transients and fails if IB3 or VCB
+still moves by 1e-4 between 3 and 4 us. It prints the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ib1_ma, ib2_ma, ib3_ma, vcb_v
+     - output currents and VCB at the run's code
+   * - idd_ma
+     - current into VCC less IB1 to IB3
+   * - ib3_node_v
+     - voltage of the IB3 array node
+   * - dac_error_pct
+     - worst of the three outputs of abs(I(code) / I(8) / ((30 + code) / 38) - 1)
+   * - ib1_compliance_pct to ib3_compliance_pct
+     - largest change from the current at 1.8 V, with the array cut off and the output
+       forced to 1.5, 1.6, 1.7, 1.9, 2.0 and 2.05 V in turn, each held for 0.5 us
+   * - ib3_vdd_drift_pct
+     - abs(IB3(2.7 V) - IB3(2.3 V)) over IB3 at the run's supply
+   * - ib3_temp_drift_pct
+     - largest change of IB3 at -40 and 105 C from 27 C, at the run's supply
+
+``benches/vcb_loop.sp`` runs one transient: a 100 ns supply ramp, then no load until
+4 us, 0.5 mA sourced from 4 us, 0.5 mA sunk from 6 us and 0.5 mA sourced again from 8 us,
+all with 100 ps edges. It then runs an operating point and an AC analysis at each load,
+and checks that each operating point agrees with the transient within 1 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - vcb_v
+     - VCB with no load
+   * - vcb_shift_source_mv, vcb_shift_sink_mv
+     - change of VCB from no load to 0.5 mA sourced and to 0.5 mA sunk
+   * - vcb_pm_deg
+     - least phase margin over the three loads
+   * - vcb_settle_ns
+     - longer of the two settling times to within 3 mV, after the source-to-sink step
+       and after the step back
+   * - vcb_step_peak_mv
+     - largest excursion after either step
+   * - vcb_start_ns
+     - time from the end of the ramp until VCB stays within 1 % of its final value
+   * - vcb_vdd_shift_mv
+     - change of VCB between 2.3 and 2.7 V, no load
+   * - ce_collector_spread_mv
+     - spread of VCB less the VBE of an npn13G2 unit at 1.5 mA, over -40, 27 and 105 C
+
+The loop gain is measured by Middlebrook's voltage injection. An AC current across the
+164 ohm segment at the top of the sense string is a series voltage source there. The
+string presents over 8 kohm and VCB under 100 ohm, so -v(vcb)/v(sense) is the loop gain.
+We checked it on a copy of the cell with the loop cut at the amplifier's input gate.
+At all five corners the least phase margin agreed within half a degree, and the
+injection read lower.
+
+The reference arrays in ``vcb_loop.sp`` run without self-heating, because with it the
+operating points for the loop gain do not converge at ff_cold. The arrays do not touch
+VCB.
+
+``tests/test_benches.py`` runs both testbenches on a behavioural stand-in with known
+answers (``tests/cases/pa_bias_stub.sp``) and checks the currents, trim error, compliance,
+drifts, phase margin, settling time and the failures on an unsettled run or a missing
+injection node.
+
+The shifts print in mV and stay below 1 mV, so a sign-off configuration lists
+vcb_shift_source_mv and vcb_shift_sink_mv under the bench's ``as_printed``.
+
+Results
+-------
+
+All figures are from schematic simulations in ngspice with the kit's models, run with
+``signoff sim`` at the five corners of the specification and at codes 0, 8 and 15. The
+corners are tt (2.5 V, 27 C), ss_hot (2.3 V, 105 C), ss_cold (2.3 V, -40 C), ff_cold
+(2.7 V, -40 C) and ff_hot (2.7 V, 105 C), with resistors, capacitors and HBTs at typ, wcs
+and bcs to match. Where a row gives one value per corner, it is the worst over the three
+codes.
+
+Currents and VCB at code 8, from ``bias_dc``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib1_ma
+     - ib2_ma
+     - ib3_ma
+     - ib3_node_v
+     - vcb_v
+     - idd_ma
+   * - tt
+     - 1.525
+     - 1.454
+     - 3.050
+     - 1.753
+     - 1.751
+     - 3.31
+   * - ss_hot
+     - 1.521
+     - 1.450
+     - 3.042
+     - 1.815
+     - 1.806
+     - 3.27
+   * - ss_cold
+     - 1.520
+     - 1.449
+     - 3.040
+     - 1.886
+     - 1.890
+     - 3.26
+   * - ff_cold
+     - 1.529
+     - 1.458
+     - 3.058
+     - 1.776
+     - 1.694
+     - 3.34
+   * - ff_hot
+     - 1.531
+     - 1.459
+     - 3.062
+     - 1.577
+     - 1.603
+     - 3.34
+
+The currents read 1.6 % above nominal because the 1 Mohm across the reference source
+adds about 1.6 uA to IREF. With it removed, one run of ``bias_dc`` at tt and code 8 gave
+1.502, 1.431 and 3.003 mA.
+
+Limits and worst values, codes 0, 8 and 15:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - worst of ib1/2/3_compliance_pct (bias_dc)
+     - 1
+     - 0.016
+     - 0.055
+     - 0.029
+     - 0.016
+     - 0.013
+   * - dac_error_pct (bias_dc)
+     - 1
+     - 0.057
+     - 0.047
+     - 0.038
+     - 0.068
+     - 0.090
+   * - ib3_vdd_drift_pct (bias_dc)
+     - aim 1
+     - 0.455
+     - 0.455
+     - 0.456
+     - 0.457
+     - 0.463
+   * - ib3_temp_drift_pct (bias_dc)
+     - aim 1
+     - 0.062
+     - 0.055
+     - 0.055
+     - 0.076
+     - 0.076
+   * - vcb_shift_source_mv (vcb_loop)
+     - 30
+     - 0.59
+     - 0.75
+     - 0.49
+     - 0.48
+     - 0.76
+   * - vcb_shift_sink_mv (vcb_loop)
+     - 30
+     - 0.52
+     - 0.67
+     - 0.42
+     - 0.42
+     - 0.71
+   * - vcb_pm_deg (vcb_loop)
+     - 45 min
+     - 73.9
+     - 75.9
+     - 74.7
+     - 72.1
+     - 73.5
+   * - vcb_vdd_shift_mv (vcb_loop)
+     - 20
+     - 4.2
+     - 4.8
+     - 4.7
+     - 3.7
+     - 3.8
+   * - vcb_start_ns (vcb_loop)
+     -
+     - 296
+     - 311
+     - 333
+     - 275
+     - 267
+   * - vcb_settle_ns (vcb_loop)
+     -
+     - 52
+     - 77
+     - 54
+     - 37
+     - 54
+   * - vcb_step_peak_mv (vcb_loop)
+     -
+     - 211
+     - 226
+     - 183
+     - 191
+     - 238
+   * - ce_collector_spread_mv (vcb_loop)
+     -
+     - 19.7
+     - 21.8
+     - 21.8
+     - 17.7
+     - 17.7
+
+Every limit holds at every corner and code. Most of the IB3 supply drift is the
+reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA. Without it, the same run at
+tt gave 0.05 % for supply and 0.03 % for temperature.
+
+Open points
+-----------
+
+The step response is clean, with one overshoot and no ringing, but a 1 mA step in 100 ps
+moves VCB by up to 240 mV for a few nanoseconds before the loop catches it, because the
+stages' 7.2 pF carries the step alone until then. We have not simulated slower load
+changes.
+
+There is no mismatch run yet, so the spread of IB and of the trim steps from device
+mismatch is still open. There is no layout either, and no figure includes wiring beyond
+the ``cparasitic`` estimates.
