@@ -1,0 +1,67 @@
+"""Gain at 5 dBm output read after a 15 ns hold, as the power bench does, and after 25 ns."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+from corner_header import header  # noqa: E402
+from mudflat_pa import power, readers  # noqa: E402
+from sweep import SPICEINIT  # noqa: E402
+
+CELLS = ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_cascode.sp",
+         "cells/pa_stage3.sp", "cells/pa_bias.sp", "cells/ismn1.sp", "cells/ismn2.sp", "cells/omn.sp"]
+HOLD_NS = 25
+LEVELS = 3
+
+
+def deck(corner, kit):
+    text = (ROOT / "benches" / "power.sp").read_text()
+    text = text.replace(".param tw=2n th=15n", f".param tw=2n th={HOLD_NS}n")
+    text = re.sub(r"tran 0\.7p \d+n", f"tran 0.7p {2 + LEVELS * HOLD_NS}n", text)
+    text = text.replace(".include cells/", f".include {ROOT}/cells/")
+    includes = "\n".join(f".include {ROOT}/{cell}" for cell in CELLS)
+    return header(corner, str(kit / "libs.tech/ngspice/models")) + "\n" + includes + "\n" + text.split("\n", 1)[1]
+
+
+def gain_at_5dbm(vectors, hold):
+    time, env, vout = vectors["time"], vectors["env"], vectors["vout"]
+    pin, pout = [], []
+    for start, stop, amplitude in power.find_levels(time, env)[:LEVELS]:
+        read = start + hold
+        phasor = power.fundamental(time, vout, read)
+        pin.append(power.dbm(power.available_power(amplitude)))
+        pout.append(power.dbm(abs(phasor) ** 2 / (2 * power.LOAD_OHM)))
+    gain = np.array(pout) - np.array(pin)
+    if not pout[0] < 5 < pout[-1]:
+        raise SystemExit(f"hold_check: the levels do not bracket 5 dBm ({pout})")
+    return float(np.interp(5.0, pout, gain)), float(gain[0])
+
+
+def main(corner):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    work = ROOT / "build" / "hold_check" / corner
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+    (work / "deck.sp").write_text("* power sweep with a long hold\n" + deck(corner, kit))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
+    if result.returncode != 0 or not (work / "power.raw").exists():
+        raise SystemExit(f"hold_check: ngspice failed at {corner}, see {work}")
+    vectors = readers.read_raw(work / "power.raw")
+    short, small_short = gain_at_5dbm(vectors, 15e-9 - 0.1e-9)
+    long, small_long = gain_at_5dbm(vectors, HOLD_NS * 1e-9 - 0.1e-9)
+    line = (f"{corner}: gain at 5 dBm output {short:.3f} dB after 15 ns, {long:.3f} dB after {HOLD_NS} ns, "
+            f"difference {abs(short - long):.3f} dB; small-signal gain {small_short:.3f} / {small_long:.3f} dB")
+    out = ROOT / "runs" / "hold_check.txt"
+    lines = [l for l in (out.read_text().splitlines() if out.exists() else []) if not l.startswith(corner + ":")]
+    out.write_text("\n".join(sorted(lines + [line])) + "\n")
+    print(line)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
