@@ -6,6 +6,7 @@ import os
 import sys
 from pathlib import Path
 
+from mudflat_pa.modes import modes_figures
 from mudflat_pa.power import power_figures
 from mudflat_pa.readers import MeasurementError, read_raw
 from mudflat_pa.sparams import cm_figures, read_network, sp_figures
@@ -14,6 +15,7 @@ BENCHES = {
     "sp": lambda folder: sp_figures(read_network(folder / "sp.dat", 3)),
     "cm": lambda folder: cm_figures(read_network(folder / "cm.dat", 4)),
     "power": lambda folder: power_figures(read_raw(folder / "power.raw")),
+    "modes": lambda folder: modes_figures(read_raw(folder / "modes.raw")),
 }
 
 
