@@ -52,7 +52,7 @@ xk10 xdut.xcore.b3p xdut.xcore.b3n drive10 kick at={first+9*spacing} sign=1
 xk11 xdut.xcore.c3p xdut.xcore.c3n drive11 kick at={first+10*spacing} sign=-1
 xk12 xdut.xcore.c3p xdut.xcore.c3n drive12 kick at={first+11*spacing} sign=1
 
-* Trapezoidal integration is used because Gear adds numerical damping to a ringing mode.
+* Keep trapezoidal integration. Gear damps a lossless 100 GHz tank by about 5 dB/ns at this step.
 .options method=trap reltol=1e-4
 .control
 set num_threads=1

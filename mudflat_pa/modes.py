@@ -13,7 +13,7 @@ SPAN_S = 1.2e-9
 RANGE_DB = 80.0
 FLOOR_V = 1e-9
 DROP_DB = 20.0
-SMALLEST_V = 1e-6
+SMALLEST_V = 1e-7
 MIN_FIT_WINDOWS = 3
 PULSE_GAP_S = 10e-12
 DB_PER_NEPER = 20 / np.log(10)
@@ -94,8 +94,9 @@ def ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB, dro
     in the tail. The floor is range_db below the peak but never under floor volts, where the
     simulator's own noise starts. An envelope that falls neither drop_db nor to the floor is
     fitted over the second half of the span, and one that drops drop_db only in its last windows
-    over the last three. A tail of fewer than three windows above the floor gives the mean slope
-    from the peak to the floor instead, which is a fast decay.
+    over the last three. The later half of a long tail is fitted on its own as well, and the
+    slower of the two rates is kept. A tail of fewer than three windows above the floor gives
+    the mean slope from the peak to the floor instead, which is a fast decay.
     """
     centres, rms, crossings, spread = window_envelope(time, values, start, stop, window)
     peak = int(np.argmax(rms))
@@ -120,6 +121,13 @@ def ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB, dro
     if last - first + 1 >= MIN_FIT_WINDOWS:
         span = slice(first, last + 1)
         slope = np.polyfit(centres[span], level_db[span], 1)[0]
+
+        # A weak growing mode under a large decaying one shows only late in the tail.
+        if last - first + 1 >= 2 * MIN_FIT_WINDOWS:
+            late = slice((first + last + 1) // 2, last + 1)
+            late_slope = np.polyfit(centres[late], level_db[late], 1)[0]
+            if late_slope > slope:
+                span, slope = late, late_slope
     else:
         end = last + 1
         span = slice(peak, end + 1)
@@ -175,7 +183,10 @@ def modes_figures(vectors, skip=SKIP_S, span=SPAN_S, window=WINDOW_S):
         for other, (other_start, other_end) in spans.items():
             if other != number and other_start < stop and other_end > spans[number][0]:
                 raise MeasurementError(f"kick {other} falls within the ring-down of kick {number}")
-        decay, damping, frequency = ring_down(time, vectors[f"response{number}"], start, stop, window)
+        try:
+            decay, damping, frequency = ring_down(time, vectors[f"response{number}"], start, stop, window)
+        except MeasurementError as error:
+            raise MeasurementError(f"kick {number}: {error}")
         results[number] = (decay, damping, frequency)
 
     # worst over the kicks, the first one on a tie

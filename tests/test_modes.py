@@ -90,6 +90,26 @@ def test_growing_sine_fails():
     assert figures["damping_min"] < 0
 
 
+def test_weak_growing_mode_under_a_decaying_one_fails():
+    vectors = record([(140e9, decay_of(140e9, 5), 0.01)])
+    since = np.clip(vectors["time"] - FIRST - 4.5e-12, 0, None)
+    growth = 10 * 1e9 / DB_PER_NEPER
+    vectors["response1"] += 3e-6 * np.exp(growth * since) * np.sin(2 * np.pi * 100e9 * since) * (since > 0)
+    figures = modes_figures(vectors)
+    assert figures["decay_min_db_per_ns"] == pytest.approx(-10, rel=0.1)
+    assert figures["damping_min"] < 0
+
+
+def test_slow_mode_under_a_fast_one_sets_the_decay():
+    vectors = record([(140e9, decay_of(140e9, 5), 0.01)])
+    since = np.clip(vectors["time"] - FIRST - 4.5e-12, 0, None)
+    alpha = decay_of(100e9, 30) * 1e9 / DB_PER_NEPER
+    vectors["response1"] += 1e-4 * np.exp(-alpha * since) * np.sin(2 * np.pi * 100e9 * since)
+    figures = modes_figures(vectors)
+    assert figures["decay_min_db_per_ns"] == pytest.approx(decay_of(100e9, 30), rel=0.05)
+    assert figures["damping_min"] == pytest.approx(damping_of(30), rel=0.05)
+
+
 def test_fast_decay_reads_as_well_damped():
     # Q = 1 at 140 GHz is gone within a few windows, so only the mean slope to the floor is known.
     figures = modes_figures(record([(140e9, decay_of(140e9, 1), 0.01)]))
@@ -189,8 +209,8 @@ def test_short_record_fails():
 
 
 def test_kick_that_misses_the_node_fails():
-    with pytest.raises(MeasurementError, match="did not reach the node"):
-        modes_figures(record([(140e9, 100.0, 1e-8)]))
+    with pytest.raises(MeasurementError, match="kick 2: .* did not reach the node"):
+        modes_figures(record([(140e9, 100.0, 0.01), (140e9, 100.0, 1e-9)]))
 
 
 def test_time_running_backwards_fails():
