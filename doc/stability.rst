@@ -4,11 +4,11 @@ Stability
 mudflat_pa has three pseudo-differential cascode stages and no tail current source, so every
 stage amplifies the common mode about as much as the differential signal. The two halves of a
 stage meet only at shared nodes: the collector feed of each network, the VCB line, the bias
-block and the one VCC pin that all three stages return to. Each common-base base reaches its
-decoupling capacitor through a small gm-boost inductor (6 pH in stage 1, 3.4 pH in stage 2,
-2 pH in stage 3). It raises the gain at 140 GHz but gives the device ports a negative resistance
-over part of the band. A stage that oscillates on its own, or a loop that closes through the
-shared supply, is therefore the main stability risk.
+block and the one VCC pin that all three stages return to. The base of each common-base device
+reaches its decoupling capacitor through a small gm-boost inductor (6 pH in stage 1, 3.4 pH in
+stage 2, 2 pH in stage 3). It raises the gain at 140 GHz but gives the device ports a negative
+resistance over part of the band. A stage that oscillates on its own, or a loop that closes
+through the shared supply, is therefore the main stability risk.
 
 We check it with two testbenches. The cm bench gives Rollett K and abs(Delta) of the core as a
 differential and as a common-mode two-port. The modes bench kicks the terminated amplifier at
@@ -18,18 +18,18 @@ inductance, so that the wiring to the VCC pad can be included.
 Stability factors of the core
 -----------------------------
 
-``benches/cm.sp`` runs an S-parameter sweep from 1 to 300 GHz on pa_core with four 50 ohm
-ports: port 1 at INP, port 2 at INN, port 3 at OUTP and port 4 at OUTN. The stage 1 bases carry
-their DC bias from inside the core, so ports 1 and 2 are coupled through the same DC block as
-the balun outputs (cap_cmim, 19 um x 19 um). The output network has its own DC blocks. The trim
-pins are driven from the ``code`` parameter as in the sp bench. The figures (kdd_min,
-deltadd_max, kcm_min and deltacm_max) are defined in the Measurements document, section
-Common-mode stability. The specification asks for kcm_min above 1 and deltacm_max below 1 at
-codes 0 and 15 at every corner.
+``benches/cm.sp`` runs an S-parameter sweep from 1 to 300 GHz on pa_core with four 50 ohm ports:
+port 1 at INP, port 2 at INN, port 3 at OUTP and port 4 at OUTN. The stage 1 bases carry their
+DC bias from inside the core, so ports 1 and 2 are coupled through the same DC block as the
+balun outputs (cap_cmim, 19 um x 19 um). The output network has its own DC blocks. The trim pins
+are driven from the ``code`` parameter as in the sp bench. The figures (kdd_min, deltadd_max,
+kcm_min and deltacm_max) are defined in the Measurements document, section Common-mode
+stability. The specification asks for kcm_min above 1 and deltacm_max below 1 at codes 0 and 15
+at every corner.
 
 K is a property of the two-port seen from outside, so it has a blind spot. Three cascodes in
-series make S12 of the whole amplifier tiny (below -95 dB over the whole sweep at every
-corner), and K is then large whatever happens between the stages. For example, if the input reflection of
+series make S12 of the whole amplifier tiny (below -95 dB over the whole sweep at every corner),
+and K is then large whatever happens between the stages. For example, if the input reflection of
 stage 2 times the output reflection of the first interstage network exceeds 1 at a frequency
 where their phases add to zero, the amplifier oscillates. The S-parameter analysis is linearised
 about the DC point and still returns finite, well-behaved numbers. The natural-mode bench below
@@ -41,22 +41,21 @@ Natural modes
 Why a transient
 ~~~~~~~~~~~~~~~
 
-The obvious tool is a pole-zero analysis of the transfer from a current injected at an
-interface to the voltage there, failing on any pole in the right half plane. We tried the
-``pz`` analysis of ngspice 45 on the terminated amplifier at ff_cold. It returned 1442 poles,
-of which 1079 had a positive real part, some as large as 5.9e11. The list was identical for
-injection at the stage 1 collectors and at the stage 3 bases, so the analysis is repeatable.
-But the kick test of the same circuit decays at every interface, so those poles are numerical
-artefacts of the determinant search on a circuit of this size, and pole-zero analysis is not
-used.
+The obvious tool is a pole-zero analysis of the transfer from a current injected at an interface
+to the voltage there, failing on any pole in the right half plane. We tried the ``pz`` analysis
+of ngspice 45 on the terminated amplifier at ff_cold. It returned 1442 poles, of which 1079 had
+a positive real part, some as large as 5.9e11. The list was identical for injection at the stage
+1 collectors and at the stage 3 bases, so the analysis is repeatable. But the kick test of the
+same circuit decays at every interface, so those poles are numerical artefacts of the
+determinant search on a circuit of this size, and pole-zero analysis is not used.
 
 Kick test
 ~~~~~~~~~
 
-``benches/modes.sp`` runs one transient of pa_top terminated as in use, with 50 ohm on RFIN
-(so the source is seen through the balun) and 50 ohm from each output to ground. The
-simulation starts from the operating point. The first kick comes 0.5 ns later, and eleven more
-follow 1.5 ns apart, one at each interface in differential and in common mode.
+``benches/modes.sp`` runs one transient of pa_top terminated as in use, with 50 ohm on RFIN (so
+the source is seen through the balun) and 50 ohm from each output to ground. The simulation
+starts from the operating point. The first kick comes 0.5 ns later, and eleven more follow 1.5
+ns apart, one at each interface in differential and in common mode.
 
 ==== ================================ ============ ============
 Kick Interface                        Nets         Mode
@@ -77,15 +76,15 @@ Kick Interface                        Nets         Mode
 
 A kick is a doublet of two 2 ps lobes of 0.3 mA and opposite sign. It is injected into both nets
 of the interface, with opposite signs for the differential mode and equal signs for the common
-mode, and leaves no net charge behind. A single lobe would shift the stage 2 bases by about
-5 mV, which relaxes over nanoseconds and moves the bias far enough to make the ring-down
-nonlinear. The response is the difference of the two nets for a differential kick and their
-mean for a common-mode kick.
+mode, and leaves no net charge behind. A single lobe would shift the stage 2 bases by about 5
+mV, which relaxes over nanoseconds and moves the bias far enough to make the ring-down
+nonlinear. The response is the difference of the two nets for a differential kick and their mean
+for a common-mode kick.
 
-The transient uses trapezoidal integration with a largest step of 0.25 ps. Gear integration
-adds numerical damping and would make a weak mode look better damped. On the lossless tank of
-the tests it reads a decay of 5.0 dB/ns with Gear and 0.05 dB/ns with the trapezoidal rule. A
-run takes about 2.5 minutes when the amplifier is stable and up to about 20 minutes when it
+The transient uses trapezoidal integration with a largest step of 0.25 ps. Gear integration adds
+numerical damping and would make a weak mode look better damped. On the lossless tank of the
+tests it reads a decay of 5.0 dB/ns with Gear and 0.05 dB/ns with the trapezoidal rule. A run
+takes about 2.5 minutes when the amplifier is stable and up to about 20 minutes when it
 oscillates.
 
 The bench writes ``modes.raw`` (an ngspice binary raw file) with the vectors ``response1`` to
@@ -102,9 +101,11 @@ frequency, and the RMS of what is left is the envelope.
 
 The least damped mode is what remains in the tail. The decay rate is therefore the slope of a
 straight line fitted to the envelope in dB, from the first window 20 dB below the peak to the
-last window above the floor. The floor is 80 dB below the peak but never below 1 nV, where the
-simulator's own noise starts (a few tens of picovolts at most in these runs). Three cases are
-handled apart:
+last window above the floor. The floor is 80 dB below the peak but never below 1 nV, which is
+well above the simulator's own noise (a few tens of picovolts at most in these runs). When the
+tail spans six windows or more, its later half is also fitted on its own and the slower of the
+two rates is kept, so that a weak growing mode under a large decaying one is not averaged away.
+Three cases are handled differently:
 
 - An envelope that falls neither 20 dB nor to the floor (a steady or growing oscillation) is
   fitted over the second half of the span. One that drops 20 dB only in its last windows is
@@ -114,10 +115,10 @@ handled apart:
 - A peak below 0.1 uV RMS means that the kick did not reach the node, and is an error.
 
 The ringing frequency comes from the zero crossings in the fitted windows, counting whole half
-periods between the first and the last crossing of each window. With the decay alpha in nepers
-a second and the ringing frequency f, the damping ratio is alpha / sqrt(alpha^2 + (2 pi f)^2).
-It is 1 for a decay without ringing, 0 for a steady oscillation and negative for a growing one.
-A mode of quality factor Q has a damping ratio of about 1 / (2 Q).
+periods between the first and the last crossing of each window. With the decay alpha in nepers a
+second and the ringing frequency f, the damping ratio is alpha / sqrt(alpha^2 + (2 pi f)^2). It
+is 1 for a decay without ringing, 0 for a steady oscillation and negative for a growing one. A
+mode of quality factor Q has a damping ratio of about 1 / (2 Q).
 
 ========================== ===== ==========================================================
 Figure                     Unit  Definition
@@ -137,22 +138,23 @@ failed, for a missing vector, a NaN, a drive with no pulse or with more than one
 falls inside the ring-down of another, a record that ends before a ring-down does, and a
 response that is too small to measure.
 
-The window length sets what the bench resolves. A mode that rings below about 40 GHz spends
-less than a period in a window and is partly taken out with the line, so its damping is read
-only roughly. A self-oscillation at any frequency still fails, because it grows to a large
-steady swing that no window removes (the 38 GHz supply oscillation below is an example). The
-stability factors of the cm bench cover the range down to 1 GHz.
+The window length sets what the bench resolves. A mode that rings below about 40 GHz spends less
+than a period in a window and is partly taken out with the line, so its damping is read only
+roughly. A self-oscillation at any frequency still fails, because it grows to a large steady
+swing that no window removes (the 38 GHz supply oscillation below is an example). The stability
+factors of the cm bench cover the range down to 1 GHz.
 
 The measurement is tested on damped sines of known decay from 60 to 250 GHz, on steady and
-growing sines, on pairs of kicks in both orders and on three RLC tanks simulated in ngspice
-with the bench's own kick (140 GHz with Q = 20, 60 GHz with Q = 5, and a lossless one).
+growing sines, on a weak growing sine under a large decaying one, on pairs of kicks in both
+orders and on three RLC tanks simulated in ngspice with the bench's own kick (140 GHz with
+Q = 20, 60 GHz with Q = 5, and a lossless one).
 
 Limit
 ~~~~~
 
 We propose a damping_min of at least 0.025, that is, no natural mode with a Q above 20, at codes
-0 and 15 at every corner. The networks are built from inductors with a Q of 10 at 140 GHz, and
-a resonance made of them has a Q of 10 at most before any loading. In a mode with a Q of 20 the
+0 and 15 at every corner. The networks are built from inductors with a Q of 10 at 140 GHz, and a
+resonance made of them has a Q of 10 at most before any loading. In a mode with a Q of 20 the
 transistors cancel half of that loss, so their negative resistance would have to double before
 the amplifier oscillates. This factor of 2 leaves room for the parasitics of the layout and the
 spread of the transistor models. At 140 GHz the limit corresponds to a decay of 191 dB/ns.
@@ -165,9 +167,9 @@ the drawn 3.4 pH in a copy of the stage (ff_cold, code 15, stand-in bias):
 Stage 2 boost damping_min worst kick ringing   kcm_min
 ============= =========== ========== ========= =========
 3.4 pH        0.058       4          183 GHz   37.7
-6 pH          0.043       10         191 GHz   7.91
+6 pH          0.042       10         190 GHz   7.91
 8 pH          0.013       4          187 GHz   -0.567
-10 pH         -0.00002    3          185 GHz   0.434
+10 pH         -0.00004    7          185 GHz   0.434
 ============= =========== ========== ========= =========
 
 At 10 pH stage 2 oscillates near 185 GHz and every kick reads a steady swing. At 8 pH the
@@ -178,9 +180,9 @@ Results
 -------
 
 The figures below come from schematic simulations with ``signoff sim``, one bench at one corner
-at a time, with the stand-in bias block made of ideal sources. The stand-in ignores T3 to T0,
-so codes 0 and 15 gave identical figures at every corner, and one row stands for both. The
-supply inductance is 0.
+at a time, with the stand-in bias block made of ideal sources. The stand-in ignores T3 to T0, so
+codes 0 and 15 gave identical figures at every corner, and one row stands for both. The supply
+inductance is 0.
 
 ======== ======= =========== ======= =========== =========== ========== ======= ============
 Corner   kdd_min deltadd_max kcm_min deltacm_max damping_min worst kick ringing decay_min
@@ -195,24 +197,24 @@ ff_cold  37.4    0.967       37.7    0.961       0.058       4          183 GHz 
 
 Every corner meets the locked rows and the proposed limit. K is least between 156 GHz (ss_hot)
 and 181 GHz (ff_cold), near the upper edge of the band, and the least damped modes ring at 120
-to 185 GHz at the input and the stage 1 collectors. The largest abs(Delta) is at the low end of the sweep,
-where the DC blocks make both port reflections approach 1, and it does not point to a mode.
-Note that the core has more gain out of band than in band (47 dB differential near 31 GHz at
-ff_cold, against 34 dB at 136 GHz), which is where the supply loop below closes.
+to 185 GHz at the input and the stage 1 collectors. The largest abs(Delta) is at the low end of
+the sweep, where the DC blocks make both port reflections approach 1, and it does not point to a
+mode. Note that the core has more gain out of band than in band (47 dB differential near 31 GHz
+at ff_cold, against 34 dB at 136 GHz), which is where the supply loop below closes.
 
 Supply wiring
 -------------
 
 All three stages return their collector feeds to the one VCC pin, and on the chip the wiring to
-the pad adds inductance in series. About 20 pH is already 18 ohm at 140 GHz, and the
-common-mode currents of both halves add in it. Both benches take the parameters ``lsup`` (an
-inductance between the supply source and VCC) and ``lgnd`` (one between the source and ground),
-both 0 by default. The source floats apart from these two paths, so ``lgnd`` simply adds to
-``lsup`` in the supply loop, and the ports keep ground as their reference. Runs with ``lgnd``
-gave the same figures as runs with the same ``lsup``.
+the pad adds inductance in series. About 20 pH is already 18 ohm at 140 GHz, and the common-mode
+currents of both halves add in it. Both benches take the parameters ``lsup`` (an inductance
+between the supply source and VCC) and ``lgnd`` (one between the source and ground), both 0 by
+default. The source floats apart from these two paths, so ``lgnd`` simply adds to ``lsup`` in
+the supply loop, and the ports keep ground as their reference. Runs with ``lgnd`` gave the same
+figures as runs with the same ``lsup``.
 
-At ff_cold and code 15 (schematic, stand-in bias), the differential figures do not move
-(kdd_min stays 37.4), but the common mode fails from a few picohenries on:
+At ff_cold and code 15 (schematic, stand-in bias), the differential figures do not move (kdd_min
+stays 37.4), but the common mode fails from a few picohenries on:
 
 ======= ======= =========== =========== ========== ======= =============
 lsup    kcm_min deltacm_max damping_min worst kick ringing decay_min
@@ -236,7 +238,8 @@ The largest supply inductance that passes both benches is 3 pH. The natural-mode
 passes up to 10 pH, where a common-mode mode near 38 GHz reads 0.025, just at the proposed limit
 (and below 40 GHz, where the bench reads damping only roughly). At 15 pH that mode is barely
 damped, and from 20 pH on the amplifier oscillates in common mode near 38 GHz, with a swing of
-about 0.1 V RMS at the stage 3 collectors. At tt, 20 pH gives a kcm_min of 0.50.
+about 0.1 V RMS at the stage 3 collectors. At tt (code 15), 20 pH gives a kcm_min of 0.50, but
+the amplifier does not oscillate there, and the least damping is 0.070 (kick 6, 44 GHz).
 
 The loop closes through the feed of the output network. With lsup at 20 pH and only that feed
 moved to a clean supply, kcm_min is back at 37.6. Moving only the ISMN1 feed, the ISMN2 feed or

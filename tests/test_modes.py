@@ -34,7 +34,7 @@ def doublet(time, at):
 
 
 def record(kicks, step=STEP, drift=0.0):
-    """Vectors of a run with one kick a row of kicks: (frequency, decay in dB/ns, amplitude).
+    """Vectors of a run with one kick for each (frequency, decay in dB/ns, amplitude) in kicks.
 
     A negative decay is a growing mode. drift adds a slow relaxation of that many volts after
     every kick, as a shifted bias would give.
