@@ -6,8 +6,8 @@
 .param first=0.5n spacing=1.5n
 
 * Each kick is a doublet of two 2 ps lobes of opposite sign, so it leaves no net charge behind.
-* A single lobe shifts the stage 2 base by about 5 mV, which relaxes over nanoseconds and
-* moves the bias far enough to make the ring-down nonlinear.
+* A single 1 mA lobe shifts the stage 2 bases by about 5 mV, which relaxes over nanoseconds
+* and moves the bias far enough to make the ring-down nonlinear.
 .subckt kick p n drive params: at=1n sign=-1 amp=0.3m
 vshape drive 0 pwl(0 0 {at} 0 {at+0.5p} 1 {at+2p} 1 {at+2.5p} -1 {at+4p} -1 {at+4.5p} 0)
 gp 0 p drive 0 {amp}

@@ -76,8 +76,8 @@ Kick Interface                        Nets         Mode
 
 A kick is a doublet of two 2 ps lobes of 0.3 mA and opposite sign. It is injected into both nets
 of the interface, with opposite signs for the differential mode and equal signs for the common
-mode, and leaves no net charge behind. A single lobe would shift the stage 2 bases by about 5
-mV, which relaxes over nanoseconds and moves the bias far enough to make the ring-down
+mode, and leaves no net charge behind. A single lobe of 1 mA shifts the stage 2 bases by about
+5 mV, which relaxes over nanoseconds and moves the bias far enough to make the ring-down
 nonlinear. The response is the difference of the two nets for a differential kick and their mean
 for a common-mode kick.
 
@@ -214,7 +214,7 @@ the supply loop, and the ports keep ground as their reference. Runs with ``lgnd`
 figures as runs with the same ``lsup``.
 
 At ff_cold and code 15 (schematic, stand-in bias), the differential figures do not move (kdd_min
-stays 37.4), but the common mode fails from a few picohenries on:
+stays 37.4), but the common mode fails from 4 pH on:
 
 ======= ======= =========== =========== ========== ======= =============
 lsup    kcm_min deltacm_max damping_min worst kick ringing decay_min
@@ -246,6 +246,7 @@ moved to a clean supply, kcm_min is back at 37.6. Moving only the ISMN1 feed, th
 the bias block instead leaves it at -1.94, -0.94 and -16.0. The last value shows that a bias
 block whose VCB does not follow VCC makes the loop worse (the stand-in sets VCB to 0.7 VCC),
 so the result must be repeated with the real pa_bias. The damped decoupling of each network is
-not enough at 30 to 40 GHz, where the common-mode gain is highest. A practical supply wiring is
-well above 3 pH, so the design needs a change here, for example a separate supply pad for the
-output stage, more damping on its feed, or less gain below the band.
+not enough at 30 to 40 GHz, where the common-mode gain is highest. The wiring from a pad to the
+stages is likely to be well above 3 pH, so the design needs a change here, for example a
+separate supply pad for the output stage, more damping on its feed, or less gain below the
+band.
