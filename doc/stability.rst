@@ -160,22 +160,6 @@ the amplifier oscillates. This factor of 2 leaves room for the parasitics of the
 spread of the transistor models. At 140 GHz the limit corresponds to a decay of 191 dB/ns.
 decay_min_db_per_ns is printed to show the time scale and has no limit of its own.
 
-To see that the bench fails when it should, the gm-boost inductors of stage 2 were raised from
-the drawn 3.4 pH in a copy of the stage (ff_cold, code 15, stand-in bias):
-
-============= =========== ========== ========= =========
-Stage 2 boost damping_min worst kick ringing   kcm_min
-============= =========== ========== ========= =========
-3.4 pH        0.058       4          183 GHz   37.7
-6 pH          0.042       10         190 GHz   7.91
-8 pH          0.013       4          187 GHz   -0.567
-10 pH         -0.00004    7          185 GHz   0.434
-============= =========== ========== ========= =========
-
-At 10 pH stage 2 oscillates near 185 GHz and every kick reads a steady swing. At 8 pH the
-amplifier is still stable but fails the proposed limit. In this case K drops below 1 as well,
-because the negative resistance of stage 2 is large enough to show at the core's ports.
-
 Results
 -------
 
