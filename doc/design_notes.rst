@@ -104,3 +104,26 @@ Figures are the half-circuit model's S21 at 140 GHz in dB (band gain is the leas
 narrow match, which costs the band at every corner and puts 45 to 54 dB at ff_cold. The
 18 dB spread between ss_hot and ff_cold is the real problem, and a bias for stages 1 and 2
 that rises with temperature is the next step.
+
+No operating point at ff_cold
+  With the transistor bias block in place, the DC operating point of the whole amplifier does
+  not converge at ff_cold (-40 C, 2.7 V). Gmin and source stepping fail, the transient
+  operating point stops with a too-small timestep, and the self-heating model reports a NaN
+  temperature. With a stand-in bias of ideal sources the same amplifier converged, and the bias
+  block alone converges at ff_cold. Every bench that starts from the operating point (sp, cm,
+  power, stress, modes and the trim bench's idle run) therefore gives no figure at ff_cold. The
+  cause is still open.
+
+Bias start-up is slow
+  Started from a supply ramp, the VCB generator takes 260 to 330 ns to settle (vcb_loop bench),
+  so a 40 ns idle transient from a ramp read every stage current as zero. The dc, power, stress
+  and trim benches start from the DC operating point instead, with the junctions at their
+  self-heated temperature, and the start-up itself is held by the row vcb_start.
+
+Common-mode loop through the supply wiring
+  With inductance in series with VCC, the common-mode currents of the output stage return
+  through the shared feed and reach stages 1 and 2. The cm bench's kcm_min falls below 1 from
+  4 pH at ff_cold, and from 20 pH the amplifier oscillates near 38 GHz, where the core has more
+  common-mode gain than in band (cm and modes benches, stand-in bias). The damped decoupling of
+  each network is not enough there. The output stage needs its own supply pad or more damping on
+  its feed, and until then the supply wiring must stay below 3 pH.

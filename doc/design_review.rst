@@ -50,21 +50,24 @@ Second reading
 == ======== ======================================== ============================================ ============================================
 #  Severity Failing case                             Fix                                          Covered by
 == ======== ======================================== ============================================ ============================================
-1  high     Drift, quantisation and three-sigma      Not fixed yet. The drift of IB3 with supply  trim bench at every corner; mismatch
-            tracking add up to 12.3 % against the    and temperature is held to about 1 % in the  samples run at tt only. Open in
-            8 % limit, and no run combines mismatch  bias design, and the trimmed mismatch rows   signoff/pending
-            with the corner drift.                   at the other corners are still to be added.
-2  high     K and abs(Delta) of the cascade can't    A natural-mode bench that kicks each         natural-mode bench (see stability notes),
-            show an oscillation between stages.      interstage interface in differential and     or open in signoff/pending
-                                                     common mode and reads the decay.
-3  medium   The VCB generator is a feedback loop     Loop bench with the stage decoupling and     VCB loop bench of pa_bias (phase margin,
-            whose stability nothing checks.          loads, sourcing and sinking 0.5 mA.          load step, start-up)
-4  medium   Gain change and model error pass on any  Both figures are absolute values, and the    tests of mudflat_pa.power; the model
-            large negative value.                    power bench fails when the output never      bench is not built yet
-                                                     reaches 5 dBm.
+1  high     Drift, quantisation and three-sigma      The bias block holds the drift of IB3 to     trim bench with 20 samples at tt (row
+            tracking add up to 12.3 % against the    0.46 % over supply and 0.06 % over           iq_trimmed_mismatch) and 5 samples at each
+            8 % limit, and no run combines mismatch  temperature (bias_dc bench), far inside the  outer corner (row iq_trimmed_mismatch_corners)
+            with the corner drift.                   6.5 % that the plan allowed.
+2  high     K and abs(Delta) of the cascade can't    A kick test at every interstage interface,   modes bench at codes 0 and 15, every corner
+            show an oscillation between stages.      differential and common mode, reading the    (row modes_damping). ngspice's pz analysis
+                                                     damping of the ring-down.                    gave spurious poles on this circuit
+3  medium   The VCB generator is a feedback loop     VCB loop bench with the stage decoupling     vcb_loop bench at every corner (rows vcb_pm,
+            whose stability nothing checks.          and loads, sourcing and sinking 0.5 mA.      vcb_shift_source, vcb_shift_sink, vcb_start)
+4  medium   Gain change and model error pass on any  The gain change is an absolute value and     tests of mudflat_pa.power. The model error
+            large negative value.                    the power bench fails when the output never  is not built yet and stands in
+                                                     reaches 5 dBm.                               signoff/pending
 5  medium   The 3-dB edges are undefined for a       The band is the contiguous range around      tests of mudflat_pa.sparams
             response with two peaks.                 140 GHz within 3 dB of the sweep's peak,
                                                      and a band that misses 140 GHz reads 0.
-6  medium   A shared VCC pin closes a common-mode    Damped decoupling and a series resistor on   cm and natural-mode benches with supply
-            loop through the supply wiring.          each network's feed.                         inductance (see stability notes)
+6  medium   A shared VCC pin closes a common-mode    Damped decoupling and a series resistor on   cm bench with 20 pH of supply wiring (row
+            loop through the supply wiring.          each network's feed. Not enough: the loop    kcm_min_supply_wiring), open in
+                                                     closes through the output network's feed     signoff/pending
+                                                     from 4 pH on, and the amplifier oscillates
+                                                     near 38 GHz at ff_cold from 20 pH.
 == ======== ======================================== ============================================ ============================================
