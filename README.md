@@ -18,7 +18,20 @@ at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations in ngspice 45 with the kit's models, in the CI
+rehearsal run of `signoff run signoff/mudflat_pa.toml` on a clean clone (2026-12-20). Nothing is
+extracted from a layout yet, and the behavioural model is not built yet. Code 8 unless noted.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 at 140 GHz, dB | >= 17 | 26.5 | 15.2 | 24.2 | no op | 27.6 |
+| 3-dB band, GHz | covers 125 to 155 | 106.6 to 173.7 | 63.3 to 152.7 | 89.0 to 164.9 | no op | 133.1 to 183.3 |
+| least K, codes 0 and 15 | > 1 | 883 | 5829 | 1461 | no op | 513 |
+| greatest abs(Delta) | < 1 | 0.84 | 0.84 | 0.84 | no op | 0.84 |
+| common-mode K, codes 0 and 15 | > 1 | 116 | 451 | 169 | no op | 76 |
+| common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | no op | 0.96 |
+POWER_ROWS
+
 
 ## Ports
 
