@@ -127,3 +127,10 @@ Common-mode loop through the supply wiring
   common-mode gain than in band (cm and modes benches, stand-in bias). The damped decoupling of
   each network is not enough there. The output stage needs its own supply pad or more damping on
   its feed, and until then the supply wiring must stay below 3 pH.
+
+Stress run length
+  At full drive the whole amplifier takes about 20 s of CPU for each nanosecond of transient, so
+  the stress bench drives 0 dBm for 4 ns only. The peak voltages settle within a few periods, but
+  the junctions do not (thermal time constant near 5 ns), so tj_rise_max_k reads the rise after
+  4 ns of drive and is low. The settled rise under drive is still to be measured in a longer run
+  outside CI.

@@ -51,7 +51,7 @@ Second reading
 #  Severity Failing case                             Fix                                          Covered by
 == ======== ======================================== ============================================ ============================================
 1  high     Drift, quantisation and three-sigma      The bias block holds the drift of IB3 to     trim bench with 20 samples at tt (row
-            tracking add up to 12.3 % against the    0.46 % over supply and 0.06 % over           iq_trimmed_mismatch) and 5 samples at each
+            tracking add up to 12.3 % against the    0.46 % over supply and 0.06 % over           iq_trimmed_mismatch) and 2 samples at each
             8 % limit, and no run combines mismatch  temperature (bias_dc bench), far inside the  outer corner (row iq_trimmed_mismatch_corners)
             with the corner drift.                   6.5 % that the plan allowed.
 2  high     K and abs(Delta) of the cascade can't    A kick test at every interstage interface,   modes bench at codes 0 and 15, every corner
