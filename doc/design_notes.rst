@@ -112,7 +112,16 @@ No operating point at ff_cold
   temperature. With a stand-in bias of ideal sources the same amplifier converged, and the bias
   block alone converges at ff_cold. Every bench that starts from the operating point (sp, cm,
   power, stress, modes and the trim bench's idle run) therefore gives no figure at ff_cold. The
-  cause is still open.
+  same happens in some mismatch samples at tt. The circuit has one DC solution: a 500 ns
+  power-up from 2 % of the supply settles at the stand-in's point (IB3 node 1.817 V, 82.8 mA),
+  and .nodeset values taken from it give the operating point in under a second. What fails is
+  ngspice's search. During gmin stepping the large node conductances hold the gates of the IB
+  output devices near ground, the IB outputs then push the reference arrays far past their knee
+  (a stage 3 reference rises 128 K at 24 mA and 427 K at 48 mA), and the search breaks when the
+  gates come back. With self-heating off in any one unit group of the stage 3 reference the
+  operating point converges. The fix is a current limit on each IB output that holds while its
+  loop is out of regulation. A first limiter converged at ff_cold but lost the operating point at
+  ss_hot and ss_cold, so it is not in the cells.
 
 Bias start-up is slow
   Started from a supply ramp, the VCB generator takes 260 to 330 ns to settle (vcb_loop bench),
