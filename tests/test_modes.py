@@ -1,10 +1,10 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from ngspice_deck import run_deck
 
 from mudflat_pa.modes import damping_ratio, kick_span, modes_figures, ring_down
 from mudflat_pa.post import main
@@ -257,11 +257,7 @@ def test_garbled_raw_file_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.fixture(scope="module")
 def tanks(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    folder = tmp_path_factory.mktemp("modes")
-    shutil.copy(TANKS, folder / "deck.cir")
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True, timeout=300)
-    return folder
+    return run_deck(tmp_path_factory, TANKS, "modes")
 
 
 def test_tanks_through_ngspice(tanks, monkeypatch, capsys):

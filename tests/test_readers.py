@@ -1,10 +1,10 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from ngspice_deck import run_deck
 
 from mudflat_pa.power import power_figures
 from mudflat_pa.readers import MeasurementError, read_raw
@@ -15,11 +15,7 @@ DECK = ROOT / "tests" / "cases" / "power_vectors.cir"
 
 @pytest.fixture(scope="module")
 def run(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    folder = tmp_path_factory.mktemp("power")
-    shutil.copy(DECK, folder / "deck.cir")
-    subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, check=True, capture_output=True, timeout=300)
-    return folder
+    return run_deck(tmp_path_factory, DECK, "power")
 
 
 def test_vectors_by_name(run):
