@@ -30,7 +30,24 @@ extracted from a layout yet, and the behavioural model is not built yet. Code 8 
 | greatest abs(Delta) | < 1 | 0.84 | 0.84 | 0.84 | no op | 0.84 |
 | common-mode K, codes 0 and 15 | > 1 | 116 | 451 | 169 | no op | 76 |
 | common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | no op | 0.96 |
+| output-stage current after the 27 C trim, mA | 33.12 to 38.88 | 35.5 (code 7) | 36.4 (code 8) | 36.4 (code 8) | no op | 36.7 (code 8) |
+| the same, 20 mismatch samples at tt, mA | 33.12 to 38.88 | 33.3 to 39.3 in the 13 samples whose operating point converged | | | | |
+| untrimmed spread, 13 samples at tt | sigma/mean <= 2.67 % (stretch) | 5.7 % | | | | |
+| untrimmed output-stage current, mA | stretch | 36.5 | 36.4 | 36.4 | no op | 36.7 |
+| replica ratio IREP / Iq | | 0.1250 | 0.1250 | 0.1250 | no op | 0.1252 |
+| DC power at 2.5 V, mW | <= 300 | 208 | | | | |
+| stage currents, mA | | 12.1, 20.0, 36.5 | | | | |
+| peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (1) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | no op | 3.09 and 1.05 |
+| largest junction rise at 2.7 V, 0 dBm in, K (1) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | no op | 33.2 |
 POWER_ROWS
+
+(1) From the rehearsal's stress bench with 10 ns of drive. The committed bench drives 4 ns to
+keep CI short, so its junction rise reads lower.
+
+"no op" marks a corner where the operating point of the whole amplifier does not converge yet
+(see doc/design_notes.rst). Every row that is not met stands in `signoff/pending` with its
+reason. The bias block's own figures are in doc/bias.rst and the stability benches' in
+doc/stability.rst.
 
 
 ## Ports
