@@ -17,13 +17,12 @@ rt0 t0 0 1k
 * stepped 140 GHz source behind 50 ohm, env is its open-circuit amplitude
 .param tw=2n th=15n tr=0.1n
 .param a1={sqrt(8*50*1e-3*pwr(10,-40/10))}
-.param a2={sqrt(8*50*1e-3*pwr(10,-24/10))}
-.param a3={sqrt(8*50*1e-3*pwr(10,-17/10))}
-.param a4={sqrt(8*50*1e-3*pwr(10,-11/10))}
-.param a5={sqrt(8*50*1e-3*pwr(10,-5/10))}
+.param a2={sqrt(8*50*1e-3*pwr(10,-21/10))}
+.param a3={sqrt(8*50*1e-3*pwr(10,-13/10))}
+.param a4={sqrt(8*50*1e-3*pwr(10,-5/10))}
 venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tw+th} {a1}
 + {tw+1*th+tr} {a2} {tw+2*th} {a2} {tw+2*th+tr} {a3} {tw+3*th} {a3}
-+ {tw+3*th+tr} {a4} {tw+4*th} {a4} {tw+4*th+tr} {a5} {tw+5*th} {a5})
++ {tw+3*th+tr} {a4} {tw+4*th} {a4})
 bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
 rsrc src rfin 50
 
@@ -37,7 +36,7 @@ rln rfoutn 0 50
 set num_threads=1
 set filetype=binary
 save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
-tran 0.7p 77n 0 0.7p
+tran 0.7p 62n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)
