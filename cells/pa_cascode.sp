@@ -1,7 +1,7 @@
 * Stages 1 and 2: pseudo-differential cascode with gm-boosted common-base devices, 4 and 7 units a half
 .subckt pa_cascode4 inp inn outp outn vcc vcb ib gnd
 * common-emitter units
-xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, half the card's knee
+xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
 xcep2 midp inp gnd gnd npn13G2 Nx=1
 xcep3 midp inp gnd gnd npn13G2 Nx=1
 xcep4 midp inp gnd gnd npn13G2 Nx=1
@@ -56,7 +56,7 @@ xwbn cbbn gnd cparasitic c=4f
 .subckt pa_cascode7 inp inn outp outn vcc vcb ib gnd
 
 * common-emitter units
-xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, half the card's knee
+xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
 xcep2 midp inp gnd gnd npn13G2 Nx=1
 xcep3 midp inp gnd gnd npn13G2 Nx=1
 xcep4 midp inp gnd gnd npn13G2 Nx=1
