@@ -39,10 +39,16 @@ extracted from a layout yet, and the behavioural model is not built yet. Code 8 
 | stage currents, mA | | 12.1, 20.0, 36.5 | | | | |
 | peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (1) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | no op | 3.09 and 1.05 |
 | largest junction rise at 2.7 V, 0 dBm in, K (1) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | no op | 33.2 |
-POWER_ROWS
+| 140 GHz gain from the power sweep, small signal, dB (2) | >= 17 at tt | not yet measured | | | | |
 
 (1) From the rehearsal's stress bench with 10 ns of drive. The committed bench drives 4 ns to
 keep CI short, so its junction rise reads lower.
+
+(2) The power sweep with the transistor bias block takes more than 40 minutes of CPU at tt, and
+no run of it finished in the session that wrote this table. With a stand-in bias of ideal
+sources and a looser simulator tolerance, the same sweep read 22.7 dB of small-signal gain,
+9.4 dBm OP1dB, 11.5 dBm Psat and 4.4 % PAE at tt (signoff sim, schematic). S21 at 140 GHz is
+26.5 dB with the transistor bias.
 
 "no op" marks a corner where the operating point of the whole amplifier does not converge yet
 (see doc/design_notes.rst). Every row that is not met stands in `signoff/pending` with its
