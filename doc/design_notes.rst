@@ -143,3 +143,14 @@ Stress run length
   the junctions do not (thermal time constant near 5 ns), so tj_rise_max_k reads the rise after
   4 ns of drive and is low. The settled rise under drive is still to be measured in a longer run
   outside CI.
+
+Power sweep refused at tt
+  With the transistor bias the first CI run of the power bench printed no figures at tt, so
+  gain_typical_tran had no value. The sweep started at -40 dBm, only 21.9 dB below the input
+  1-dB point of -18.1 dBm, and the measurement refuses a small-signal level less than 25 dB
+  below it. The gain with the transistor bias is 3 dB above the stand-in's, which moved the
+  1-dB point down. The lowest level is now -45 dBm. Because it leaves the bias where it was,
+  it is held 5 ns instead of 15 ns. The signoff sim run of the power bench at tt then took
+  36 minutes (the 0 dBm-class levels step at about 0.2 ps and take close to a minute of CPU a
+  nanosecond), so the sweep keeps four levels, with the gain interpolated linearly in input
+  power between them (Measurements, section Power sweep).

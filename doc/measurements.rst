@@ -106,7 +106,7 @@ and the DC power is the time mean of vsup x ivcc over the same window.
 Figure              Unit Definition
 =================== ==== ========================================================================
 gain_ss_db          dB   transducer gain Pout / Pavs of the lowest level
-gain_change_5dbm_db dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated on Pout in dBm
+gain_change_5dbm_db dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated as below
 op1db_dbm           dBm  output power where the gain is 1 dB below gain_ss_db
 psat_dbm            dBm  largest Pout of all levels
 pae_op1db_pct       %    (Pout - Pavs) / PDC x 100 at the 1-dB point
@@ -115,11 +115,23 @@ level_k_pout_dbm    dBm  output power of level k
 level_k_gain_db     dB   gain of level k
 =================== ==== ========================================================================
 
+The bench has only four levels (-45, -19, -13 and -7 dBm), because every nanosecond at full
+drive costs close to a minute of CPU. Between two levels the gain in dB is taken as linear in
+the available input power in watts, and so is the DC power. This is exact for third-order
+compression, where the gain falls in proportion to the drive, so a level in the linear region
+and one in early compression bracket 5 dBm output correctly. Interpolating in dBm instead overstates the gain change
+there. For example, levels that give -17 and 9.5 dBm output, the upper one 1.5 dB compressed,
+read 1.25 dB at 5 dBm in dBm, against 0.41 dB for third-order compression. Where the gain curve bends faster, as between a
+compressed and a saturated level, the straight line lies above the curve and the 1-dB point
+reads low.
+
 The 1-dB point lies between the first level whose gain is at least 1 dB below gain_ss_db and
-the level before it. Input power in dBm, gain in dB and DC power are interpolated linearly
-between those two levels, and OP1dB and the PAE follow from them. The lowest level's input
-must be at least 25 dB below the input 1-dB point for gain_ss_db to count as a small-signal gain.
-A sweep that never compresses by 1 dB, or in which no level reaches 5 dBm output, is an error.
+the level before it, and OP1dB and the PAE follow from it. The gain at 5 dBm output lies
+between the first level that reaches 5 dBm and the level before it, and the input that gives
+5 dBm there is found by bisection. The lowest level's input must be at least 25 dB below the
+input 1-dB point for gain_ss_db to count as a small-signal gain, and its output must stay
+below 5 dBm. A sweep that never compresses by 1 dB, or in which no level reaches 5 dBm output,
+is an error.
 
 The frequency, the load, the window and the thresholds are named once at the top of
 ``mudflat_pa.power``.

@@ -153,15 +153,38 @@ def measure_levels(vectors, frequency=FREQUENCY_HZ, load_ohm=LOAD_OHM, window=WI
     return np.array(pavs), np.array(pout), np.array(pdc)
 
 
+def gain_between(pavs, gain_db, k, pin_w):
+    """Gain at available input pin_w between levels k - 1 and k.
+
+    The gain in dB is taken as linear in input power between two levels. That is exact for the
+    third-order compression of a weakly saturating stage, so a sparse sweep reads true.
+    """
+    fraction = (pin_w - pavs[k - 1]) / (pavs[k] - pavs[k - 1])
+    return gain_db[k - 1] + fraction * (gain_db[k] - gain_db[k - 1])
+
+
+def input_for_output(pavs, gain_db, k, pout_w, steps=60):
+    """Available input between levels k - 1 and k that gives pout_w, by bisection."""
+    low, high = pavs[k - 1], pavs[k]
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if middle * 10 ** (gain_between(pavs, gain_db, k, middle) / 10) < pout_w:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRESSION_DB,
                   gain_change_pout_dbm=GAIN_CHANGE_POUT_DBM):
     """Summary figures from the levels, lowest level first."""
+    pavs, pout, pdc = (np.asarray(values, dtype=float) for values in (pavs, pout, pdc))
     pin_dbm = dbm(pavs)
     pout_dbm = dbm(pout)
     gain_db = pout_dbm - pin_dbm
     gain_ss = gain_db[0]
 
-    # 1-dB compression
+    # 1-dB compression: the first level at least 1 dB down, back to the level below it
     target = gain_ss - compression_db
     compressed = np.nonzero(gain_db <= target)[0]
     if len(compressed) == 0:
@@ -169,7 +192,8 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
                                f"{gain_ss:.3f} dB (least {gain_db.min():.3f} dB)")
     k = compressed[0]
     fraction = (gain_db[k - 1] - target) / (gain_db[k - 1] - gain_db[k])
-    pin_1db = pin_dbm[k - 1] + fraction * (pin_dbm[k] - pin_dbm[k - 1])
+    pin_1db_w = pavs[k - 1] + fraction * (pavs[k] - pavs[k - 1])
+    pin_1db = float(dbm(pin_1db_w))
     op1db = pin_1db + target
     pdc_1db = pdc[k - 1] + fraction * (pdc[k] - pdc[k - 1])
     pae_1db = 100 * (10 ** (op1db / 10) - 10 ** (pin_1db / 10)) * 1e-3 / pdc_1db
@@ -179,17 +203,15 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
                                f"below the input 1-dB point {pin_1db:.2f} dBm")
 
     # gain at the given output power
-    reached = np.nonzero(pout_dbm >= gain_change_pout_dbm)[0]
+    target_w = 1e-3 * 10 ** (gain_change_pout_dbm / 10)
+    reached = np.nonzero(pout >= target_w)[0]
     if len(reached) == 0:
         raise MeasurementError(f"no level reaches {gain_change_pout_dbm:g} dBm output "
                                f"(largest {pout_dbm.max():.2f} dBm)")
     k = reached[0]
     if k == 0:
-        if pout_dbm[0] > gain_change_pout_dbm:
-            raise MeasurementError(f"lowest level already gives {pout_dbm[0]:.2f} dBm output")
-        gain_at = gain_db[0]
-    else:
-        gain_at = np.interp(gain_change_pout_dbm, pout_dbm[k - 1:k + 1], gain_db[k - 1:k + 1])
+        raise MeasurementError(f"lowest level already gives {pout_dbm[0]:.2f} dBm output")
+    gain_at = gain_between(pavs, gain_db, k, input_for_output(pavs, gain_db, k, target_w))
 
     return {
         "gain_ss_db": float(gain_ss),

@@ -17,13 +17,18 @@ from sweep import SPICEINIT  # noqa: E402
 CELLS = ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_cascode.sp",
          "cells/pa_stage3.sp", "cells/pa_bias.sp", "cells/ismn1.sp", "cells/ismn2.sp", "cells/omn.sp"]
 HOLD_NS = 25
-LEVELS = 3
+BENCH_HOLD_NS = 15
 
 
 def deck(corner, kit):
     text = (ROOT / "benches" / "power.sp").read_text()
-    text = text.replace(".param tw=2n th=15n", f".param tw=2n th={HOLD_NS}n")
-    text = re.sub(r"tran 0\.7p \d+n", f"tran 0.7p {2 + LEVELS * HOLD_NS}n", text)
+    bench_hold = f"th={BENCH_HOLD_NS}n"
+    if bench_hold not in text:
+        raise SystemExit(f"hold_check: the power bench no longer holds {bench_hold}")
+    text = text.replace(bench_hold, f"th={HOLD_NS}n")
+    text, count = re.subn(r"tran 0\.7p [\d.]+n", f"tran 0.7p {0.5 + 5 + 3 * HOLD_NS}n", text)
+    if count != 1:
+        raise SystemExit("hold_check: no tran line found in the power bench")
     text = text.replace(".include cells/", f".include {ROOT}/cells/")
     includes = "\n".join(f".include {ROOT}/{cell}" for cell in CELLS)
     return header(corner, str(kit / "libs.tech/ngspice/models")) + "\n" + includes + "\n" + text.split("\n", 1)[1]
@@ -32,15 +37,18 @@ def deck(corner, kit):
 def gain_at_5dbm(vectors, hold):
     time, env, vout = vectors["time"], vectors["env"], vectors["vout"]
     pin, pout = [], []
-    for start, stop, amplitude in power.find_levels(time, env)[:LEVELS]:
-        read = start + hold
+    # the small-signal level is short in both runs, so it is read at its end
+    for number, (start, stop, amplitude) in enumerate(power.find_levels(time, env)):
+        read = stop if number == 0 else start + hold
         phasor = power.fundamental(time, vout, read)
         pin.append(power.dbm(power.available_power(amplitude)))
         pout.append(power.dbm(abs(phasor) ** 2 / (2 * power.LOAD_OHM)))
     gain = np.array(pout) - np.array(pin)
-    if not pout[0] < 5 < pout[-1]:
+    reached = [number for number, out in enumerate(pout) if out >= 5]
+    if not reached or reached[0] == 0:
         raise SystemExit(f"hold_check: the levels do not bracket 5 dBm ({pout})")
-    return float(np.interp(5.0, pout, gain)), float(gain[0])
+    k = reached[0]
+    return float(np.interp(5.0, pout[k - 1:k + 1], gain[k - 1:k + 1])), float(gain[0])
 
 
 def main(corner):
@@ -53,7 +61,7 @@ def main(corner):
     if result.returncode != 0 or not (work / "power.raw").exists():
         raise SystemExit(f"hold_check: ngspice failed at {corner}, see {work}")
     vectors = readers.read_raw(work / "power.raw")
-    short, small_short = gain_at_5dbm(vectors, 15e-9 - 0.1e-9)
+    short, small_short = gain_at_5dbm(vectors, BENCH_HOLD_NS * 1e-9 - 0.1e-9)
     long, small_long = gain_at_5dbm(vectors, HOLD_NS * 1e-9 - 0.1e-9)
     line = (f"{corner}: gain at 5 dBm output {short:.3f} dB after 15 ns, {long:.3f} dB after {HOLD_NS} ns, "
             f"difference {abs(short - long):.3f} dB; small-signal gain {small_short:.3f} / {small_long:.3f} dB")

@@ -166,15 +166,51 @@ def sweep(pins, gain, pdc=None):
     return pavs, pout, pdc
 
 
+def third_order(pin):
+    # 20 dB, falling 1 dB for every 31.62 uW of input: 1 dB down at -15 dBm in, 4 dBm out
+    return 20 - 10 ** ((pin + 15) / 10)
+
+
+def third_order_gain_at(pout_dbm):
+    # the same curve solved for the output by bisection, independent of the package
+    low, high = -60.0, 0.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if middle + third_order(middle) < pout_dbm:
+            low = middle
+        else:
+            high = middle
+    return third_order(low)
+
+
+SPARSE = np.array([-45.0, -19.0, -7.0])
+
+
+def sparse_pdc(pins):
+    return 0.3 + 2 * 1e-3 * 10 ** (np.asarray(pins) / 10)
+
+
 def test_known_compression_curve():
+    # three levels, as the bench steps them; the curve is exact for the interpolation
+    pavs, pout, _ = sweep(SPARSE, third_order)
+    figures = sweep_figures(pavs, pout, sparse_pdc(SPARSE))
+    assert figures["gain_ss_db"] == pytest.approx(third_order(-45), abs=1e-9)
+    pin_1db = -15 + 10 * np.log10(1 + 10 ** -3)
+    assert figures["op1db_dbm"] == pytest.approx(pin_1db + third_order(-45) - 1, abs=1e-6)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(third_order(-45) - third_order_gain_at(5), abs=1e-6)
+    assert figures["psat_dbm"] == pytest.approx(-7 + third_order(-7), abs=1e-9)
+    op1db = pin_1db + third_order(-45) - 1
+    pdc = sparse_pdc(pin_1db)
+    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** (op1db / 10) - 10 ** (pin_1db / 10)) * 1e-3 / pdc,
+                                                     rel=1e-6)
+
+
+def test_dense_piecewise_curve():
     # 1 dB down at -16 dBm in, 3 dBm out; 5 dBm out at -13.33 dBm in, 1.667 dB down
-    figures = sweep_figures(*sweep(np.arange(-44, -4, 3), gain_compressing))
+    figures = sweep_figures(*sweep(np.arange(-44, -4, 1), gain_compressing))
     assert figures["gain_ss_db"] == pytest.approx(20, abs=1e-9)
-    assert figures["op1db_dbm"] == pytest.approx(3, abs=1e-9)
-    assert figures["gain_change_5dbm_db"] == pytest.approx(5 / 3, abs=1e-9)
-    assert figures["psat_dbm"] == pytest.approx(-5 + 20 - 0.25 * 15, abs=1e-9)
-    pdc = 2.5 * (0.1 + 0.001 * 34)
-    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** 0.3 - 10 ** -1.6) * 1e-3 / pdc, rel=1e-9)
+    assert figures["op1db_dbm"] == pytest.approx(3, abs=0.01)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(5 / 3, abs=0.01)
 
 
 def test_gain_drop_prints_as_a_positive_change():
@@ -182,16 +218,16 @@ def test_gain_drop_prints_as_a_positive_change():
     def gain(pin):
         return np.where(pin <= -30, 20.0, np.where(pin <= -20, 20 + 0.05 * (pin + 30), 20.5 - 0.5 * (pin + 20)))
     figures = sweep_figures(*sweep(np.arange(-60, 0), gain))
-    assert figures["gain_change_5dbm_db"] == pytest.approx(4, abs=1e-9)
-    assert figures["op1db_dbm"] == pytest.approx(-17 + 19, abs=1e-9)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(4, abs=0.01)
+    assert figures["op1db_dbm"] == pytest.approx(-17 + 19, abs=0.01)
 
 
 def test_gain_rise_at_5dbm_also_prints_positive():
     def gain(pin):
         return np.where(pin <= -30, 20.0, np.where(pin <= -10, 20 + 0.1 * (pin + 30), 22 - (pin + 10)))
     figures = sweep_figures(*sweep(np.arange(-44, -1), gain))
-    assert figures["gain_change_5dbm_db"] == pytest.approx(20 + 0.1 * (-18 / 1.1 + 30) - 20, abs=1e-9)
-    assert figures["op1db_dbm"] == pytest.approx(12, abs=1e-9)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(20 + 0.1 * (-18 / 1.1 + 30) - 20, abs=0.01)
+    assert figures["op1db_dbm"] == pytest.approx(12, abs=0.01)
 
 
 def test_psat_is_the_largest_level_not_the_last():
@@ -216,6 +252,12 @@ def test_rapp_curve_one_db_point():
 def test_small_signal_level_too_close_to_compression_is_refused():
     with pytest.raises(MeasurementError, match="25 dB"):
         sweep_figures(*sweep(np.arange(-38, -4, 3), gain_compressing))
+
+
+def test_lowest_level_above_5dbm_is_refused():
+    # 52 dB of gain puts -45 dBm in at 7 dBm out
+    with pytest.raises(MeasurementError, match="already gives 7.00 dBm"):
+        sweep_figures(*sweep(np.array([-45.0, -10.0, 0.0]), lambda pin: np.where(pin < -15, 52.0, 45.0)))
 
 
 def test_sweep_without_compression_is_refused():
@@ -253,14 +295,20 @@ PINS = np.arange(-44, -4, 3)
 
 
 def test_figures_from_a_waveform():
-    figures = power_figures(waveform(PINS, gain_compressing))
+    pins = np.array([-45.0, -25.0, -19.0, -13.0, -7.0])
+    figures = power_figures(waveform(pins, third_order))
+    pin_1db = -15 + 10 * np.log10(1 + 10 ** -3)
+    op1db = pin_1db + third_order(-45) - 1
     assert figures["gain_ss_db"] == pytest.approx(20, abs=0.01)
-    assert figures["op1db_dbm"] == pytest.approx(3, abs=0.01)
-    assert figures["gain_change_5dbm_db"] == pytest.approx(5 / 3, abs=0.01)
-    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** 0.3 - 10 ** -1.6) / 335, rel=0.005)
-    for number, pin in enumerate(PINS, start=1):
+    assert figures["op1db_dbm"] == pytest.approx(op1db, abs=0.01)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(third_order(-45) - third_order_gain_at(5), abs=0.01)
+    # the supply current is linear in input dBm, so the interpolated DC power sits within 1 %
+    pdc = 2.5 * (0.1 + 0.001 * (pin_1db + 50))
+    assert figures["pae_op1db_pct"] == pytest.approx(100 * (10 ** (op1db / 10) - 10 ** (pin_1db / 10)) * 1e-3 / pdc,
+                                                     rel=0.01)
+    for number, pin in enumerate(pins, start=1):
         assert figures[f"level_{number}_pin_dbm"] == pytest.approx(pin, abs=1e-9)
-        assert figures[f"level_{number}_gain_db"] == pytest.approx(gain_compressing(pin), abs=0.01)
+        assert figures[f"level_{number}_gain_db"] == pytest.approx(third_order(pin), abs=0.01)
 
 
 def test_levels_give_dc_power():
