@@ -51,7 +51,7 @@ Output currents
 ---------------
 
 The outputs feed nodes at about two VBE plus 80 mV, up to 2.05 V at the slow cold corner
-with a 2.3 V supply, so an output PMOS may have only 0.25 V across it. A plain hv PMOS
+with a 2.3 V supply, so an output may have only 0.25 V to work with. A plain hv PMOS
 mirror cannot hold 1 % there. We simulated one at ss_cold carrying 3 mA. Against its
 current at 0.5 V, a 1.6 mm x 0.45 um device lost 4.4 % at 0.25 V and even a 6.4 mm x 1 um
 device lost 0.9 %.
@@ -61,11 +61,21 @@ output's copy of the trim current. The output device has the same finger (5 um x
 and the same gate, with 150, 143 or 300 fingers, so it carries 15, 14.3 or 30 times the
 replica current. A folded-cascode amplifier drives the common gate so that the replica's
 drain sits at the output voltage. Both devices then see the same Vds, and the ratio holds
-whether they are saturated or near the triode region. The amplifier has an NMOS input
-pair because its inputs sit between 1.5 and 2.05 V. Its top devices get the 0.35 V drop
-of the PMOS cascode bias resistor, and its output swings from about 0.2 V to within about
-0.45 V of VCC. That covers the gate voltages we see, from 1.3 V (ss_cold, output at
-2.05 V) to 2.0 V (ff_hot, output at 1.5 V).
+whether they are saturated or near the triode region.
+
+Every finger of the replica and of the output device has the same source resistance, so the
+degeneration leaves the ratio alone. The replica's source resistor is one rppd of
+1 um x 3 um (0.84 kohm), and each output has 15, 14.3 or 30 of them in parallel. They drop
+85 mV at code 8 and 100 mV at code 15 at tt, and up to 110 mV at ss_cold, which leaves the
+output device about 0.14 V there with its node at 2.05 V. The resistors bound the current
+that an output can push while its gate is held low, which the operating-point search of the
+whole amplifier needs (design notes, "No operating point at ff_cold").
+
+The amplifier has an NMOS input pair because its inputs sit between 1.5 and 2.05 V. Its top
+devices get the 0.35 V drop of the PMOS cascode bias resistor, and its output swings from
+about 0.2 V to within about 0.45 V of VCC. That covers the gate voltages we see, from 1.3 V
+(ss_cold, output at 2.05 V) to 2.0 V (ff_hot, output at 1.5 V). With the source resistors
+the gate sat at 1.14 V at ss_cold and code 15 in the whole amplifier (IB3 node at 1.98 V).
 
 The replica drain is a high-impedance node, so a 10 kohm resistor from it to the output
 sets the loop's second pole. Its error current is the amplifier's offset over 10 kohm,
@@ -138,6 +148,9 @@ Device sizes
    * - xmout1, 2, 3
      - 150, 143, 300 fingers
      - 15, 14.3 and 30 times the replica
+   * - xrdegrep1 to 3, xrdegout1 to 3
+     - rppd 1 um x 3 um, one for a replica, 15, 14.3 or 30 in parallel for an output
+     - equal source resistance per finger, bounds the current with the gate low
    * - xriso1 to 3
      - rppd 1 um x 38 um, 10 kohm
      - second pole of the output loop
@@ -289,7 +302,7 @@ Currents and VCB at code 8, from ``bias_dc``:
    * - ss_cold
      - 1.520
      - 1.449
-     - 3.040
+     - 3.039
      - 1.886
      - 1.890
      - 3.26
@@ -326,31 +339,31 @@ Limits and worst values, codes 0, 8 and 15:
      - ff_hot
    * - worst of ib1/2/3_compliance_pct (bias_dc)
      - 1
-     - 0.016
+     - 0.017
      - 0.055
-     - 0.029
-     - 0.016
+     - 0.031
+     - 0.015
      - 0.013
    * - dac_error_pct (bias_dc)
      - 1
      - 0.057
      - 0.047
-     - 0.038
-     - 0.068
+     - 0.037
+     - 0.067
      - 0.090
    * - ib3_vdd_drift_pct (bias_dc)
      - aim 1
-     - 0.455
-     - 0.455
-     - 0.456
      - 0.457
+     - 0.455
+     - 0.458
+     - 0.460
      - 0.463
    * - ib3_temp_drift_pct (bias_dc)
      - aim 1
-     - 0.062
+     - 0.058
      - 0.055
-     - 0.055
-     - 0.076
+     - 0.054
+     - 0.071
      - 0.076
    * - vcb_shift_source_mv (vcb_loop)
      - 30
@@ -368,10 +381,10 @@ Limits and worst values, codes 0, 8 and 15:
      - 0.71
    * - vcb_pm_deg (vcb_loop)
      - 45 min
-     - 73.9
+     - 74.0
      - 75.9
      - 74.7
-     - 72.1
+     - 72.2
      - 73.5
    * - vcb_vdd_shift_mv (vcb_loop)
      - 20
@@ -382,10 +395,10 @@ Limits and worst values, codes 0, 8 and 15:
      - 3.8
    * - vcb_start_ns (vcb_loop)
      -
-     - 296
+     - 286
      - 311
-     - 333
-     - 275
+     - 322
+     - 267
      - 267
    * - vcb_settle_ns (vcb_loop)
      -
@@ -409,9 +422,10 @@ Limits and worst values, codes 0, 8 and 15:
      - 17.7
      - 17.7
 
-Every limit holds at every corner and code. Most of the IB3 supply drift is the
-reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA. Without it, the same run at
-tt gave 0.05 % for supply and 0.03 % for temperature.
+Every limit holds at every corner and code. The ss_hot and ff_hot columns were simulated
+before the outputs had their source resistors, and the other three columns with them. Most
+of the IB3 supply drift is the reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA.
+Without it, the same run at tt gave 0.05 % for supply and 0.03 % for temperature.
 
 Open points
 -----------

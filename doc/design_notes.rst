@@ -106,22 +106,42 @@ narrow match, which costs the band at every corner and puts 45 to 54 dB at ff_co
 that rises with temperature is the next step.
 
 No operating point at ff_cold
-  With the transistor bias block in place, the DC operating point of the whole amplifier does
-  not converge at ff_cold (-40 C, 2.7 V). Gmin and source stepping fail, the transient
-  operating point stops with a too-small timestep, and the self-heating model reports a NaN
-  temperature. With a stand-in bias of ideal sources the same amplifier converged, and the bias
-  block alone converges at ff_cold. Every bench that starts from the operating point (sp, cm,
-  power, stress, modes and the trim bench's idle run) therefore gives no figure at ff_cold. The
-  same happens in some mismatch samples at tt. The circuit has one DC solution: a 500 ns
-  power-up from 2 % of the supply settles at the stand-in's point (IB3 node 1.817 V, 82.8 mA),
-  and .nodeset values taken from it give the operating point in under a second. What fails is
-  ngspice's search. During gmin stepping the large node conductances hold the gates of the IB
-  output devices near ground, the IB outputs then push the reference arrays far past their knee
-  (a stage 3 reference rises 128 K at 24 mA and 427 K at 48 mA), and the search breaks when the
-  gates come back. With self-heating off in any one unit group of the stage 3 reference the
-  operating point converges. The fix is a current limit on each IB output that holds while its
-  loop is out of regulation. A first limiter converged at ff_cold but lost the operating point at
-  ss_hot and ss_cold, so it is not in the cells.
+  With the transistor bias block in place, the DC operating point of the whole amplifier did
+  not converge at ff_cold (-40 C, 2.7 V) at codes 0, 8 and 15, nor in 7 of 20 mismatch samples
+  of the trim bench at tt. Every bench that starts from the operating point (sp, cm, power,
+  stress, modes and the trim bench's idle runs) therefore gave no figure there. The circuit
+  has one DC solution. A 500 ns power-up from 2 % of the supply settles at IB3 node 1.817 V and
+  82.8 mA, and .nodeset values taken from it give the operating point in under a second. What
+  failed was ngspice's search.
+
+  Gmin stepping starts with 1 mS from every node to ground. That holds the gates of the IB
+  output devices near ground while the amplifiers that drive them can source only about
+  10 uA, and each output was a bare PMOS from VCC with nothing to bound its current. The
+  outputs then push the stage reference arrays far past their knee (a stage 3 reference rises
+  128 K at 24 mA and 427 K at 48 mA), and the search breaks with a NaN temperature when the
+  gates come back. The stage 3 reference is the part that matters. In op runs of the sp deck
+  at ff_cold, turning off the self-heating of its four units made codes 4, 6 and 8 converge,
+  and 25 ohm in series with IB3 alone made codes 4, 6, 7, 8, 9, 10 and 13 converge. Changes
+  elsewhere only moved the failures from code to code. A 400 ohm feed to the VCB reference
+  HBT, which the transient op names as the failing device, left 6 of 13 codes failing, and an
+  earlier limiter built from followers lost the operating point at ss_hot and ss_cold.
+
+  The fix is a source resistor on every finger of the replica and output devices of the three
+  IB outputs, 0.84 kohm for the 10-finger replica and 15, 14.3 or 30 of those in parallel for
+  the outputs (85 mV at code 8). Equal degeneration per finger keeps the mirror ratio, and it
+  takes up to 0.11 V of the 0.25 V headroom at ss_cold. It bounds what an output can push
+  while its gate is low, whatever state its loop is in. With gate3 held at ground at ff_cold
+  (bias block and the three stages, no networks), IB3 falls from 17.3 to 13.7 mA and the rise
+  of the stage 3 reference from 153 K to 97 K. The resistor also gives each IB node a source
+  resistance during the search. We have not traced the search step by step, so the case for
+  the fix rests on these runs:
+
+  - op of the sp deck at ff_cold, all 16 codes, converges at the same point as the power-up
+    (code 8: IB3 node 1.8173 V, 82.75 mA), and at codes 0, 8 and 15 at the other corners
+  - sp bench at all five corners, codes 0, 8 and 15
+  - trim bench at ff_cold, the nominal run and its 20 mismatch samples
+  - bias_dc and vcb_loop at tt, ss_cold and ff_cold, every row met, with compliance within
+    0.002 % of the earlier figures and VCB start-up about 10 ns faster
 
 Bias start-up is slow
   Started from a supply ramp, the VCB generator takes 260 to 330 ns to settle (vcb_loop bench),
