@@ -139,7 +139,9 @@ No operating point at ff_cold
   - op of the sp deck at ff_cold, all 16 codes, converges at the same point as the power-up
     (code 8: IB3 node 1.8173 V, 82.75 mA), and at codes 0, 8 and 15 at the other corners
   - sp bench at all five corners, codes 0, 8 and 15
-  - trim bench at ff_cold, the nominal run and its 20 mismatch samples
+  - trim bench at ff_cold and at tt, the nominal run and 20 mismatch samples each, every
+    idle run converged (iq_ma 33.6 to 39.7 mA at ff_cold and 34.0 to 40.2 mA at tt, one
+    sample above 38.88 mA at each corner, which is the trim's own miss)
   - bias_dc and vcb_loop at tt, ss_cold and ff_cold, every row met, with compliance within
     0.002 % of the earlier figures and VCB start-up about 10 ns faster
 
