@@ -64,7 +64,7 @@ xmcasc1 drain1 ncasc sum1 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p 
 xmrep1 drain1 gate1 srep1 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
 xmout1 IB1 gate1 sout1 VCC sg13_hv_pmos w=750u l=0.5u ng=150 as=144p ad=142.5p ps=817.6u pd=807u $ 150 fingers, 15 x replica
 xrdegrep1 VCC srep1 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
-xrdegout1 VCC sout1 GND rppd w=1u l=3u m=15 $ 15 copies of the replica's, bounds the current with the gate low
+xrdegout1 VCC sout1 GND rppd w=15u l=3u $ 15 x the replica's width, bounds the current with the gate low
 xriso1 drain1 IB1 GND rppd w=1u l=38u $ 10 kohm
 xmstart1 gate1 IREF tail1 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail1 tail1 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
@@ -88,7 +88,7 @@ xmcasc2 drain2 ncasc sum2 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p 
 xmrep2 drain2 gate2 srep2 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
 xmout2 IB2 gate2 sout2 VCC sg13_hv_pmos w=715u l=0.5u ng=143 as=136.6p ad=136.6p ps=774.6u pd=774.6u $ 143 fingers, 14.3 x replica
 xrdegrep2 VCC srep2 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
-xrdegout2 VCC sout2 GND rppd w=1u l=3u m=14.3 $ 14.3 copies of the replica's, bounds the current with the gate low
+xrdegout2 VCC sout2 GND rppd w=14.3u l=3u $ 14.3 x the replica's width, bounds the current with the gate low
 xriso2 drain2 IB2 GND rppd w=1u l=38u $ 10 kohm
 xmstart2 gate2 IREF tail2 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail2 tail2 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
@@ -112,7 +112,7 @@ xmcasc3 drain3 ncasc sum3 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p 
 xmrep3 drain3 gate3 srep3 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
 xmout3 IB3 gate3 sout3 VCC sg13_hv_pmos w=1500u l=0.5u ng=300 as=286.5p ad=285p ps=1625u pd=1614u $ 300 fingers, 30 x replica
 xrdegrep3 VCC srep3 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
-xrdegout3 VCC sout3 GND rppd w=1u l=3u m=30 $ 30 copies of the replica's, bounds the current with the gate low
+xrdegout3 VCC sout3 GND rppd w=30u l=3u $ 30 x the replica's width, bounds the current with the gate low
 xriso3 drain3 IB3 GND rppd w=1u l=38u $ 10 kohm
 xmstart3 gate3 IREF tail3 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail3 tail3 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA

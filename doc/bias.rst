@@ -65,7 +65,8 @@ whether they are saturated or near the triode region.
 
 Every finger of the replica and of the output device has the same source resistance, so the
 degeneration leaves the ratio alone. The replica's source resistor is one rppd of
-1 um x 3 um (0.84 kohm), and each output has 15, 14.3 or 30 of them in parallel. They drop
+1 um x 3 um (0.84 kohm), and each output's is one rppd of the same length and 15, 14.3 or
+30 times the width (the kit's width offset makes it 1 % higher than a true 1/15). They drop
 85 mV at code 8 and 100 mV at code 15 at tt, and up to 110 mV at ss_cold, which leaves the
 output device about 0.14 V there with its node at 2.05 V. The resistors bound the current
 that an output can push while its gate is held low, which the operating-point search of the
@@ -149,7 +150,7 @@ Device sizes
      - 150, 143, 300 fingers
      - 15, 14.3 and 30 times the replica
    * - xrdegrep1 to 3, xrdegout1 to 3
-     - rppd 1 um x 3 um, one for a replica, 15, 14.3 or 30 in parallel for an output
+     - rppd 3 um long, 1 um wide for a replica, 15, 14.3 or 30 um wide for an output
      - equal source resistance per finger, bounds the current with the gate low
    * - xriso1 to 3
      - rppd 1 um x 38 um, 10 kohm
