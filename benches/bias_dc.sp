@@ -100,9 +100,11 @@ set ib1_run = "$&ib1_run" ib2_run = "$&ib2_run" ib3_run = "$&ib3_run"
 set vcb_run = "$&vcb_run" idd_ma = "$&idd_ma" node3_run = "$&node3_run"
 
 * Compliance at the run's code
+* Start from the operating point at the 2 % supplies. From uic the beta helper of the
+* stage 3 array stalls at 0.2 ns at ss_hot, as cold HBTs near zero current do.
 alterparam sweep=1
 reset
-tran 2n 7u uic
+tran 2n 7u
 foreach n 1 2 3
   let iref18 = 0
   meas tran iref18 find i(vforce$n) at=3.99u

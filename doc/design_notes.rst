@@ -127,8 +127,10 @@ No operating point at ff_cold
   earlier limiter built from followers lost the operating point at ss_hot and ss_cold.
 
   The fix is a source resistor on every finger of the replica and output devices of the three
-  IB outputs, 0.84 kohm for the 10-finger replica and 15, 14.3 or 30 of those in parallel for
-  the outputs (85 mV at code 8). Equal degeneration per finger keeps the mirror ratio, and it
+  IB outputs, 0.84 kohm for the 10-finger replica and one rppd of 15, 14.3 or 30 times its
+  width for the outputs (85 mV at code 8). The first cut of the fix had 15, 14.3 or 30 copies
+  in parallel, and the runs below were made with it, except the sp, cm, stress and trim runs
+  at ff_cold and the dc and bias_dc runs at tt, which were repeated with the single resistors. Equal degeneration per finger keeps the mirror ratio, and it
   takes up to 0.11 V of the 0.25 V headroom at ss_cold. It bounds what an output can push
   while its gate is low, whatever state its loop is in. With gate3 held at ground at ff_cold
   (bias block and the three stages, no networks), IB3 falls from 17.3 to 13.7 mA and the rise
@@ -175,4 +177,29 @@ Power sweep refused at tt
   it is held 5 ns instead of 15 ns. The signoff sim run of the power bench at tt then took
   36 minutes (the 0 dBm-class levels step at about 0.2 ps and take close to a minute of CPU a
   nanosecond), so the sweep keeps four levels, with the gain interpolated linearly in input
-  power between them (Measurements, section Power sweep).
+  power between them (Measurements, section Power sweep). With the levels at -45, -19, -13 and
+  -7 dBm the run at tt reads 25.7 dB of small-signal gain and 0.16 dB of gain change at 5 dBm
+  output (signoff sim, schematic, 47 minutes on a shared machine).
+
+Hold length of the power sweep
+  Each level of the power bench is held 15 ns. The 25 ns hold comparison (scripts/hold_check.py,
+  recorded under runs) reruns the sweep with 25 ns holds and reads the gain at 5 dBm output
+  after 15 and after 25 ns of every level. At ff_hot the two agree within 0.031 dB (26.802 and
+  26.771 dB). This run was made before the IB output resistors went in.
+
+Replica tracking under mismatch
+  With every mismatch sample converging, the trim bench shows the replica slice tracking the
+  output stage less well than the trim budget needs. Sample 1 reads 40.2 mA after trim at tt
+  and 40.4 mA at ff_cold, where its replica current is 12 % low against the output stage and
+  the tester picks code 13. The replica has 3 + 3 units against 24 in the output stage, and
+  the kit gives every unit a 10 % area spread, so a replica this small carries a few percent
+  of tracking error on its own. A larger replica or more ballast in its feed is the next step.
+  Until then iq_trimmed_mismatch and iq_trimmed_mismatch_corners stand in the pending list.
+
+Compliance run stalled at ss_hot
+  After the IB source resistors went in, the bias_dc bench's compliance transient stopped at
+  0.2 ns at ss_hot with a too-small timestep in the bench's stage 3 beta helper. The run started
+  with uic from 2 % supplies, where the cold HBTs carry almost no current and their
+  self-heating stalls the step control. The compliance transient now starts from the operating
+  point at those supplies, and every bias_dc row is met again at all five corners (signoff sim).
+  The block's own start-up is still held by vcb_start, whose transient starts from a ramp.

@@ -39,7 +39,7 @@ def gain_at_5dbm(vectors, hold):
     pin, pout = [], []
     # the small-signal level is short in both runs, so it is read at its end
     for number, (start, stop, amplitude) in enumerate(power.find_levels(time, env)):
-        read = stop if number == 0 else start + hold
+        read = stop if number == 0 else min(start + hold, stop)
         phasor = power.fundamental(time, vout, read)
         pin.append(power.dbm(power.available_power(amplitude)))
         pout.append(power.dbm(abs(phasor) ** 2 / (2 * power.LOAD_OHM)))
@@ -51,25 +51,33 @@ def gain_at_5dbm(vectors, hold):
     return float(np.interp(5.0, pout[k - 1:k + 1], gain[k - 1:k + 1])), float(gain[0])
 
 
-def main(corner):
+def main(corner, reuse=False):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     work = ROOT / "build" / "hold_check" / corner
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
-    (work / "deck.sp").write_text("* power sweep with a long hold\n" + deck(corner, kit))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
-    if result.returncode != 0 or not (work / "power.raw").exists():
-        raise SystemExit(f"hold_check: ngspice failed at {corner}, see {work}")
+    text = "* power sweep with a long hold\n" + deck(corner, kit)
+    deck_file = work / "deck.sp"
+    # --reuse reads a finished run again, but only of the deck that would be written now
+    if not (reuse and deck_file.exists() and deck_file.read_text() == text and (work / "power.raw").exists()):
+        (work / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+        deck_file.write_text(text)
+        (work / "power.raw").unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
+        if result.returncode != 0 or not (work / "power.raw").exists():
+            raise SystemExit(f"hold_check: ngspice failed at {corner}, see {work}")
     vectors = readers.read_raw(work / "power.raw")
     short, small_short = gain_at_5dbm(vectors, BENCH_HOLD_NS * 1e-9 - 0.1e-9)
     long, small_long = gain_at_5dbm(vectors, HOLD_NS * 1e-9 - 0.1e-9)
-    line = (f"{corner}: gain at 5 dBm output {short:.3f} dB after 15 ns, {long:.3f} dB after {HOLD_NS} ns, "
-            f"difference {abs(short - long):.3f} dB; small-signal gain {small_short:.3f} / {small_long:.3f} dB")
+    line = (f"{corner}: gain at 5 dBm output {short:.3f} dB after {BENCH_HOLD_NS} ns, {long:.3f} dB after "
+            f"{HOLD_NS} ns, difference {abs(short - long):.3f} dB; small-signal gain {small_short:.3f} / "
+            f"{small_long:.3f} dB")
     out = ROOT / "runs" / "hold_check.txt"
-    lines = [l for l in (out.read_text().splitlines() if out.exists() else []) if not l.startswith(corner + ":")]
-    out.write_text("\n".join(sorted(lines + [line])) + "\n")
+    header = "# written by scripts/hold_check.py, one line a corner"
+    kept = [l for l in (out.read_text().splitlines() if out.exists() else [])
+            if l != header and not l.startswith(corner + ":")]
+    out.write_text("\n".join([header] + sorted(kept + [line])) + "\n")
     print(line)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], reuse="--reuse" in sys.argv[2:])

@@ -18,42 +18,53 @@ at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias
 
 ## Results
 
-All figures come from schematic simulations in ngspice 45 with the kit's models, in the CI
-rehearsal run of `signoff run signoff/mudflat_pa.toml` on a clean clone (2026-12-20). Nothing is
-extracted from a layout yet, and the behavioural model is not built yet. Code 8 unless noted.
+All figures come from schematic simulations in ngspice 45 with the kit's models, made with
+`signoff sim signoff/mudflat_pa.toml BENCH --corner C` on 2026-12-21 for the circuit as
+committed, except where a note says otherwise. Nothing is extracted from a layout yet, and the
+behavioural model is not built yet. Code 8 unless noted.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 140 GHz, dB | >= 17 | 26.5 | 15.2 | 24.2 | no op | 27.6 |
-| 3-dB band, GHz | covers 125 to 155 | 106.6 to 173.7 | 63.3 to 152.7 | 89.0 to 164.9 | no op | 133.1 to 183.3 |
-| least K, codes 0 and 15 | > 1 | 883 | 5829 | 1461 | no op | 513 |
-| greatest abs(Delta) | < 1 | 0.84 | 0.84 | 0.84 | no op | 0.84 |
-| common-mode K, codes 0 and 15 | > 1 | 116 | 451 | 169 | no op | 76 |
-| common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | no op | 0.96 |
-| output-stage current after the 27 C trim, mA | 33.12 to 38.88 | 35.5 (code 7) | 36.4 (code 8) | 36.4 (code 8) | no op | 36.7 (code 8) |
-| the same, 20 mismatch samples at tt, mA | 33.12 to 38.88 | 33.3 to 39.3 in the 13 samples whose operating point converged | | | | |
-| untrimmed spread, 13 samples at tt | sigma/mean <= 2.67 % (stretch) | 5.7 % | | | | |
-| untrimmed output-stage current, mA | stretch | 36.5 | 36.4 | 36.4 | no op | 36.7 |
-| replica ratio IREP / Iq | | 0.1250 | 0.1250 | 0.1250 | no op | 0.1252 |
-| DC power at 2.5 V, mW | <= 300 | 208 | | | | |
-| stage currents, mA | | 12.1, 20.0, 36.5 | | | | |
-| peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (1) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | no op | 3.09 and 1.05 |
-| largest junction rise at 2.7 V, 0 dBm in, K (1) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | no op | 33.2 |
-| 140 GHz gain from the power sweep, small signal, dB (2) | >= 17 at tt | not yet measured | | | | |
+| S21 at 140 GHz, dB | >= 17 | 26.5 | 15.1 | 24.1 | 35.8 | 27.6 |
+| 3-dB band, GHz | covers 125 to 155 | 106.5 to 173.7 | 63.3 to 152.7 | 89.0 to 164.9 | none (1) | 133.0 to 183.3 |
+| least K, codes 0 and 15 | > 1 | 885 | 5848 | 1464 | 84 | 514 |
+| greatest abs(Delta) | < 1 | 0.84 | 0.84 | 0.84 | 0.84 | 0.84 |
+| common-mode K, codes 0 and 15 | > 1 | 117 | 452 | 169 | 21.7 | 76.6 |
+| common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | 0.96 | 0.96 |
+| common-mode K with 20 pH of supply wiring, code 15 | > 1 (own row) | 4.8 | 42.7 | 12.9 | -0.91 | -0.19 |
+| output-stage current after the 27 C trim, mA | 33.12 to 38.88 | 36.3 | 36.2 | 36.2 | 36.0 | 36.5 |
+| the same, mismatch samples, mA (2) | 33.12 to 38.88 | 34.0 to 40.2 (20 samples) | | | 34.9 and 40.4 (2 samples) | |
+| replica ratio IREP / Iq | | 0.1250 | 0.1250 | 0.1250 | 0.1251 | 0.1252 |
+| DC power at 2.5 V, mW | <= 300 | 207 | | | | |
+| stage currents, mA | | 12.0, 19.9, 36.3 | | | | |
+| peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (3) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | 3.23 and 1.07 | 3.09 and 1.05 |
+| largest junction rise at 2.7 V, 0 dBm in, K (3) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | 32.8 | 33.2 |
+| 140 GHz gain from the power sweep, small signal, dB | >= 17 at tt | 25.7 | | | POWER_FFC | |
+| gain change at 5 dBm output, dB | <= 1 | 0.16 | | | | 0.37 (4) |
+| OP1dB, Psat, dBm | | at least 8.9 (5), 11.6 | | | | |
+| PAE at OP1dB, % | >= 4 (stretch) | at least 3.7 (5) | | | | |
 
-(1) From the rehearsal's stress bench with 10 ns of drive. The committed bench drives 4 ns to
-keep CI short, so its junction rise reads lower.
+(1) At ff_cold S21 peaks more than 3 dB above its 140 GHz value, so there is no 3-dB band
+around 140 GHz.
 
-(2) The power sweep with the transistor bias block takes more than 40 minutes of CPU at tt, and
-no run of it finished in the session that wrote this table. With a stand-in bias of ideal
-sources and a looser simulator tolerance, the same sweep read 22.7 dB of small-signal gain,
-9.4 dBm OP1dB, 11.5 dBm Psat and 4.4 % PAE at tt (signoff sim, schematic). S21 at 140 GHz is
-26.5 dB with the transistor bias.
+(2) The tt samples come from a run made before the IB output resistors were merged into
+single devices (design notes, section "No operating point at ff_cold"). One sample at each
+corner reads above 38.88 mA, because its replica tracks the output stage poorly.
 
-"no op" marks a corner where the operating point of the whole amplifier does not converge yet
-(see doc/design_notes.rst). Every row that is not met stands in `signoff/pending` with its
-reason. The bias block's own figures are in doc/bias.rst and the stability benches' in
-doc/stability.rst.
+(3) tt, ss_hot, ss_cold and ff_hot come from the stress bench of the CI rehearsal on
+2026-12-20, which drove 10 ns and had no IB output resistors. ff_cold comes from the committed
+bench, which drives 4 ns, so its junction rise reads a little low.
+
+(4) From the 25 ns hold comparison recorded under runs, made before the IB output resistors.
+
+(5) The sweep has four levels (-45, -19, -13 and -7 dBm in), and the 1-dB point is interpolated
+between -19 and -13 dBm with the gain linear in input power. The gain falls faster than in
+proportion to the input there, so the interpolation reads the 1-dB point low. The small-signal gain reads 0.8 dB below
+S21 because gear integration at 0.7 ps damps the tanks a little.
+
+Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
+figures are in the bias document and the stability benches' in the stability document, both
+under doc.
 
 
 ## Ports
