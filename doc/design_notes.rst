@@ -203,3 +203,11 @@ Compliance run stalled at ss_hot
   self-heating stalls the step control. The compliance transient now starts from the operating
   point at those supplies, and every bias_dc row is met again at all five corners (signoff sim).
   The block's own start-up is still held by vcb_start, whose transient starts from a ramp.
+
+Power sweep at ff_cold
+  At ff_cold the whole amplifier has 35.8 dB of gain at 140 GHz, so the -45 dBm level would
+  need an OP1dB above 14.8 dBm to sit 25 dB below the input 1-dB point. The power bench
+  therefore gives no figures there, and its run took more than 70 minutes of CPU (signoff sim,
+  stopped). The bench's limit is 75 minutes, which the run at tt (47 minutes on a shared
+  machine) stays inside. The cure is in the design, not the bench: the 20 dB of gain spread
+  between ss_hot and ff_cold (Tuning the chain) has to come down.
