@@ -40,7 +40,7 @@ behavioural model is not built yet. Code 8 unless noted.
 | peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (3) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | 3.23 and 1.07 | 3.09 and 1.05 |
 | largest junction rise at 2.7 V, 0 dBm in, K (3) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | 32.8 | 33.2 |
 | 140 GHz gain from the power sweep, small signal, dB | >= 17 at tt | 25.7 | | | none (6) | |
-| gain change at 5 dBm output, dB | <= 1 | 0.16 | | | | 0.37 (4) |
+| gain change at 5 dBm output, dB | <= 1 | 0.16 | | 0.23 (4) | | 0.37 (4) |
 | OP1dB, Psat, dBm | | at least 8.9 (5), 11.6 | | | | |
 | PAE at OP1dB, % | >= 4 (stretch) | at least 3.7 (5) | | | | |
 
@@ -55,7 +55,8 @@ corner reads above 38.88 mA, because its replica tracks the output stage poorly.
 2026-12-20, which drove 10 ns and had no IB output resistors. ff_cold comes from the committed
 bench, which drives 4 ns, so its junction rise reads a little low.
 
-(4) From the 25 ns hold comparison recorded under runs, made before the IB output resistors.
+(4) From the 25 ns hold comparison recorded under runs, read after 15 ns holds as the bench
+does. The ff_hot run was made before the IB output resistors went in.
 
 (5) The sweep has four levels (-45, -19, -13 and -7 dBm in), and the 1-dB point is interpolated
 between -19 and -13 dBm with the gain linear in input power. The gain falls faster than in
