@@ -213,3 +213,13 @@ Power sweep at ff_cold
   stopped). The bench's limit is 75 minutes, which the run at tt (47 minutes on a shared
   machine) stays inside. The cure is in the design, not the bench: the 20 dB of gain spread
   between ss_hot and ff_cold (Tuning the chain) has to come down.
+
+Power sweep at ss_hot and ss_cold
+  The CI rehearsal of the four-level sweep gave figures at tt and ff_hot only. At ss_hot the
+  -45 dBm level read 10.96 dB of gain against 15.1 dB of S21, so no later level fell 1 dB below
+  it and the sweep was refused. The stage 1 signal is then well under a millivolt, close to
+  the Newton tolerance of nodes near 2 V at reltol = 1e-4, which is the failure already met
+  at -40 dBm with reltol = 1e-3. At ss_cold the supply current still moved by 0.207 % over the
+  last window of the -7 dBm level, against 0.2 % allowed. The small-signal level needs a
+  tighter tolerance or a larger signal at the low-gain corners, and the top level a longer
+  hold at ss_cold. Both stand open with gain_change_5dbm.

@@ -40,7 +40,7 @@ behavioural model is not built yet. Code 8 unless noted.
 | peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (3) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | 3.23 and 1.07 | 3.09 and 1.05 |
 | largest junction rise at 2.7 V, 0 dBm in, K (3) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | 32.8 | 33.2 |
 | 140 GHz gain from the power sweep, small signal, dB | >= 17 at tt | 25.7 | | | none (6) | |
-| gain change at 5 dBm output, dB | <= 1 | 0.16 | | 0.23 (4) | | 0.37 (4) |
+| gain change at 5 dBm output, dB | <= 1 | 0.16 | no figure (7) | 0.23 (4) | none (6) | 0.21 (7), 0.37 (4) |
 | OP1dB, Psat, dBm | | at least 8.9 (5), 11.6 | | | | |
 | PAE at OP1dB, % | >= 4 (stretch) | at least 3.7 (5) | | | | |
 
@@ -66,6 +66,10 @@ gain reads 0.8 dB below S21 because gear integration at 0.7 ps damps the tanks a
 (6) At ff_cold the -45 dBm level would need an OP1dB above 14.8 dBm to sit 25 dB below the
 input 1-dB point, which the measurement asks of a small-signal level, so the sweep gives no
 figures there. The run there also takes more than 70 minutes of CPU.
+
+(7) In the CI rehearsal on 2026-12-21 the -45 dBm level read 10.96 dB at ss_hot, 4 dB below
+S21, so the sweep was refused (design notes, section "Power sweep at ss_hot and ss_cold"). The
+ff_hot figure 0.21 dB also comes from that rehearsal.
 
 Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
 figures are in the bias document and the stability benches' in the stability document, both
