@@ -33,7 +33,7 @@ behavioural model is not built yet. Code 8 unless noted.
 | common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | 0.96 | 0.96 |
 | common-mode K with 20 pH of supply wiring, code 15 | > 1 (own row) | 4.8 | 42.7 | 12.9 | -0.91 | -0.19 |
 | output-stage current after the 27 C trim, mA | 33.12 to 38.88 | 36.3 | 36.2 | 36.2 | 36.0 | 36.5 |
-| the same, mismatch samples, mA (2) | 33.12 to 38.88 | 34.0 to 40.2 (20 samples) | | | 34.9 and 40.4 (2 samples) | |
+| the same, mismatch samples, mA (2) | 33.12 to 38.88 | 33.8 to 39.9 (20 samples) | 2 samples a corner, 4 of 8 above 38.88, worst 41.0 at ff_hot | | | |
 | replica ratio IREP / Iq | | 0.1250 | 0.1250 | 0.1250 | 0.1251 | 0.1252 |
 | DC power at 2.5 V, mW | <= 300 | 207 | | | | |
 | stage currents, mA | | 12.0, 19.9, 36.3 | | | | |
@@ -47,9 +47,9 @@ behavioural model is not built yet. Code 8 unless noted.
 (1) At ff_cold S21 peaks more than 3 dB above its 140 GHz value, so there is no 3-dB band
 around 140 GHz.
 
-(2) The tt samples come from a run made before the IB output resistors were merged into
-single devices (design notes, section "No operating point at ff_cold"). One sample at each
-corner reads above 38.88 mA, because its replica tracks the output stage poorly.
+(2) From the CI rehearsal on 2026-12-21 (signoff run on a clean clone). One sample at tt
+and four at the outer corners read above 38.88 mA, because the replica tracks the output
+stage poorly.
 
 (3) tt, ss_hot, ss_cold and ff_hot come from the stress bench of the CI rehearsal on
 2026-12-20, which drove 10 ns and had no IB output resistors. ff_cold comes from the committed
