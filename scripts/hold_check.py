@@ -47,8 +47,11 @@ def gain_at_5dbm(vectors, hold):
     reached = [number for number, out in enumerate(pout) if out >= 5]
     if not reached or reached[0] == 0:
         raise SystemExit(f"hold_check: the levels do not bracket 5 dBm ({pout})")
+    # the bench's own interpolation, so the two holds are read as CI reads them
     k = reached[0]
-    return float(np.interp(5.0, pout[k - 1:k + 1], gain[k - 1:k + 1])), float(gain[0])
+    pavs = 1e-3 * 10 ** (np.array(pin) / 10)
+    at_5dbm = power.input_for_output(pavs, gain, k, 1e-3 * 10 ** 0.5)
+    return float(power.gain_between(pavs, gain, k, at_5dbm)), float(gain[0])
 
 
 def main(corner, reuse=False):

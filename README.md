@@ -40,7 +40,7 @@ behavioural model is not built yet. Code 8 unless noted.
 | peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (3) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | 3.23 and 1.07 | 3.09 and 1.05 |
 | largest junction rise at 2.7 V, 0 dBm in, K (3) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | 32.8 | 33.2 |
 | 140 GHz gain from the power sweep, small signal, dB | >= 17 at tt | 25.7 | | | none (6) | |
-| gain change at 5 dBm output, dB | <= 1 | 0.16 | no figure (7) | 0.23 (4) | none (6) | 0.21 (7), 0.37 (4) |
+| gain change at 5 dBm output, dB | <= 1 | 0.16 | no figure (7) | 0.03 (4) | none (6) | 0.21 (7), 0.21 (4) |
 | OP1dB, Psat, dBm | | at least 8.9 (5), 11.6 | | | | |
 | PAE at OP1dB, % | >= 4 (stretch) | at least 3.7 (5) | | | | |
 
