@@ -1,11 +1,20 @@
 # mudflat_pa: sign-off, tests and the recorded design sweeps
-PYTHON ?= python3
 CORNERS = tt ss_hot ss_cold ff_cold ff_hot
+
+# Every target runs from a virtual environment, because a system python3 refuses pip installs.
+# Its bin folder goes first on PATH, so that the benches' python3 posts find the packages too.
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup signoff test sweeps clean
 
-setup:
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
 
 signoff: setup
 	for config in signoff/*.toml; do \
@@ -17,9 +26,9 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # design sweeps, recorded under runs/sweeps
-sweeps:
+sweeps: setup
 	for corner in $(CORNERS); do $(PYTHON) scripts/sweep.py sweeps/unit_ft.sp $$corner || exit 1; done
 	$(PYTHON) scripts/sweep.py sweeps/cascode_ivce.sp ss_cold
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)
