@@ -1,4 +1,4 @@
-* mudflat_pa 140 GHz power sweep: input stepped up without restarting, code 8
+* mudflat_pa 140 GHz power sweep: a small-signal level and one driven level set from the corner's gain, code 8
 .include cells/pa_core.sp
 .include cells/pa_top.sp
 
@@ -14,18 +14,15 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-* stepped 140 GHz source behind 50 ohm, env is its open-circuit amplitude
-* The first level is small signal and leaves the bias as it is, so it needs only its two windows.
+* 140 GHz source behind 50 ohm
+* env is the open-circuit amplitude. The small-signal level leaves the bias where it is, so it
+* needs only its two windows, and the driven level is held for three thermal time constants.
 .param tw=0.5n t1=5n th=15n tr=0.1n
-.param a1={sqrt(8*50*1e-3*pwr(10,-45/10))}
-.param a2={sqrt(8*50*1e-3*pwr(10,-19/10))}
-.param a3={sqrt(8*50*1e-3*pwr(10,-13/10))}
-.param a4={sqrt(8*50*1e-3*pwr(10,-7/10))}
+.param a1=1m a2=10m
 .param tb={tw+t1}
-venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tb} {a1}
-+ {tb+tr} {a2} {tb+th} {a2} {tb+th+tr} {a3} {tb+2*th} {a3}
-+ {tb+2*th+tr} {a4} {tb+3*th} {a4})
-bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
+venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tb} {a1} {tb+tr} {a2} {tb+th} {a2})
+bsrc srcb 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
+vac src srcb dc 0 ac 1
 rsrc src rfin 50
 
 * load, 50 ohm from each output to ground
@@ -38,8 +35,22 @@ rln rfoutn 0 50
 .control
 set num_threads=1
 set filetype=binary
+
+* levels from the small-signal gain
+* The small-signal level gives -21 dBm out, 26 dB under 5 dBm. The driven level aims at 6.5 dBm
+* uncompressed, so it lands just above 5 dBm while the gain change there stays under 1.5 dB.
+op
+ac lin 1 140G 140G
+let gain_db = db(v(rfoutp)-v(rfoutn)) + 10*log10(2)
+let a1 = sqrt(8*50*1e-3*10^((-21-gain_db)/10))
+let a2 = sqrt(8*50*1e-3*10^((8-gain_db)/10))
+echo "ac_gain_db = $&gain_db"
+alterparam a1 = $&a1
+alterparam a2 = $&a2
+reset
+
 save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
-tran 0.7p 50.5n 0 0.7p
+tran 0.7p 20.5n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)

@@ -107,31 +107,40 @@ Figure              Unit Definition
 =================== ==== ========================================================================
 gain_ss_db          dB   transducer gain Pout / Pavs of the lowest level
 gain_change_5dbm_db dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated as below
-op1db_dbm           dBm  output power where the gain is 1 dB below gain_ss_db
-psat_dbm            dBm  largest Pout of all levels
+op1db_dbm           dBm  output power where the gain is 1 dB below gain_ss_db, where reached
+psat_dbm            dBm  largest Pout of all levels, where the 1-dB point is reached
 pae_op1db_pct       %    (Pout - Pavs) / PDC x 100 at the 1-dB point
 level_k_pin_dbm     dBm  available input power of level k, counted from 1 at the lowest
 level_k_pout_dbm    dBm  output power of level k
 level_k_gain_db     dB   gain of level k
 =================== ==== ========================================================================
 
-The bench has only four levels (-45, -19, -13 and -7 dBm), because every nanosecond at full
-drive costs close to a minute of CPU. Between two levels the gain in dB is taken as linear in
-the available input power in watts, and so is the DC power. This is exact for third-order
-compression, where the gain falls in proportion to the drive, so a level in the linear region
-and one in early compression bracket 5 dBm output correctly. Interpolating in dBm instead overstates the gain change
-there. For example, levels that give -17 and 9.5 dBm output, the upper one 1.5 dB compressed,
-read 1.25 dB at 5 dBm in dBm, against 0.41 dB for third-order compression. Where the gain curve bends faster, as between a
-compressed and a saturated level, the straight line lies above the curve and the 1-dB point
-reads low.
+The bench runs two levels, because every nanosecond at full drive costs close to a minute of
+CPU. Its control script first finds the small-signal gain G at 140 GHz with an AC analysis at
+the operating point. The small-signal level is then set for -21 dBm out (input -21 dBm - G),
+26 dB below 5 dBm, and the driven level for 6.5 dBm out before compression (input
+6.5 dBm - G). The small-signal level stays clear of the simulator's tolerance at every corner,
+because the signals inside the chain are the same whatever the gain, and it is the lower
+bracket of 5 dBm output. The driven level lands just above 5 dBm whenever the gain change
+there is under 1.5 dB, so one driven level serves a corner.
 
-The 1-dB point lies between the first level whose gain is at least 1 dB below gain_ss_db and
-the level before it, and OP1dB and the PAE follow from it. The gain at 5 dBm output lies
-between the first level that reaches 5 dBm and the level before it, and the input that gives
-5 dBm there is found by bisection. The lowest level's input must be at least 25 dB below the
-input 1-dB point for gain_ss_db to count as a small-signal gain, and its output must stay
-below 5 dBm. A sweep that never compresses by 1 dB, or in which no level reaches 5 dBm output,
-is an error.
+Between two levels the gain in dB is taken as linear in the available input power in watts,
+and so is the DC power. This is exact for third-order compression, where the gain falls in
+proportion to the drive, so a level in the linear region and one in early compression bracket
+5 dBm output correctly. Interpolating in dBm instead overstates the gain change there. For
+example, levels that give -17 and 9.5 dBm output, the upper one 1.5 dB compressed, read
+1.25 dB at 5 dBm in dBm, against 0.41 dB for third-order compression. Where the gain curve
+bends faster, as between a compressed and a saturated level, the straight line lies above the
+curve and the 1-dB point reads low.
+
+The gain at 5 dBm output lies between the first level that reaches 5 dBm and the level before
+it, and the input that gives 5 dBm there is found by bisection. A sweep in which no level
+reaches 5 dBm output, or whose lowest level already does, is an error. Where some level is at
+least 1 dB below gain_ss_db, the 1-dB point lies between the first such level and the level
+before it, and OP1dB, Psat and the PAE are printed. A sweep that compresses less prints none of
+the three. The lowest level's input must be at least 25 dB below the input 1-dB point for
+gain_ss_db to count as a small-signal gain, and where the sweep does not reach the 1-dB point,
+25 dB below the highest level's input, which then bounds the 1-dB point from below.
 
 The frequency, the load, the window and the thresholds are named once at the top of
 ``mudflat_pa.power``.

@@ -177,30 +177,40 @@ def input_for_output(pavs, gain_db, k, pout_w, steps=60):
 
 def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRESSION_DB,
                   gain_change_pout_dbm=GAIN_CHANGE_POUT_DBM):
-    """Summary figures from the levels, lowest level first."""
+    """Summary figures from the levels, lowest level first.
+
+    OP1dB, Psat and the PAE come only from a sweep that compresses by compression_db.
+    """
     pavs, pout, pdc = (np.asarray(values, dtype=float) for values in (pavs, pout, pdc))
+    if len(pavs) < 2:
+        raise MeasurementError(f"{len(pavs)} level, a sweep needs at least two")
     pin_dbm = dbm(pavs)
     pout_dbm = dbm(pout)
     gain_db = pout_dbm - pin_dbm
     gain_ss = gain_db[0]
+    figures = {"gain_ss_db": float(gain_ss)}
 
     # 1-dB compression: the first level at least 1 dB down, back to the level below it
     target = gain_ss - compression_db
     compressed = np.nonzero(gain_db <= target)[0]
-    if len(compressed) == 0:
-        raise MeasurementError(f"gain never falls {compression_db:g} dB below the lowest level's "
-                               f"{gain_ss:.3f} dB (least {gain_db.min():.3f} dB)")
-    k = compressed[0]
-    fraction = (gain_db[k - 1] - target) / (gain_db[k - 1] - gain_db[k])
-    pin_1db_w = pavs[k - 1] + fraction * (pavs[k] - pavs[k - 1])
-    pin_1db = float(dbm(pin_1db_w))
-    op1db = pin_1db + target
-    pdc_1db = pdc[k - 1] + fraction * (pdc[k] - pdc[k - 1])
-    pae_1db = 100 * (10 ** (op1db / 10) - 10 ** (pin_1db / 10)) * 1e-3 / pdc_1db
+    if len(compressed):
+        k = compressed[0]
+        fraction = (gain_db[k - 1] - target) / (gain_db[k - 1] - gain_db[k])
+        pin_1db_w = pavs[k - 1] + fraction * (pavs[k] - pavs[k - 1])
+        pin_1db = float(dbm(pin_1db_w))
+        op1db = pin_1db + target
+        pdc_1db = pdc[k - 1] + fraction * (pdc[k] - pdc[k - 1])
+        figures["op1db_dbm"] = float(op1db)
+        figures["psat_dbm"] = float(pout_dbm.max())
+        figures["pae_op1db_pct"] = float(100 * (10 ** (op1db / 10) - 10 ** (pin_1db / 10)) * 1e-3 / pdc_1db)
+    else:
+        # the 1-dB point lies above the highest level
+        pin_1db = float(pin_dbm[-1])
 
     if pin_dbm[0] > pin_1db - backoff_db:
+        where = "input 1-dB point" if len(compressed) else "highest level's input, short of the 1-dB point,"
         raise MeasurementError(f"lowest level's input {pin_dbm[0]:.2f} dBm is less than {backoff_db:g} dB "
-                               f"below the input 1-dB point {pin_1db:.2f} dBm")
+                               f"below the {where} {pin_1db:.2f} dBm")
 
     # gain at the given output power
     target_w = 1e-3 * 10 ** (gain_change_pout_dbm / 10)
@@ -212,14 +222,8 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
     if k == 0:
         raise MeasurementError(f"lowest level already gives {pout_dbm[0]:.2f} dBm output")
     gain_at = gain_between(pavs, gain_db, k, input_for_output(pavs, gain_db, k, target_w))
-
-    return {
-        "gain_ss_db": float(gain_ss),
-        "gain_change_5dbm_db": float(abs(gain_at - gain_ss)),
-        "op1db_dbm": float(op1db),
-        "psat_dbm": float(pout_dbm.max()),
-        "pae_op1db_pct": float(pae_1db),
-    }
+    figures["gain_change_5dbm_db"] = float(abs(gain_at - gain_ss))
+    return figures
 
 
 def power_figures(vectors):

@@ -20,13 +20,21 @@ HOLD_NS = 25
 BENCH_HOLD_NS = 15
 
 
+def timing(text):
+    """The lead-in, small-signal and driven hold times of the power bench, in ns."""
+    match = re.search(r"^\.param tw=([\d.]+)n t1=([\d.]+)n th=([\d.]+)n", text, re.MULTILINE)
+    if not match:
+        raise SystemExit("hold_check: no '.param tw= t1= th=' line in the power bench")
+    return tuple(float(value) for value in match.groups())
+
+
 def deck(corner, kit):
     text = (ROOT / "benches" / "power.sp").read_text()
-    bench_hold = f"th={BENCH_HOLD_NS}n"
-    if bench_hold not in text:
-        raise SystemExit(f"hold_check: the power bench no longer holds {bench_hold}")
-    text = text.replace(bench_hold, f"th={HOLD_NS}n")
-    text, count = re.subn(r"tran 0\.7p [\d.]+n", f"tran 0.7p {0.5 + 5 + 3 * HOLD_NS}n", text)
+    lead, small, hold = timing(text)
+    if hold != BENCH_HOLD_NS:
+        raise SystemExit(f"hold_check: the power bench holds {hold:g} ns, not {BENCH_HOLD_NS} ns")
+    text = text.replace(f"th={BENCH_HOLD_NS}n", f"th={HOLD_NS}n")
+    text, count = re.subn(r"tran 0\.7p [\d.]+n", f"tran 0.7p {lead + small + HOLD_NS:g}n", text)
     if count != 1:
         raise SystemExit("hold_check: no tran line found in the power bench")
     text = text.replace(".include cells/", f".include {ROOT}/cells/")

@@ -260,9 +260,31 @@ def test_lowest_level_above_5dbm_is_refused():
         sweep_figures(*sweep(np.array([-45.0, -10.0, 0.0]), lambda pin: np.where(pin < -15, 52.0, 45.0)))
 
 
-def test_sweep_without_compression_is_refused():
-    with pytest.raises(MeasurementError, match="never falls"):
-        sweep_figures(*sweep(np.arange(-44, -10, 3), lambda pin: np.full_like(pin, 20.0)))
+def test_sweep_without_compression_gives_no_1db_figures():
+    figures = sweep_figures(*sweep(np.arange(-44, -10, 3), lambda pin: np.full_like(pin, 20.0)))
+    assert figures["gain_change_5dbm_db"] == pytest.approx(0, abs=1e-9)
+    assert not {"op1db_dbm", "psat_dbm", "pae_op1db_pct"} & set(figures)
+
+
+def test_two_levels_bracket_5dbm():
+    # the bench's two levels, -21 dBm and 6.5 dBm out before compression; the upper one is 1.4 dB
+    # down on this curve, so the 1-dB point lies between them too
+    pins = np.array([-41.0, -13.5])
+    figures = sweep_figures(*sweep(pins, third_order))
+    assert figures["gain_ss_db"] == pytest.approx(third_order(-41), abs=1e-9)
+    assert figures["gain_change_5dbm_db"] == pytest.approx(third_order(-41) - third_order_gain_at(5), abs=1e-6)
+    pin_1db = -15 + 10 * np.log10(1 + 10 ** -2.6)
+    assert figures["op1db_dbm"] == pytest.approx(pin_1db + third_order(-41) - 1, abs=1e-6)
+
+
+def test_uncompressed_levels_closer_than_25_db_are_refused():
+    with pytest.raises(MeasurementError, match="highest level"):
+        sweep_figures(*sweep(np.array([-35.0, -13.0]), lambda pin: np.full_like(pin, 20.0)))
+
+
+def test_single_level_is_refused():
+    with pytest.raises(MeasurementError, match="at least two"):
+        sweep_figures(*sweep(np.array([-13.0]), third_order))
 
 
 def test_sweep_short_of_5dbm_is_refused():
