@@ -1,31 +1,31 @@
 * Stage 3: output cascode pair with its reference array and the replica slice
-.subckt pa_stage3 inp inn outp outn vcc vcb ib irep gnd
+.subckt pa_stage3 inp inn outp outn vcc vcb ib irep gnd cbbp cbbn cbdp cbdn ep en
 
 * common-emitter units, 12 a half
-xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit: 36 mA in all, below the knee at ff_hot
-xcep2 midp inp gnd gnd npn13G2 Nx=1
-xcep3 midp inp gnd gnd npn13G2 Nx=1
-xcep4 midp inp gnd gnd npn13G2 Nx=1
-xcep5 midp inp gnd gnd npn13G2 Nx=1
-xcep6 midp inp gnd gnd npn13G2 Nx=1
-xcep7 midp inp gnd gnd npn13G2 Nx=1
-xcep8 midp inp gnd gnd npn13G2 Nx=1
-xcep9 midp inp gnd gnd npn13G2 Nx=1
-xcep10 midp inp gnd gnd npn13G2 Nx=1
-xcep11 midp inp gnd gnd npn13G2 Nx=1
-xcep12 midp inp gnd gnd npn13G2 Nx=1
-xcen1 midn inn gnd gnd npn13G2 Nx=1
-xcen2 midn inn gnd gnd npn13G2 Nx=1
-xcen3 midn inn gnd gnd npn13G2 Nx=1
-xcen4 midn inn gnd gnd npn13G2 Nx=1
-xcen5 midn inn gnd gnd npn13G2 Nx=1
-xcen6 midn inn gnd gnd npn13G2 Nx=1
-xcen7 midn inn gnd gnd npn13G2 Nx=1
-xcen8 midn inn gnd gnd npn13G2 Nx=1
-xcen9 midn inn gnd gnd npn13G2 Nx=1
-xcen10 midn inn gnd gnd npn13G2 Nx=1
-xcen11 midn inn gnd gnd npn13G2 Nx=1
-xcen12 midn inn gnd gnd npn13G2 Nx=1
+xcep1 midp inp ep gnd npn13G2 Nx=1  $ 1.5 mA a unit: 36 mA in all, below the knee at ff_hot
+xcep2 midp inp ep gnd npn13G2 Nx=1
+xcep3 midp inp ep gnd npn13G2 Nx=1
+xcep4 midp inp ep gnd npn13G2 Nx=1
+xcep5 midp inp ep gnd npn13G2 Nx=1
+xcep6 midp inp ep gnd npn13G2 Nx=1
+xcep7 midp inp ep gnd npn13G2 Nx=1
+xcep8 midp inp ep gnd npn13G2 Nx=1
+xcep9 midp inp ep gnd npn13G2 Nx=1
+xcep10 midp inp ep gnd npn13G2 Nx=1
+xcep11 midp inp ep gnd npn13G2 Nx=1
+xcep12 midp inp ep gnd npn13G2 Nx=1
+xcen1 midn inn en gnd npn13G2 Nx=1
+xcen2 midn inn en gnd npn13G2 Nx=1
+xcen3 midn inn en gnd npn13G2 Nx=1
+xcen4 midn inn en gnd npn13G2 Nx=1
+xcen5 midn inn en gnd npn13G2 Nx=1
+xcen6 midn inn en gnd npn13G2 Nx=1
+xcen7 midn inn en gnd npn13G2 Nx=1
+xcen8 midn inn en gnd npn13G2 Nx=1
+xcen9 midn inn en gnd npn13G2 Nx=1
+xcen10 midn inn en gnd npn13G2 Nx=1
+xcen11 midn inn en gnd npn13G2 Nx=1
+xcen12 midn inn en gnd npn13G2 Nx=1
 
 * common-base units, 12 a half
 xcbp1 outp cbbp midp gnd npn13G2 Nx=1  $ takes the swing, its base is an AC ground
@@ -53,11 +53,9 @@ xcbn10 outn cbbn midn gnd npn13G2 Nx=1
 xcbn11 outn cbbn midn gnd npn13G2 Nx=1
 xcbn12 outn cbbn midn gnd npn13G2 Nx=1
 
-* gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=2p  $ 24 pH x unit over 12 units
-xlbn cbbn cbdn ind_q10 l=2p
-xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half
-xcdn cbdn gnd cap_cmim w=30u l=30u
+* VCB decoupling; the boost inductors and the drawn buses' inductance are in pa_core
+xcdp cbdp ep cap_cmim w=36u l=25u  $ 1.35 pF a half, drawn over the array on the emitter plate
+xcdn cbdn en cap_cmim w=36u l=25u
 xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm damping against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
@@ -93,13 +91,4 @@ xrrep2 rep1 rep2 gnd rppd w=0.5u l=4.5u
 xrrep3 rep2 rep3 gnd rppd w=0.5u l=4.5u
 xrrep4 rep3 rb gnd rppd w=0.5u l=4.5u
 
-* estimated wire loads
-xwmp midp gnd cparasitic c=18f
-xwmn midn gnd cparasitic c=18f
-xwip inp gnd cparasitic c=12f
-xwin inn gnd cparasitic c=12f
-xwop outp gnd cparasitic c=18f
-xwon outn gnd cparasitic c=18f
-xwbp cbbp gnd cparasitic c=12f
-xwbn cbbn gnd cparasitic c=12f
 .ends pa_stage3
