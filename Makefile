@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps clean
+.PHONY: setup signoff test sweeps clean gds layout-plot
 
 setup: $(VENV)/.installed
 
@@ -16,7 +16,7 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-signoff: setup
+signoff: setup gds
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
@@ -29,6 +29,16 @@ test: setup
 sweeps: setup
 	for corner in $(CORNERS); do $(PYTHON) scripts/sweep.py sweeps/unit_ft.sp $$corner || exit 1; done
 	$(PYTHON) scripts/sweep.py sweeps/cascode_ivce.sp ss_cold
+
+# drawn output stage, with the KLayout Python that loads the kit's PCells
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+gds:
+	$(LAYOUT_PYTHON) layout/draw_stage3.py build/gds/pa_stage3.gds
+
+layout-plot: gds
+	$(LAYOUT_PYTHON) layout/plot_stage3.py build/gds/pa_stage3.gds doc/pa_stage3_layout.png
 
 clean:
 	rm -rf build $(VENV)

@@ -7,6 +7,18 @@ xstage1 inp inn c1p c1n vcc vcb ib1 gnd pa_cascode4  $ 12 mA, input near 50 ohm 
 xismn1 c1p c1n b2p b2n vcc gnd ismn1
 xstage2 b2p b2n c2p c2n vcc vcb ib2 gnd pa_cascode7  $ 20 mA
 xismn2 c2p c2n b3p b3n vcc gnd ismn2
-xstage3 b3p b3n c3p c3n vcc vcb ib3 irep gnd pa_stage3
+xstage3 s3ip s3in s3op s3on vcc vcb ib3 irep gnd s3bp s3bn s3dp s3dn s3ep s3en pa_stage3
 xomn c3p c3n outp outn vcc gnd omn
+
+* stage 3 wiring, from the layout script's printout at 0.5 pH/um
+xw3ip b3p s3ip ind_q10 l=7.07p  $ input wire and lines
+xw3in b3n s3in ind_q10 l=7.07p
+xw3op s3op c3p ind_q10 l=9.95p  $ output wire and lines
+xw3on s3on c3n ind_q10 l=9.95p
+xw3ep s3ep gnd ind_q10 l=0.88p  $ emitter bus
+xw3en s3en gnd ind_q10 l=0.88p
+xw3bp s3bp s3lp ind_q10 l=1.77p  $ CB-base bus
+xw3bn s3bn s3ln ind_q10 l=1.77p
+xlb3p s3lp s3dp ind_q10 l=0.23p  $ boost inductor: 2 pH less the CB-base bus
+xlb3n s3ln s3dn ind_q10 l=0.23p
 .ends pa_core

@@ -10,9 +10,11 @@ sys.path += [os.path.join(KIT, "libs.tech/klayout/python"),
              os.path.join(KIT, "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from mudflat_pa.wiring import PH_PER_UM, tapped_inductance  # noqa: E402
+
 REPLICA_UNITS = 3
 REFERENCE_UNITS = 2
-PH_PER_UM = 0.5
 
 LAYER = {"activ": 1, "cont": 6, "psd": 14, "m1": 8, "v1": 19, "m2": 10, "v2": 29, "m3": 30, "v3": 49,
          "m4": 50, "v4": 66, "m5": 67, "tv1": 125, "tm1": 126}
@@ -33,6 +35,7 @@ ROW_CE_A, ROW_CB_A, ROW_CB_B, ROW_CE_B = 0.0, 7.56, 14.22, 21.78
 TOP_EDGE = 25.6
 BAR_INPUT = (-51.0, -49.0)
 BAR_OUTPUT = (-7.5, -5.0)
+LABEL_Y = 10.9
 
 # replica and reference row, and the bias parts under it
 ROW_REP_CE, ROW_REP_CB = -16.0, -16.0 + PITCH_Y
@@ -99,19 +102,6 @@ class Drawing:
         self.top.shapes(self.layout.layer(LAYER[metal], 25)).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
 
-def tapped_inductance(feed, taps):
-    """Inductance in pH of a bus fed at one point, with equal currents leaving at the taps."""
-    energy = 0.0
-    for side in (-1, 1):
-        distances = sorted(side * (tap - feed) for tap in taps if side * (tap - feed) > 0)
-        position = 0.0
-        for index, distance in enumerate(distances):
-            share = (len(distances) - index) / len(taps)
-            energy += PH_PER_UM * (distance - position) * share ** 2
-            position = distance
-    return energy
-
-
 def draw_half(drawing):
     """The p half of the output array, left of the centre line; the n half is its mirror image."""
     half = drawing.layout.create_cell("pa_stage3_half")
@@ -137,18 +127,26 @@ def draw_half(drawing):
     for row in (ROW_CB_A, ROW_CB_B):
         rect("m2", outer, row - 0.77, inner, row + 0.77)
 
-    # lines on Metal1 along the rows, doubled on Metal3 and Metal4
-    lines = {"inp_a": (-2.45, -1.02, -2.35, -1.12), "out_a": (4.56, 6.55, 4.66, 6.45),
-             "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 17.22, 15.33, 17.12),
-             "inp_b": (22.8, 24.23, 22.9, 24.13)}
+    # lines on Metal1 along the rows, doubled on Metal3; the CB-base band also on Metal4.
+    # The signal lines stay off Metal4 under the plate, which would load them with its capacitance.
+    # The output's Metal3 also stops short of the collector straps that cross it.
+    lines = {"inp_a": (-2.95, -1.02, -2.85, -1.6), "out_a": (5.35, 6.55, 5.41, 6.49),
+             "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 16.43, 15.29, 16.37),
+             "inp_b": (22.8, 24.73, 23.38, 24.63)}
     for name, (bottom, top, low, high) in lines.items():
+        upper = "m4" if name == "cbb" else "m3"
         rect("m1", outer, bottom, inner, top)
         for x in pads:
-            stack("m1", "m4", x - 0.45, low, x + 0.45, high)
+            stack("m1", upper, x - 0.45, low, x + 0.45, high)
         left = BAR_INPUT[0] if name.startswith("inp") else outer
         right = BAR_OUTPUT[1] if name.startswith("out") else inner
-        rect("m3", left, low, right, high)
-        rect("m4", left, low, right, high)
+        if name.startswith("out"):
+            edges = [right] + [x + sign * 1.0 for x in columns for sign in (1, -1)] + [left]
+            for x1, x2 in zip(edges[::2], edges[1::2]):
+                rect("m3", x1, low, x2, high)
+        else:
+            rect("m3", left, low, right, high)
+            rect(upper, left, low, right, high)
 
     # emitter lines on Metal2, doubled on Metal3 and Metal4, fed at the middle from the plate above
     for low, high in ((-0.7, 0.68), (ROW_CE_B - 0.68, ROW_CE_B + 0.7)):
@@ -166,14 +164,13 @@ def draw_half(drawing):
     drawing.pcell(half, "cmim", {"w": f"{mim_w}u", "l": f"{mim_l}u"}, mim_x, mim_y)
 
     # input: both lines to a bar on the outer edge
-    for low, high in ((-3.0, -1.12), (22.9, 24.8)):
-        rect("m3", BAR_INPUT[0], low, BAR_INPUT[1], high)
-        stack("m4", "tm1", BAR_INPUT[0], low, BAR_INPUT[1], high)
-    rect("tm1", BAR_INPUT[0], -3.0, BAR_INPUT[1], 24.8)
+    for low, high in ((-3.3, -1.4), (23.3, 25.2)):
+        stack("m3", "tm1", BAR_INPUT[0], low, BAR_INPUT[1], high)
+    rect("tm1", BAR_INPUT[0], -3.3, BAR_INPUT[1], 25.2)
 
     # output: both lines to a bar on the inner edge, which runs up to the top edge
-    for low, high in ((4.66, 6.45), (15.33, 17.12)):
-        stack("m4", "tm1", BAR_OUTPUT[0], low, BAR_OUTPUT[1], high)
+    for low, high in ((4.66, 6.49), (15.29, 17.12)):
+        stack("m3", "tm1", BAR_OUTPUT[0], low, BAR_OUTPUT[1], high)
     rect("tm1", BAR_OUTPUT[0], 4.66, BAR_OUTPUT[1], TOP_EDGE)
 
     # decoupling node down to its damping resistor under the array
@@ -193,7 +190,9 @@ def draw_half(drawing):
     rect("m2", feed_x - 0.1, BIAS_TRACK[0], feed_x + 0.6, -10.9)
     drawing.cuts(half, "v1", feed_x + 0.08, -11.64, feed_x + 0.42, -11.0)
 
-    return half, {"columns": columns, "centre": centre, "outer": outer, "inner": inner, "mim": (mim_x, mim_y, mim_w, mim_l)}
+    return half, {"columns": columns, "centre": centre, "label_y": LABEL_Y,
+                  "input_rows": [sum(lines["inp_a"][:2]) / 2, sum(lines["inp_b"][:2]) / 2],
+                  "output_rows": [sum(lines["out_a"][:2]) / 2, sum(lines["out_b"][:2]) / 2]}
 
 
 def draw_bias_row(drawing):
@@ -357,10 +356,10 @@ def build(path, fault_free=True):
 
     centre = geometry["centre"]
     for side, suffix in ((-1, "p"), (1, "n")):
-        drawing.label(f"in{suffix}", "tm1", -side * sum(BAR_INPUT) / 2, 10.9)
+        drawing.label(f"in{suffix}", "tm1", -side * sum(BAR_INPUT) / 2, LABEL_Y)
         drawing.label(f"out{suffix}", "tm1", -side * sum(BAR_OUTPUT) / 2, TOP_EDGE - 1.0)
-        drawing.label(f"cbb{suffix}", "m4", side * -centre, 10.9)
-        drawing.label(f"cbd{suffix}", "tm1", side * -centre, 10.9)
+        drawing.label(f"cbb{suffix}", "m4", side * -centre, LABEL_Y)
+        drawing.label(f"cbd{suffix}", "tm1", side * -centre, LABEL_Y)
         drawing.label(f"e{suffix}", "m5", side * -centre, 23.5)
     drawing.label("vcb", "m4", 0.0, ROW_REP_CB - 1.7)
     drawing.label("irep", "m2", 0.0, ROW_REP_CB + 2.0)
@@ -375,14 +374,47 @@ def build(path, fault_free=True):
     return drawing, geometry, row
 
 
+def wiring(geometry):
+    """Port wires and buses of one half as (name, length in um, inductance in pH).
+
+    Each pair of rows shares its port wire, so a branch that carries half the current counts a
+    quarter of its inductance. A bus fed at one point counts each segment by the square of the
+    share of the current that it carries.
+    """
+    columns, centre = geometry["columns"], geometry["centre"]
+    label_y = geometry["label_y"]
+    input_x, output_x = sum(BAR_INPUT) / 2, sum(BAR_OUTPUT) / 2
+    input_rows, output_rows = geometry["input_rows"], geometry["output_rows"]
+
+    input_branches = [abs(y - label_y) for y in input_rows]
+    input_wire = sum(PH_PER_UM * length / 4 for length in input_branches)
+    input_bus = sum(tapped_inductance(input_x, columns) / 4 for _ in input_rows)
+
+    trunk = TOP_EDGE - max(output_rows)
+    between = max(output_rows) - min(output_rows)
+    output_wire = PH_PER_UM * (trunk + between / 4)
+    output_bus = sum(tapped_inductance(output_x, columns) / 4 for _ in output_rows)
+
+    cbb_bus = tapped_inductance(centre, columns + columns)
+    emitter_bus = tapped_inductance(centre, columns) / 2
+    return [("input wire", sum(input_branches), input_wire),
+            ("input lines", max(abs(x - input_x) for x in columns), input_bus),
+            ("output wire", trunk + between, output_wire),
+            ("output lines", max(abs(x - output_x) for x in columns), output_bus),
+            ("CB-base bus", abs(columns[-1] - columns[0]), cbb_bus),
+            ("emitter bus", abs(columns[-1] - columns[0]), emitter_bus)]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     args = parser.parse_args()
     drawing, geometry, row = build(args.gds)
-    top = drawing.top
-    box = top.dbbox()
-    print(f"pa_stage3: {box.width():.2f} x {box.height():.2f} um = {box.width() * box.height():.0f} um2")
+    box = drawing.top.dbbox()
+    print(f"pa_stage3: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
+    print(f"{'wiring of each half':22} {'length um':>10} {'L pH':>7}")
+    for name, length, inductance in wiring(geometry):
+        print(f"{name:22} {length:10.1f} {inductance:7.2f}")
 
 
 if __name__ == "__main__":
