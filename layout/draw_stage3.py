@@ -130,14 +130,15 @@ def draw_half(drawing):
     # lines on Metal1 along the rows, doubled on Metal3; the CB-base band also on Metal4.
     # The signal lines stay off Metal4 under the plate, which would load them with its capacitance.
     # The output's Metal3 also stops short of the collector straps that cross it.
-    lines = {"inp_a": (-2.95, -1.02, -2.85, -1.6), "out_a": (5.35, 6.55, 5.41, 6.49),
+    # The input's Metal3 sits a little further out, away from the emitter line.
+    lines = {"inp_a": (-2.45, -1.02, -2.85, -1.6), "out_a": (5.35, 6.55, 5.41, 6.49),
              "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 16.43, 15.29, 16.37),
-             "inp_b": (22.8, 24.73, 23.38, 24.63)}
+             "inp_b": (22.8, 24.23, 23.38, 24.63)}
     for name, (bottom, top, low, high) in lines.items():
         upper = "m4" if name == "cbb" else "m3"
         rect("m1", outer, bottom, inner, top)
         for x in pads:
-            stack("m1", upper, x - 0.45, low, x + 0.45, high)
+            stack("m1", upper, x - 0.45, max(low, bottom + 0.06), x + 0.45, min(high, top - 0.06))
         left = BAR_INPUT[0] if name.startswith("inp") else outer
         right = BAR_OUTPUT[1] if name.startswith("out") else inner
         if name.startswith("out"):
