@@ -23,10 +23,13 @@ rt2 t2drive t2 1k
 rt1 t1drive t1 1k
 rt0 t0drive t0 1k
 
-xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 vcb pa_bias
+xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias
+xrpullb3 bias3 0 0 rppd w=0.5u l=12u
+
 
 * Reference arrays
-* A stage's reference array with its beta helper. The base resistors give about 80 mV at
+* A stage's reference array with its beta helper. Stage 3's own helper in the block drives
+* only its pull-down here, and array 3 keeps a helper of its own on the bench supply. The base resistors give about 80 mV at
 * typical. During the compliance sweep each array is cut off the output and kept at its
 * own current by ikeep.
 vmeter1 ib1 link1 0

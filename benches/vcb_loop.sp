@@ -23,7 +23,7 @@ rt2 t2drive t2 1k
 rt1 t1drive t1 1k
 rt0 t0drive t0 1k
 
-xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 vcb pa_bias
+xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias
 
 * Reference arrays
 * Self-heating is off in these stand-ins. With it on, the operating point for the loop
@@ -40,9 +40,8 @@ xrpull2 y2 0 0 rppd w=1u l=37u
 
 xqarray3a ib3 base3 0 0 npn13G2 Nx=1 selft=0
 xqarray3b ib3 base3 0 0 npn13G2 Nx=1 selft=0
-xrbase3 y3 base3 0 rppd w=1u l=57u
-xqhelp3 aux ib3 y3 0 npn13G2 Nx=1 selft=0
-xrpull3 y3 0 0 rppd w=1u l=37u
+xrbase3 bias3 base3 0 rppd w=1u l=57u
+xrpull3 bias3 0 0 rppd w=1u l=37u
 
 * VCB load
 * Positive load current is sourced by the block. istep carries the steps of the transient

@@ -1,5 +1,5 @@
 * pa_bias: trimmed bias currents and common-base voltage for mudflat_pa
-.subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 VCB
+.subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 BIAS3 VCB
 
 * Reference diode
 * One unit is a 2u x 4u NMOS finger at IREF/38. Every NMOS mirror device in the block is
@@ -125,6 +125,12 @@ xmcasb3 gate3 pcasc foldb3 VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=
 xmmira3 mirror3 mirror3 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units, 5.3 uA
 xmmirb3 gate3 mirror3 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units, 5.3 uA
 xcwire3 IB3 GND cparasitic c=5f $ route to the stage
+
+* stage 3 base drive
+* The beta helper of stage 3's reference array sits here and drives the array's bias node
+* through its own port, so that it can be replaced by a driver with more headroom.
+xqhelp3 VCC IB3 BIAS3 GND npn13G2 Nx=1 $ beta helper, emitter on stage 3's bias node
+xcwirebias3 BIAS3 GND cparasitic c=5f $ route to the stage
 
 * VCB reference
 * VCB = VBE(1.5 mA) + 100 uA x Rset. The amplifier holds the bottom of Rset at the

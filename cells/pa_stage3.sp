@@ -1,5 +1,5 @@
 * Stage 3: output cascode pair with its reference array and the replica slice
-.subckt pa_stage3 inp inn outp outn vcc vcb ib irep gnd
+.subckt pa_stage3 inp inn outp outn vcc vcb ib bias irep gnd
 
 * common-emitter units, 12 a half
 xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit: 36 mA in all, below the knee at ff_hot
@@ -61,37 +61,74 @@ xcdn cbdn gnd cap_cmim w=30u l=30u
 xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm damping against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
-* reference array, two units
+* reference array, two units, one each side of the centre line
 xqref1 refc refb gnd gnd npn13G2 Nx=1  $ two units average the area spread
 xqref2 refc refb gnd gnd npn13G2 Nx=1
 xqrefcb1 ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xqrefcb2 ib ib refc gnd npn13G2 Nx=1
-xrref1 bias ref1 gnd rppd w=0.5u l=4.5u  $ six feed segments for two units
-xrref2 ref1 ref2 gnd rppd w=0.5u l=4.5u
-xrref3 ref2 ref3 gnd rppd w=0.5u l=4.5u
-xrref4 ref3 ref4 gnd rppd w=0.5u l=4.5u
-xrref5 ref4 ref5 gnd rppd w=0.5u l=4.5u
-xrref6 ref5 refb gnd rppd w=0.5u l=4.5u
-xqhelp vcc ib bias gnd npn13G2 Nx=1  $ beta helper
-xrhelp bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
+xrref1 bias ref1 gnd rppd w=1u l=6.5u  $ twelve feed segments for two units
+xrref2 ref1 ref2 gnd rppd w=1u l=6.5u
+xrref3 ref2 ref3 gnd rppd w=1u l=6.5u
+xrref4 ref3 ref4 gnd rppd w=1u l=6.5u
+xrref5 ref4 ref5 gnd rppd w=1u l=6.5u
+xrref6 ref5 ref6 gnd rppd w=1u l=6.5u
+xrref7 ref6 ref7 gnd rppd w=1u l=6.5u
+xrref8 ref7 ref8 gnd rppd w=1u l=6.5u
+xrref9 ref8 ref9 gnd rppd w=1u l=6.5u
+xrref10 ref9 ref10 gnd rppd w=1u l=6.5u
+xrref11 ref10 ref11 gnd rppd w=1u l=6.5u
+xrref12 ref11 refb gnd rppd w=1u l=6.5u
+xrpull bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, keeps the helper in pa_bias conducting
 xcbias bias gnd cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
-xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
+xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF on the sensed node
 
-* base feeds, one segment a 12-unit device
-xrfp bias inp gnd rppd w=0.5u l=4.5u  $ 2.3 kohm: Ic R / (beta VT) = 3 at tt
-xrfn bias inn gnd rppd w=0.5u l=4.5u
+* base feeds, two segments a 12-unit device
+* The drop (about 0.4 V at ss_hot) sits under the helper in pa_bias and takes the IB3
+* output's headroom, so it is as large as ss_hot at 2.3 V allows.
+xrfp1 bias inp1 gnd rppd w=1u l=6.5u  $ 3.4 kohm a half, 1.5 times the old feed
+xrfp2 inp1 inp gnd rppd w=1u l=6.5u
+xrfn1 bias inn1 gnd rppd w=1u l=6.5u
+xrfn2 inn1 inn gnd rppd w=1u l=6.5u
 
-* replica slice, 3 + 3 units
-xqrce1 rmid rb gnd gnd npn13G2 Nx=1  $ 1/8 of the output stage
+* replica slice, 16 + 16 units, eight each side of the centre line
+xqrce1 rmid rb gnd gnd npn13G2 Nx=1  $ 2/3 of the output stage: 16 units against 24 set the tracking
 xqrce2 rmid rb gnd gnd npn13G2 Nx=1
 xqrce3 rmid rb gnd gnd npn13G2 Nx=1
-xqrcb1 irep vcb rmid gnd npn13G2 Nx=1  $ cascode holds the CE at the output's VCE
+xqrce4 rmid rb gnd gnd npn13G2 Nx=1
+xqrce5 rmid rb gnd gnd npn13G2 Nx=1
+xqrce6 rmid rb gnd gnd npn13G2 Nx=1
+xqrce7 rmid rb gnd gnd npn13G2 Nx=1
+xqrce8 rmid rb gnd gnd npn13G2 Nx=1
+xqrce9 rmid rb gnd gnd npn13G2 Nx=1
+xqrce10 rmid rb gnd gnd npn13G2 Nx=1
+xqrce11 rmid rb gnd gnd npn13G2 Nx=1
+xqrce12 rmid rb gnd gnd npn13G2 Nx=1
+xqrce13 rmid rb gnd gnd npn13G2 Nx=1
+xqrce14 rmid rb gnd gnd npn13G2 Nx=1
+xqrce15 rmid rb gnd gnd npn13G2 Nx=1
+xqrce16 rmid rb gnd gnd npn13G2 Nx=1
+xqrcb1 irep vcb rmid gnd npn13G2 Nx=1  $ cascode holds the CE at the output VCE
 xqrcb2 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb3 irep vcb rmid gnd npn13G2 Nx=1
-xrrep1 bias rep1 gnd rppd w=0.5u l=4.5u  $ four feed segments for three units
-xrrep2 rep1 rep2 gnd rppd w=0.5u l=4.5u
-xrrep3 rep2 rep3 gnd rppd w=0.5u l=4.5u
-xrrep4 rep3 rb gnd rppd w=0.5u l=4.5u
+xqrcb4 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb5 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb6 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb7 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb8 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb9 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb10 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb11 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb12 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb13 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb14 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb15 irep vcb rmid gnd npn13G2 Nx=1
+xqrcb16 irep vcb rmid gnd npn13G2 Nx=1
+xrrepa1 bias repa1 gnd rppd w=1u l=6.5u  $ two strings of three segments, 3/4 of an output half's feed
+xrrepa2 repa1 repa2 gnd rppd w=1u l=6.5u
+xrrepa3 repa2 rb gnd rppd w=1u l=6.5u
+xrrepb1 bias repb1 gnd rppd w=1u l=6.5u
+xrrepb2 repb1 repb2 gnd rppd w=1u l=6.5u
+xrrepb3 repb2 rb gnd rppd w=1u l=6.5u
 
 * estimated wire loads
 xwmp midp gnd cparasitic c=18f

@@ -5,7 +5,7 @@
 .param stub_weight1=1 stub_weight2=1 stub_weight3=1
 .param stub_tc=0 stub_cold=0 stub_tau=1n stub_c1=100p
 
-.subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 VCB
+.subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 BIAS3 VCB
 
 * Reference sink and code
 vref IREF GND 0.9
@@ -23,6 +23,10 @@ bib1 VCC IB1 i = 15*i(vref)*(30 + {stub_weight1}*v(code))/38*(1 + {stub_slope1}*
 bib2 VCC IB2 i = 14.3*i(vref)*(30 + {stub_weight2}*v(code))/38*(1 + {stub_slope2}*(v(IB2) - 1.8))
 bib3 VCC IB3 i = 30*i(vref)*(30 + {stub_weight3}*v(code))/38*(1 + {stub_slope3}*(v(IB3) - 1.8))
 + *(1 + {stub_tc}*(temper - 27)*(1 + {stub_cold}*u(27 - temper)))*v(slow)/v(VCC)
+
+* Stage 3 helper, a follower one VBE below IB3
+ehelp3 help3 GND IB3 GND 1
+vhelp3 help3 BIAS3 0.85
 
 * Own supply current, 1 mA per volt
 rsupply VCC GND 1k
