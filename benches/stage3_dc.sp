@@ -1,5 +1,8 @@
 * pa_stage3 alone: idle current of the output pair and the replica against the reference current
-xdut inp inn outp outn vcc vcb ib irep 0 cbbp cbbn cbdp cbdn 0 0 pa_stage3
+xdut inp inn outp outn vcc vcb ib bias irep 0 cbbp cbbn cbdp cbdn 0 0 pa_stage3
+
+* beta helper as in pa_bias: IB sets the reference array's base bias through it
+xhelp vcc ib bias 0 npn13G2 Nx=1
 
 * supply and reference ramp up from a small value
 vsup vcc 0 pwl(0 0.2 2n {vdd})

@@ -11,8 +11,8 @@ xstage3 s3ip s3in s3op s3on vcc vcb ib3 bias3 irep gnd s3bp s3bn s3dp s3dn s3ep 
 xomn c3p c3n outp outn vcc gnd omn
 
 * stage 3 wiring, from the layout script's printout at 0.5 pH/um
-xw3ip b3p s3ip ind_q10 l=7.07p  $ input wire and lines
-xw3in b3n s3in ind_q10 l=7.07p
+xw3ip b3p s3ip ind_q10 l=7.01p  $ input wire and lines
+xw3in b3n s3in ind_q10 l=7.01p
 xw3op s3op c3p ind_q10 l=9.95p  $ output wire and lines
 xw3on s3on c3n ind_q10 l=9.95p
 xw3ep s3ep gnd ind_q10 l=0.88p  $ emitter bus

@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from mudflat_pa.wiring import PH_PER_UM, tapped_inductance  # noqa: E402
 
-REPLICA_UNITS = 3
+REPLICA_UNITS = 16
 REFERENCE_UNITS = 2
 
 LAYER = {"activ": 1, "cont": 6, "psd": 14, "m1": 8, "v1": 19, "m2": 10, "v2": 29, "m3": 30, "v3": 49,
@@ -38,9 +38,14 @@ BAR_OUTPUT = (-7.5, -5.0)
 LABEL_Y = 10.9
 
 # replica and reference row, and the bias parts under it
-ROW_REP_CE, ROW_REP_CB = -16.0, -16.0 + PITCH_Y
-RES_BOTTOM = -27.0
-BIAS_TRACK = (-28.8, -28.2)
+ROW_REP_CE, ROW_REP_CB = -17.4, -17.4 + PITCH_Y
+TIE = (-22.2, -21.4)
+BANK_TOP = -23.9
+BANK_PITCH = 2.0
+FEED_LENGTH = 6.5
+LONGEST_FEED = 20.0
+FEED_X = -62.0
+BIAS_RISER = (-65.0, -64.0)
 
 
 class Drawing:
@@ -174,22 +179,28 @@ def draw_half(drawing):
         stack("m3", "tm1", BAR_OUTPUT[0], low, BAR_OUTPUT[1], high)
     rect("tm1", BAR_OUTPUT[0], 4.66, BAR_OUTPUT[1], TOP_EDGE)
 
-    # decoupling node down to its damping resistor under the array
+    # decoupling node down to its damping resistor under the array, which ends on the VCB line
     rect("tm1", centre - 1.0, mim_y + 1.0, centre + 1.0, -5.4)
     stack("m1", "tm1", centre - 1.0, -5.4, centre + 1.0, -3.6)
-    drawing.pcell(half, "rppd", {"w": "4u", "l": "0.5u"}, centre - 2.0, -7.0)
-    rect("m1", centre - 1.0, -6.37, centre + 1.0, -5.4)
-    rect("m1", centre - 1.98, -8.9, centre + 1.98, -7.13)
-    stack("m1", "m4", centre - 1.0, -9.2, centre + 1.0, -7.8)
-    rect("m4", centre - 1.0, -11.24, centre + 1.0, -7.8)
+    drawing.pcell(half, "rppd", {"w": "4u", "l": "0.5u"}, centre + 1.6, -5.4)
+    rect("m1", centre - 1.0, -4.77, centre + 5.58, -4.47)
+    rect("m1", centre + 1.62, -5.83, centre + 7.0, -5.53)
+    stack("m1", "m4", centre + 6.0, -6.0, centre + 7.0, -5.2)
+    rect("m4", centre + 6.0, ROW_REP_CB - 2.35, centre + 7.0, -5.2)
 
-    # base feed resistor from the bias track to the input line
-    feed_x = -40.25
-    drawing.pcell(half, "rppd", {"w": "0.5u", "l": "4.5u"}, feed_x, -10.5)
-    rect("m1", feed_x + 0.02, -5.87, feed_x + 0.48, -2.45)
-    rect("m1", feed_x + 0.02, -11.7, feed_x + 0.48, -10.63)
-    rect("m2", feed_x - 0.1, BIAS_TRACK[0], feed_x + 0.6, -10.9)
-    drawing.cuts(half, "v1", feed_x + 0.08, -11.64, feed_x + 0.42, -11.0)
+    # base feed: two segments beside the array, bias up the outer edge on Metal5
+    first, second = FEED_X, FEED_X + 2.0
+    for x in (first, second):
+        drawing.pcell(half, "rppd", {"w": "1u", "l": f"{FEED_LENGTH}u"}, x, 0.0)
+    rect("m1", first + 0.02, FEED_LENGTH + 0.13, second + 0.98, FEED_LENGTH + 0.43)
+    rect("m1", BIAS_RISER[0], -0.43, first + 0.98, -0.13)
+    stack("m1", "m5", BIAS_RISER[0], -1.3, BIAS_RISER[1], -0.13)
+    rect("m5", BIAS_RISER[0], BANK_TOP + 0.13, BIAS_RISER[1], -0.13)
+    stack("m4", "m5", BIAS_RISER[0], BANK_TOP + 0.13, BIAS_RISER[1], BANK_TOP + 0.75)
+    rect("m1", second + 0.02, -0.43, -52.5, -0.13)
+    rect("m1", -53.5, -2.85, -52.5, -0.13)
+    stack("m1", "m3", -53.5, -2.85, -52.5, -1.6)
+    rect("m3", -53.5, -2.85, BAR_INPUT[0], -1.6)
 
     return half, {"columns": columns, "centre": centre, "label_y": LABEL_Y,
                   "input_rows": [sum(lines["inp_a"][:2]) / 2, sum(lines["inp_b"][:2]) / 2],
@@ -200,8 +211,8 @@ def draw_bias_row(drawing):
     """Replica and reference units in a row of their own under the middle of the array, dummies at both ends."""
     top = drawing.top
     rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a, **k: drawing.stack(top, *a, **k))
-    if REFERENCE_UNITS % 2:
-        raise ValueError("the reference units split evenly about the centre line")
+    if REFERENCE_UNITS % 2 or REPLICA_UNITS % 2:
+        raise ValueError("the replica and reference units split evenly about the centre line")
     kinds = ["dummy"] + ["ref"] * (REFERENCE_UNITS // 2) + ["rep"] * REPLICA_UNITS + ["ref"] * (REFERENCE_UNITS // 2) + ["dummy"]
     xs = [PITCH_X * (j - (len(kinds) - 1) / 2) for j in range(len(kinds))]
     ce, cb = ROW_REP_CE, ROW_REP_CB
@@ -218,7 +229,7 @@ def draw_bias_row(drawing):
         if kind == "dummy":
             for row in (ce, cb):
                 rect("m1", x - 0.925, row - 1.26, x + 0.925, row + 1.25)
-            rect("m1", x - 0.925, -21.0, x + 0.925, ce - 1.26)
+            rect("m1", x - 0.925, TIE[0], x + 0.925, ce - 1.26)
     rect("m2", left_edge, ce - 0.785, right_edge, ce + 0.77)
 
     # base lines: reference CE (refb), replica CE (rb), reference CB (ib), replica CB (vcb)
@@ -250,100 +261,105 @@ def draw_bias_row(drawing):
     rect("m3", reference[0] - 0.6, cb + 1.2, reference[-1] + 0.6, cb + 2.8)
 
     # VCB to the replica CB bases and the two damping resistors
-    for x in (-PITCH_X / 2, PITCH_X / 2):
+    for x in (-PITCH_X, PITCH_X):
         stack("m1", "m4", x - 0.45, cb - 2.35, x + 0.45, cb - 1.12)
-    rect("m4", -28.1 - 1.0, cb - 2.35, 28.1 + 1.0, cb - 1.12)
+    rect("m4", -22.1, cb - 2.35, 22.1, cb - 1.12)
 
     # IB down the centre line on Metal5
     stack("m3", "m5", -0.5, cb + 1.2, 0.5, cb + 2.8)
-    rect("m5", -0.5, -44.0, 0.5, cb + 2.8)
+    rect("m5", -0.5, BANK_TOP + 0.6, 0.5, cb + 2.8)
 
     # substrate tie under the row
-    rect("activ", left_edge + 0.4, -20.9, right_edge - 0.4, -20.3)
-    rect("psd", left_edge + 0.2, -21.1, right_edge - 0.2, -20.1)
-    rect("m1", left_edge + 0.4, -21.0, right_edge - 0.4, -20.2)
-    size, space = 0.16, 0.18
-    x = left_edge + 0.6
-    while x + size <= right_edge - 0.6:
-        rect("cont", x, -20.68, x + size, -20.52)
-        x += size + space
+    tie(drawing, left_edge + 0.4, right_edge - 0.4, TIE)
     return {"replica": replica, "reference": reference, "xs": xs, "kinds": kinds}
 
 
+def tie(drawing, x1, x2, band):
+    """A strip of substrate contacts on Metal1."""
+    rect = lambda *a: drawing.rect(drawing.top, *a)
+    low, high = band
+    rect("activ", x1, low + 0.1, x2, high - 0.1)
+    rect("psd", x1 - 0.2, low - 0.1, x2 + 0.2, high + 0.1)
+    rect("m1", x1, low, x2, high)
+    x = x1 + 0.2
+    while x + 0.16 <= x2 - 0.2:
+        rect("cont", x, (low + high) / 2 - 0.08, x + 0.16, (low + high) / 2 + 0.08)
+        x += 0.34
+
+
 def draw_bias(drawing, row):
-    """Feed resistor chains, the beta helper and the bias capacitors."""
+    """Feed resistor strings, the bias pull-down and the bias capacitors, under the row."""
     top = drawing.top
     rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a, **k: drawing.stack(top, *a, **k))
     reference, replica = row["reference"], row["replica"]
+    head_top = (BANK_TOP + 0.13, BANK_TOP + 0.43)
 
-    def chain(xs, end_x):
-        """Series rppd segments; the first bottom head is on the bias track, the last one feeds end_x."""
-        for index, x in enumerate(xs):
-            drawing.pcell(top, "rppd", {"w": "0.5u", "l": "4.5u"}, x, RES_BOTTOM)
+    def string(xs, width, length):
+        """Series rppd segments; the first top head is on the bias track. Returns the free head."""
+        bottom = BANK_TOP - length
+        for x in xs:
+            drawing.pcell(top, "rppd", {"w": f"{width}u", "l": f"{length}u"}, x, bottom)
+        heads = {"top": head_top, "bottom": (bottom - 0.43, bottom - 0.13)}
         for index in range(len(xs) - 1):
-            bottom = index % 2 == 1
-            y1, y2 = (RES_BOTTOM - 0.43, RES_BOTTOM - 0.13) if bottom else (RES_BOTTOM + 4.63, RES_BOTTOM + 4.93)
-            rect("m1", xs[index] + 0.02, y1, xs[index + 1] + 0.48, y2)
+            y1, y2 = heads["bottom" if index % 2 == 0 else "top"]
+            rect("m1", min(xs[index], xs[index + 1]) + 0.02, y1, max(xs[index], xs[index + 1]) + width - 0.02, y2)
         first = xs[0]
-        rect("m1", first + 0.02, BIAS_TRACK[0], first + 0.48, RES_BOTTOM - 0.13)
-        drawing.cuts(top, "v1", first + 0.08, BIAS_TRACK[0] + 0.06, first + 0.42, BIAS_TRACK[1] - 0.06)
-        last = xs[-1]
-        if len(xs) % 2:
-            raise ValueError("a chain ends on its top head")
-        rect("m2", last - 0.2, RES_BOTTOM - 0.5, last + 0.7, ROW_REP_CE - 1.12)
-        rect("m2", min(last - 0.2, end_x - 0.45), ROW_REP_CE - 2.35, max(last + 0.7, end_x + 0.45), ROW_REP_CE - 1.12)
-        drawing.cuts(top, "v1", last + 0.08, RES_BOTTOM - 0.43 + 0.0, last + 0.42, RES_BOTTOM - 0.13)
-        drawing.via(top, "m1", last - 0.2, ROW_REP_CE - 2.35, last + 0.7, ROW_REP_CE - 1.12)
+        stack("m1", "m4", first + 0.02, head_top[0], first + width - 0.02, BANK_TOP + 0.75)
+        return xs[-1], heads["top" if len(xs) % 2 == 0 else "bottom"]
 
-    chain([reference[0] - 1.5 * k - 0.25 for k in range(5, -1, -1)], reference[0])
-    chain([replica[len(replica) // 2] + 2.25 - 1.5 * k - 0.25 for k in range(3, -1, -1)], replica[-1])
+    def to_base_line(x, head, width, end_x=None):
+        """From a string's free head up to a base line of the row on Metal2, or to the stack at end_x."""
+        rect("m2", x - 0.2, head[0] - 0.1, x + width + 0.2, ROW_REP_CE - 1.12)
+        drawing.cuts(top, "v1", x + width / 2 - 0.2, head[0] + 0.055, x + width / 2 + 0.2, head[1] - 0.055)
+        if end_x is None:
+            drawing.via(top, "m1", x - 0.2, ROW_REP_CE - 2.35, x + width + 0.2, ROW_REP_CE - 1.12)
+        else:
+            rect("m2", min(x - 0.2, end_x - 0.45), ROW_REP_CE - 2.35, max(x + width + 0.2, end_x + 0.45), ROW_REP_CE - 1.12)
 
-    # bias track
-    rect("m2", -40.35, BIAS_TRACK[0], 40.35, BIAS_TRACK[1])
+    # reference string, twelve segments, ending under the left reference unit
+    xs = [reference[0] - 1.05 + BANK_PITCH * k for k in range(11, -1, -1)]
+    last, head = string(xs, 1.0, FEED_LENGTH)
+    to_base_line(last, head, 1.0, reference[0])
 
-    # helper load resistor from the bias track to the tie above
-    load_x = 6.0
-    drawing.pcell(top, "rppd", {"w": "0.5u", "l": "12u"}, load_x, RES_BOTTOM - 7.5)
-    rect("m1", load_x + 0.02, RES_BOTTOM + 4.63, load_x + 0.48, -20.2)
-    rect("m1", load_x + 0.02, RES_BOTTOM - 8.5, load_x + 0.48, RES_BOTTOM - 7.63)
-    rect("m2", load_x - 0.2, RES_BOTTOM - 8.5, load_x + 0.7, BIAS_TRACK[1])
-    drawing.cuts(top, "v1", load_x + 0.08, RES_BOTTOM - 8.44, load_x + 0.42, RES_BOTTOM - 7.8)
+    # replica strings, three segments each, one each side of the centre line
+    for side in (-1, 1):
+        xs = [side * (1.5 + BANK_PITCH * k) - (1.0 if side < 0 else 0.0) for k in (2, 1, 0)]
+        last, head = string(xs, 1.0, FEED_LENGTH)
+        to_base_line(last, head, 1.0)
 
-    # beta helper: collector to VCC, base to IB, emitter to the bias track
-    helper_x, helper_y = 12.0, -40.0
-    drawing.unit(top, helper_x, helper_y)
-    rect("m2", helper_x - 0.7, helper_y - 0.5, helper_x + 0.7, BIAS_TRACK[1])
-    rect("m1", helper_x - 0.925, helper_y + 1.01, helper_x + 0.925, helper_y + 2.9)
-    rect("m1", helper_x - 0.975, helper_y - 2.45, helper_x + 0.975, helper_y - 1.02)
-    stack("m1", "m5", helper_x - 0.8, helper_y - 2.35, helper_x + 0.8, helper_y - 1.12)
-    rect("m5", -0.5, helper_y - 4.0, helper_x + 1.0, helper_y - 1.12)
+    # bias pull-down to the tie below
+    pull_x = 9.0
+    drawing.pcell(top, "rppd", {"w": "0.5u", "l": "12u"}, pull_x, BANK_TOP - 12.0)
+    stack("m1", "m4", pull_x + 0.02, head_top[0], pull_x + 0.48, BANK_TOP + 0.75)
+    bottom_tie = (BANK_TOP - LONGEST_FEED - 2.3, BANK_TOP - LONGEST_FEED - 1.5)
+    rect("m1", pull_x + 0.02, bottom_tie[0], pull_x + 0.48, BANK_TOP - 12.13)
 
-    # IB decoupling: top plate from the IB line on TopMetal1
-    drawing.pcell(top, "cmim", {"w": "10u", "l": "10u"}, 16.0, -52.0)
-    stack("m5", "tm1", helper_x - 1.0, helper_y - 4.0, helper_x + 1.0, helper_y - 2.0)
-    rect("tm1", helper_x - 1.0, helper_y - 4.0, 17.0, helper_y - 2.0)
+    # bias track over the top heads, out to both feed risers
+    rect("m4", BIAS_RISER[0], head_top[0], -BIAS_RISER[0], BANK_TOP + 0.75)
 
-    # bias decoupling: top plate to the bias track
-    drawing.pcell(top, "cmim", {"w": "20u", "l": "20u"}, -26.0, -52.0)
-    rect("tm1", -17.0, -33.0, -15.0, -28.9)
-    stack("m2", "tm1", -17.0, -30.6, -15.0, -28.2)
+    # IB decoupling, its top plate reached on TopMetal1 from the IB line
+    cref_x, cref_y = -32.0, BANK_TOP - 11.5
+    drawing.pcell(top, "cmim", {"w": "10u", "l": "10u"}, cref_x, cref_y)
+    rect("m5", -19.5, BANK_TOP + 0.6, 0.5, BANK_TOP + 2.3)
+    stack("m5", "tm1", -21.0, BANK_TOP + 0.6, -19.0, BANK_TOP + 2.3)
+    rect("tm1", cref_x + 8.0, cref_y + 9.0, -19.0, BANK_TOP + 2.3)
 
-    # bottom plates and a second substrate tie, joined to the tie under the row
-    tie_bottom = (-56.0, -55.2)
-    rect("activ", -27.6, tie_bottom[0] + 0.1, 27.6, tie_bottom[1] - 0.1)
-    rect("psd", -27.8, tie_bottom[0] - 0.1, 27.8, tie_bottom[1] + 0.1)
-    rect("m1", -27.6, tie_bottom[0], 27.6, tie_bottom[1])
-    x = -27.4
-    while x + 0.16 <= 27.4:
-        rect("cont", x, tie_bottom[0] + 0.32, x + 0.16, tie_bottom[0] + 0.48)
-        x += 0.34
-    for x1, x2 in ((-20.0, -12.0), (17.0, 25.0)):
-        rect("m1", x1, tie_bottom[0], x2, -51.5)
-        stack("m1", "m5", x1, -53.5, x2, -51.5)
-    for y1, y2 in ((-21.0, -20.2), tie_bottom):
-        stack("m1", "m3", -23.0, y1, -22.2, y2)
-    rect("m3", -23.0, tie_bottom[0], -22.2, -20.2)
-    return {"helper": (helper_x, helper_y)}
+    # bias decoupling, its top plate up to the bias track
+    cbias_x, cbias_y = 14.0, BANK_TOP - 21.2
+    drawing.pcell(top, "cmim", {"w": "20u", "l": "20u"}, cbias_x, cbias_y)
+    rect("tm1", cbias_x + 18.0, cbias_y + 17.0, cbias_x + 24.0, cbias_y + 19.0)
+    rect("tm1", cbias_x + 22.0, cbias_y + 17.0, cbias_x + 24.0, BANK_TOP + 0.75)
+    stack("m4", "tm1", cbias_x + 22.0, BANK_TOP - 0.9, cbias_x + 24.0, BANK_TOP + 0.75)
+
+    # bottom plates on a second substrate tie, joined to the tie under the row
+    tie(drawing, -34.0, 36.0, bottom_tie)
+    for x1, x2, y in ((cref_x + 1.0, cref_x + 9.0, cref_y), (cbias_x + 6.0, cbias_x + 14.0, cbias_y)):
+        rect("m1", x1, bottom_tie[0], x2, y + 0.5)
+        stack("m1", "m5", x1, y - 1.5, x2, y + 0.5)
+    for y1, y2 in (TIE, bottom_tie):
+        stack("m1", "m3", -34.0, y1, -33.2, y2)
+    rect("m3", -34.0, bottom_tie[0], -33.2, TIE[1])
+    return {"bias_y": BANK_TOP + 0.4}
 
 
 def build(path, fault_free=True):
@@ -365,8 +381,12 @@ def build(path, fault_free=True):
     drawing.label("vcb", "m4", 0.0, ROW_REP_CB - 1.7)
     drawing.label("irep", "m2", 0.0, ROW_REP_CB + 2.0)
     drawing.label("gnd", "m2", 0.0, ROW_REP_CE)
-    drawing.label("ib", "m5", 0.0, -30.0)
-    drawing.label("vcc", "m1", 12.0, -37.5)
+    drawing.label("ib", "m5", 0.0, BANK_TOP + 1.5)
+    drawing.label("bias", "m4", 30.0, BANK_TOP + 0.4)
+
+    # VCC reaches no device in this block since the beta helper moved to pa_bias; its pin stays
+    drawing.rect(drawing.top, "m2", -1.0, TOP_EDGE - 2.0, 1.0, TOP_EDGE)
+    drawing.label("vcc", "m2", 0.0, TOP_EDGE - 1.0)
 
     options = db.SaveLayoutOptions()
     options.write_context_info = False
