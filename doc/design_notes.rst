@@ -223,3 +223,106 @@ Power sweep at ss_hot and ss_cold
   last window of the -7 dBm level, against 0.2 % allowed. The small-signal level needs a
   tighter tolerance or a larger signal at the low-gain corners, and the top level a longer
   hold at ss_cold. Both stand open with gain_change_5dbm.
+
+Layout
+------
+
+The output stage pa_stage3 is the one drawn block. ``layout/draw_stage3.py`` places the kit's
+npn13G2 cell from sg13g2_pr.gds (6.7 x 7.11 um, Nx = 1) and the kit's rppd and cap_cmim
+PCells, and draws the wiring as plain boxes. ``make gds`` writes build/gds/pa_stage3.gds and
+``make layout-plot`` renders doc/pa_stage3_layout.png from it. The script also prints the
+lengths and inductances of the wiring that capacitance-only extraction leaves out.
+
+.. image:: pa_stage3_layout.png
+
+Each half of the output array is six columns of four rows: CE, CB, CB and CE from the bottom.
+The two CB rows are mirror images, so their bases meet in one band in the middle of the half,
+and the CB-base bus spans six columns (33.5 um between the outer taps) instead of twelve.
+Every CE collector reaches the CB emitter lines through its own Metal2 strap. The CB outputs
+sit between the CE and CB rows on Metal1 and Metal3 and are collected by a TopMetal1 bar on
+the inner edge of the half, which runs up to the top edge as the output port. The two input
+lines are collected by a TopMetal1 bar on the outer edge, which is the input port. The n half
+is the p half mirrored about the centre line.
+
+The CB decoupling capacitor of each half (cap_cmim, 36 x 25 um, the same 1.35 pF as the
+30 x 30 um one it replaces) is drawn over its half. Its Metal5 bottom plate is also the
+emitter plate: the two emitter lines of the half are fed from it at their middle. Its top
+plate is the decoupling node (cbdp, cbdn), and the CB-base band is labelled under its middle
+(cbbp, cbbn). The boost inductor sits between those two ports in pa_core.
+
+The replica and reference units sit in a row of their own under the middle of the array,
+each unit a CE under a CB as in the array: a dummy, one reference slice, the sixteen replica
+slices, the second reference slice and a dummy, symmetric about the centre line. Each
+replica collector reaches the IREP line through its own via array. The feed strings, the
+bias pull-down and the IB and bias capacitors are under the row. Every feed segment has room
+to grow to 20 um. Two substrate-tie strips on Metal1 carry the ground.
+
+The level above adds the printed inductances at 0.5 pH/um. A bus fed at one point counts
+each segment by the square of the share of the current that it carries, so a bus fed at its
+middle and tapped evenly comes to about a twelfth of its end-to-end inductance
+(mudflat_pa/wiring.py). Where two rows share a port wire, each branch carries half the
+current. These are the figures that the script printed for the drawn geometry:
+
+====================== =========== ======== ========================================
+Wire or bus            Length, um  L, pH    Where pa_core adds it
+====================== =========== ======== ========================================
+input wire             25.2        3.16     xw3ip, xw3in (7.01 pH with the lines)
+input lines            38.6        3.85
+output wire            19.7        6.12     xw3op, xw3on (9.95 pH with the lines)
+output lines           38.6        3.83
+CB-base bus            33.5        1.77     xw3bp, xw3bn; boost inductor 2 - 1.77 pH
+emitter bus            33.5        0.88     xw3ep, xw3en, from each emitter plate to ground
+====================== =========== ======== ========================================
+
+The wire lengths are per half. The input wire is two branches of 12.6 um, the output wire a
+trunk of 9.8 um and 9.9 um more to the lower output line. The emitter plate's own inductance
+is not counted, because it is 37 um wide.
+
+The block is 134.0 x 72.2 um (9675 um2), set by the width of the replica row. It passes the
+kit's DRC deck with no violation and matches its schematic (113 devices and 16 ports), both
+from ``signoff run signoff/pa_stage3.toml`` on 2026-12-21, which also runs the stage's own DC
+bench (mirror_ratio, 11.97 at tt on the extracted netlist) and the planted layout fault. With
+one replica collector via left out, lvs finds the open collector.
+
+The extraction (``signoff extract``, capacitance only) puts these loads on the RF nets of each
+half, against the estimated wire loads that the schematic carried before:
+
+=========== =============== ==============
+Net         Extracted, fF   Estimate, fF
+=========== =============== ==============
+inp, inn    32.7            12
+outp, outn  33.6            18
+midp, midn  55.5            18
+cbbp, cbbn  48.3            12
+=========== =============== ==============
+
+The larger loads detune the networks. On the whole amplifier at tt and code 8 (sp bench,
+2026-12-21), S21 at 140 GHz is 22.7 dB with the extracted stage against 29.7 dB with the
+schematic and the same wiring inductance in pa_core, and 26.5 dB on the first whole
+circuit without it (README, Results). The extracted response peaks at 106 GHz (28.6 dB), the schematic one with the
+wiring at 160 GHz (33.2 dB), so neither has a 3-dB band around 140 GHz. Least K over codes 0, 8
+and 15 is 158 and the greatest abs(Delta) 0.84. The networks of stage 2's output and of the output stage must be
+tuned again on the extracted stage. Only tt was run on the extracted stage.
+
+Signal lines on Metal4 under the plate
+  The first drawing doubled every line of the array on Metal3 and Metal4. Metal4 lies 0.5 um
+  under the emitter plate, so the outputs carried 61 fF and the inputs 52 fF, and S21 at
+  140 GHz fell to 16.5 dB (sp bench, tt, code 8, extracted). The inputs and outputs now stay
+  on Metal1 and Metal3, the output's Metal3 stops short of the collector straps that cross it,
+  and only the CB-base band keeps Metal4. S21 rose to 22.7 dB.
+
+Port labels on the wrong half
+  The first port labels of the input and output bars took the mirrored position, so inp sat on
+  the n half. lvs found the devices wired differently and named the swapped nets.
+
+Bias shorted to ground through a plate
+  The Metal5 landing of the bias capacitor's top-plate connection overlapped the capacitor's
+  own bottom plate, and lvs reported bias and gnd shorted (the substrate's net). The landing
+  now sits beside the plate.
+
+Thermal nodes of the output units in the extracted netlist
+  The extracted netlist renumbers devices that are parallel units (only a unique device keeps
+  its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t, xcbn1.t, xcep1.t,
+  xqrcb1.t and xqrce1.t find no vector. The dc bench gave no figure (signoff sim, tt), and the
+  stress and power benches probe the same nodes.
+  The benches need another way to read the junction rise of stage 3.

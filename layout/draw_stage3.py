@@ -24,9 +24,8 @@ CUT = {"v1": (0.19, 0.29, 0.06, 0.06), "v2": (0.19, 0.29, 0.06, 0.06), "v3": (0.
        "v4": (0.19, 0.29, 0.06, 0.06), "tv1": (0.42, 0.42, 0.1, 0.42)}
 CUT_BETWEEN = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5"): "v4", ("m5", "tm1"): "tv1"}
 
-# npn13G2 cell geometry, from the kit's GDS (cell origin at the emitter)
+# npn13G2 cell pitch, from the kit's GDS (cell origin at the emitter)
 PITCH_X, PITCH_Y = 6.7, 7.11
-CELL_BOTTOM, CELL_TOP = -3.33, 3.78
 
 # one half of the output array: six columns, rows CE, CB, CB, CE
 COLUMNS = 6
@@ -86,14 +85,13 @@ class Drawing:
         margin = max(CUT[cut][2:])
         self.cuts(cell, cut, min(x1, x2) + margin, min(y1, y2) + margin, max(x1, x2) - margin, max(y1, y2) - margin)
 
-    def stack(self, cell, lower, upper, x1, y1, x2, y2, skip=()):
+    def stack(self, cell, lower, upper, x1, y1, x2, y2):
         """Metal boxes from lower to upper with every cut between them."""
         levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
         for metal in levels:
             self.rect(cell, metal, x1, y1, x2, y2)
         for metal in levels[:-1]:
-            if metal not in skip:
-                self.via(cell, metal, x1, y1, x2, y2)
+            self.via(cell, metal, x1, y1, x2, y2)
 
     def unit(self, cell, x, y, mirrored=False):
         turn = db.DTrans(db.DTrans.M0, db.DVector(x, y)) if mirrored else db.DTrans(db.DVector(x, y))
@@ -110,7 +108,7 @@ class Drawing:
 def draw_half(drawing):
     """The p half of the output array, left of the centre line; the n half is its mirror image."""
     half = drawing.layout.create_cell("pa_stage3_half")
-    rect, stack = (lambda *a: drawing.rect(half, *a)), (lambda *a, **k: drawing.stack(half, *a, **k))
+    rect, stack = (lambda *a: drawing.rect(half, *a)), (lambda *a: drawing.stack(half, *a))
     columns = [-(INNER + PITCH_X / 2 + PITCH_X * k) for k in range(COLUMNS)]
     outer, inner = -(INNER + PITCH_X * COLUMNS), -INNER
     pads = [inner - 0.5] + [-(INNER + PITCH_X * b) for b in range(1, COLUMNS)] + [outer + 0.5]
@@ -132,10 +130,9 @@ def draw_half(drawing):
     for row in (ROW_CB_A, ROW_CB_B):
         rect("m2", outer, row - 0.77, inner, row + 0.77)
 
-    # lines on Metal1 along the rows, doubled on Metal3; the CB-base band also on Metal4.
-    # The signal lines stay off Metal4 under the plate, which would load them with its capacitance.
-    # The output's Metal3 also stops short of the collector straps that cross it.
-    # The input's Metal3 sits a little further out, away from the emitter line.
+    # lines along the rows on Metal1 and Metal3
+    # Only the CB-base band also runs on Metal4: the inputs and outputs stay off it, because it
+    # lies just under the emitter plate. The output's Metal3 stops short of the collector straps.
     lines = {"inp_a": (-2.45, -1.02, -2.85, -1.6), "out_a": (5.35, 6.55, 5.41, 6.49),
              "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 16.43, 15.29, 16.37),
              "inp_b": (22.8, 24.23, 23.38, 24.63)}
@@ -166,7 +163,7 @@ def draw_half(drawing):
 
     # CB decoupling over the array; its bottom plate is the emitter node
     mim_w, mim_l = 36.0, 25.0
-    mim_x, mim_y = centre - mim_w / 2, (CELL_BOTTOM + ROW_CE_B - CELL_BOTTOM) / 2 - mim_l / 2
+    mim_x, mim_y = centre - mim_w / 2, (ROW_CE_A + ROW_CE_B) / 2 - mim_l / 2
     drawing.pcell(half, "cmim", {"w": f"{mim_w}u", "l": f"{mim_l}u"}, mim_x, mim_y)
 
     # input: both lines to a bar on the outer edge
@@ -210,7 +207,7 @@ def draw_half(drawing):
 def draw_bias_row(drawing):
     """Replica and reference units in a row of their own under the middle of the array, dummies at both ends."""
     top = drawing.top
-    rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a, **k: drawing.stack(top, *a, **k))
+    rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a: drawing.stack(top, *a))
     if REFERENCE_UNITS % 2 or REPLICA_UNITS % 2:
         raise ValueError("the replica and reference units split evenly about the centre line")
     kinds = ["dummy"] + ["ref"] * (REFERENCE_UNITS // 2) + ["rep"] * REPLICA_UNITS + ["ref"] * (REFERENCE_UNITS // 2) + ["dummy"]
@@ -290,7 +287,7 @@ def tie(drawing, x1, x2, band):
 def draw_bias(drawing, row):
     """Feed resistor strings, the bias pull-down and the bias capacitors, under the row."""
     top = drawing.top
-    rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a, **k: drawing.stack(top, *a, **k))
+    rect, stack = (lambda *a: drawing.rect(top, *a)), (lambda *a: drawing.stack(top, *a))
     reference, replica = row["reference"], row["replica"]
     head_top = (BANK_TOP + 0.13, BANK_TOP + 0.43)
 
@@ -359,10 +356,9 @@ def draw_bias(drawing, row):
     for y1, y2 in (TIE, bottom_tie):
         stack("m1", "m3", -34.0, y1, -33.2, y2)
     rect("m3", -34.0, bottom_tie[0], -33.2, TIE[1])
-    return {"bias_y": BANK_TOP + 0.4}
 
 
-def build(path, fault_free=True):
+def build(path):
     drawing = Drawing()
     half, geometry = draw_half(drawing)
     top = drawing.top
@@ -371,13 +367,14 @@ def build(path, fault_free=True):
     row = draw_bias_row(drawing)
     draw_bias(drawing, row)
 
+    # ports, on the p half and at the mirrored places on the n half
     centre = geometry["centre"]
-    for side, suffix in ((-1, "p"), (1, "n")):
-        drawing.label(f"in{suffix}", "tm1", -side * sum(BAR_INPUT) / 2, LABEL_Y)
-        drawing.label(f"out{suffix}", "tm1", -side * sum(BAR_OUTPUT) / 2, TOP_EDGE - 1.0)
-        drawing.label(f"cbb{suffix}", "m4", side * -centre, LABEL_Y)
-        drawing.label(f"cbd{suffix}", "tm1", side * -centre, LABEL_Y)
-        drawing.label(f"e{suffix}", "m5", side * -centre, 23.5)
+    for mirror, suffix in ((1, "p"), (-1, "n")):
+        drawing.label(f"in{suffix}", "tm1", mirror * sum(BAR_INPUT) / 2, LABEL_Y)
+        drawing.label(f"out{suffix}", "tm1", mirror * sum(BAR_OUTPUT) / 2, TOP_EDGE - 1.0)
+        drawing.label(f"cbb{suffix}", "m4", mirror * centre, LABEL_Y)
+        drawing.label(f"cbd{suffix}", "tm1", mirror * centre, LABEL_Y)
+        drawing.label(f"e{suffix}", "m5", mirror * centre, ROW_CE_B + 1.7)
     drawing.label("vcb", "m4", 0.0, ROW_REP_CB - 1.7)
     drawing.label("irep", "m2", 0.0, ROW_REP_CB + 2.0)
     drawing.label("gnd", "m2", 0.0, ROW_REP_CE)
@@ -430,7 +427,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     args = parser.parse_args()
-    drawing, geometry, row = build(args.gds)
+    drawing, geometry, _ = build(args.gds)
     box = drawing.top.dbbox()
     print(f"pa_stage3: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2")
     print(f"{'wiring of each half':22} {'length um':>10} {'L pH':>7}")
