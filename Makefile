@@ -31,7 +31,7 @@ sweeps: setup
 	$(PYTHON) scripts/sweep.py sweeps/cascode_ivce.sp ss_cold
 
 # drawn output stage, with the KLayout Python that loads the kit's PCells
-LAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 gds:
