@@ -13,8 +13,8 @@ xomn c3p c3n outp outn vcc gnd omn
 * stage 3 wiring, from the layout script's printout at 0.5 pH/um
 xw3ip b3p s3ip ind_q10 l=7.01p  $ input wire and lines
 xw3in b3n s3in ind_q10 l=7.01p
-xw3op s3op c3p ind_q10 l=9.95p  $ output wire and lines
-xw3on s3on c3n ind_q10 l=9.95p
+xw3op s3op c3p ind_q10 l=10.01p  $ output wire and lines
+xw3on s3on c3n ind_q10 l=10.01p
 xw3ep s3ep gnd ind_q10 l=0.88p  $ emitter bus
 xw3en s3en gnd ind_q10 l=0.88p
 xw3bp s3bp s3lp ind_q10 l=1.77p  $ CB-base bus

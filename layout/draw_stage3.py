@@ -133,8 +133,8 @@ def draw_half(drawing):
     # lines along the rows on Metal1 and Metal3
     # Only the CB-base band also runs on Metal4: the inputs and outputs stay off it, because it
     # lies just under the emitter plate. The output's Metal3 stops short of the collector straps.
-    lines = {"inp_a": (-2.45, -1.02, -2.85, -1.6), "out_a": (5.35, 6.55, 5.41, 6.49),
-             "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 16.43, 15.29, 16.37),
+    lines = {"inp_a": (-2.45, -1.02, -2.85, -1.6), "out_a": (5.85, 6.55, 5.41, 6.49),
+             "cbb": (ROW_CB_A + 1.02, ROW_CB_B - 1.02, 8.7, 13.1), "out_b": (15.23, 15.93, 15.29, 16.37),
              "inp_b": (22.8, 24.23, 23.38, 24.63)}
     for name, (bottom, top, low, high) in lines.items():
         upper = "m4" if name == "cbb" else "m3"
