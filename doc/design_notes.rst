@@ -248,7 +248,12 @@ The CB decoupling capacitor of each half (cap_cmim, 36 x 25 um, the same 1.35 pF
 30 x 30 um one it replaces) is drawn over its half. Its Metal5 bottom plate is also the
 emitter plate: the two emitter lines of the half are fed from it at their middle. Its top
 plate is the decoupling node (cbdp, cbdn), and the CB-base band is labelled under its middle
-(cbbp, cbbn). The boost inductor sits between those two ports in pa_core.
+(cbbp, cbbn). The boost inductor sits between those two ports in pa_core, so these two ports
+lie inside the block and have no wire of their own.
+
+The current density of the wiring is not checked yet. At the output bar each output line
+carries 9 mA on 0.7 um of Metal1 and 1.1 um of Metal3, and each collector strap 1.5 mA on
+1.4 um of Metal2.
 
 The replica and reference units sit in a row of their own under the middle of the array,
 each unit a CE under a CB as in the array: a dummy, one reference slice, the sixteen replica
@@ -268,14 +273,14 @@ Wire or bus            Length, um  L, pH    Where pa_core adds it
 ====================== =========== ======== ========================================
 input wire             25.2        3.16     xw3ip, xw3in (7.01 pH with the lines)
 input lines            38.6        3.85
-output wire            19.7        6.12     xw3op, xw3on (9.95 pH with the lines)
+output wire            19.4        6.18     xw3op, xw3on (10.01 pH with the lines)
 output lines           38.6        3.83
 CB-base bus            33.5        1.77     xw3bp, xw3bn; boost inductor 2 - 1.77 pH
 emitter bus            33.5        0.88     xw3ep, xw3en, from each emitter plate to ground
 ====================== =========== ======== ========================================
 
 The wire lengths are per half. The input wire is two branches of 12.6 um, the output wire a
-trunk of 9.8 um and 9.9 um more to the lower output line. The emitter plate's own inductance
+trunk of 10.0 um and 9.4 um more to the lower output line. The emitter plate's own inductance
 is not counted, because it is 37 um wide.
 
 The block is 134.0 x 72.2 um (9675 um2), set by the width of the replica row. It passes the
@@ -291,25 +296,32 @@ half, against the estimated wire loads that the schematic carried before:
 Net         Extracted, fF   Estimate, fF
 =========== =============== ==============
 inp, inn    32.7            12
-outp, outn  33.6            18
-midp, midn  55.5            18
+outp, outn  30.8            18
+midp, midn  54.7            18
 cbbp, cbbn  48.3            12
 =========== =============== ==============
 
-The larger loads detune the networks. On the whole amplifier at tt and code 8 (sp bench,
-2026-12-21), S21 at 140 GHz is 22.7 dB with the extracted stage against 29.7 dB with the
-schematic and the same wiring inductance in pa_core, and 26.5 dB on the first whole
-circuit without it (README, Results). The extracted response peaks at 106 GHz (28.6 dB), the schematic one with the
-wiring at 160 GHz (33.2 dB), so neither has a 3-dB band around 140 GHz. Least K over codes 0, 8
-and 15 is 158 and the greatest abs(Delta) 0.84. The networks of stage 2's output and of the output stage must be
-tuned again on the extracted stage. Only tt was run on the extracted stage.
+The larger loads detune the networks, the output's most. With 33 fF more on each output of
+the schematic, S21 at 140 GHz falls by about 8 dB, and with the same on each input by about
+1 dB (sp bench, tt, code 8, schematic with the drawn wiring inductance).
+
+On the whole amplifier at tt (sp bench, 2026-12-21), S21 at 140 GHz is 23.3 dB at code 8 with
+the extracted stage (21.1 and 24.5 dB at codes 0 and 15), against 29.7 dB with the schematic
+and the same wiring inductance in pa_core, and 26.5 dB on the first whole circuit without it
+(README, Results). The extracted response peaks at 108 GHz (28.4 dB), the schematic one with
+the wiring at 160 GHz (33.2 dB), so neither has a 3-dB band around 140 GHz. Least K over codes
+0, 8 and 15 is 148 and the greatest abs(Delta) 0.84. The networks of stage 2's output and of
+the output stage must be tuned again on the extracted stage. Only tt was run on the final
+drawing. An earlier one (the outputs' Metal1 1.2 um wide) gave 10.6 dB at ss_hot and 32.7 dB
+at ff_cold, with a least K of 3.3 there (code 8).
 
 Signal lines on Metal4 under the plate
   The first drawing doubled every line of the array on Metal3 and Metal4. Metal4 lies 0.5 um
   under the emitter plate, so the outputs carried 61 fF and the inputs 52 fF, and S21 at
   140 GHz fell to 16.5 dB (sp bench, tt, code 8, extracted). The inputs and outputs now stay
   on Metal1 and Metal3, the output's Metal3 stops short of the collector straps that cross it,
-  and only the CB-base band keeps Metal4. S21 rose to 22.7 dB.
+  and only the CB-base band keeps Metal4. S21 rose to 22.7 dB, and to 23.3 dB with the output
+  lines' Metal1 narrowed to 0.7 um.
 
 Port labels on the wrong half
   The first port labels of the input and output bars took the mirrored position, so inp sat on
