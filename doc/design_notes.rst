@@ -296,32 +296,32 @@ half, against the estimated wire loads that the schematic carried before:
 Net         Extracted, fF   Estimate, fF
 =========== =============== ==============
 inp, inn    32.7            12
-outp, outn  30.8            18
-midp, midn  54.7            18
-cbbp, cbbn  48.3            12
+outp, outn  27.0            18
+midp, midn  44.7            18
+cbbp, cbbn  44.1            12
 =========== =============== ==============
 
 The larger loads detune the networks, the output's most. With 33 fF more on each output of
 the schematic, S21 at 140 GHz falls by about 8 dB, and with the same on each input by about
 1 dB (sp bench, tt, code 8, schematic with the drawn wiring inductance).
 
-On the whole amplifier at tt (sp bench, 2026-12-21), S21 at 140 GHz is 23.3 dB at code 8 with
-the extracted stage (21.1 and 24.5 dB at codes 0 and 15), against 29.7 dB with the schematic
+On the whole amplifier at tt (sp bench, 2026-12-21), S21 at 140 GHz is 23.6 dB at code 8 with
+the extracted stage (21.6 and 24.8 dB at codes 0 and 15), against 29.7 dB with the schematic
 and the same wiring inductance in pa_core, and 26.5 dB on the first whole circuit without it
-(README, Results). The extracted response peaks at 108 GHz (28.4 dB), the schematic one with
+(README, Results). The extracted response peaks at 108 GHz (27.6 dB), the schematic one with
 the wiring at 160 GHz (33.2 dB), so neither has a 3-dB band around 140 GHz. Least K over codes
-0, 8 and 15 is 148 and the greatest abs(Delta) 0.84. The networks of stage 2's output and of
-the output stage must be tuned again on the extracted stage. Only tt was run on the final
-drawing. An earlier one (the outputs' Metal1 1.2 um wide) gave 10.6 dB at ss_hot and 32.7 dB
-at ff_cold, with a least K of 3.3 there (code 8).
+0, 8 and 15 is 169 and the greatest abs(Delta) 0.84. At code 8 the extracted stage gives
+11.8 dB at ss_hot and 33.3 dB at ff_cold, where the least K is 4.3. The networks of stage 2's
+output and of the output stage must be tuned again on the extracted stage.
 
 Signal lines on Metal4 under the plate
   The first drawing doubled every line of the array on Metal3 and Metal4. Metal4 lies 0.5 um
   under the emitter plate, so the outputs carried 61 fF and the inputs 52 fF, and S21 at
   140 GHz fell to 16.5 dB (sp bench, tt, code 8, extracted). The inputs and outputs now stay
   on Metal1 and Metal3, the output's Metal3 stops short of the collector straps that cross it,
-  and only the CB-base band keeps Metal4. S21 rose to 22.7 dB, and to 23.3 dB with the output
-  lines' Metal1 narrowed to 0.7 um.
+  and only the CB-base band keeps Metal4. S21 rose to 22.7 dB. With the output lines' Metal1
+  narrowed to 0.7 um and the CB emitter lines between the units to 0.3 um, the outputs carry
+  27 fF and S21 is 23.6 dB.
 
 Port labels on the wrong half
   The first port labels of the input and output bars took the mirrored position, so inp sat on

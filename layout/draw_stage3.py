@@ -128,7 +128,7 @@ def draw_half(drawing):
         drawing.cuts(half, "v1", x - 0.64, ROW_CE_A + 1.16, x + 0.64, ROW_CE_A + 2.84)
         drawing.cuts(half, "v1", x - 0.64, ROW_CE_B - 2.84, x + 0.64, ROW_CE_B - 1.16)
     for row in (ROW_CB_A, ROW_CB_B):
-        rect("m2", outer, row - 0.77, inner, row + 0.77)
+        rect("m2", outer, row - 0.15, inner, row + 0.15)
 
     # lines along the rows on Metal1 and Metal3
     # Only the CB-base band also runs on Metal4: the inputs and outputs stay off it, because it
