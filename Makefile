@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps clean gds layout-plot
+.PHONY: setup signoff test sweeps junction crossings clean gds layout-plot
 
 setup: $(VENV)/.installed
 
@@ -29,6 +29,19 @@ test: setup
 sweeps: setup
 	for corner in $(CORNERS); do $(PYTHON) scripts/sweep.py sweeps/unit_ft.sp $$corner || exit 1; done
 	$(PYTHON) scripts/sweep.py sweeps/cascode_ivce.sp ss_cold
+
+# settled junction temperatures at the hot corners, recorded under runs
+junction: setup
+	$(PYTHON) scripts/junction.py
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS = ss_cold_hi,ff_hot_lo,hbt_slow_rc_fast,hbt_fast_rc_slow
+crossings: setup gds
+	mkdir -p build
+	signoff sim sweeps/crossings.toml sp cm dc bias_dc vcb_loop ib_loop --corner $(CROSSINGS) --out build/crossings \
+	  > build/crossings.log; status=$$?; \
+	  { echo "# written by make crossings: signoff sim of sweeps/crossings.toml, exit status $$status"; \
+	    cat build/crossings.log; } > runs/crossings.txt; cat runs/crossings.txt
 
 # drawn output stage, with the KLayout Python that loads the kit's PCells
 LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)

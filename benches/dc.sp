@@ -25,8 +25,7 @@ set num_threads=1
 save vcc vsup#branch l.xdut.xcore.xismn1.xlcp.l1#branch l.xdut.xcore.xismn1.xlcn.l1#branch
 + l.xdut.xcore.xismn2.xlcp.l1#branch l.xdut.xcore.xismn2.xlcn.l1#branch
 + l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
-+ xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.c3p xdut.xcore.vcb
-+ xdut.xcore.xstage3.xqrcb1.t xdut.xcore.xstage3.xqrce1.t xdut.xcore.xstage3.xcbp1.t
++ xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.s3ep xdut.xcore.vcb
 tran 10p 40n
 let psup = -v(vcc)*i(vsup)
 let istage1 = -i(l.xdut.xcore.xismn1.xlcp.l1)-i(l.xdut.xcore.xismn1.xlcn.l1)
@@ -38,11 +37,10 @@ meas tran i1 avg istage1 from=36n to=40n
 meas tran i2 avg istage2 from=36n to=40n
 meas tran i3 avg istage3 from=36n to=40n
 meas tran vce_rep avg v(xdut.xcore.xstage3.rmid) from=36n to=40n
-meas tran vce_out avg v(xdut.xcore.xstage3.midp) from=36n to=40n
+let vceoutce = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
+meas tran vce_out avg vceoutce from=36n to=40n
 meas tran vce_repcb avg vcerepcb from=36n to=40n
 meas tran vcb avg v(xdut.xcore.vcb) from=36n to=40n
-meas tran tj_rep avg v(xdut.xcore.xstage3.xqrcb1.t) from=36n to=40n
-meas tran tj_out avg v(xdut.xcore.xstage3.xcbp1.t) from=36n to=40n
 let pdc_mw = pdc_w*1000
 let i_stage1_ma = i1*1000
 let i_stage2_ma = i2*1000
@@ -55,7 +53,5 @@ echo "vce_replica_v = $&vce_rep"
 echo "vce_output_ce_v = $&vce_out"
 echo "vce_replica_cb_v = $&vce_repcb"
 echo "vcb_v = $&vcb"
-echo "tj_rise_replica_k = $&tj_rep"
-echo "tj_rise_output_cb_k = $&tj_out"
 .endc
 .end

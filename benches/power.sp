@@ -29,9 +29,9 @@ rsrc src rfin 50
 rlp rfoutp 0 50
 rln rfoutn 0 50
 
-* reltol 1e-4 keeps the small-signal level within 0.8 dB of S21 (gear damps the tanks a little at
-* this step); 1e-3 read it 5 dB low
-.options method=gear reltol=1e-4 trtol=20
+* Trapezoidal integration, because gear damps the tanks at this step: at ss_hot gear read the
+* small-signal level 1.5 dB low at reltol 1e-4, trap reads it 0.2 dB low and takes fewer steps.
+.options method=trap reltol=1e-4 trtol=20
 .control
 set num_threads=1
 set filetype=binary
@@ -43,22 +43,23 @@ op
 ac lin 1 140G 140G
 let gain_db = db(v(rfoutp)-v(rfoutn)) + 10*log10(2)
 let a1 = sqrt(8*50*1e-3*10^((-21-gain_db)/10))
-let a2 = sqrt(8*50*1e-3*10^((8-gain_db)/10))
+let a2 = sqrt(8*50*1e-3*10^((6.5-gain_db)/10))
 echo "ac_gain_db = $&gain_db"
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 reset
 
-save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage3.xqrcb1.t
+* The drawn stage 3 comes extracted, and its units lose their names, so the thermal settling is
+* judged on stage 2's units, which run at the same current density and VCE.
+save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.xstage2.xcen1.t
 tran 0.7p 20.5n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)
-let tj1 = v(xdut.xcore.xstage3.xcbp1.t)
-let tj2 = v(xdut.xcore.xstage3.xcbn1.t)
-let tj3 = v(xdut.xcore.xstage3.xcep1.t)
-let tj4 = v(xdut.xcore.xstage2.xcbp1.t)
-let tj5 = v(xdut.xcore.xstage3.xqrcb1.t)
-write power.raw env vout ivcc vsup tj1 tj2 tj3 tj4 tj5
+let tj1 = v(xdut.xcore.xstage2.xcbp1.t)
+let tj2 = v(xdut.xcore.xstage2.xcbn1.t)
+let tj3 = v(xdut.xcore.xstage2.xcep1.t)
+let tj4 = v(xdut.xcore.xstage2.xcen1.t)
+write power.raw env vout ivcc vsup tj1 tj2 tj3 tj4
 .endc
 .end

@@ -25,12 +25,12 @@ rln rfoutn 0 50
 .control
 set num_threads=1
 save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b3p
-+ xdut.xcore.c1n xdut.xcore.c1p xdut.xcore.c2n xdut.xcore.c2p xdut.xcore.c3n xdut.xcore.c3p
++ xdut.xcore.c1n xdut.xcore.c1p xdut.xcore.c2n xdut.xcore.c2p xdut.xcore.s3on xdut.xcore.s3op xdut.xcore.s3in xdut.xcore.s3ip xdut.xcore.s3en xdut.xcore.s3ep
 + xdut.xcore.vcb xdut.xcore.xstage1.cbbn xdut.xcore.xstage1.cbbp xdut.xcore.xstage1.midn xdut.xcore.xstage1.midp xdut.xcore.xstage1.xcbn1.t
 + xdut.xcore.xstage1.xcbp1.t xdut.xcore.xstage1.xcen1.t xdut.xcore.xstage1.xcep1.t xdut.xcore.xstage2.cbbn xdut.xcore.xstage2.cbbp xdut.xcore.xstage2.midn
 + xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.xstage3.cbbn
-+ xdut.xcore.xstage3.cbbp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp xdut.xcore.xstage3.xcbn1.t xdut.xcore.xstage3.xcbp1.t xdut.xcore.xstage3.xcen1.t
-+ xdut.xcore.xstage3.xcep1.t xdut.xcore.xstage3.xqrcb1.t xdut.xcore.xstage3.xqrce1.t
++ xdut.xcore.xstage3.cbbp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
+
 tran 0.7p 6n 0 0.7p
 let vcecb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.midp)
 let vcece1p = v(xdut.xcore.xstage1.midp)
@@ -52,16 +52,16 @@ let vcece2n = v(xdut.xcore.xstage2.midn)
 let vcbcb2n = v(xdut.xcore.c2n)-v(xdut.xcore.xstage2.cbbn)
 let vebcb2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.xstage2.cbbn)
 let vebce2n = -v(xdut.xcore.b2n)
-let vcecb3p = v(xdut.xcore.c3p)-v(xdut.xcore.xstage3.midp)
-let vcece3p = v(xdut.xcore.xstage3.midp)
-let vcbcb3p = v(xdut.xcore.c3p)-v(xdut.xcore.xstage3.cbbp)
+let vcecb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.midp)
+let vcece3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
+let vcbcb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.cbbp)
 let vebcb3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.xstage3.cbbp)
-let vebce3p = -v(xdut.xcore.b3p)
-let vcecb3n = v(xdut.xcore.c3n)-v(xdut.xcore.xstage3.midn)
-let vcece3n = v(xdut.xcore.xstage3.midn)
-let vcbcb3n = v(xdut.xcore.c3n)-v(xdut.xcore.xstage3.cbbn)
+let vebce3p = v(xdut.xcore.s3ep)-v(xdut.xcore.s3ip)
+let vcecb3n = v(xdut.xcore.s3on)-v(xdut.xcore.xstage3.midn)
+let vcece3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.s3en)
+let vcbcb3n = v(xdut.xcore.s3on)-v(xdut.xcore.xstage3.cbbn)
 let vebcb3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.xstage3.cbbn)
-let vebce3n = -v(xdut.xcore.b3n)
+let vebce3n = v(xdut.xcore.s3en)-v(xdut.xcore.s3in)
 meas tran mcb_0 max vcecb1p from=3n to=6n
 meas tran mcb_1 max vcecb1n from=3n to=6n
 meas tran mcb_2 max vcecb2p from=3n to=6n
@@ -182,12 +182,6 @@ meas tran mtj_4 max v(xdut.xcore.xstage2.xcep1.t) from=3n to=6n
 meas tran mtj_5 max v(xdut.xcore.xstage2.xcbp1.t) from=3n to=6n
 meas tran mtj_6 max v(xdut.xcore.xstage2.xcen1.t) from=3n to=6n
 meas tran mtj_7 max v(xdut.xcore.xstage2.xcbn1.t) from=3n to=6n
-meas tran mtj_8 max v(xdut.xcore.xstage3.xcep1.t) from=3n to=6n
-meas tran mtj_9 max v(xdut.xcore.xstage3.xcbp1.t) from=3n to=6n
-meas tran mtj_10 max v(xdut.xcore.xstage3.xcen1.t) from=3n to=6n
-meas tran mtj_11 max v(xdut.xcore.xstage3.xcbn1.t) from=3n to=6n
-meas tran mtj_12 max v(xdut.xcore.xstage3.xqrcb1.t) from=3n to=6n
-meas tran mtj_13 max v(xdut.xcore.xstage3.xqrce1.t) from=3n to=6n
 let tj_rise_max = mtj_0
 if mtj_1 > tj_rise_max
   let tj_rise_max = mtj_1
@@ -209,24 +203,6 @@ if mtj_6 > tj_rise_max
 end
 if mtj_7 > tj_rise_max
   let tj_rise_max = mtj_7
-end
-if mtj_8 > tj_rise_max
-  let tj_rise_max = mtj_8
-end
-if mtj_9 > tj_rise_max
-  let tj_rise_max = mtj_9
-end
-if mtj_10 > tj_rise_max
-  let tj_rise_max = mtj_10
-end
-if mtj_11 > tj_rise_max
-  let tj_rise_max = mtj_11
-end
-if mtj_12 > tj_rise_max
-  let tj_rise_max = mtj_12
-end
-if mtj_13 > tj_rise_max
-  let tj_rise_max = mtj_13
 end
 meas tran vcb_idle avg v(xdut.xcore.vcb) from=1n to=2n
 meas tran vcb_drive avg v(xdut.xcore.vcb) from=5n to=6n

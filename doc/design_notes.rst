@@ -338,3 +338,48 @@ Thermal nodes of the output units in the extracted netlist
   xqrcb1.t and xqrce1.t find no vector. The dc bench gave no figure (signoff sim, tt), and the
   stress and power benches probe the same nodes.
   The benches need another way to read the junction rise of stage 3.
+
+Power sweep read low with gear integration
+  The power bench's small-signal level read 0.9 dB under S21 at tt and 1.5 dB under it at
+  ss_hot, which the earlier note put down to a little damping by gear. Short runs at ss_hot
+  (schematic stage 3, code 8, -36.1 dBm in, 3 ns, gain read over the last 1 ns) show that it is
+  the truncation error of gear at the steps that trtol = 20 allows. AC analysis gives 15.14 dB.
+
+  ================================ ===== ======== =========================
+  Integration                      Steps Gain, dB Gain at -7.1 dBm in, dB
+  ================================ ===== ======== =========================
+  gear, reltol 1e-4                7644  13.59    12.27
+  gear, reltol 1e-4, trtol 200     7644  13.59    12.27
+  gear, reltol 1e-5                15644 14.93    12.75
+  gear, reltol 1e-6                31891 15.10
+  trap, reltol 1e-4                5594  14.89    12.65
+  trap, reltol 1e-5                11450 15.09    12.79
+  ================================ ===== ======== =========================
+
+  The same reltol with a ten times larger trtol gives the same steps and the same gain, so
+  the Newton tolerance is not what limits. Halving the largest step to 0.35 ps with gear moved
+  the full run's small-signal gain by only 0.13 dB, because the steps are set by the error
+  estimate. The power bench now integrates with trap at reltol 1e-4. It reads the small-signal
+  gain 0.2 dB low, the gain change between its levels within about 0.06 dB of the reltol 1e-5
+  run, and it takes about a quarter fewer steps than gear. The stress bench still uses gear,
+  because its peak voltages move far less than a small-signal gain.
+
+Power sweep levels from the corner's gain
+  The fixed -45 dBm small-signal level sat at the simulator's resolution at ss_hot and too
+  close to compression at ff_cold, and the three larger levels held 15 ns each cost 36 to
+  more than 70 minutes of CPU a corner. The bench now reads the 140 GHz gain from an AC
+  analysis at the operating point and sets two levels from it, -21 dBm out and 6.5 dBm out
+  before compression (Measurements, section Power sweep). The run at tt took 9.6 minutes of
+  CPU with gear (signoff sim, schematic stage 3, 2026-12-21). The -7 dBm level whose supply
+  current had not settled at ss_cold is no longer run. Its cause was not traced further,
+  because the rows need no level that deep in compression.
+
+Compression at ss_hot
+  With the two-level sweep (gear, schematic stage 3, code 8) the driven level at ss_hot gave
+  4.9 dBm out at -7.1 dBm in, 1.5 dB below the small-signal level's gain, and the
+  trap runs above put the compression there near 2.2 dB. A 9 ns run with the
+  stage nodes saved shows where it comes from: stage 1's collectors sit at 2.04 V and stage
+  2's at 1.90 V against a VCB of 1.80 V, and the driven level swings them by 0.39 and 0.26 V,
+  so both common-base devices are pushed towards saturation. The drop comes from the DC
+  resistance of the feed inductors (the loss resistor of the lumped model), which the
+  inductor model with a spiral's DC resistance removes.
