@@ -26,6 +26,7 @@ save vcc vsup#branch l.xdut.xcore.xismn1.xlcp.l1#branch l.xdut.xcore.xismn1.xlcn
 + l.xdut.xcore.xismn2.xlcp.l1#branch l.xdut.xcore.xismn2.xlcn.l1#branch
 + l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
 + xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.s3ep xdut.xcore.vcb
++ xdut.xcore.c1p xdut.xcore.c2p xdut.xcore.s3op
 tran 10p 40n
 let psup = -v(vcc)*i(vsup)
 let istage1 = -i(l.xdut.xcore.xismn1.xlcp.l1)-i(l.xdut.xcore.xismn1.xlcn.l1)
@@ -41,6 +42,14 @@ let vceoutce = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
 meas tran vce_out avg vceoutce from=36n to=40n
 meas tran vce_repcb avg vcerepcb from=36n to=40n
 meas tran vcb avg v(xdut.xcore.vcb) from=36n to=40n
+
+* collector-base headroom of each stage's common-base devices
+meas tran vc1 avg v(xdut.xcore.c1p) from=36n to=40n
+meas tran vc2 avg v(xdut.xcore.c2p) from=36n to=40n
+meas tran vc3 avg v(xdut.xcore.s3op) from=36n to=40n
+let headroom1 = vc1-vcb
+let headroom2 = vc2-vcb
+let headroom3 = vc3-vcb
 let pdc_mw = pdc_w*1000
 let i_stage1_ma = i1*1000
 let i_stage2_ma = i2*1000
@@ -53,5 +62,8 @@ echo "vce_replica_v = $&vce_rep"
 echo "vce_output_ce_v = $&vce_out"
 echo "vce_replica_cb_v = $&vce_repcb"
 echo "vcb_v = $&vcb"
+echo "cb_headroom_stage1_v = $&headroom1"
+echo "cb_headroom_stage2_v = $&headroom2"
+echo "cb_headroom_stage3_v = $&headroom3"
 .endc
 .end

@@ -9,27 +9,31 @@ CORNERS = ["ss_hot", "ff_hot"]
 VDD = 2.7
 
 
-def figures(output, corner):
-    """name = value pairs of the run's line in signoff sim's output."""
-    lines = [line for line in output.splitlines() if line.startswith(f"junction {corner}")]
-    if len(lines) != 1 or ":" not in lines[0]:
-        raise SystemExit(f"junction: no figures for {corner} in the run's output")
-    pairs = re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)", lines[0].split(":", 1)[1])
+def figures(log, corner):
+    """name = value lines that the deck echoed into its run.log."""
+    pairs = re.findall(r"^(\w+_(?:k|ma)) = (-?[\d.]+(?:e[-+]?\d+)?)\s*$", log, re.MULTILINE)
     if not pairs:
-        raise SystemExit(f"junction: unparsed figures for {corner}: {lines[0]}")
+        raise SystemExit(f"junction: no figures in the run log at {corner}")
     return dict((name, float(value)) for name, value in pairs)
 
 
-def main():
-    rows = [f"# written by scripts/junction.py: signoff sim sweeps/junction.toml junction --schematic, "
-            f"code 8, {VDD} V, 0 dBm in for 30 ns; rises in K above the corner's temperature"]
+def main(reuse=False):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    rows = [f"# written by scripts/junction.py at commit {commit}: signoff sim sweeps/junction.toml junction "
+            f"--schematic, code 8, {VDD} V, 0 dBm in for 30 ns; rises in K above the corner's temperature"]
     for corner in CORNERS:
-        result = subprocess.run(["signoff", "sim", "sweeps/junction.toml", "junction", "--corner", corner,
-                                 "--at", f"vdd={VDD}", "--schematic", "--out", f"build/junction/{corner}"],
-                                cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            raise SystemExit(f"junction: signoff sim failed at {corner}:\n{result.stdout}{result.stderr}")
-        for name, value in figures(result.stdout, corner).items():
+        # --reuse reads the logs of an earlier make junction again
+        if not reuse:
+            command = ["signoff", "sim", "sweeps/junction.toml", "junction", "--corner", corner,
+                       "--at", f"vdd={VDD}", "--schematic", "--out", f"build/junction/{corner}"]
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            if result.returncode != 0:
+                raise SystemExit(f"junction: signoff sim failed at {corner}:\n{result.stdout}{result.stderr}")
+        logs = list((ROOT / "build" / "junction" / corner / "spec" / "junction").glob("*/run.log"))
+        if len(logs) != 1:
+            raise SystemExit(f"junction: expected one run log at {corner}, found {len(logs)}")
+        for name, value in figures(logs[0].read_text(), corner).items():
             rows.append(f"{corner} {name} {value:.4g}")
     out = ROOT / "runs" / "junction.txt"
     out.write_text("\n".join(rows) + "\n")
@@ -37,4 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(reuse="--reuse" in sys.argv[1:]))
