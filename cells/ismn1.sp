@@ -2,14 +2,16 @@
 .subckt ismn1 inp inn outp outn vcc gnd
 
 * collector feeds
-xlcp inp vccf ind_q10 l=370p  $ feed choke, also tunes out the stage 1 output capacitance
-xlcn inn vccf ind_q10 l=370p
+xlcp inp vccf ind_q10 l=156p  $ feed choke, also tunes out the stage 1 output capacitance
+xrlp inp vccf gnd rppd w=1u l=2.54u  $ about 696 ohm across the feed, lowers the tank's Q
+xlcn inn vccf ind_q10 l=156p
+xrln inn vccf gnd rppd w=1u l=2.54u
 
 * series match and DC blocks
-xlsp inp midp ind_q10 l=69p  $ series resonance with the next stage's input capacitance
-xlsn inn midn ind_q10 l=69p
-xcsp midp outp cap_cmim w=23.7u l=23.7u  $ DC block, large enough to stay out of the match
-xcsn midn outn cap_cmim w=23.7u l=23.7u
+xlsp inp midp ind_q10 l=105p  $ series resonance with the next stage's input capacitance
+xlsn inn midn ind_q10 l=105p
+xcsp midp outp cap_cmim w=27.6u l=27.6u  $ DC block, large enough to stay out of the match
+xcsn midn outn cap_cmim w=27.6u l=27.6u
 
 * damped supply decoupling
 xcf vccf gnd cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds

@@ -2,14 +2,16 @@
 .subckt ismn2 inp inn outp outn vcc gnd
 
 * collector feeds
-xlcp inp vccf ind_q10 l=338p  $ feed choke, also tunes out the stage 2 output capacitance
-xlcn inn vccf ind_q10 l=338p
+xlcp inp vccf ind_q10 l=587p  $ feed choke, also tunes out the stage 2 output capacitance
+xrlp inp vccf gnd rppd w=1u l=3.55u  $ about 957 ohm across the feed, lowers the tank's Q
+xlcn inn vccf ind_q10 l=587p
+xrln inn vccf gnd rppd w=1u l=3.55u
 
 * series match and DC blocks
-xlsp inp midp ind_q10 l=29p  $ series resonance with the next stage's input capacitance
-xlsn inn midn ind_q10 l=29p
-xcsp midp outp cap_cmim w=25.4u l=25.4u  $ DC block, large enough to stay out of the match
-xcsn midn outn cap_cmim w=25.4u l=25.4u
+xlsp inp midp ind_q10 l=34.4p  $ series resonance with the next stage's input capacitance
+xlsn inn midn ind_q10 l=34.4p
+xcsp midp outp cap_cmim w=24.1u l=24.1u  $ DC block, large enough to stay out of the match
+xcsn midn outn cap_cmim w=24.1u l=24.1u
 
 * damped supply decoupling
 xcf vccf gnd cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds

@@ -2,14 +2,16 @@
 .subckt omn inp inn outp outn vcc gnd
 
 * collector feeds
-xlcp inp vccf ind_q10 l=36p  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
-xlcn inn vccf ind_q10 l=36p
+xlcp inp vccf ind_q10 l=20.4p  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
+xrlp inp vccf gnd rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the tank's Q
+xlcn inn vccf ind_q10 l=20.4p
+xrln inn vccf gnd rppd w=1u l=2.56u
 
 * series match and DC blocks
-xlsp inp midp ind_q10 l=57p  $ series arm of the 50 to 40 ohm step
-xlsn inn midn ind_q10 l=57p
-xcsp midp padp cap_cmim w=21.8u l=21.8u  $ 716 fF DC block
-xcsn midn padn cap_cmim w=21.8u l=21.8u
+xlsp inp midp ind_q10 l=26.1p  $ series arm of the 50 to 40 ohm step
+xlsn inn midn ind_q10 l=26.1p
+xcsp midp padp cap_cmim w=8.41u l=8.41u  $ 716 fF DC block
+xcsn midn padn cap_cmim w=8.41u l=8.41u
 xtlp padp outp gnd line_q10 z0=50 len=20u  $ route to the pad
 xtln padn outn gnd line_q10 z0=50 len=20u
 

@@ -54,8 +54,8 @@ xcbn11 outn cbbn midn gnd npn13G2 Nx=1
 xcbn12 outn cbbn midn gnd npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=2p  $ 24 pH x unit over 12 units
-xlbn cbbn cbdn ind_q10 l=2p
+xlbp cbbp cbdp ind_q10 l=3p  $ 24 pH x unit over 12 units
+xlbn cbbn cbdn ind_q10 l=3p
 xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half
 xcdn cbdn gnd cap_cmim w=30u l=30u
 xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm damping against the VCB line

@@ -1,0 +1,763 @@
+"""Tune the chain's networks against the corner window on half-circuit two-ports from ngspice.
+
+Each stage is simulated once a corner with the real bias block, its gm-boost inductors cut out and
+the CB base brought to a port. The balun, the lumped networks, the boost inductors and the stage-3
+port wires are then cascaded in Python, and a fixed-seed differential evolution sets the element
+values against the worst corner. Every run writes a table under runs/tuning/.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner_header import header  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+FREQUENCY = np.linspace(1e9, 300e9, 300)
+CENTRE = 140e9
+W0 = 2 * np.pi * CENTRE
+PORT = 50.0
+DIFF = 100.0
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+STAGES = [("stage1", "pa_cascode4", "cells/pa_cascode.sp"),
+          ("stage2", "pa_cascode7", "cells/pa_cascode.sp"),
+          ("stage3", "pa_stage3", "cells/pa_stage3.sp")]
+BOOST_LINE = re.compile(r"^xlb([pn]) cbb([pn]) cbd([pn]) ind_q10 .*$", re.M)
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi {kit}/libs.tech/ngspice/osdi/mosvar.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {kit}/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi {kit}/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+
+
+# Two-port algebra. Arrays run over frequency first: (nf, 2, 2).
+
+def series(z):
+    z = np.asarray(z, dtype=complex)
+    abcd = np.zeros(z.shape + (2, 2), dtype=complex)
+    abcd[..., 0, 0] = 1
+    abcd[..., 0, 1] = z
+    abcd[..., 1, 1] = 1
+    return abcd
+
+
+def shunt(y):
+    y = np.asarray(y, dtype=complex)
+    abcd = np.zeros(y.shape + (2, 2), dtype=complex)
+    abcd[..., 0, 0] = 1
+    abcd[..., 1, 0] = y
+    abcd[..., 1, 1] = 1
+    return abcd
+
+
+def cascade(*parts):
+    result = parts[0]
+    for part in parts[1:]:
+        result = result @ part
+    return result
+
+
+def differential(abcd):
+    """ABCD of a half circuit seen differentially (twice the voltage, the same current)."""
+    out = abcd.copy()
+    out[..., 0, 1] *= 2
+    out[..., 1, 0] /= 2
+    return out
+
+
+def s_from_abcd(abcd, z1, z2):
+    a, b, c, d = abcd[..., 0, 0], abcd[..., 0, 1], abcd[..., 1, 0], abcd[..., 1, 1]
+    den = a * z2 + b + c * z1 * z2 + d * z1
+    s = np.empty(abcd.shape, dtype=complex)
+    s[..., 0, 0] = (a * z2 + b - c * z1 * z2 - d * z1) / den
+    s[..., 0, 1] = 2 * (a * d - b * c) * np.sqrt(z1 * z2) / den
+    s[..., 1, 0] = 2 * np.sqrt(z1 * z2) / den
+    s[..., 1, 1] = (-a * z2 + b - c * z1 * z2 + d * z1) / den
+    return s
+
+
+def abcd_from_s(s, z1, z2):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    abcd = np.empty(s.shape, dtype=complex)
+    abcd[..., 0, 0] = ((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21) * np.sqrt(z1 / z2)
+    abcd[..., 0, 1] = ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21) * np.sqrt(z1 * z2)
+    abcd[..., 1, 0] = ((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21) / np.sqrt(z1 * z2)
+    abcd[..., 1, 1] = ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21) * np.sqrt(z2 / z1)
+    return abcd
+
+
+def terminate(s3, gamma):
+    """Two-port left of a three-port whose third port sees reflection gamma."""
+    gamma = np.asarray(gamma, dtype=complex)[..., None, None]
+    outer = s3[..., :2, :2]
+    to_port = s3[..., :2, 2:3]
+    from_port = s3[..., 2:3, :2]
+    return outer + to_port @ from_port * gamma / (1 - s3[..., 2:3, 2:3] * gamma)
+
+
+def rollett(s):
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    delta = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return k, abs(delta)
+
+
+def band(frequency, gain_db, centre=CENTRE, drop=3.0):
+    """3-dB band around the centre, against the peak over the whole sweep, as the sp bench reads it.
+
+    Returns (low, high) in Hz; with the centre more than drop below the peak both are the centre.
+    An edge that the sweep never reaches is the sweep's end.
+    """
+    threshold = gain_db.max() - drop
+    centre_db = np.interp(centre, frequency, gain_db)
+    if centre_db < threshold:
+        return centre, centre
+    below = np.nonzero((frequency < centre) & (gain_db < threshold))[0]
+    above = np.nonzero((frequency > centre) & (gain_db < threshold))[0]
+    low, high = frequency[0], frequency[-1]
+    if below.size:
+        i = below[-1]
+        low = frequency[i] + (threshold - gain_db[i]) / (gain_db[i + 1] - gain_db[i]) * (frequency[i + 1] - frequency[i])
+    if above.size:
+        i = above[0]
+        high = frequency[i - 1] + (threshold - gain_db[i - 1]) / (gain_db[i] - gain_db[i - 1]) * (frequency[i] - frequency[i - 1])
+    return low, high
+
+
+# Lumped elements, as the cells and the kit model them
+
+def inductor(l, frequency, rdc_per_henry=8e9):
+    """Impedance of passives/ind_q10.sp."""
+    w = 2 * np.pi * frequency
+    if l == 0:
+        return np.zeros_like(w, dtype=complex)
+    rdc = l * rdc_per_henry
+    lshunt = l / 5 - 2 * rdc / W0
+    rshunt = W0 * lshunt
+    return rdc + 1j * w * (l - lshunt / 2) + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
+
+
+def mim(side_um, frequency, scale):
+    """Impedance of a square cap_cmim of the given side at the corner's cap section."""
+    c = 1.5e-15 * scale * side_um ** 2 + 40e-18 * 4 * side_um
+    return 0.055 + 1 / (1j * 2 * np.pi * frequency * c)
+
+
+def mim_farad(side_um, scale=1.0):
+    return 1.5e-15 * scale * side_um ** 2 + 40e-18 * 4 * side_um
+
+
+def mim_side(farad):
+    """Side in um of a square cap_cmim of the given typical value."""
+    return (-160e-18 + np.sqrt(160e-18 ** 2 + 4 * 1.5e-15 * farad)) / (2 * 1.5e-15)
+
+
+def line(z0, length, frequency):
+    """ABCD of passives/line_q10.sp: two lossy T cells."""
+    lt = z0 * length / 1.5e8
+    ct = length / (z0 * 1.5e8)
+    rt = W0 * lt / 10
+    w = 2 * np.pi * frequency
+    quarter = series(rt / 4 + 1j * w * lt / 4)
+    half = series(rt / 2 + 1j * w * lt / 2)
+    cap = shunt(1j * w * ct / 2)
+    return cascade(quarter, cap, half, cap, quarter)
+
+
+# Stage data from ngspice
+
+def open_stage(text, cell):
+    """The cell's subcircuit with its boost inductors replaced by chokes and the CB bases as ports."""
+    match = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends {cell}", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"tune_chain: no subcircuit {cell}")
+    body, count = BOOST_LINE.subn(r"lchoke\1 cbb\2 cbd\3 1u", match.group(2))
+    if count != 2:
+        raise SystemExit(f"tune_chain: {cell} has {count} boost inductor lines, expected 2")
+    return f".subckt {cell}_open {match.group(1).strip()} cbbp cbbn{body}.ends {cell}_open\n"
+
+
+PAIRS = ["in", "out", "cbb"]
+ROOT2 = np.sqrt(2)
+
+
+def ports():
+    """Port nodes of the deck, with the excitation (1 to 3) and sign that drives each."""
+    table = [("balun_in", 1, 2.0), ("balun_outp", 2, ROOT2), ("balun_outn", 2, -ROOT2)]
+    for name, _, _ in STAGES:
+        for run, pair in enumerate(PAIRS, start=1):
+            table.append((f"{name}_{pair}p", run, ROOT2))
+            table.append((f"{name}_{pair}n", run, -ROOT2))
+    return table
+
+
+RUNS = 6
+
+
+def drive(run):
+    """Source amplitude of every port in a run: 1 to 3 differential, 4 to 6 common mode."""
+    amplitudes = []
+    for node, driven, amplitude in ports():
+        if run <= 3:
+            amplitudes.append(amplitude if driven == run else 0.0)
+        else:
+            amplitudes.append(ROOT2 if driven == run - 3 and not node.startswith("balun") else 0.0)
+    return np.array(amplitudes)
+
+
+def characterisation_deck(code, corner):
+    """Deck that drives the balun and each stage's port pairs differentially, one pair type a run.
+
+    Each port is a 50 ohm Thevenin source, so a source of 2 V sends a unit incident wave. The
+    stages don't load each other, so one run drives the same pair of every stage at once.
+    """
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    models = kit / "libs.tech" / "ngspice" / "models"
+    process = corner_process(corner)["process"]
+    lines = [f"* chain stages at {corner}, code {code}, written by scripts/tune_chain.py",
+             header(corner, str(models)),
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".param code={code}"]
+    for path in ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp"]:
+        lines.append((ROOT / path).read_text())
+    for _, cell, path in STAGES:
+        lines.append(open_stage((ROOT / path).read_text(), cell))
+    top = (ROOT / "cells" / "pa_top.sp").read_text()
+    balun = re.search(r"^xbalun rfin inp inn gnd balun_in (.*?)(\$.*)?$", top, re.M)
+    if not balun:
+        raise SystemExit("tune_chain: no balun instance in cells/pa_top.sp")
+    lines += [
+        "vsup vcc 0 {vdd}",
+        "iref vcc iref 100u",
+        "rref vcc iref 1meg",
+        "vt3 t3 0 {vdd*floor(code/8)}",
+        "vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}",
+        "vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
+        "vt0 t0 0 {vdd*(code-2*floor(code/2))}",
+        "xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 vcb pa_bias",
+        f"xbalun balun_in balun_outp balun_outn 0 balun_in {balun.group(1).strip()}",
+    ]
+    for node, run, amplitude in ports():
+        phase = 0 if amplitude > 0 else 180
+        lines.append(f"vs_{node} s_{node} 0 dc 0 ac 0 {phase}")
+        lines.append(f"rs_{node} s_{node} {node} 50")
+    for index, (name, cell, _) in enumerate(STAGES, start=1):
+        for side in "pn":
+            lines.append(f"cb_{name}_in{side} {name}_in{side} {name}_dut_in{side} 1m")
+            lines.append(f"cb_{name}_out{side} {name}_out{side} {name}_dut_out{side} 1m")
+            lines.append(f"cb_{name}_cbb{side} {name}_cbb{side} {name}_dut_cbb{side} 1m")
+            lines.append(f"l_{name}_feed{side} vcc {name}_dut_out{side} 1m")
+        extra = " vcc" if cell == "pa_stage3" else ""
+        lines.append(f"x{name} {name}_dut_inp {name}_dut_inn {name}_dut_outp {name}_dut_outn vcc vcb ib{index}{extra} 0 "
+                     f"{name}_dut_cbbp {name}_dut_cbbn {cell}_open")
+    vectors = " ".join(f"v({node})" for node, _, _ in ports())
+    lines += [".control", "set num_threads=1"]
+    lines.append("op")
+    for run in range(1, RUNS + 1):
+        for (node, _, _), amplitude in zip(ports(), drive(run)):
+            lines.append(f"alter @vs_{node}[acmag] = {abs(amplitude):.8f}")
+            lines.append(f"alter @vs_{node}[acphase] = {0 if amplitude >= 0 else 180}")
+        lines += ["ac lin 300 1G 300G", f"wrdata run{run}.dat {vectors}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_process(corner):
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "mudflat_pa.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == corner:
+            return entry
+    raise SystemExit(f"tune_chain: no corner {corner!r}")
+
+
+def run_corner(corner, code=8):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    work = ROOT / "build" / "tuning" / f"{corner}_code{code}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "deck.sp").write_text(characterisation_deck(code, corner))
+    (work / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
+    for run in range(1, RUNS + 1):
+        (work / f"run{run}.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True, timeout=600)
+    (work / "deck.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "could not be simulated" in result.stdout + result.stderr:
+        raise SystemExit(f"tune_chain: ngspice failed at {corner}, see {work}/deck.log")
+    return [read_voltages(work / f"run{run}.dat") for run in range(1, RUNS + 1)]
+
+
+def read_voltages(path):
+    count = len(ports())
+    if not path.exists():
+        raise SystemExit(f"tune_chain: {path} was not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 * count or data.shape[0] != len(FREQUENCY):
+        raise SystemExit(f"tune_chain: {path} holds {data.shape} values, not {count} complex vectors")
+    if not np.allclose(data[:, 0], FREQUENCY, rtol=1e-9):
+        raise SystemExit(f"tune_chain: {path} is not on the 1 to 300 GHz grid")
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"tune_chain: {path} holds NaN")
+    return data[:, 1::3] + 1j * data[:, 2::3]
+
+
+@dataclass
+class CornerData:
+    name: str
+    cap: float
+    res: float
+    balun: np.ndarray
+    stages: list = field(default_factory=list)
+    commons: list = field(default_factory=list)
+
+
+def split(voltages, corner):
+    """Balun two-port (50 ohm in, 100 ohm differential out) and differential stage three-ports.
+
+    A port's outgoing wave is its voltage less the incident one (half the source), and a pair's
+    differential wave is the difference of its two over root 2.
+    """
+    table = ports()
+    index = {node: i for i, (node, _, _) in enumerate(table)}
+    if len(voltages) != RUNS:
+        raise SystemExit(f"tune_chain: {len(voltages)} runs at {corner}, expected {RUNS}")
+    waves = [volts - drive(run) / 2 for run, volts in enumerate(voltages, start=1)]
+
+    def diff(run, prefix):
+        b = waves[run - 1]
+        return (b[:, index[prefix + "p"]] - b[:, index[prefix + "n"]]) / ROOT2
+
+    def common(run, prefix):
+        b = waves[run - 1]
+        return (b[:, index[prefix + "p"]] + b[:, index[prefix + "n"]]) / ROOT2
+
+    balun = np.empty((len(FREQUENCY), 2, 2), dtype=complex)
+    balun[:, 0, 0] = waves[0][:, index["balun_in"]]
+    balun[:, 1, 0] = diff(1, "balun_out")
+    balun[:, 0, 1] = waves[1][:, index["balun_in"]]
+    balun[:, 1, 1] = diff(2, "balun_out")
+    stages = []
+    for name, _, _ in STAGES:
+        s = np.empty((len(FREQUENCY), 3, 3), dtype=complex)
+        for column, _ in enumerate(PAIRS):
+            for row, pair in enumerate(PAIRS):
+                s[:, row, column] = diff(column + 1, f"{name}_{pair}")
+        stages.append(s)
+    commons = []
+    for name, _, _ in STAGES:
+        s = np.empty((len(FREQUENCY), 3, 3), dtype=complex)
+        for column, _ in enumerate(PAIRS):
+            for row, pair in enumerate(PAIRS):
+                s[:, row, column] = common(column + 4, f"{name}_{pair}")
+        commons.append(s)
+    entry = corner_process(corner)
+    return CornerData(corner, CAP_SCALE[entry["cap"]], RES_SCALE[entry["res"]], balun, stages, commons)
+
+
+# The chain
+
+@dataclass
+class Chain:
+    """Element values of one half circuit. Inductances in H, capacitor sides in um."""
+    feed1: float = 370e-12
+    series1: float = 69e-12
+    block1: float = 23.7
+    feed2: float = 338e-12
+    series2: float = 29e-12
+    block2: float = 25.4
+    feed3: float = 36e-12
+    series3: float = 57e-12
+    block3: float = 21.8
+    boost1: float = 6e-12
+    boost2: float = 3.4e-12
+    boost3: float = 2e-12
+    tank1: float = 0.0        # MIM side across the stage 1 collectors to the feed node, 0 for none
+    tank2: float = 0.0
+    tank3: float = 0.0
+    damp1: float = 0.0        # resistor across the boost inductor, 0 for none
+    damp2: float = 0.0
+    damp3: float = 0.0
+    load1: float = 0.0        # resistor across the feed, 0 for none
+    load2: float = 0.0
+    load3: float = 0.0
+    wire3: float = 10e-12     # each stage-3 RF port wire
+    pad_line: float = 20e-6
+    supply1: tuple = (50.0, 20.0, 75.0, 8.25)  # feed node: MIM side, damping ohm and MIM side, ohm to VCC
+    supply2: tuple = (50.0, 20.0, 75.0, 8.25)
+    supply3: tuple = (150.0, 20.0, 75.0, 2.06)  # four 75 um squares
+
+
+def boost_gamma(chain_value, damp, corner, frequency):
+    decoupling = 1 / (1 / mim(30, frequency, corner.cap) + 1 / (50 * corner.res))
+    coil = inductor(chain_value, frequency) if chain_value > 0 else 1e-6 + 0j * frequency
+    if damp > 0:
+        coil = 1 / (1 / coil + 1 / (damp * corner.res))
+    z = coil + decoupling
+    return (2 * z - DIFF) / (2 * z + DIFF)
+
+
+def interstage(feed, series_l, block, tank, load, corner, frequency):
+    w = 2 * np.pi * frequency
+    feed_y = 1 / inductor(feed, frequency)
+    if load > 0:
+        feed_y = feed_y + 1 / (load * corner.res)
+    if tank > 0:
+        feed_y = feed_y + 1 / mim(tank, frequency, corner.cap)
+    return cascade(shunt(feed_y), series(inductor(series_l, frequency)),
+                   shunt(1j * w * 3e-15 * corner.cap), series(mim(block, frequency, corner.cap)))
+
+
+def chain_s(chain, corner, frequency=FREQUENCY):
+    """Two-port from the 50 ohm single-ended input to the 100 ohm differential load."""
+    stages = []
+    for index, stage in enumerate(corner.stages, start=1):
+        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency)
+        stages.append(abcd_from_s(terminate(stage, gamma), DIFF, DIFF))
+    wire = differential(series(inductor(chain.wire3, frequency)))
+    networks = [differential(interstage(chain.feed1, chain.series1, chain.block1, chain.tank1, chain.load1,
+                                        corner, frequency)),
+                differential(interstage(chain.feed2, chain.series2, chain.block2, chain.tank2, chain.load2,
+                                        corner, frequency)),
+                differential(cascade(interstage(chain.feed3, chain.series3, chain.block3, chain.tank3, chain.load3,
+                                                corner, frequency),
+                                     line(50, chain.pad_line, frequency)))]
+    total = cascade(abcd_from_s(corner.balun, PORT, DIFF), stages[0], networks[0], stages[1], networks[1],
+                    wire, stages[2], wire, networks[2])
+    return s_from_abcd(total, PORT, DIFF)
+
+
+def feed_node(supply, corner, frequency, wiring=0.0):
+    """Impedance from a network's feed node to ground, with the supply wiring behind its resistor."""
+    side, damping, damping_side, to_supply = supply
+    w = 2 * np.pi * frequency
+    y = 1 / mim(side, frequency, corner.cap)
+    y = y + 1 / (damping * corner.res + mim(damping_side, frequency, corner.cap))
+    y = y + 1 / (to_supply * corner.res + 1j * w * wiring)
+    return 1 / y
+
+
+def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
+    """Two-port of the core between 50 ohm port pairs, differential (100 ohm) or common mode (25 ohm).
+
+    Both are worked as half circuits at 50 ohm. In common mode a node that both halves share
+    carries twice the current, so the feed nodes count double.
+    """
+    w = 2 * np.pi * frequency
+    measured = corner.stages if mode == "differential" else corner.commons
+    parts = [series(mim(19, frequency, corner.cap))]
+    for index, stage in enumerate(measured, start=1):
+        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency)
+        half = abcd_from_s(terminate(stage, gamma), PORT, PORT)
+        if index == 3:
+            parts.append(series(inductor(chain.wire3, frequency)))
+        parts.append(half)
+        if index == 3:
+            parts.append(series(inductor(chain.wire3, frequency)))
+        supply = getattr(chain, f"supply{index}")
+        shared = 0 if mode == "differential" else 2 * feed_node(supply, corner, frequency, wiring)
+        feed = inductor(getattr(chain, f"feed{index}"), frequency) + shared
+        feed_y = 1 / feed
+        load = getattr(chain, f"load{index}")
+        if load > 0:
+            feed_y = feed_y + 1 / (load * corner.res + shared)
+        tank = getattr(chain, f"tank{index}")
+        if tank > 0:
+            feed_y = feed_y + 1 / (mim(tank, frequency, corner.cap) + shared)
+        parts += [shunt(feed_y), series(inductor(getattr(chain, f"series{index}"), frequency)),
+                  shunt(1j * w * 3e-15 * corner.cap), series(mim(getattr(chain, f"block{index}"), frequency, corner.cap))]
+    parts.append(line(50, chain.pad_line, frequency))
+    return s_from_abcd(cascade(*parts), PORT, PORT)
+
+
+def figures(chain, corner, common=True):
+    s = chain_s(chain, corner)
+    gain = 20 * np.log10(np.abs(s[:, 1, 0]))
+    low, high = band(FREQUENCY, gain)
+    k, delta = rollett(s)
+    kdd = kcm = deltacm = np.array([np.nan])
+    if common:
+        kdd, _ = rollett(core_s(chain, corner, "differential"))
+        kcm, deltacm = rollett(core_s(chain, corner, "common"))
+    low_band = FREQUENCY < LOW_BAND
+    lf = gain[low_band].max()
+    if common:
+        lf = max(lf, 20 * np.log10(np.abs(core_s(chain, corner, "common")[low_band, 1, 0])).max())
+    return {"s21": float(np.interp(CENTRE, FREQUENCY, gain)), "low": low / 1e9, "high": high / 1e9,
+            "lf": float(lf),
+            "peak": float(gain.max()), "peak_f": float(FREQUENCY[gain.argmax()] / 1e9),
+            "k": float(np.nanmin(k)), "delta": float(delta.max()), "kdd": float(np.nanmin(kdd)),
+            "kcm": float(np.nanmin(kcm)), "deltacm": float(deltacm.max())}
+
+
+# Search
+
+GOAL_S21 = 17.5
+LOW_BAND = 80e9
+LOW_BAND_MARGIN = 3.0
+GOAL_LOW = 123.0
+GOAL_HIGH = 157.0
+
+
+def shortfall(values):
+    """Zero when a corner meets every row with the margins above; grows with the worst miss, in dB or GHz/5."""
+    miss = [max(0.0, GOAL_S21 - values["s21"]),
+            max(0.0, values["low"] - GOAL_LOW) / 5,
+            max(0.0, GOAL_HIGH - values["high"]) / 5,
+            max(0.0, values["peak"] - 3 - values["s21"]) * 2,
+            max(0.0, 1.5 - values["k"]) * 4,
+            max(0.0, values.get("lf", -99.0) - values["s21"] + LOW_BAND_MARGIN) / 2]
+    return sum(miss)
+
+
+def stability_shortfall(values):
+    """As shortfall, for the stability rows alone (the corners run at code 15)."""
+    return (max(0.0, 1.5 - values["k"]) * 4 + max(0.0, 1.5 - values["kcm"]) * 4
+            + max(0.0, values["deltacm"] - 0.95) * 20
+            + max(0.0, values["lf"] - values["s21"] + LOW_BAND_MARGIN) / 2)
+
+
+def worst(shortfalls):
+    """Cost of a set of corners: the worst corner, with a little of the rest to break ties."""
+    if not shortfalls:
+        raise ValueError("no corners to judge")
+    return max(shortfalls) + 0.05 * sum(shortfalls)
+
+
+SEARCH = {
+    "feed1": (80e-12, 600e-12), "series1": (5e-12, 150e-12), "block1": (8.0, 40.0),
+    "feed2": (80e-12, 600e-12), "series2": (5e-12, 150e-12), "block2": (8.0, 40.0),
+    "feed3": (20e-12, 200e-12), "series3": (5e-12, 150e-12), "block3": (8.0, 40.0),
+    "boost1": (1e-12, 10e-12), "boost2": (1e-12, 8e-12),
+}
+# Optional elements search from zero, and a value below the threshold stands for no element,
+# because the smallest cap_cmim is a 7 um square and a resistor above 1 kohm damps nothing.
+OPTIONAL = {"damp1": 5.0, "damp2": 5.0, "load1": 20.0, "load2": 20.0, "load3": 20.0,
+            "tank1": 7.0, "tank2": 7.0, "tank3": 7.0}
+DAMPING = {"damp1": (0.0, 400.0), "damp2": (0.0, 400.0),
+           "load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0)}
+ATTEMPT_SEARCH = {
+    "4": ({}, None),
+    "5": (DAMPING, "4"),
+    "6": (dict(DAMPING, tank1=(0.0, 25.0), tank2=(0.0, 25.0), tank3=(0.0, 25.0)), "5"),
+}
+# Stage 3's CB-base bus alone will add about 3 pH once the stage is drawn, and the sp and cm
+# benches at ff_cold, code 15 showed stage 3 potentially unstable near 170 to 190 GHz from
+# 3.75 pH up, so from attempt 6 on its boost stays at 3 pH.
+FIXED = {"6": {"boost3": 3e-12}}
+
+
+def read_chain(path):
+    """Element values from a table that this script wrote."""
+    chain = Chain()
+    found = 0
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^  (\w+) = (\S+) (pH|um|ohm)$", line)
+        if match and hasattr(chain, match.group(1)):
+            name, value, unit = match.groups()
+            value = float(value)
+            if unit == "pH":
+                value *= 1e-12
+            elif name == "pad_line":
+                value *= 1e-6
+            setattr(chain, name, value)
+            found += 1
+    expected = len([name for name in vars(chain) if not name.startswith("supply")])
+    if found != expected:
+        raise SystemExit(f"tune_chain: {path} holds {found} of {expected} element values")
+    return chain
+
+
+def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stability_corners=()):
+    names = list(names_bounds)
+    bounds = [names_bounds[name] for name in names]
+    scale = np.array([high - low for low, high in bounds])
+    lows = np.array([low for low, _ in bounds])
+
+    def build(x):
+        chain = Chain(**vars(start))
+        for name, value in zip(names, lows + x * scale):
+            if name in OPTIONAL and value < OPTIONAL[name]:
+                value = 0.0
+            setattr(chain, name, float(value))
+        return chain
+
+    def cost(x):
+        chain = build(x)
+        return worst([shortfall(figures(chain, corner, common=False)) for corner in corners]
+                     + [stability_shortfall(figures(chain, corner)) for corner in stability_corners])
+
+    x0 = np.clip([(getattr(start, name) - low) / width for name, low, width in zip(names, lows, scale)], 0, 1)
+    result = differential_evolution(cost, [(0.0, 1.0)] * len(names), seed=seed, maxiter=maxiter,
+                                    popsize=popsize, polish=False, tol=0, workers=1, x0=x0)
+    return build(result.x), float(result.fun), result.nfev
+
+
+def table(chain, corners, title):
+    rows = [f"# {title}", "# written by scripts/tune_chain.py",
+            "corner   s21_140_db  f3db_low_ghz  f3db_high_ghz  peak_db  peak_ghz  k_min  delta_max  kdd_min  kcm_min  deltacm_max  below_80ghz_db"]
+    for corner in corners:
+        v = figures(chain, corner)
+        rows.append(f"{corner.name:8s} {v['s21']:10.2f} {v['low']:13.1f} {v['high']:14.1f} "
+                    f"{v['peak']:8.2f} {v['peak_f']:9.0f} {v['k']:6.2f} {v['delta']:10.3f} {v['kdd']:8.2f} "
+                    f"{v['kcm']:8.2f} {v['deltacm']:12.3f} {v['lf']:15.1f}")
+    rows.append("element values, half circuit:")
+    for name, value in vars(chain).items():
+        if name.startswith("supply"):
+            continue
+        unit = " um" if name.startswith(("block", "tank")) else " ohm" if name.startswith(("damp", "load")) else ""
+        if name == "pad_line":
+            rows.append(f"  {name} = {value * 1e6:.1f} um")
+        else:
+            rows.append(f"  {name} = {value * 1e12 if unit == '' else value:.2f}{unit or ' pH'}")
+    return "\n".join(rows) + "\n"
+
+
+def rppd(ohm):
+    """w and l in um of an rppd of about this many ohms at typ (260 ohm a square and 35 ohm um of ends)."""
+    if ohm > 150:
+        return 1.0, round((ohm - 35) / 260, 2)
+    return round(165 / ohm, 2), 0.5
+
+
+def apply(chain):
+    """Write the element values into the cells, device line by device line."""
+    def inductor_line(text, device, value):
+        pattern = rf"^({device} \S+ \S+ ind_q10 l=)\S+"
+        text, count = re.subn(pattern, rf"\g<1>{value * 1e12:.3g}p", text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"tune_chain: {count} lines of {device}")
+        return text
+
+    def cap_line(text, device, side):
+        pattern = rf"^({device} \S+ \S+ cap_cmim )w=\S+ l=\S+"
+        text, count = re.subn(pattern, rf"\g<1>w={side:.3g}u l={side:.3g}u", text, flags=re.M)
+        if count != 1:
+            raise SystemExit(f"tune_chain: {count} lines of {device}")
+        return text
+
+    def optional_line(text, device, after, line):
+        """Drop the device's line, then put it back after the anchor device when there is one."""
+        text = re.sub(rf"^{device} .*\n", "", text, flags=re.M)
+        if not line:
+            return text
+        anchor = re.search(rf"^{after} .*\n", text, re.M)
+        if not anchor:
+            raise SystemExit(f"tune_chain: no {after} line")
+        return text[:anchor.end()] + line + "\n" + text[anchor.end():]
+
+    for number, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
+        path = ROOT / "cells" / f"{cell}.sp"
+        text = path.read_text()
+        for side in "pn":
+            node = "inp" if side == "p" else "inn"
+            text = inductor_line(text, f"xlc{side}", getattr(chain, f"feed{number}"))
+            text = inductor_line(text, f"xls{side}", getattr(chain, f"series{number}"))
+            text = cap_line(text, f"xcs{side}", getattr(chain, f"block{number}"))
+            load = getattr(chain, f"load{number}")
+            width, length = rppd(load) if load else (0, 0)
+            line = f"xrl{side} {node} vccf gnd rppd w={width:g}u l={length:g}u" if load else ""
+            if load and side == "p":
+                line += f"  $ about {load:.0f} ohm across the feed, lowers the tank's Q"
+            text = optional_line(text, f"xrl{side}", f"xlc{side}", line)
+            tank = getattr(chain, f"tank{number}")
+            line = f"xct{side} {node} vccf cap_cmim w={tank:.3g}u l={tank:.3g}u" if tank else ""
+            if tank and side == "p":
+                line += "  $ fixed tank capacitance, so the device's share of the tuning is smaller"
+            text = optional_line(text, f"xct{side}", f"xlc{side}", line)
+        path.write_text(text)
+    for index, (_, cell, path) in enumerate(STAGES, start=1):
+        text = (ROOT / path).read_text()
+        match = re.search(rf"^\.subckt {cell} .*?^\.ends {cell}", text, re.M | re.S)
+        body = match.group(0)
+        damp = getattr(chain, f"damp{index}")
+        if damp and cell == "pa_stage3":
+            raise SystemExit("tune_chain: the stage 3 boost inductors take no damping resistor in this cell")
+        for side in "pn":
+            body = inductor_line(body, f"xlb{side}", getattr(chain, f"boost{index}"))
+            if cell != "pa_stage3":
+                width, length = rppd(damp) if damp else (0, 0)
+                line = f"xrb{side} cbb{side} cbd{side} gnd rppd w={width:g}u l={length:g}u" if damp else ""
+                if damp and side == "p":
+                    line += f"  $ about {damp:.0f} ohm, damps the boost's peaking at the fast corners"
+                body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
+        (ROOT / path).write_text(text.replace(match.group(0), body))
+    core = ROOT / "cells" / "pa_core.sp"
+    text = core.read_text()
+    for device in ("xwire3ip", "xwire3in", "xwire3op", "xwire3on"):
+        text = inductor_line(text, device, chain.wire3)
+    core.write_text(text)
+
+
+STABILITY_CORNERS = ["ff_cold", "ff_hot"]
+
+
+def load_corners(code=8, cache=True, names=CORNERS):
+    corners = []
+    for name in names:
+        store = ROOT / "build" / "tuning" / f"{name}_code{code}.npz"
+        if cache and store.exists():
+            voltages = list(np.load(store)["voltages"])
+        else:
+            voltages = run_corner(name, code)
+            store.parent.mkdir(parents=True, exist_ok=True)
+            np.savez(store, voltages=np.array(voltages))
+        corner = split(voltages, name)
+        corner.name = f"{name}" if code == 8 else f"{name}/{code}"
+        corners.append(corner)
+    return corners
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/tune_chain.py")
+    parser.add_argument("attempt", help="attempt number; its search space is in ATTEMPT_SEARCH, 'now' only evaluates")
+    parser.add_argument("--wire", type=float, default=10.0, help="each stage-3 RF port wire, pH")
+    parser.add_argument("--maxiter", type=int, default=60)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--rerun", action="store_true", help="simulate the stages again")
+    parser.add_argument("--apply", action="store_true", help="write the attempt's values into the cells")
+    parser.add_argument("--evaluate", action="store_true", help="tabulate the attempt's recorded values again")
+    args = parser.parse_args(argv)
+
+    if args.apply:
+        apply(read_chain(ROOT / "runs" / "tuning" / f"attempt_{args.attempt}.txt"))
+        return
+    corners = load_corners(cache=not args.rerun)
+    stability_corners = load_corners(15, cache=not args.rerun, names=STABILITY_CORNERS)
+    start = Chain(wire3=args.wire * 1e-12)
+    if args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
+        start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
+        start.wire3 = args.wire * 1e-12
+        for name, value in FIXED.get(args.attempt, {}).items():
+            setattr(start, name, value)
+    out = ROOT / "runs" / "tuning"
+    out.mkdir(parents=True, exist_ok=True)
+    if args.attempt == "now":
+        text = table(start, corners + stability_corners, "the cells' present values, cascaded")
+    elif args.evaluate:
+        recorded = out / f"attempt_{args.attempt}.txt"
+        title = recorded.read_text().splitlines()[0].lstrip("# ")
+        text = table(read_chain(recorded), corners + stability_corners, title)
+    else:
+        space = dict(SEARCH, **ATTEMPT_SEARCH[args.attempt][0])
+        chain, cost, evaluations = search(corners, space, start, seed=args.seed, maxiter=args.maxiter,
+                                          stability_corners=stability_corners)
+        text = table(chain, corners + stability_corners, f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, "
+                                     f"{evaluations} evaluations, cost {cost:.3f}, wire {args.wire:g} pH")
+    (out / f"attempt_{args.attempt}.txt").write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
