@@ -1,8 +1,9 @@
-* Interstage network 1: stage 1 collectors to stage 2 bases, tuned near 162 GHz
+* Interstage network 1: stage 1 collectors to stage 2 bases
+* Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt ismn1 inp inn outp outn vcc gnd
 
 * collector feeds
-xlcp inp vccf ind_q10 l=156p  $ feed choke, also tunes out the stage 1 output capacitance
+xlcp inp vccf ind_q10 l=156p  $ feed, tunes out the stage 1 output capacitance
 xrlp inp vccf gnd rppd w=1u l=2.54u  $ about 696 ohm across the feed, lowers the tank's Q
 xlcn inn vccf ind_q10 l=156p
 xrln inn vccf gnd rppd w=1u l=2.54u
@@ -10,14 +11,14 @@ xrln inn vccf gnd rppd w=1u l=2.54u
 * series match and DC blocks
 xlsp inp midp ind_q10 l=105p  $ series resonance with the next stage's input capacitance
 xlsn inn midn ind_q10 l=105p
-xcsp midp outp cap_cmim w=27.6u l=27.6u  $ DC block, large enough to stay out of the match
+xcsp midp outp cap_cmim w=27.6u l=27.6u  $ DC block, also sets the low-frequency roll-off
 xcsn midn outn cap_cmim w=27.6u l=27.6u
 
 * damped supply decoupling
 xcf vccf gnd cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds
-xrdamp vccf damp gnd rppd w=10u l=0.5u  $ about 15 ohm, damps the decoupling against the supply wiring
+xrdamp vccf damp gnd rppd w=10u l=0.5u  $ about 20 ohm, damps the decoupling against the supply wiring
 xcdamp damp gnd cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
-xrsup vcc vccf gnd rppd w=40u l=0.5u  $ about 4 ohm, isolates the stages' feeds on the shared supply
+xrsup vcc vccf gnd rppd w=16u l=0.5u  $ about 10 ohm, keeps the supply wiring's ripple out of this stage's feed
 
 * estimated wire loads
 xwmp midp gnd cparasitic c=3f

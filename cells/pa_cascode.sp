@@ -21,13 +21,13 @@ xcbn3 outn cbbn midn gnd npn13G2 Nx=1
 xcbn4 outn cbbn midn gnd npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=8.03p  $ about 24 pH x unit: MSG up 5 dB at 140 GHz while the output conductance stays positive
+xlbp cbbp cbdp ind_q10 l=8.03p  $ 32 pH x unit, from scripts/tune_chain.py, damped below
 xrbp cbbp cbdp gnd rppd w=1u l=0.77u  $ about 236 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=8.03p
 xrbn cbbn cbdn gnd rppd w=1u l=0.77u
 xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
 xcdn cbdn gnd cap_cmim w=30u l=30u
-xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm, damps the decoupling against the VCB line
+xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference unit and beta helper
@@ -90,13 +90,13 @@ xcbn6 outn cbbn midn gnd npn13G2 Nx=1
 xcbn7 outn cbbn midn gnd npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=3.17p  $ about 24 pH x unit: MSG up 5 dB at 140 GHz while the output conductance stays positive
+xlbp cbbp cbdp ind_q10 l=3.17p  $ 22 pH x unit, from scripts/tune_chain.py, damped below
 xrbp cbbp cbdp gnd rppd w=7.03u l=0.5u  $ about 23 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=3.17p
 xrbn cbbn cbdn gnd rppd w=7.03u l=0.5u
 xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
 xcdn cbdn gnd cap_cmim w=30u l=30u
-xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm, damps the decoupling against the VCB line
+xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference unit and beta helper

@@ -54,7 +54,7 @@ xcbn11 outn cbbn midn gnd npn13G2 Nx=1
 xcbn12 outn cbbn midn gnd npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=3p  $ 24 pH x unit over 12 units
+xlbp cbbp cbdp ind_q10 l=3p  $ 36 pH x unit; more is potentially unstable at ff_cold
 xlbn cbbn cbdn ind_q10 l=3p
 xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half
 xcdn cbdn gnd cap_cmim w=30u l=30u

@@ -394,9 +394,9 @@ class Chain:
     load3: float = 0.0
     wire3: float = 10e-12     # each stage-3 RF port wire
     pad_line: float = 20e-6
-    supply1: tuple = (50.0, 20.0, 75.0, 8.25)  # feed node: MIM side, damping ohm and MIM side, ohm to VCC
-    supply2: tuple = (50.0, 20.0, 75.0, 8.25)
-    supply3: tuple = (150.0, 20.0, 75.0, 2.06)  # four 75 um squares
+    supply1: tuple = (50.0, 20.0, 75.0, 10.3)  # feed node: MIM side, damping ohm and MIM side, ohm to VCC
+    supply2: tuple = (50.0, 20.0, 75.0, 5.0)
+    supply3: tuple = (150.0, 4.1, 75.0, 3.0)  # four 75 um squares
 
 
 def boost_gamma(chain_value, damp, corner, frequency):
@@ -721,7 +721,7 @@ def load_corners(code=8, cache=True, names=CORNERS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/tune_chain.py")
-    parser.add_argument("attempt", help="attempt number; its search space is in ATTEMPT_SEARCH, 'now' only evaluates")
+    parser.add_argument("attempt", help="attempt number (ATTEMPT_SEARCH), or now for the first circuit's values")
     parser.add_argument("--wire", type=float, default=10.0, help="each stage-3 RF port wire, pH")
     parser.add_argument("--maxiter", type=int, default=60)
     parser.add_argument("--seed", type=int, default=1)
@@ -744,7 +744,7 @@ def main(argv=None):
     out = ROOT / "runs" / "tuning"
     out.mkdir(parents=True, exist_ok=True)
     if args.attempt == "now":
-        text = table(start, corners + stability_corners, "the cells' present values, cascaded")
+        text = table(start, corners + stability_corners, "the first circuit's values, cascaded")
     elif args.evaluate:
         recorded = out / f"attempt_{args.attempt}.txt"
         title = recorded.read_text().splitlines()[0].lstrip("# ")

@@ -110,8 +110,8 @@ def test_worst_corner_sets_the_cost():
     assert tune.shortfall(poor) == pytest.approx(2.5)
     assert tune.shortfall(dict(good, high=150.0)) == pytest.approx(1.4)
     assert tune.shortfall(dict(good, peak=25.0)) == pytest.approx(4.0)
-    assert tune.shortfall(dict(good, lf=12.0)) == pytest.approx(1.0)
-    assert tune.shortfall(dict(good, lf=8.0)) == 0
+    assert tune.shortfall(dict(good, lf=19.0)) == pytest.approx(1.0)
+    assert tune.shortfall(dict(good, lf=16.0)) == 0
     assert tune.worst([0.0, 2.5]) == pytest.approx(2.625)
     assert tune.worst([2.5, 0.0]) == pytest.approx(2.625)
     assert tune.worst([1.0, 2.5, 0.5]) == pytest.approx(2.5 + 0.2)
