@@ -133,3 +133,18 @@ def test_garbled_voltages_fail(tmp_path):
         tune.read_voltages(path)
     with pytest.raises(SystemExit):
         tune.read_voltages(tmp_path / "missing.dat")
+
+
+def test_recorded_attempt_reads_back(tmp_path):
+    chain = tune.Chain(feed1=200e-12, block2=13.5, load3=700.0, boost3=3e-12)
+    lines = [line for line in tune.table(chain, [], "check").splitlines() if line.startswith("  ")]
+    path = tmp_path / "attempt.txt"
+    path.write_text("# check\n" + "\n".join(lines) + "\n")
+    back = tune.read_chain(path)
+    assert back.feed1 == pytest.approx(200e-12)
+    assert back.block2 == pytest.approx(13.5)
+    assert back.load3 == pytest.approx(700.0)
+    assert back.pad_line == pytest.approx(20e-6)
+    path.write_text("# check\n" + "\n".join(lines[:-3]) + "\n")
+    with pytest.raises(SystemExit):
+        tune.read_chain(path)
