@@ -4,13 +4,18 @@
 * transformer model, Q = 10 at 140 GHz
 lpri rfin pri {lp}
 rpri pri gnd {2*3.14159265*140e9*lp/10}
-lsecp secp gnd {ls}
+lsecp secp ct {ls}
 rsecp tapp secp {2*3.14159265*140e9*ls/10}
-lsecn gnd secn {ls}
+lsecn ct secn {ls}
 rsecn secn tapn {2*3.14159265*140e9*ls/10}
 kps lpri lsecp {k}
 kpn lpri lsecn {k}
 kss lsecp lsecn {k}
+
+* centre tap
+* The tap carries only common-mode current, so its resistor damps the input's common-mode
+* ring near 40 GHz and leaves the differential path alone.
+xrct ct gnd gnd rppd w=6.6u l=0.5u  $ about 25 ohm
 
 * DC blocks
 xcbp tapp outp cap_cmim w={cblock} l={cblock}

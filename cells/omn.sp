@@ -28,6 +28,8 @@ xcdamp damp gnd cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
 xrsup vcc vccf gnd rppd w=55u l=0.5u  $ about 3 ohm, 108 mV at 36 mA
 
 * estimated wire loads
+xwip inp gnd cparasitic c=3f  $ junction of the stage-3 wire, feed and series arm
+xwin inn gnd cparasitic c=3f
 xwmp midp gnd cparasitic c=3f
 xwmn midn gnd cparasitic c=3f
 xwfp vccf gnd cparasitic c=10f

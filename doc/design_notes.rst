@@ -77,19 +77,39 @@ Transient tolerance at small signal
 Tuning the chain
 ----------------
 
-The networks were tuned on the half circuit in Python: each stage's two-port came from an
-ngspice .sp run of one pseudo-differential half at 1.5 mA a unit at each corner, and the
-lumped networks (inductors with Q = 10 at 140 GHz, capacitors scaled with the corner's cap
-section) were cascaded as ABCD matrices. A differential evolution search (fixed seed) set the
-element values, which were then moved into the cells and checked on the whole amplifier with
-the sp bench.
+The network values in the cells come from ``scripts/tune_chain.py``. It simulates the three
+stages once a corner with the transistor bias block at code 8, and again at code 15 at ff_cold
+and ff_hot for the stability rows. In that deck each stage has its gm-boost inductors replaced
+by chokes and its CB bases brought out to a port, so one run serves every boost value. Each
+port pair is driven differentially and then in common mode through 50 ohm, which gives the
+balun's two-port and a three-port for every stage (input, output, CB base). The lumped
+networks, the boost inductors with their decoupling and the stage-3 port wires (10 pH a port
+until the drawn stage prints its lengths, ``--wire``) are then cascaded as ABCD matrices in
+Python, with the impedance of the inductor model and the corner's cap_cmim and rppd values.
+A differential evolution (scipy, seed 1, iteration count in each table) minimises the worst
+corner's shortfall from S21 >= 17.5 dB, edges at 123 and 157 GHz, no peak more than 3 dB
+above the 140 GHz gain anywhere from 1 to 300 GHz and K > 1.5. From attempt 5 on it also
+holds the core's common-mode K and the gain below 80 GHz (10 dB under the 140 GHz gain in attempt
+5, 3 dB in attempt 6) at the code 15 corners.
+``python3 scripts/tune_chain.py N`` writes ``runs/tuning/attempt_N.txt``, ``--apply`` writes
+the attempt's values into the cells, and ``runs/tuning/attempt_N.sp.txt`` keeps what the
+benches read on the whole amplifier.
+
+With the first circuit's values the tuner reads within 0.1 dB of the sp bench at every corner
+(26.33 against 26.35 dB at tt, 35.63 against 35.68 dB at ff_cold) and K within 3 %. Its
+reverse transmission drifts from the whole amplifier's above about 160 GHz once stage 3 has
+more than 3 pH of boost (attempt 5 at ff_cold, code 15: core K 5.1 against -4.7 at 167 GHz),
+so stability is always judged by the cm bench.
+
+Attempts 1 to 3 were made with an earlier script of the same kind, on the lossy inductor
+model, and are kept as they were recorded:
 
 =========== ================================================ ======== ======== ========= ==========
 Attempt     Objective                                        tt       ss_hot   ff_cold   Result
 =========== ================================================ ======== ======== ========= ==========
 1           worst corner of min(band gain - 18.5 dB, band    26.0     14.2     35.0      in the
-            gain - (peak - 2.5 dB)), and a 3-dB band of                                  cells
-            117 to 163 GHz at tt
+            gain - (peak - 2.5 dB)), and a 3-dB band of                                  first
+            117 to 163 GHz at tt                                                         circuit
 2           worst corner of the rows themselves: S21 at 140  27.2     15.8     36.7      not used
             GHz - 17.5 dB, band covering 125 to 155 GHz                                  (band at
             with 0.5 dB to spare, peak below 38 dB                                       ss_hot
@@ -99,11 +119,93 @@ Attempt     Objective                                        tt       ss_hot   f
 ceiling     S21 at 140 GHz at ss_hot alone                   37.1     23.0     44.8      analysis
 =========== ================================================ ======== ======== ========= ==========
 
-Figures are the half-circuit model's S21 at 140 GHz in dB (band gain is the least gain from
-125 to 155 GHz). The ceiling shows that the stages have enough gain at ss_hot only with a
-narrow match, which costs the band at every corner and puts 45 to 54 dB at ff_cold. The
-18 dB spread between ss_hot and ff_cold is the real problem, and a bias for stages 1 and 2
-that rises with temperature is the next step.
+Attempts 4 to 6 were made with ``scripts/tune_chain.py`` on the inductor model with a spiral's
+DC resistance. Each changes the circuit. Attempt 4 frees the split of boost between the
+stages and adds the stage-3 port wires. Attempt 5 adds damping resistors across the boost
+inductors of stages 1 and 2 and across every feed. Attempt 6 offers fixed MIM capacitance
+across every feed and holds stage 3's boost at 3 pH. The table gives S21 at 140 GHz in dB and
+the 3-dB band in GHz at code 8, as the tuner predicted (T) and as the sp bench measured on
+the whole amplifier (B, schematic, signoff sim on 2026-12-21), and the least common-mode K at
+ff_cold, code 15 (cm bench, no supply wiring).
+
+======= ==== =================== =================== =================== =================== =================== ========
+Attempt      tt                  ss_hot              ss_cold             ff_cold             ff_hot              K cm
+======= ==== =================== =================== =================== =================== =================== ========
+4       T    29.70, 111 to 164   17.40, 96 to 145    27.12, 103 to 155   39.19, 136 to 182   30.67, 123 to 175   -7.35
+4       B    29.73, 111 to 164   17.21, 95 to 144    27.05, 103 to 154   39.29, 135 to 182   30.83, 123 to 174   -5.18
+5       T    31.75, 119 to 154   17.51, 102 to 140   28.74, 111 to 147   41.08, 140 to 167   32.21, 129 to 163   4.40
+5       B    32.15, 120 to 153   17.34, none         28.82, 111 to 146   41.63, 140 to 166   32.87, 130 to 162   -3.43
+6       T    30.68, 118 to 155   16.98, 100 to 141   27.90, 109 to 147   39.90, 138 to 168   31.12, 127 to 164   54.7
+6       B    31.08, 118 to 154   16.84, none         27.99, 109 to 146   40.44, 138 to 166   31.75, 128 to 163   19.2
+======= ==== =================== =================== =================== =================== =================== ========
+
+"None" means the centre lies more than 3 dB below the peak (at ss_hot the peak is near 123 GHz).
+Attempt 6 is in the cells. Three changes came after it: the output stage's own damped feed
+(section "Common-mode loop through the supply wiring"), a 25 ohm resistor in the balun's centre
+tap and 3 fF of estimated wire load where the stage-3 wire meets the output network (section
+"Natural modes at ff_cold"). As committed the sp bench reads (schematic, signoff sim,
+2026-12-21):
+
+========= ========================= ========================= ===================
+Corner    S21 at 140 GHz, code 8    3-dB band, code 8         least K, codes 0, 15
+========= ========================= ========================= ===================
+tt        30.81 dB                  115.5 to 153.6 GHz        812
+ss_hot    16.46 dB (17.27 at 15)    none                      4365
+ss_cold   27.64 dB                  107.1 to 145.9 GHz        1065
+ff_cold   40.34 dB                  136.5 to 166.4 GHz        102
+ff_hot    31.65 dB                  125.5 to 162.5 GHz        674
+========= ========================= ========================= ===================
+
+The greatest abs(Delta) is 0.853 at every corner and code. In attempt 6 the search found no
+use for the fixed tank capacitance, because the smallest cap_cmim (75 fF) across a feed
+resonates at 140 GHz with 17 pH, far below the 156 and 587 pH feeds that the match of stages
+1 and 2 wants, so it returned attempt 5's values.
+
+What limits the rows
+  S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed. Attempt 4 is
+  potentially unstable at ff_cold (cm bench, code 15: common-mode K -5.18 and differential K
+  -7.77 near 187 GHz), because the boost that lifts ss_hot is far stronger at the fast
+  corners. The tuner's stage three-ports show why. Without boost, one stage reaches 10.4 dB
+  of maximum available gain at 140 GHz at ss_hot, and 27.3 dB of maximum stable gain at
+  ff_cold, where it is already potentially unstable. Damping the boost of stages 1 and 2
+  (236 and 23 ohm) and holding stage 3 at 3 pH make every corner stable and cost 0.4 to
+  0.5 dB at ss_hot, and the wire load and the damped feed another 0.4 dB. The band is limited by how far the response's centre moves. The peak sits
+  near 123 GHz at ss_hot and near 157 GHz at ff_cold, a ratio of 1.28, while the tanks move
+  only about 5 % each way with the kit's capacitances. The rest comes from the devices (fT at
+  1.5 mA from 236 to about 460 GHz) and from the boost's peaking. No set of values in the
+  search spaces above met every corner (the least worst-corner cost was 2.8, against 0 for a
+  chain that meets every row). Not yet tried is the bias for stages 1 and 2 that rises with
+  temperature. The recorded 1.0 and 1.2 dB at ss_hot for 26 % and 50 % more current would
+  lift S21 there past 17 dB, but they do not widen the band, so the band rows need a circuit
+  whose tuning rests less on the devices than these networks do.
+
+Inductor loss was also its DC resistance
+  The first inductor model put its whole Q = 10 loss in a series resistor, so stage 2's
+  338 pH feed had 29.7 ohm of DC resistance and dropped 0.30 V at 10 mA. At ss_cold and 2.3 V
+  its collectors sat at 1.90 V against a VCB of 1.89 V. The model now has the winding's own
+  resistance in series (8 ohm a nH, 2.7 ohm for 338 pH) and the rest of the loss in a resistor
+  across a fifth of the inductance, so Q and inductance are exactly 10 and l at 140 GHz and Q
+  stays between 10 and 12 from 70 to 210 GHz (tests/test_ind_q10.py runs the check in
+  ngspice). With the first circuit's networks the dc bench's deck at ss_cold, with three more
+  measurements, then read collectors at 2.217, 2.166 and 2.197 V for stages 1 to 3 against
+  VCB 1.890 V. As committed (stage 2 feed 587 pH, stage 1 feed resistor 10 ohm) the same run
+  reads 2.131, 2.146 and 2.155 V, so stages 1 and 2 keep 0.24 and 0.26 V.
+
+A low-frequency peak once the inductors lost their false loss
+  The series loss resistor had given every inductor a Q of 1.4 at 20 GHz, which hid the
+  low-frequency resonances of the feeds and DC blocks. With the new model the first
+  circuit's S21 peaked at 41 dB near 21 GHz (ff_hot), so the sp bench found no 3-dB band at
+  any corner, and the common-mode K at ff_cold, code 15 fell to 0.33 at 26 GHz (sp and cm
+  benches, schematic). The tuner therefore reads the peak over the whole 1 to 300 GHz sweep,
+  as the sp bench does, and from attempt 5 on also the gain below 80 GHz.
+
+Stage 3 boost above 3 pH at ff_cold
+  Attempt 5 put 4.9 pH on stage 3's CB bases. The cm bench at ff_cold, code 15 then read a
+  common-mode K of -3.43 and a differential K of -4.83 near 167 GHz, with abs(S22) above 1 at
+  the core's output. With the same networks and 3 pH the figures are 7.96 and 12.5, and with
+  2 pH 13.2 and 23.6. The drawn stage's CB-base bus alone adds about 3 pH, so the lumped
+  boost inductor of stage 3 must go to zero once the bus is drawn, and any longer bus needs
+  damping across it.
 
 No operating point at ff_cold
   With the transistor bias block in place, the DC operating point of the whole amplifier did
@@ -155,11 +257,47 @@ Bias start-up is slow
 
 Common-mode loop through the supply wiring
   With inductance in series with VCC, the common-mode currents of the output stage return
-  through the shared feed and reach stages 1 and 2. The cm bench's kcm_min falls below 1 from
-  4 pH at ff_cold, and from 20 pH the amplifier oscillates near 38 GHz, where the core has more
-  common-mode gain than in band (cm and modes benches, stand-in bias). The damped decoupling of
-  each network is not enough there. The output stage needs its own supply pad or more damping on
-  its feed, and until then the supply wiring must stay below 3 pH.
+  through the shared feed and reach stages 1 and 2. With the first networks the cm bench's
+  kcm_min fell below 1 from 4 pH at ff_cold, and from 20 pH the amplifier oscillated near
+  38 GHz (cm and modes benches, stand-in bias). With attempt 6's networks 20 pH gave -1.99 at
+  ff_cold and -18.3 at tt (code 15), with the loop between 12 and 34 GHz. The output stage now
+  has its own damped feed in omn: 34 pF of cap_cmim on its feed node, damped by 4 ohm and
+  8.4 pF, and 3 ohm to VCC, so its common-mode current returns there. Stage 1's feed resistor
+  went from 5 to 10 ohm to keep the rest of the ripple out. Stage 2's stays at 5 ohm for its
+  CB headroom, which also read better (10 ohm there gave 1.67 at ff_cold, code 15, and 5 ohm
+  2.81). As committed, with 20 pH of supply wiring the cm bench reads (schematic, signoff sim,
+  2026-12-21):
+
+  ======== ============== ===============
+  Corner   kcm_min code 0 kcm_min code 15
+  ======== ============== ===============
+  tt       29.6           20.1
+  ss_hot   118            88.9
+  ss_cold  41.1           31.0
+  ff_cold  5.39           2.79
+  ff_hot   19.9           11.4
+  ======== ============== ===============
+
+  and deltacm_max stays at or below 0.982. Without wiring the least kcm_min is 11.1 (ff_cold,
+  code 15). At ff_cold, code 15, kcm_min is 2.77, 2.79, 3.58, 1.37 and 0.95 for 10, 20,
+  100, 500 and 700 pH of supply wiring. A sweep made before the balun and wire-load changes of
+  the next section, which moved these figures by less than 0.03, gave 6.99, 4.13, 3.02, 3.30,
+  3.58, 2.90 and 2.30 for 2, 5, 30, 50, 150, 200 and 300 pH and 0.74 for 1 nH, and ground
+  wiring acted alike (3.30, 3.60 and 3.58 for 50, 100 and 150 pH, 3.25 for 150 pH of ground
+  with 20 pH of supply). The macro therefore tolerates 500 pH of supply and ground inductance
+  in all, and the other corners were not swept.
+
+Natural modes at ff_cold
+  The modes bench at ff_cold with attempt 6 and the damped feed read a least damping of 0.0081
+  (code 0) and 0.0091 (code 15), both from the common-mode kick at the stage-3 collectors,
+  which rang near 1.1 THz. The node where the stage-3 wire meets the output network's feed and
+  series arm had no capacitance, so three small inductors rang with almost none. It now carries
+  3 fF of estimated wire load, which costs 0.25 dB at ss_hot. The common-mode kick at the
+  input also rang near 43 GHz with 0.0237 at code 15, so the balun's centre tap now goes to
+  ground through 25 ohm, which only common-mode current sees. The second run read 0.0337 at
+  code 0 (stage 3 input, differential, 55.7 GHz) and 0.0393 at code 15 (stage 2 output,
+  differential, 44.7 GHz), and the input kick 0.076 and 0.068 (schematic, signoff sim,
+  2026-12-21, 15 CPU-minutes a run of both codes).
 
 Stress run length
   At full drive the whole amplifier takes about 20 s of CPU for each nanosecond of transient, so

@@ -28,6 +28,7 @@ PORT = 50.0
 DIFF = 100.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+OMN_ENTRY = 3e-15   # wire load where the stage-3 wire meets the output network, added after attempt 6
 STAGES = [("stage1", "pa_cascode4", "cells/pa_cascode.sp"),
           ("stage2", "pa_cascode7", "cells/pa_cascode.sp"),
           ("stage3", "pa_stage3", "cells/pa_stage3.sp")]
@@ -408,9 +409,9 @@ def boost_gamma(chain_value, damp, corner, frequency):
     return (2 * z - DIFF) / (2 * z + DIFF)
 
 
-def interstage(feed, series_l, block, tank, load, corner, frequency):
+def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
     w = 2 * np.pi * frequency
-    feed_y = 1 / inductor(feed, frequency)
+    feed_y = 1 / inductor(feed, frequency) + 1j * w * entry * corner.cap
     if load > 0:
         feed_y = feed_y + 1 / (load * corner.res)
     if tank > 0:
@@ -431,7 +432,7 @@ def chain_s(chain, corner, frequency=FREQUENCY):
                 differential(interstage(chain.feed2, chain.series2, chain.block2, chain.tank2, chain.load2,
                                         corner, frequency)),
                 differential(cascade(interstage(chain.feed3, chain.series3, chain.block3, chain.tank3, chain.load3,
-                                                corner, frequency),
+                                                corner, frequency, OMN_ENTRY),
                                      line(50, chain.pad_line, frequency)))]
     total = cascade(abcd_from_s(corner.balun, PORT, DIFF), stages[0], networks[0], stages[1], networks[1],
                     wire, stages[2], wire, networks[2])
@@ -468,7 +469,7 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
         supply = getattr(chain, f"supply{index}")
         shared = 0 if mode == "differential" else 2 * feed_node(supply, corner, frequency, wiring)
         feed = inductor(getattr(chain, f"feed{index}"), frequency) + shared
-        feed_y = 1 / feed
+        feed_y = 1 / feed + (1j * w * OMN_ENTRY * corner.cap if index == 3 else 0)
         load = getattr(chain, f"load{index}")
         if load > 0:
             feed_y = feed_y + 1 / (load * corner.res + shared)
