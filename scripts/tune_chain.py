@@ -606,7 +606,7 @@ def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stabili
 
 
 def table(chain, corners, title):
-    rows = [f"# {title}", "# written by scripts/tune_chain.py",
+    rows = [f"# {title}; written by scripts/tune_chain.py",
             "corner   s21_140_db  f3db_low_ghz  f3db_high_ghz  peak_db  peak_ghz  k_min  delta_max  kdd_min  kcm_min  deltacm_max  below_80ghz_db"]
     for corner in corners:
         v = figures(chain, corner)
@@ -748,7 +748,7 @@ def main(argv=None):
         text = table(start, corners + stability_corners, "the first circuit's values, cascaded")
     elif args.evaluate:
         recorded = out / f"attempt_{args.attempt}.txt"
-        title = recorded.read_text().splitlines()[0].lstrip("# ")
+        title = recorded.read_text().splitlines()[0].lstrip("# ").split("; written by")[0]
         text = table(read_chain(recorded), corners + stability_corners, title)
     else:
         space = dict(SEARCH, **ATTEMPT_SEARCH[args.attempt][0])
