@@ -56,7 +56,7 @@ xcbn12 outn cbbn midn gnd npn13G2 Nx=1
 * VCB decoupling; the boost inductors and the drawn buses' inductance are in pa_core
 xcdp cbdp ep cap_cmim w=36u l=25u  $ 1.35 pF a half, drawn over the array on the emitter plate
 xcdn cbdn en cap_cmim w=36u l=25u
-xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 30 ohm damping against the VCB line
+xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 50 ohm damping against the VCB line
 xrdn cbdn vcb gnd rppd w=4u l=0.5u
 
 * reference array, two units, one each side of the centre line
