@@ -19,6 +19,6 @@ xw3ep s3ep gnd ind_q10 l=0.88p  $ emitter bus
 xw3en s3en gnd ind_q10 l=0.88p
 xw3bp s3bp s3lp ind_q10 l=1.77p  $ CB-base bus
 xw3bn s3bn s3ln ind_q10 l=1.77p
-xlb3p s3lp s3dp ind_q10 l=1.23p  $ boost inductor: 3 pH less the CB-base bus; more is potentially unstable at ff_cold
-xlb3n s3ln s3dn ind_q10 l=1.23p
+xlb3p s3lp s3dp ind_q10 l=0.23p  $ boost inductor: 2 pH less the CB-base bus; 3 pH with the drawn bus's capacitance is unstable at ff_cold
+xlb3n s3ln s3dn ind_q10 l=0.23p
 .ends pa_core
