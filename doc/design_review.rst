@@ -71,3 +71,65 @@ Second reading
                                                      from 4 pH on, and the amplifier oscillates
                                                      near 38 GHz at ff_cold from 20 pH.
 == ======== ======================================== ============================================ ============================================
+
+Review of the first circuit and of the changed plan
+---------------------------------------------------
+
+The first whole circuit was read and simulated again by reviewers outside the project, and a
+further reading of the changed plan followed. Findings 11 to 19 come from the first, 20 to 25
+from the second. Where a row is still unmet, it stands in signoff/pending with its best figure.
+
+== ======== ======================================== ============================================ ============================================
+#  Severity Failing case                             Fix                                          Covered by
+== ======== ======================================== ============================================ ============================================
+11 high     S21 at 140 GHz spans 15.1 dB (ss_hot)    Networks from a committed tuner over the     sp bench at every corner, code 8 (rows s21,
+            to 35.8 dB (ff_cold), with no 3-dB band  five corners (scripts/tune_chain.py),        bw3db, f3db_low, f3db_high) and codes 0 and
+            around 140 GHz at ff_cold.               damping across the boost inductors and       15 (rows s21_trim_ends and the three band
+                                                     the feeds, stage 3's boost held at 2 pH.     rows _trim_ends); attempts 4 to 6 in
+                                                     S21 at ss_hot and the band stay open after   runs/tuning and the design notes, section
+                                                     attempt 6 (design notes, Tuning the chain).  Tuning the chain
+12 high     1 of 20 trimmed samples at tt and 4 of   A 16 + 16 unit replica slice with feeds of   trim bench, 20 samples at tt (row
+            8 at the outer corners leave             1.5 times the ballast, scaled by current,    iq_trimmed_mismatch) and 2 at each outer
+            33.12 to 38.88 mA.                       and the tracking budget from the samples     corner (row iq_trimmed_mismatch_corners),
+                                                     (bias document, section Trim budget).        printing irep_ratio
+13 high     The trim procedure picks code 0 or 15    mudflat_pa.trim rejects a part whose         tests/test_trim.py (target out of reach
+            for a part it can't trim.                nearest reading is more than half a local    both ways, steps unlike the DAC's in both
+                                                     step from the target, or whose steps are     orders, good parts at codes 0 and 15)
+                                                     unlike the DAC's.
+14 high     With 20 pH of supply wiring the          The output stage has its own damped feed in  cm bench with 500 pH of supply and 100 pH
+            common-mode K is below 1 at ff_cold and  omn, so its common-mode current returns      of ground wiring at every corner, codes 0
+            ff_hot.                                  there. The README states the wiring that     and 15 (row kcm_min_supply_wiring)
+                                                     the macro tolerates.
+15 medium   The regulated mirrors that drive IB1 to  A loop bench that breaks each mirror's loop  ib_loop bench at every corner, codes 0 and
+            IB3 are feedback amplifiers that no      by voltage injection, with the stage's       15 (rows of the phase margin of each loop)
+            bench checks.                            reference array as the load.
+16 medium   The junction rise after 4 ns of drive    The settled rise measured outside CI and     make junction (runs/junction.txt) and the
+            puts the 105 C corners beyond the HBT    stated in the README. The specified 105 C    stress bench
+            model's 125 C.                           is kept.
+17 medium   The whole CI used 231 CPU-minutes, so a  The power bench runs two levels set from     scripts/cpu_budget.py on the CI run's
+            2-core machine would not land it.        the corner's gain.                           folders; the README's budget table
+18 medium   The fixed -45 dBm small-signal level is  The levels come from an AC analysis at the   power bench at every corner (row
+            refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 6.5 dBm     gain_change_5dbm); tests/test_power.py
+            gain_change_5dbm has no figure there.    out before compression. Trapezoidal          (two levels that bracket 5 dBm)
+                                                     integration, because gear read the gain up
+                                                     to 1.5 dB low.
+19 medium   make signoff and make test stop where    The Makefile makes a virtual environment     .ci/run on a clean clone with an empty HOME
+            pip refuses the system python3.          and runs from it, with pinned versions.
+20 high     The tracking is near 4 % (one sigma),    As 12: more replica units and more ballast,  as 12
+            and more replica area alone can't        the feed's drop checked against the IB3
+            reach 1.6 %.                             output's headroom at ss_hot.
+21 high     The CPU budget did not add up.           As 17. The model is held on small-signal     as 17
+                                                     gain only in CI.
+22 high     The 105 C corners run their junctions    As 16. The README says which corners'        as 16
+            beyond 125 C at idle.                    figures come from junctions above 125 C.
+23 medium   A rejection rule built on a 2.6 % step   Each ratio of adjacent readings is held to   tests/test_trim.py
+            throws out good parts.                   (31 + code) / (30 + code) within the DAC's
+                                                     own mismatch.
+24 high     The drawn CB-base bus of stage 3 adds    The layout script prints the bus and wire    layout/draw_stage3.py's printout; the
+            about 3 pH that extraction misses.       inductances from the geometry, pa_core adds  extracted stage in every whole-amplifier
+                                                     them, and the lumped boost is 2 pH less the  row; tests/test_wiring.py
+                                                     drawn bus.
+25 medium   The lumped inductor's loss resistor is   The inductor model has a spiral's DC         dc bench at every corner, printing
+            its DC resistance, so stage 2's          resistance (8 ohm per nH) and keeps Q = 10   cb_headroom_stage1_v to _stage3_v;
+            collectors sit at VCB at ss_cold.        at 140 GHz with a lossy branch.              tests/test_ind_q10.py
+== ======== ======================================== ============================================ ============================================
