@@ -8,7 +8,7 @@ from pathlib import Path
 
 CODES = range(16)
 TARGET_MA = 36.0
-REPLICA_RATIO = 8.0
+REPLICA_RATIO = 1.5
 RANGE_FACTOR = 4.0
 TIE_MA = 1e-9
 
