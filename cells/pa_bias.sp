@@ -61,11 +61,12 @@ xmbit1_1 sum1 bitg1 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.3
 xmbit2_1 sum1 bitg2 GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units
 xmbit3_1 sum1 bitg3 GND GND sg13_hv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 units
 xmcasc1 drain1 ncasc sum1 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ up to 118 uA, low Vgs for headroom
-xmrep1 drain1 gate1 srep1 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
-xmout1 IB1 gate1 sout1 VCC sg13_hv_pmos w=750u l=0.5u ng=150 as=144p ad=142.5p ps=817.6u pd=807u $ 150 fingers, 15 x replica
+xmrep1 drain1 pgate1 srep1 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
+xmout1 IB1 pgate1 sout1 VCC sg13_hv_pmos w=750u l=0.5u ng=150 as=144p ad=142.5p ps=817.6u pd=807u $ 150 fingers, 15 x replica
 xrdegrep1 VCC srep1 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
 xrdegout1 VCC sout1 GND rppd w=15u l=3u $ 15 x the replica's width, bounds the current with the gate low
 xriso1 drain1 IB1 GND rppd w=1u l=38u $ 10 kohm
+xrbreak1 gate1 pgate1 GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
 xmstart1 gate1 IREF tail1 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail1 tail1 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
 xmina1 folda1 drain1 tail1 GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion, high gm
@@ -85,11 +86,12 @@ xmbit1_2 sum2 bitg1 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.3
 xmbit2_2 sum2 bitg2 GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units
 xmbit3_2 sum2 bitg3 GND GND sg13_hv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 units
 xmcasc2 drain2 ncasc sum2 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ up to 118 uA, low Vgs for headroom
-xmrep2 drain2 gate2 srep2 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
-xmout2 IB2 gate2 sout2 VCC sg13_hv_pmos w=715u l=0.5u ng=143 as=136.6p ad=136.6p ps=774.6u pd=774.6u $ 143 fingers, 14.3 x replica
+xmrep2 drain2 pgate2 srep2 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
+xmout2 IB2 pgate2 sout2 VCC sg13_hv_pmos w=715u l=0.5u ng=143 as=136.6p ad=136.6p ps=774.6u pd=774.6u $ 143 fingers, 14.3 x replica
 xrdegrep2 VCC srep2 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
 xrdegout2 VCC sout2 GND rppd w=14.3u l=3u $ 14.3 x the replica's width, bounds the current with the gate low
 xriso2 drain2 IB2 GND rppd w=1u l=38u $ 10 kohm
+xrbreak2 gate2 pgate2 GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
 xmstart2 gate2 IREF tail2 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail2 tail2 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
 xmina2 folda2 drain2 tail2 GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion, high gm
@@ -109,11 +111,12 @@ xmbit1_3 sum3 bitg1 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.3
 xmbit2_3 sum3 bitg2 GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units
 xmbit3_3 sum3 bitg3 GND GND sg13_hv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 8 units
 xmcasc3 drain3 ncasc sum3 GND sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ up to 118 uA, low Vgs for headroom
-xmrep3 drain3 gate3 srep3 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
-xmout3 IB3 gate3 sout3 VCC sg13_hv_pmos w=1500u l=0.5u ng=300 as=286.5p ad=285p ps=1625u pd=1614u $ 300 fingers, 30 x replica
+xmrep3 drain3 pgate3 srep3 VCC sg13_hv_pmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u $ 10 fingers of 5u, 100 uA at code 8
+xmout3 IB3 pgate3 sout3 VCC sg13_hv_pmos w=1500u l=0.5u ng=300 as=286.5p ad=285p ps=1625u pd=1614u $ 300 fingers, 30 x replica
 xrdegrep3 VCC srep3 GND rppd w=1u l=3u $ 0.84 kohm, 85 mV at 100 uA
 xrdegout3 VCC sout3 GND rppd w=30u l=3u $ 30 x the replica's width, bounds the current with the gate low
 xriso3 drain3 IB3 GND rppd w=1u l=38u $ 10 kohm
+xrbreak3 gate3 pgate3 GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
 xmstart3 gate3 IREF tail3 GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
 xmtail3 tail3 IREF GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
 xmina3 folda3 drain3 tail3 GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion, high gm
@@ -143,7 +146,8 @@ xmcasad mirrord pcasc foldad VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p p
 xmcasbd gated pcasc foldbd VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ density of the cascode bias diode
 xmmirad mirrord mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
 xmmirbd gated mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
-xmdrive3 BIAS3 gated VCC VCC sg13_hv_pmos w=300u l=0.5u ng=60 as=58.9p ad=57p ps=333.6u pd=322.8u $ up to 0.8 mA at 0.3 V Vsd
+xmdrive3 BIAS3 pgated VCC VCC sg13_hv_pmos w=300u l=0.5u ng=60 as=58.9p ad=57p ps=333.6u pd=322.8u $ up to 0.8 mA at 0.3 V Vsd
+xrbreakd gated pgated GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
 xcmiller3 gated BIAS3 cap_cmim w=45u l=45u $ 3 pF, sets the loop's crossover
 xcwirebias3 BIAS3 GND cparasitic c=5f $ route to the stage
 
