@@ -60,6 +60,27 @@ echo "reading {code} $&irep_ma"
 destroy all
 """
 
+# A code whose operating point fails is read from a settled transient instead.
+SETTLED = """\
+* tester: IREP at code {code} from a settled transient, 27 C, 2.5 V
+{header}
+{top}
+.param code={code}
+vsup vcc 0 {{vdd}}
+virep irep vcc 0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save virep#branch
+tran 20p {settle}n
+let irep = -i(virep)*1000
+meas tran irep_late avg irep from={late}n to={settle}n
+meas tran irep_early avg irep from={early}n to={late}n
+echo "settled $&irep_late $&irep_early"
+.endc
+.end
+"""
+
 # Idle current from a settled transient, because a failed operating point goes unnoticed.
 IDLE = """\
 * idle current at the corner, code {code}
@@ -101,24 +122,55 @@ def header_at(header, temp=None, vdd=None):
     return header
 
 
-def run(deck_text, name, workdir):
+# What ngspice prints when one operating point of the tester fails, and nothing else
+FAILED_OP = re.compile(r"(?im)^(error: transient op failed, timestep too small"
+                       r"|error: the operating point could not be simulated successfully\."
+                       r'|error: rhs "-i\(virep\)\*1000" invalid'
+                       r"|error: &irep_ma: no such variable\."
+                       r"|doanalyses: op:  timestep too small; trouble with .*"
+                       r"|op simulation\(s\) aborted)\s*$")
+
+
+def run(deck_text, name, workdir, allow_failed_op=False):
     # gmin and source stepping may fail before the transient op converges, which is a valid point
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?i)error|aborted|timestep too small|transient op failed", log):
+    checked = FAILED_OP.sub("", log) if allow_failed_op else log
+    if result.returncode != 0 or re.search(r"(?i)error|aborted|timestep too small|transient op failed", checked):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
     return log
 
 
 def readings(log):
-    found = [line.split()[1:] for line in log.splitlines() if line.startswith("reading ")]
-    try:
-        return [(int(code), float(value)) for code, value in found]
-    except ValueError:
-        raise BenchError("tester: unparsed reading") from None
+    """(code, mA) pairs, and the codes whose operating point gave no reading."""
+    found, failed = [], []
+    for line in log.splitlines():
+        if not line.startswith("reading "):
+            continue
+        fields = line.split()[1:]
+        try:
+            if len(fields) == 1:
+                failed.append(int(fields[0]))
+            elif len(fields) == 2:
+                found.append((int(fields[0]), float(fields[1])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"tester: unparsed reading: {line}") from None
+    return found, failed
+
+
+def settled_reading(log):
+    lines = [line.split()[1:] for line in log.splitlines() if line.startswith("settled ")]
+    if len(lines) != 1:
+        raise BenchError("settled reading: no result line")
+    late, early = map(float, lines[0])
+    if abs(late - early) > 2e-4 * abs(late):
+        raise BenchError(f"settled reading: not settled ({early} then {late} mA)")
+    return late
 
 
 def idle(log):
@@ -137,13 +189,20 @@ def main():
     top = TOP.format(netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, iref="100u")
 
     # tester at 27 C and 2.5 V
+    # An operating point now and then fails to converge under mismatch. Its code is read again
+    # from a settled transient, so only those errors are let through in the tester's log.
     steps = "".join(TESTER_STEP.format(code=code) for code in trim.CODES)
     tester_header = header_at(header, temp=TESTER_TEMP, vdd=TESTER_VDD)
-    log = run(TESTER.format(header=tester_header, top=top, steps=steps), "tester", workdir)
-    code = trim.pick_code(readings(log))
+    log = run(TESTER.format(header=tester_header, top=top, steps=steps), "tester", workdir, allow_failed_op=True)
+    found, failed = readings(log)
+    timing = dict(settle=SETTLE_NS, late=SETTLE_NS - 2, early=SETTLE_NS - 4)
+    for code in failed:
+        text = SETTLED.format(header=tester_header, top=top, code=code, **timing)
+        found.append((code, settled_reading(run(text, f"tester_code{code}", workdir))))
+        print(f"tester: code {code} read from a settled transient", file=sys.stderr)
+    code = trim.pick_code(sorted(found))
 
     # idle current at the corner, untrimmed and trimmed
-    timing = dict(settle=SETTLE_NS, late=SETTLE_NS - 2, early=SETTLE_NS - 4)
     iq_untrimmed, _ = idle(run(IDLE.format(header=header, top=top, code=8, **timing), "idle_code8", workdir))
     iq, irep = idle(run(IDLE.format(header=header, top=top, code=code, **timing), "idle_trimmed", workdir))
 

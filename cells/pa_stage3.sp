@@ -66,18 +66,18 @@ xqref1 refc refb gnd gnd npn13G2 Nx=1  $ two units average the area spread
 xqref2 refc refb gnd gnd npn13G2 Nx=1
 xqrefcb1 ib ib refc gnd npn13G2 Nx=1  $ pa_bias holds ib at VCB, so the reference CE sits at the output CE's VCE
 xqrefcb2 ib ib refc gnd npn13G2 Nx=1
-xrref1 bias ref1 gnd rppd w=1u l=20u  $ twelve feed segments for two units
-xrref2 ref1 ref2 gnd rppd w=1u l=20u
-xrref3 ref2 ref3 gnd rppd w=1u l=20u
-xrref4 ref3 ref4 gnd rppd w=1u l=20u
-xrref5 ref4 ref5 gnd rppd w=1u l=20u
-xrref6 ref5 ref6 gnd rppd w=1u l=20u
-xrref7 ref6 ref7 gnd rppd w=1u l=20u
-xrref8 ref7 ref8 gnd rppd w=1u l=20u
-xrref9 ref8 ref9 gnd rppd w=1u l=20u
-xrref10 ref9 ref10 gnd rppd w=1u l=20u
-xrref11 ref10 ref11 gnd rppd w=1u l=20u
-xrref12 ref11 refb gnd rppd w=1u l=20u
+xrref1 bias ref1 gnd rppd w=1u l=18u  $ twelve feed segments for two units
+xrref2 ref1 ref2 gnd rppd w=1u l=18u
+xrref3 ref2 ref3 gnd rppd w=1u l=18u
+xrref4 ref3 ref4 gnd rppd w=1u l=18u
+xrref5 ref4 ref5 gnd rppd w=1u l=18u
+xrref6 ref5 ref6 gnd rppd w=1u l=18u
+xrref7 ref6 ref7 gnd rppd w=1u l=18u
+xrref8 ref7 ref8 gnd rppd w=1u l=18u
+xrref9 ref8 ref9 gnd rppd w=1u l=18u
+xrref10 ref9 ref10 gnd rppd w=1u l=18u
+xrref11 ref10 ref11 gnd rppd w=1u l=18u
+xrref12 ref11 refb gnd rppd w=1u l=18u
 xrpull bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, keeps the driver in pa_bias sourcing
 xcbias bias gnd cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
 xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF on the sensed node
@@ -85,10 +85,10 @@ xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF on the sensed node
 * base feeds, two segments a 12-unit device
 * The feed drops about 1 V at ss_hot, where beta is near 190, and still ballasts the area
 * spread at ff_cold, where beta is ten times higher. pa_bias drives the bias node from a PMOS.
-xrfp1 bias inp1 gnd rppd w=1u l=20u  $ 10.5 kohm a half
-xrfp2 inp1 inp gnd rppd w=1u l=20u
-xrfn1 bias inn1 gnd rppd w=1u l=20u
-xrfn2 inn1 inn gnd rppd w=1u l=20u
+xrfp1 bias inp1 gnd rppd w=1u l=18u  $ 9.5 kohm a half
+xrfp2 inp1 inp gnd rppd w=1u l=18u
+xrfn1 bias inn1 gnd rppd w=1u l=18u
+xrfn2 inn1 inn gnd rppd w=1u l=18u
 
 * replica slice, 16 + 16 units, eight each side of the centre line
 xqrce1 rmid rb gnd gnd npn13G2 Nx=1  $ 2/3 of the output stage: 16 units against 24 set the tracking
@@ -123,12 +123,12 @@ xqrcb13 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb14 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb15 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb16 irep vcb rmid gnd npn13G2 Nx=1
-xrrepa1 bias repa1 gnd rppd w=1u l=20u  $ two strings of three segments, 3/4 of an output half's feed
-xrrepa2 repa1 repa2 gnd rppd w=1u l=20u
-xrrepa3 repa2 rb gnd rppd w=1u l=20u
-xrrepb1 bias repb1 gnd rppd w=1u l=20u
-xrrepb2 repb1 repb2 gnd rppd w=1u l=20u
-xrrepb3 repb2 rb gnd rppd w=1u l=20u
+xrrepa1 bias repa1 gnd rppd w=1u l=18u  $ two strings of three segments, 3/4 of an output half's feed
+xrrepa2 repa1 repa2 gnd rppd w=1u l=18u
+xrrepa3 repa2 rb gnd rppd w=1u l=18u
+xrrepb1 bias repb1 gnd rppd w=1u l=18u
+xrrepb2 repb1 repb2 gnd rppd w=1u l=18u
+xrrepb3 repb2 rb gnd rppd w=1u l=18u
 
 * estimated wire loads
 xwmp midp gnd cparasitic c=18f
