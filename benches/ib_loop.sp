@@ -185,14 +185,28 @@ set num_threads=1
 set loop_error = 0
 
 * Operating point, held to a settled transient
+* At ff_cold a plain operating point fails and ngspice's fallback, a transient from rest at
+* the sources' time-zero values, lands with the supply at 2 %. The ramps are therefore
+* flattened at their final values, and a failed operating point falls back to 3 us from rest.
 tran 1n 4u uic
-let ib3_tran = v(ib3)
 meas tran ib3_late find v(ib3) at=4u
 meas tran ib3_early find v(ib3) at=3.5u
+meas tran vcc_end find v(vcc) at=4u
+meas tran t3_end find v(t3drive) at=4u
+meas tran t2_end find v(t2drive) at=4u
+meas tran t1_end find v(t1drive) at=4u
+meas tran t0_end find v(t0drive) at=4u
 set ib3_late = "$&ib3_late"
 if abs(ib3_late - ib3_early) > 1m
   set loop_error = 1
 end
+alter @vcc[pwl] = [ 0 $&vcc_end 1 $&vcc_end ]
+alter @iref[pwl] = [ 0 100u 1 100u ]
+alter @vt3[pwl] = [ 0 $&t3_end 1 $&t3_end ]
+alter @vt2[pwl] = [ 0 $&t2_end 1 $&t2_end ]
+alter @vt1[pwl] = [ 0 $&t1_end 1 $&t1_end ]
+alter @vt0[pwl] = [ 0 $&t0_end 1 $&t0_end ]
+optran 1 1 1 2n 3u 0
 op
 if abs(v(ib3) - $ib3_late) > 2m
   set loop_error = 1
