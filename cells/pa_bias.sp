@@ -146,7 +146,7 @@ xmcasad mirrord pcasc foldad VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p p
 xmcasbd gated pcasc foldbd VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ density of the cascode bias diode
 xmmirad mirrord mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
 xmmirbd gated mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
-xmdrive3 BIAS3 pgated VCC VCC sg13_hv_pmos w=600u l=0.5u ng=120 as=116.9p ad=114p ps=661.6u pd=645.6u $ 0.9 mA with 0.2 V Vsd at ss_hot, code 15
+xmdrive3 BIAS3 pgated VCC VCC sg13_hv_pmos w=300u l=0.5u ng=60 as=58.9p ad=57p ps=333.6u pd=322.8u $ 0.9 mA with 0.3 V Vsd at ss_hot, code 15
 xrbreakd gated pgated GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
 xcmiller3 gated BIAS3 cap_cmim w=45u l=45u $ 3 pF, sets the loop's crossover
 xcwirebias3 BIAS3 GND cparasitic c=5f $ route to the stage

@@ -190,13 +190,49 @@ Hold length of the power sweep
   them.
 
 Replica tracking under mismatch
-  With every mismatch sample converging, the trim bench shows the replica slice tracking the
-  output stage less well than the trim budget needs. Sample 1 reads 40.2 mA after trim at tt
-  and 40.4 mA at ff_cold, where its replica current is 12 % low against the output stage and
-  the tester picks code 13. The replica has 3 + 3 units against 24 in the output stage, and
-  the kit gives every unit a 10 % area spread, so a replica this small carries a few percent
-  of tracking error on its own. A larger replica or more ballast in its feed is the next step.
-  Until then iq_trimmed_mismatch and iq_trimmed_mismatch_corners stand in the pending list.
+  With every mismatch sample converging, the trim bench showed the replica slice tracking the
+  output stage less well than the trim budget needs. Sample 1 read 40.2 mA after trim at tt
+  and 40.4 mA at ff_cold, where its replica current was 12 % low against the output stage.
+  The replica had 3 + 3 units against 24 in the output stage, and the kit gives every unit a
+  10 % area spread. The base feeds ballast that spread far less than Ic R / (beta VT)
+  suggests, for two reasons that a sensitivity sweep showed (one unit's area moved by 10 % in
+  a DC run of stage 3 with pa_bias, for each corner). A unit's own emitter resistance divides
+  its transconductance, and at 1.5 mA, two thirds of the card's high-injection knee, beta
+  falls with current density, so even a pure current feed leaves about a third of the area
+  error. Beta also runs from about 185 at ss_hot to 1900 at ff_cold, so a feed that drops
+  0.25 V at ss_hot drops 20 mV at ff_cold and ballasts almost nothing there. The old feeds gave
+  4.6 % of tracking (one sigma) at ff_cold from area alone.
+
+  The fix has three parts. The replica is 16 + 16 units, so its own spread counts as 1/16
+  against the output's 1/24. The feeds are 3.6 times stronger (about 1 V of drop at ss_hot,
+  85 mV at ff_cold). That drop no longer fits under the IB3 output, so stage 3's beta helper
+  left the cell and pa_bias drives the bias node from a PMOS, holding IB3 at VCB (pa_bias
+  document, section Stage 3 base drive). Every feed is a chain of identical 1 um x 18 um rppd
+  segments, so the feeds scale exactly by current and each one's own spread (0.4 % a segment)
+  stays small. The same sweep predicts 1.2 % at tt and 1.5 % at ff_cold, before the DAC's
+  quantisation. Segments of 20 um did better by 0.1 %, but at ss_hot and code 15 they pushed
+  the bias node so close to VCC that the driver lost its gain.
+
+Loop gain read across an inner loop
+  The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
+  input. The loop gain then read -180 degrees at 1 kHz, although the mirrors are stable: the
+  path from the output device through the IB node back to the other input is a positive inner
+  loop, which that cut leaves closed. The bench now cuts between each amplifier's output and
+  the PMOS gates, where both paths run through the cut.
+
+Loop bench operating point at ff_cold
+  At ff_cold the loop bench's operating point failed with the stages themselves as loads, and
+  with self-heating stand-ins it still failed. ngspice then falls back to a transient from
+  rest with every source at its time-zero value, which for the ramped sources is 2 %, and
+  the AC analysis ran about a dead circuit (VCB at 0 V). The bench now flattens every ramp at
+  its final value after the settling transient, and checks the operating point against it.
+  The fallback costs about 2 minutes of CPU at ff_cold, against about 40 s elsewhere.
+
+Tester operating point under mismatch
+  In the 20-sample trim run at tt, sample 17's operating point at code 14 did not converge,
+  and the whole sample gave no figure. A code whose operating point fails is now read from a
+  settled 30 ns transient, which must agree within 0.02 % over its last 4 ns, and only the
+  errors of that one failed operating point are let through in the tester's log.
 
 Compliance run stalled at ss_hot
   After the IB source resistors went in, the bias_dc bench's compliance transient stopped at

@@ -169,3 +169,37 @@ def test_loop_without_injection_node_fails(tmp_path):
     figures, log = run_bench(tmp_path, "vcb_loop.sp", text, {})
     assert "vcb_pm_deg" not in figures
     assert "error: no trusted loop gain" in log
+
+
+# ib_loop
+
+def ib_loop_expectation(gain):
+    """Phase margin and crossover of one stand-in loop, cut at its 164 ohm segment."""
+    freq = np.logspace(1, 10, 400001)
+    s = 2j * math.pi * freq
+    load = 1 / (1 / 10e6 + s * 10e-12)
+    loop = gain / (1 + s / (2 * math.pi * 10e3)) * load / (10e3 + 164 + load)
+    cross = np.argmax(np.abs(loop) < 1)
+    return 180 + math.degrees(np.angle(loop[cross])), freq[cross]
+
+
+def test_ib_loop_known_answers(tmp_path):
+    figures, log = run_bench(tmp_path, "ib_loop.sp", stub(), {})
+    for name, gain in [("ib1", 1000), ("ib2", 300), ("ib3", 100), ("bias3", 30)]:
+        margin, cross = ib_loop_expectation(gain)
+        assert figures[f"{name}_pm_deg"] == pytest.approx(margin, abs=1.0), log
+        assert figures[f"{name}_crossover_hz"] == pytest.approx(cross, rel=0.02)
+
+
+def test_ib_loop_gain_order_swapped(tmp_path):
+    figures, _ = run_bench(tmp_path, "ib_loop.sp", stub(), {
+        "stub_gain1": 30, "stub_gain2": 100, "stub_gain3": 300, "stub_gaind": 1000})
+    assert figures["ib1_pm_deg"] == pytest.approx(ib_loop_expectation(30)[0], abs=1.0)
+    assert figures["bias3_pm_deg"] == pytest.approx(ib_loop_expectation(1000)[0], abs=1.0)
+    assert figures["ib1_pm_deg"] > figures["ib3_pm_deg"] > figures["bias3_pm_deg"]
+
+
+def test_ib_loop_inverted_sign_prints_no_margin(tmp_path):
+    figures, log = run_bench(tmp_path, "ib_loop.sp", stub(), {"stub_loop_sign": -1})
+    assert "ib1_pm_deg" not in figures
+    assert "error: no trusted loop gain" in log

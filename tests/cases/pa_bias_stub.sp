@@ -4,6 +4,7 @@
 .param stub_slope1=0 stub_slope2=0 stub_slope3=0
 .param stub_weight1=1 stub_weight2=1 stub_weight3=1
 .param stub_tc=0 stub_cold=0 stub_tau=1n stub_c1=100p
+.param stub_gain1=1000 stub_gain2=300 stub_gain3=100 stub_gaind=30 stub_loop_sign=1
 
 .subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 BIAS3 VCB
 
@@ -27,6 +28,42 @@ bib3 VCC IB3 i = 30*i(vref)*(30 + {stub_weight3}*v(code))/38*(1 + {stub_slope3}*
 * Stage 3 helper, a follower one VBE below IB3
 ehelp3 help3 GND IB3 GND 1
 vhelp3 help3 BIAS3 0.85
+
+* Loops for the loop-gain bench
+* Each output's amplifier and PMOS gates are a loop cut at a 164 ohm segment from gateN to
+* pgateN: gain -stub_gainN with a pole at 10 kHz, then 10 kohm into 10 pF on the gate side.
+rbreak1 gate1 pgate1 164
+gpole1 0 pole1 pgate1 GND 1m
+rpole1 pole1 GND 1k
+cpole1 pole1 GND 15.915n
+eamp1 drive1 GND pole1 GND {-stub_loop_sign*stub_gain1}
+rout1 drive1 gate1 10k
+cgate1 pgate1 GND 10p
+rgate1 pgate1 GND 10meg
+rbreak2 gate2 pgate2 164
+gpole2 0 pole2 pgate2 GND 1m
+rpole2 pole2 GND 1k
+cpole2 pole2 GND 15.915n
+eamp2 drive2 GND pole2 GND {-stub_loop_sign*stub_gain2}
+rout2 drive2 gate2 10k
+cgate2 pgate2 GND 10p
+rgate2 pgate2 GND 10meg
+rbreak3 gate3 pgate3 164
+gpole3 0 pole3 pgate3 GND 1m
+rpole3 pole3 GND 1k
+cpole3 pole3 GND 15.915n
+eamp3 drive3 GND pole3 GND {-stub_loop_sign*stub_gain3}
+rout3 drive3 gate3 10k
+cgate3 pgate3 GND 10p
+rgate3 pgate3 GND 10meg
+rbreakd gated pgated 164
+gpoled 0 poled pgated GND 1m
+rpoled poled GND 1k
+cpoled poled GND 15.915n
+eampd drived GND poled GND {-stub_loop_sign*stub_gaind}
+routd drived gated 10k
+cgated pgated GND 10p
+rgated pgated GND 10meg
 
 * Own supply current, 1 mA per volt
 rsupply VCC GND 1k
