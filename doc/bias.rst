@@ -111,7 +111,7 @@ across the PMOS) instead of two. The current it carries is the amplifier's offse
 300 ohm, at most a few tens of uA, which is fixed on a given part and so falls to the trim.
 
 The bias node sits at 1.0 V at ff_cold and near 2.0 V at ss_hot, where beta is near 190 and
-the feeds drop about 1 V. The 120-finger PMOS keeps 0.2 V or more of Vsd there at code 15.
+the feeds drop about 1 V. The 60-finger PMOS keeps about 0.3 V of Vsd there at code 15.
 
 VCB regulator
 -------------
@@ -208,8 +208,8 @@ Device sizes
      - as in the IB outputs, tail of one unit (2.6 uA)
      - low gm, so a 3 pF Miller capacitor sets the crossover
    * - xmdrive3
-     - 120 PMOS fingers of 5 um x 0.5 um
-     - 0.9 mA with 0.2 V of Vsd at ss_hot, code 15
+     - 60 PMOS fingers of 5 um x 0.5 um
+     - 0.9 mA with 0.3 V of Vsd at ss_hot, code 15
    * - xcmiller3
      - cap_cmim 45 um x 45 um, 3 pF
      - dominant pole of the base-drive loop

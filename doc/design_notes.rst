@@ -228,6 +228,14 @@ Loop bench operating point at ff_cold
   its final value after the settling transient, and checks the operating point against it.
   The fallback costs about 2 minutes of CPU at ff_cold, against about 40 s elsewhere.
 
+Stage 3 bias driver too wide
+  A 120-finger driver PMOS was tried for more Vsd at ss_hot and code 15. With it, three of the
+  16 tester operating points of one tt mismatch sample failed to converge, and the loop
+  bench's operating point at ff_hot ran past its 10 minutes. With 60 fingers the same three
+  codes converged in 12 s, and the loop bench at ff_hot took 46 s of CPU. The 60-finger
+  driver still keeps its loop (bias3_pm_deg 93 degrees at ss_hot, code 15) with the 18 um
+  feed segments.
+
 Tester operating point under mismatch
   In the 20-sample trim run at tt, sample 17's operating point at code 14 did not converge,
   and the whole sample gave no figure. A code whose operating point fails is now read from a
