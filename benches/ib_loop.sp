@@ -1,4 +1,4 @@
-pa_bias regulated mirrors and stage 3's base drive: loop gain with the stages as loads
+pa_bias regulated mirrors: loop gain with the stages' bias networks as loads
 .param code=8
 .param vsup={vdd}
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
@@ -47,18 +47,18 @@ xqref1 refc refb gnd gnd npn13G2 Nx=1 selft=0
 xqref2 refc refb gnd gnd npn13G2 Nx=1 selft=0
 xqrefcb1 ib ib refc gnd npn13G2 Nx=1 selft=0
 xqrefcb2 ib ib refc gnd npn13G2 Nx=1 selft=0
-xrref1 bias ref1 gnd rppd w=1u l=18u
-xrref2 ref1 ref2 gnd rppd w=1u l=18u
-xrref3 ref2 ref3 gnd rppd w=1u l=18u
-xrref4 ref3 ref4 gnd rppd w=1u l=18u
-xrref5 ref4 ref5 gnd rppd w=1u l=18u
-xrref6 ref5 ref6 gnd rppd w=1u l=18u
-xrref7 ref6 ref7 gnd rppd w=1u l=18u
-xrref8 ref7 ref8 gnd rppd w=1u l=18u
-xrref9 ref8 ref9 gnd rppd w=1u l=18u
-xrref10 ref9 ref10 gnd rppd w=1u l=18u
-xrref11 ref10 ref11 gnd rppd w=1u l=18u
-xrref12 ref11 refb gnd rppd w=1u l=18u
+xrref1 bias ref1 gnd rppd w=1u l=6.5u
+xrref2 ref1 ref2 gnd rppd w=1u l=6.5u
+xrref3 ref2 ref3 gnd rppd w=1u l=6.5u
+xrref4 ref3 ref4 gnd rppd w=1u l=6.5u
+xrref5 ref4 ref5 gnd rppd w=1u l=6.5u
+xrref6 ref5 ref6 gnd rppd w=1u l=6.5u
+xrref7 ref6 ref7 gnd rppd w=1u l=6.5u
+xrref8 ref7 ref8 gnd rppd w=1u l=6.5u
+xrref9 ref8 ref9 gnd rppd w=1u l=6.5u
+xrref10 ref9 ref10 gnd rppd w=1u l=6.5u
+xrref11 ref10 ref11 gnd rppd w=1u l=6.5u
+xrref12 ref11 refb gnd rppd w=1u l=6.5u
 xrpull bias gnd gnd rppd w=0.5u l=12u
 xcbias bias gnd cap_cmim w=20u l=20u
 xcref ib gnd cap_cmim w=10u l=10u
@@ -87,8 +87,8 @@ xcbp9 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp10 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp11 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp12 vcc vcb midp gnd npn13G2 Nx=1 selft=0
-xrfp1 bias fp1 gnd rppd w=1u l=18u
-xrfp2 fp1 inp gnd rppd w=1u l=18u
+xrfp1 bias fp1 gnd rppd w=1u l=6.5u
+xrfp2 fp1 inp gnd rppd w=1u l=6.5u
 xcen1 midn inn gnd gnd npn13G2 Nx=1 selft=0
 xcen2 midn inn gnd gnd npn13G2 Nx=1 selft=0
 xcen3 midn inn gnd gnd npn13G2 Nx=1 selft=0
@@ -113,8 +113,8 @@ xcbn9 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn10 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn11 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn12 vcc vcb midn gnd npn13G2 Nx=1 selft=0
-xrfn1 bias fn1 gnd rppd w=1u l=18u
-xrfn2 fn1 inn gnd rppd w=1u l=18u
+xrfn1 bias fn1 gnd rppd w=1u l=6.5u
+xrfn2 fn1 inn gnd rppd w=1u l=6.5u
 * replica
 xrce1 rmid rb gnd gnd npn13G2 Nx=1 selft=0
 xrce2 rmid rb gnd gnd npn13G2 Nx=1 selft=0
@@ -148,12 +148,12 @@ xrcb13 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb14 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb15 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb16 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
-xrrepa1 bias repa1 gnd rppd w=1u l=18u
-xrrepa2 repa1 repa2 gnd rppd w=1u l=18u
-xrrepa3 repa2 rb gnd rppd w=1u l=18u
-xrrepb1 bias repb1 gnd rppd w=1u l=18u
-xrrepb2 repb1 repb2 gnd rppd w=1u l=18u
-xrrepb3 repb2 rb gnd rppd w=1u l=18u
+xrrepa1 bias repa1 gnd rppd w=1u l=6.5u
+xrrepa2 repa1 repa2 gnd rppd w=1u l=6.5u
+xrrepa3 repa2 rb gnd rppd w=1u l=6.5u
+xrrepb1 bias repb1 gnd rppd w=1u l=6.5u
+xrrepb2 repb1 repb2 gnd rppd w=1u l=6.5u
+xrrepb3 repb2 rb gnd rppd w=1u l=6.5u
 .ends stage3_load
 
 * VCB decoupling of the three stages
@@ -174,8 +174,6 @@ iv2 xbias.gate2 xbias.pgate2 dc 0 ac 0
 ii2 0 xbias.pgate2 dc 0 ac 0
 iv3 xbias.gate3 xbias.pgate3 dc 0 ac 0
 ii3 0 xbias.pgate3 dc 0 ac 0
-ivd xbias.gated xbias.pgated dc 0 ac 0
-iid 0 xbias.pgated dc 0 ac 0
 xrcal cal 0 0 rppd w=2u l=1u
 ical 0 cal 1m
 
@@ -214,17 +212,10 @@ end
 let rbreak = v(cal)/1m
 
 * Loop gain of each loop
-* Loop 4 is stage 3's base drive.
-foreach loop 1 2 3 4
-  if $loop = 4
-    set near = xbias.gated
-    set far = xbias.pgated
-    set injection = d
-  else
-    set near = xbias.gate$loop
-    set far = xbias.pgate$loop
-    set injection = $loop
-  end
+foreach loop 1 2 3
+  set near = xbias.gate$loop
+  set far = xbias.pgate$loop
+  set injection = $loop
   alter iv$injection acmag = 1u
   ac dec 40 10 10g
   let tv = -v($near)/v($far)
@@ -260,11 +251,9 @@ if $loop_error = 0
   echo "ib1_pm_deg = $pm_1"
   echo "ib2_pm_deg = $pm_2"
   echo "ib3_pm_deg = $pm_3"
-  echo "bias3_pm_deg = $pm_4"
   echo "ib1_crossover_hz = $fc_1"
   echo "ib2_crossover_hz = $fc_2"
   echo "ib3_crossover_hz = $fc_3"
-  echo "bias3_crossover_hz = $fc_4"
 else
   echo "error: no trusted loop gain (operating point off the transient, no 0 dB crossing or inverted sign)"
 end

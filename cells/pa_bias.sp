@@ -130,25 +130,8 @@ xmmirb3 gate3 mirror3 GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9
 xcwire3 IB3 GND cparasitic c=5f $ route to the stage
 
 * stage 3 base drive
-* Stage 3's base feeds drop up to 1 V at ss_hot, more than a follower under the IB3 node
-* leaves room for, so a PMOS drives the array's bias node and can pull it to 0.3 V below VCC.
-* The amplifier holds IB3 at VCB, where the diode-connected reference cascode puts the
-* reference CE at the output CE's VCE. The 300 ohm from IB3 to VCB gives the sensed node a
-* low impedance, so that the loop has one integrator, the Miller capacitor.
-xrsense3 IB3 VCB GND rppd w=4u l=4.4u $ 300 ohm, IB3 node impedance
-xmtaild taild IREF GND GND sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 unit, low gm for a small Miller capacitor
-xmstartd gated IREF taild GND sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, off once the tail rises
-xminad foldad VCB taild GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion
-xminbd foldbd IB3 taild GND sg13_hv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ weak inversion
-xmtopad foldad pbias VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one PMOS bias unit
-xmtopbd foldbd pbias VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ one PMOS bias unit
-xmcasad mirrord pcasc foldad VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ density of the cascode bias diode
-xmcasbd gated pcasc foldbd VCC sg13_hv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ density of the cascode bias diode
-xmmirad mirrord mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
-xmmirbd gated mirrord GND GND sg13_hv_nmos w=4u l=4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 2 units
-xmdrive3 BIAS3 pgated VCC VCC sg13_hv_pmos w=300u l=0.5u ng=60 as=58.9p ad=57p ps=333.6u pd=322.8u $ 0.9 mA with 0.3 V Vsd at ss_hot, code 15
-xrbreakd gated pgated GND rppd w=2u l=1u $ 164 ohm, loop-gain injection point
-xcmiller3 gated BIAS3 cap_cmim w=45u l=45u $ 3 pF, sets the loop's crossover
+* Stage 3's beta helper sits here and drives the array's bias node through its own port.
+xqhelp3 VCC IB3 BIAS3 GND npn13G2 Nx=1 $ beta helper, emitter on stage 3's bias node
 xcwirebias3 BIAS3 GND cparasitic c=5f $ route to the stage
 
 * VCB reference

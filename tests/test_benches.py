@@ -185,7 +185,7 @@ def ib_loop_expectation(gain):
 
 def test_ib_loop_known_answers(tmp_path):
     figures, log = run_bench(tmp_path, "ib_loop.sp", stub(), {})
-    for name, gain in [("ib1", 1000), ("ib2", 300), ("ib3", 100), ("bias3", 30)]:
+    for name, gain in [("ib1", 1000), ("ib2", 300), ("ib3", 100)]:
         margin, cross = ib_loop_expectation(gain)
         assert figures[f"{name}_pm_deg"] == pytest.approx(margin, abs=1.0), log
         assert figures[f"{name}_crossover_hz"] == pytest.approx(cross, rel=0.02)
@@ -193,10 +193,10 @@ def test_ib_loop_known_answers(tmp_path):
 
 def test_ib_loop_gain_order_swapped(tmp_path):
     figures, _ = run_bench(tmp_path, "ib_loop.sp", stub(), {
-        "stub_gain1": 30, "stub_gain2": 100, "stub_gain3": 300, "stub_gaind": 1000})
-    assert figures["ib1_pm_deg"] == pytest.approx(ib_loop_expectation(30)[0], abs=1.0)
-    assert figures["bias3_pm_deg"] == pytest.approx(ib_loop_expectation(1000)[0], abs=1.0)
-    assert figures["ib1_pm_deg"] > figures["ib3_pm_deg"] > figures["bias3_pm_deg"]
+        "stub_gain1": 100, "stub_gain2": 300, "stub_gain3": 1000})
+    assert figures["ib1_pm_deg"] == pytest.approx(ib_loop_expectation(100)[0], abs=1.0)
+    assert figures["ib3_pm_deg"] == pytest.approx(ib_loop_expectation(1000)[0], abs=1.0)
+    assert figures["ib1_pm_deg"] > figures["ib2_pm_deg"] > figures["ib3_pm_deg"]
 
 
 def test_ib_loop_inverted_sign_prints_no_margin(tmp_path):

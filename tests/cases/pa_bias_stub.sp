@@ -4,7 +4,7 @@
 .param stub_slope1=0 stub_slope2=0 stub_slope3=0
 .param stub_weight1=1 stub_weight2=1 stub_weight3=1
 .param stub_tc=0 stub_cold=0 stub_tau=1n stub_c1=100p
-.param stub_gain1=1000 stub_gain2=300 stub_gain3=100 stub_gaind=30 stub_loop_sign=1
+.param stub_gain1=1000 stub_gain2=300 stub_gain3=100 stub_loop_sign=1
 
 .subckt pa_bias VCC GND IREF T3 T2 T1 T0 IB1 IB2 IB3 BIAS3 VCB
 
@@ -56,14 +56,6 @@ eamp3 drive3 GND pole3 GND {-stub_loop_sign*stub_gain3}
 rout3 drive3 gate3 10k
 cgate3 pgate3 GND 10p
 rgate3 pgate3 GND 10meg
-rbreakd gated pgated 164
-gpoled 0 poled pgated GND 1m
-rpoled poled GND 1k
-cpoled poled GND 15.915n
-eampd drived GND poled GND {-stub_loop_sign*stub_gaind}
-routd drived gated 10k
-cgated pgated GND 10p
-rgated pgated GND 10meg
 
 * Own supply current, 1 mA per volt
 rsupply VCC GND 1k
