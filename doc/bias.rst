@@ -3,8 +3,8 @@ pa_bias
 
 pa_bias biases the three cascode stages of mudflat_pa. It sinks the 100 uA reference on
 IREF, sources a trimmed current into the reference array of each stage (IB1 to IB3), drives
-stage 3's base-bias node (BIAS3) so that its reference array carries exactly IB3, and drives
-VCB, the common-base node that all three stages share. The block is one
+stage 3's base-bias node (BIAS3) from a beta helper on the IB3 node, and drives VCB, the
+common-base node that all three stages share. The block is one
 hand-written netlist of kit devices, ``cells/pa_bias.sp``. It holds no ideal source,
 switch or amplifier.
 
@@ -28,7 +28,7 @@ Ports
      - Currents sourced into the stage reference arrays, 1.5, 1.43 and 3.0 mA at code 8,
        each scaled by (30 + code) / 38
    * - BIAS3
-     - Stage 3's base-bias node, driven from a PMOS, 1.0 to 2.0 V over the corners
+     - Stage 3's base-bias node, the emitter of its beta helper, 0.9 to 1.25 V over the corners
    * - VCB
      - Common-base bias, 1.75 V at typical. It sources and sinks 0.5 mA.
 
@@ -94,24 +94,16 @@ ss_cold a power-up sat there for over 2 us. In normal operation the tail sits at
 Stage 3 base drive
 ------------------
 
-Stage 1 and 2 feed their reference arrays' bias nodes from an NPN beta helper whose base sits
-on the IB node. Stage 3 needs a base feed that drops far more than those, because the feed is
-what ballasts the 10 % area spread of each HBT unit (next section), and a follower under the
-IB3 node would leave the IB3 output no headroom at ss_hot. So pa_bias drives stage 3's bias
-node itself, from a PMOS (``xmdrive3``) that can pull it to within 0.3 V of VCC.
-
-A small folded-cascode amplifier, a copy of the ones in the IB outputs with a one-unit tail,
-compares the IB3 node with VCB and drives the PMOS gate. When the reference array takes less
-than IB3, the IB3 node rises, the gate falls and the bias node rises until the array takes all
-of IB3. Holding the IB3 node at VCB does two jobs. The reference array's cascode is
-diode-connected, so its CE then sits at VCB less one VBE, the same VCE as the output CE units,
-and the IB3 output keeps the headroom it has always had. A 300 ohm rppd from IB3 to VCB gives
-the sensed node a low impedance, so the loop has one integrator (the 3 pF Miller capacitor
-across the PMOS) instead of two. The current it carries is the amplifier's offset over
-300 ohm, at most a few tens of uA, which is fixed on a given part and so falls to the trim.
-
-The bias node sits at 1.0 V at ff_cold and near 2.0 V at ss_hot, where beta is near 190 and
-the feeds drop about 1 V. The 60-finger PMOS keeps about 0.3 V of Vsd there at code 15.
+Stages 1 and 2 have their beta helpers inside the stage cell. Stage 3's helper (``xqhelp3``)
+sits in pa_bias instead, with its base on the IB3 node and its emitter on BIAS3, which is
+stage 3's bias node. Stage 3's base feeds are what ballast the 10 % area spread of its HBT
+units (section Stage 3 replica and trim), and their drop stacks under the IB3 output: the IB3
+node sits one helper VBE above the bias node, which is one reference VBE plus the feed's drop
+above ground. At ss_hot and 2.3 V, where beta is near 190, the feeds drop 0.37 V and the IB3
+node sits at 2.03 V, just inside the 2.05 V that the output's compliance is held to. With the
+helper in pa_bias, a driver with more headroom can take its place without a change to the drawn
+stage. One such driver, a PMOS under an amplifier that held IB3 at VCB, is described in the
+design notes. It let the feeds drop 1 V, but its operating points failed under mismatch.
 
 VCB regulator
 -------------
@@ -201,19 +193,10 @@ Device sizes
    * - xccomp
      - cap_cmim 26 um x 26 um, 1.0 pF
      - dominant pole of the VCB loop
-   * - xrsense3
-     - rppd 4 um x 4.4 um, 300 ohm
-     - IB3 node impedance for the base-drive loop
-   * - xmtaild, xminad, xminbd and the rest of the base-drive amplifier
-     - as in the IB outputs, tail of one unit (2.6 uA)
-     - low gm, so a 3 pF Miller capacitor sets the crossover
-   * - xmdrive3
-     - 60 PMOS fingers of 5 um x 0.5 um
-     - 0.9 mA with 0.3 V of Vsd at ss_hot, code 15
-   * - xcmiller3
-     - cap_cmim 45 um x 45 um, 3 pF
-     - dominant pole of the base-drive loop
-   * - xrbreak1 to 3, xrbreakd
+   * - xqhelp3
+     - one npn13G2 unit
+     - stage 3's beta helper, emitter on BIAS3
+   * - xrbreak1 to 3
      - rppd 2 um x 1 um, 164 ohm
      - loop-gain injection points between each amplifier's output and its PMOS gates
 
@@ -298,20 +281,20 @@ The reference arrays in ``vcb_loop.sp`` run without self-heating, because with i
 operating points for the loop gain do not converge at ff_cold. The arrays do not touch
 VCB.
 
-``benches/ib_loop.sp`` shows the stability of the three regulated mirrors and of stage 3's
-base drive. Each loop is cut at a 164 ohm segment between its amplifier's output and the PMOS
-gates that it drives, so both amplifier inputs stay inside the loop. (Cut at an amplifier
-input, the loop read -180 degrees at low frequency, because the path through the output
-device and the IB node is a positive inner loop that the cut leaves closed.) Two AC runs per
-loop, a series voltage injected across the segment and a current injected into its gate side,
-give Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances on either side. An
-identical rppd with a known current gives the segment's value at the corner. The loads are
-stand-ins without self-heating: one reference unit with its helper for IB1 and IB2, and for
-IB3 a copy of stage 3's whole DC network (reference array, both output halves, the replica and
-every feed segment), whose feed lengths must follow the cell's. The operating point is checked
-against a 4 us transient. At ff_cold a plain operating point does not converge and ngspice's
-fallback, a transient from rest, would run with the sources at their 2 % time-zero values, so
-the ramps are flattened at their final values before the operating point.
+``benches/ib_loop.sp`` shows the stability of the three regulated mirrors. Each loop is cut
+at a 164 ohm segment between its amplifier's output and the PMOS gates that it drives, so
+both amplifier inputs stay inside the loop. (Cut at an amplifier input, the loop read -180
+degrees at low frequency, because the path through the output device and the IB node is a
+positive inner loop that the cut leaves closed.) Two AC runs per loop, a series voltage
+injected across the segment and a current injected into its gate side, give Middlebrook's T
+= (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances on either side. An identical rppd
+with a known current gives the segment's value at the corner. The loads are stand-ins
+without self-heating: one reference unit with its helper for IB1 and IB2, and for IB3 a copy
+of stage 3's whole DC network (reference array, both output halves, the replica and every
+feed segment), whose feed lengths must follow the cell's. The operating point is checked
+against a 4 us transient. ngspice's fallback for an operating point that does not converge,
+a transient from rest, would run with the sources at their 2 % time-zero values, so the
+ramps are flattened at their final values before the operating point.
 
 .. list-table::
    :header-rows: 1
@@ -321,9 +304,7 @@ the ramps are flattened at their final values before the operating point.
      - Definition
    * - ib1_pm_deg, ib2_pm_deg, ib3_pm_deg
      - phase margin of each regulated mirror's loop
-   * - bias3_pm_deg
-     - phase margin of stage 3's base drive
-   * - ib1_crossover_hz to bias3_crossover_hz
+   * - ib1_crossover_hz, ib2_crossover_hz, ib3_crossover_hz
      - the matching 0 dB frequencies
 
 A loop whose gain at 10 Hz is not within 10 degrees of zero phase, or that has no 0 dB

@@ -203,15 +203,25 @@ Replica tracking under mismatch
   0.25 V at ss_hot drops 20 mV at ff_cold and ballasts almost nothing there. The old feeds gave
   4.6 % of tracking (one sigma) at ff_cold from area alone.
 
-  The fix has three parts. The replica is 16 + 16 units, so its own spread counts as 1/16
-  against the output's 1/24. The feeds are 3.6 times stronger (about 1 V of drop at ss_hot,
-  85 mV at ff_cold). That drop no longer fits under the IB3 output, so stage 3's beta helper
-  left the cell and pa_bias drives the bias node from a PMOS, holding IB3 at VCB (pa_bias
-  document, section Stage 3 base drive). Every feed is a chain of identical 1 um x 18 um rppd
-  segments, so the feeds scale exactly by current and each one's own spread (0.4 % a segment)
-  stays small. The same sweep predicts 1.2 % at tt and 1.5 % at ff_cold, before the DAC's
-  quantisation. Segments of 20 um did better by 0.1 %, but at ss_hot and code 15 they pushed
-  the bias node so close to VCC that the driver lost its gain.
+  The replica is now 16 + 16 units, so its own spread counts as 1/16 against the output's
+  1/24, and the feeds are 1.5 times stronger, as much as the IB3 output's headroom allows at
+  ss_hot with the helper under it. Every feed is a chain of identical 1 um x 6.5 um rppd
+  segments, so the feeds scale exactly by current. The sweep predicts 1.6 % of tracking at tt,
+  1.3 to 1.5 % at the slow corners and 2.1 % at ff_cold and 1.9 % at ff_hot, where beta is
+  highest, before the DAC's quantisation. The 1.6 % that the trim budget asks for at the worst
+  outer corner is therefore not met at the fast corners.
+
+  A stronger feed needs a driver for the bias node that does not stack under the IB3 output.
+  We tried a PMOS driven by a small amplifier in pa_bias that held IB3 at VCB, with a 300 ohm
+  rppd from IB3 to VCB and a 3 pF Miller capacitor. With 18 um segments (about 1 V of drop at
+  ss_hot) the sweep predicted 1.2 % at tt and 1.5 % at ff_cold, 19 of 20 mismatch samples at
+  tt read 34.9 to 36.8 mA after trim (IREP / Iq 1.36 % one sigma), and the loop bench gave 51
+  to 99 degrees of margin on every loop at every corner. But the tester's operating points
+  failed under mismatch: one code in one of 20 samples, then two or three codes a sample once
+  the feed segments were 18 um long, and a settled transient could not stand in because its
+  own operating point failed too. A 120-finger driver made it worse (the loop bench's operating
+  point at ff_hot ran past 10 minutes). The PMOS drive is the next step once its operating
+  point converges, and it needs no change to the drawn stage, only longer segments.
 
 Loop gain read across an inner loop
   The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
@@ -222,25 +232,19 @@ Loop gain read across an inner loop
 
 Loop bench operating point at ff_cold
   At ff_cold the loop bench's operating point failed with the stages themselves as loads, and
-  with self-heating stand-ins it still failed. ngspice then falls back to a transient from
-  rest with every source at its time-zero value, which for the ramped sources is 2 %, and
-  the AC analysis ran about a dead circuit (VCB at 0 V). The bench now flattens every ramp at
-  its final value after the settling transient, and checks the operating point against it.
-  The fallback costs about 2 minutes of CPU at ff_cold, against about 40 s elsewhere.
-
-Stage 3 bias driver too wide
-  A 120-finger driver PMOS was tried for more Vsd at ss_hot and code 15. With it, three of the
-  16 tester operating points of one tt mismatch sample failed to converge, and the loop
-  bench's operating point at ff_hot ran past its 10 minutes. With 60 fingers the same three
-  codes converged in 12 s, and the loop bench at ff_hot took 46 s of CPU. The 60-finger
-  driver still keeps its loop (bias3_pm_deg 93 degrees at ss_hot, code 15) with the 18 um
-  feed segments.
+  with stand-ins without self-heating it still failed with the PMOS base drive in place.
+  ngspice then falls back to a transient from rest with every source at its time-zero value,
+  which for the ramped sources is 2 %, and the AC analysis ran about a dead circuit (VCB at
+  0 V). The bench now flattens every ramp at its final value after the settling transient,
+  and checks the operating point against it.
 
 Tester operating point under mismatch
-  In the 20-sample trim run at tt, sample 17's operating point at code 14 did not converge,
-  and the whole sample gave no figure. A code whose operating point fails is now read from a
-  settled 30 ns transient, which must agree within 0.02 % over its last 4 ns, and only the
-  errors of that one failed operating point are let through in the tester's log.
+  In a 20-sample trim run at tt with the PMOS base drive, sample 17's operating point at code
+  14 did not converge, and the whole sample gave no figure. A code whose operating point fails
+  is now read from a settled 30 ns transient, which must agree within 0.02 % over its last
+  4 ns, and only the errors of that one failed operating point are let through in the
+  tester's log. The transient starts from an operating point of its own, so it helps only
+  where that one converges. With the PMOS drive it often did not, and the sample still fails.
 
 Compliance run stalled at ss_hot
   After the IB source resistors went in, the bias_dc bench's compliance transient stopped at
