@@ -213,10 +213,11 @@ Replica tracking under mismatch
 
   A stronger feed needs a driver for the bias node that does not stack under the IB3 output.
   We tried a PMOS driven by a small amplifier in pa_bias that held IB3 at VCB, with a 300 ohm
-  rppd from IB3 to VCB and a 3 pF Miller capacitor. With 18 um segments (about 1 V of drop at
-  ss_hot) the sweep predicted 1.2 % at tt and 1.5 % at ff_cold, 19 of 20 mismatch samples at
-  tt read 34.9 to 36.8 mA after trim (IREP / Iq 1.36 % one sigma), and the loop bench gave 51
-  to 99 degrees of margin on every loop at every corner. But the tester's operating points
+  rppd from IB3 to VCB and a 3 pF Miller capacitor. With 20 um segments (about 1 V of drop at
+  ss_hot) the sweep predicted 1.2 % at tt and 1.5 % at ff_cold, and 19 of 20 mismatch samples
+  at tt read 34.9 to 36.8 mA after trim, with IREP / Iq spread by 1.36 % (one sigma) (trim
+  bench, signoff sim, tt, schematic). With 18 um segments the loop bench gave 51 to 99 degrees
+  of margin on every loop at every corner, codes 0 and 15. But the tester's operating points
   failed under mismatch: one code in one of 20 samples, then two or three codes a sample once
   the feed segments were 18 um long, and a settled transient could not stand in because its
   own operating point failed too. A 120-finger driver made it worse (the loop bench's operating
