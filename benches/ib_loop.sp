@@ -47,18 +47,18 @@ xqref1 refc refb gnd gnd npn13G2 Nx=1 selft=0
 xqref2 refc refb gnd gnd npn13G2 Nx=1 selft=0
 xqrefcb1 ib ib refc gnd npn13G2 Nx=1 selft=0
 xqrefcb2 ib ib refc gnd npn13G2 Nx=1 selft=0
-xrref1 bias ref1 gnd rppd w=1u l=6.5u
-xrref2 ref1 ref2 gnd rppd w=1u l=6.5u
-xrref3 ref2 ref3 gnd rppd w=1u l=6.5u
-xrref4 ref3 ref4 gnd rppd w=1u l=6.5u
-xrref5 ref4 ref5 gnd rppd w=1u l=6.5u
-xrref6 ref5 ref6 gnd rppd w=1u l=6.5u
-xrref7 ref6 ref7 gnd rppd w=1u l=6.5u
-xrref8 ref7 ref8 gnd rppd w=1u l=6.5u
-xrref9 ref8 ref9 gnd rppd w=1u l=6.5u
-xrref10 ref9 ref10 gnd rppd w=1u l=6.5u
-xrref11 ref10 ref11 gnd rppd w=1u l=6.5u
-xrref12 ref11 refb gnd rppd w=1u l=6.5u
+xrref1 bias ref1 gnd rppd w=1u l=5u
+xrref2 ref1 ref2 gnd rppd w=1u l=5u
+xrref3 ref2 ref3 gnd rppd w=1u l=5u
+xrref4 ref3 ref4 gnd rppd w=1u l=5u
+xrref5 ref4 ref5 gnd rppd w=1u l=5u
+xrref6 ref5 ref6 gnd rppd w=1u l=5u
+xrref7 ref6 ref7 gnd rppd w=1u l=5u
+xrref8 ref7 ref8 gnd rppd w=1u l=5u
+xrref9 ref8 ref9 gnd rppd w=1u l=5u
+xrref10 ref9 ref10 gnd rppd w=1u l=5u
+xrref11 ref10 ref11 gnd rppd w=1u l=5u
+xrref12 ref11 refb gnd rppd w=1u l=5u
 xrpull bias gnd gnd rppd w=0.5u l=12u
 xcbias bias gnd cap_cmim w=20u l=20u
 xcref ib gnd cap_cmim w=10u l=10u
@@ -87,8 +87,8 @@ xcbp9 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp10 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp11 vcc vcb midp gnd npn13G2 Nx=1 selft=0
 xcbp12 vcc vcb midp gnd npn13G2 Nx=1 selft=0
-xrfp1 bias fp1 gnd rppd w=1u l=6.5u
-xrfp2 fp1 inp gnd rppd w=1u l=6.5u
+xrfp1 bias fp1 gnd rppd w=1u l=5u
+xrfp2 fp1 inp gnd rppd w=1u l=5u
 xcen1 midn inn gnd gnd npn13G2 Nx=1 selft=0
 xcen2 midn inn gnd gnd npn13G2 Nx=1 selft=0
 xcen3 midn inn gnd gnd npn13G2 Nx=1 selft=0
@@ -113,8 +113,8 @@ xcbn9 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn10 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn11 vcc vcb midn gnd npn13G2 Nx=1 selft=0
 xcbn12 vcc vcb midn gnd npn13G2 Nx=1 selft=0
-xrfn1 bias fn1 gnd rppd w=1u l=6.5u
-xrfn2 fn1 inn gnd rppd w=1u l=6.5u
+xrfn1 bias fn1 gnd rppd w=1u l=5u
+xrfn2 fn1 inn gnd rppd w=1u l=5u
 * replica
 xrce1 rmid rb gnd gnd npn13G2 Nx=1 selft=0
 xrce2 rmid rb gnd gnd npn13G2 Nx=1 selft=0
@@ -148,12 +148,12 @@ xrcb13 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb14 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb15 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
 xrcb16 vcc vcb rmid gnd npn13G2 Nx=1 selft=0
-xrrepa1 bias repa1 gnd rppd w=1u l=6.5u
-xrrepa2 repa1 repa2 gnd rppd w=1u l=6.5u
-xrrepa3 repa2 rb gnd rppd w=1u l=6.5u
-xrrepb1 bias repb1 gnd rppd w=1u l=6.5u
-xrrepb2 repb1 repb2 gnd rppd w=1u l=6.5u
-xrrepb3 repb2 rb gnd rppd w=1u l=6.5u
+xrrepa1 bias repa1 gnd rppd w=1u l=5u
+xrrepa2 repa1 repa2 gnd rppd w=1u l=5u
+xrrepa3 repa2 rb gnd rppd w=1u l=5u
+xrrepb1 bias repb1 gnd rppd w=1u l=5u
+xrrepb2 repb1 repb2 gnd rppd w=1u l=5u
+xrrepb3 repb2 rb gnd rppd w=1u l=5u
 .ends stage3_load
 
 * VCB decoupling of the three stages

@@ -66,29 +66,29 @@ xqref1 refc refb gnd gnd npn13G2 Nx=1  $ two units average the area spread
 xqref2 refc refb gnd gnd npn13G2 Nx=1
 xqrefcb1 ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xqrefcb2 ib ib refc gnd npn13G2 Nx=1
-xrref1 bias ref1 gnd rppd w=1u l=6.5u  $ twelve feed segments for two units
-xrref2 ref1 ref2 gnd rppd w=1u l=6.5u
-xrref3 ref2 ref3 gnd rppd w=1u l=6.5u
-xrref4 ref3 ref4 gnd rppd w=1u l=6.5u
-xrref5 ref4 ref5 gnd rppd w=1u l=6.5u
-xrref6 ref5 ref6 gnd rppd w=1u l=6.5u
-xrref7 ref6 ref7 gnd rppd w=1u l=6.5u
-xrref8 ref7 ref8 gnd rppd w=1u l=6.5u
-xrref9 ref8 ref9 gnd rppd w=1u l=6.5u
-xrref10 ref9 ref10 gnd rppd w=1u l=6.5u
-xrref11 ref10 ref11 gnd rppd w=1u l=6.5u
-xrref12 ref11 refb gnd rppd w=1u l=6.5u
+xrref1 bias ref1 gnd rppd w=1u l=5u  $ twelve feed segments for two units
+xrref2 ref1 ref2 gnd rppd w=1u l=5u
+xrref3 ref2 ref3 gnd rppd w=1u l=5u
+xrref4 ref3 ref4 gnd rppd w=1u l=5u
+xrref5 ref4 ref5 gnd rppd w=1u l=5u
+xrref6 ref5 ref6 gnd rppd w=1u l=5u
+xrref7 ref6 ref7 gnd rppd w=1u l=5u
+xrref8 ref7 ref8 gnd rppd w=1u l=5u
+xrref9 ref8 ref9 gnd rppd w=1u l=5u
+xrref10 ref9 ref10 gnd rppd w=1u l=5u
+xrref11 ref10 ref11 gnd rppd w=1u l=5u
+xrref12 ref11 refb gnd rppd w=1u l=5u
 xrpull bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, keeps the helper in pa_bias conducting
 xcbias bias gnd cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
 xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF on the sensed node
 
 * base feeds, two segments a 12-unit device
-* The drop (about 0.37 V at ss_hot, where beta is near 190) sits under the helper in pa_bias
-* and takes the IB3 output's headroom, so it is as large as ss_hot at 2.3 V allows.
-xrfp1 bias inp1 gnd rppd w=1u l=6.5u  $ 3.4 kohm a half, 1.5 times the old feed
-xrfp2 inp1 inp gnd rppd w=1u l=6.5u
-xrfn1 bias inn1 gnd rppd w=1u l=6.5u
-xrfn2 inn1 inn gnd rppd w=1u l=6.5u
+* The drop (about 0.29 V at ss_hot, where beta is near 190) sits under the helper in pa_bias
+* and takes the IB3 output's headroom. Longer segments lose the operating point at ff_cold.
+xrfp1 bias inp1 gnd rppd w=1u l=5u  $ 2.6 kohm a half, 1.15 times the old feed
+xrfp2 inp1 inp gnd rppd w=1u l=5u
+xrfn1 bias inn1 gnd rppd w=1u l=5u
+xrfn2 inn1 inn gnd rppd w=1u l=5u
 
 * replica slice, 16 + 16 units, eight each side of the centre line
 xqrce1 rmid rb gnd gnd npn13G2 Nx=1  $ 2/3 of the output stage: 16 units against 24 set the tracking
@@ -123,12 +123,12 @@ xqrcb13 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb14 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb15 irep vcb rmid gnd npn13G2 Nx=1
 xqrcb16 irep vcb rmid gnd npn13G2 Nx=1
-xrrepa1 bias repa1 gnd rppd w=1u l=6.5u  $ two strings of three segments, 3/4 of an output half's feed
-xrrepa2 repa1 repa2 gnd rppd w=1u l=6.5u
-xrrepa3 repa2 rb gnd rppd w=1u l=6.5u
-xrrepb1 bias repb1 gnd rppd w=1u l=6.5u
-xrrepb2 repb1 repb2 gnd rppd w=1u l=6.5u
-xrrepb3 repb2 rb gnd rppd w=1u l=6.5u
+xrrepa1 bias repa1 gnd rppd w=1u l=5u  $ two strings of three segments, 3/4 of an output half's feed
+xrrepa2 repa1 repa2 gnd rppd w=1u l=5u
+xrrepa3 repa2 rb gnd rppd w=1u l=5u
+xrrepb1 bias repb1 gnd rppd w=1u l=5u
+xrrepb2 repb1 repb2 gnd rppd w=1u l=5u
+xrrepb3 repb2 rb gnd rppd w=1u l=5u
 
 * estimated wire loads
 xwmp midp gnd cparasitic c=18f

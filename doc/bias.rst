@@ -318,6 +318,40 @@ missing injection node or an inverted loop.
 The shifts print in mV and stay below 1 mV, so a sign-off configuration lists
 vcb_shift_source_mv and vcb_shift_sink_mv under the bench's ``as_printed``.
 
+Stage 3 replica and trim
+------------------------
+
+The output stage's current is trimmed once, at 27 C and 2.5 V, from the replica slice in
+stage 3. The slice is 16 CE units over 16 CB units on VCB, fed from stage 3's bias node like
+the output halves. Each half's feed is two 1 um x 6.5 um rppd segments for 12 units, the
+replica's is two parallel strings of three for 16 units, and the reference array's is twelve
+in series for two units, so every feed scales exactly by current. IREP, the CB collectors'
+current, is 2/3 of the output stage's, 24 mA at 36 mA. The tester reads IREP at every code,
+and ``mudflat_pa/trim.py`` picks the code whose reading is nearest 24 mA.
+
+The procedure refuses a part that it cannot trim. Its nearest reading must lie within half
+the local step of the target, so a part whose readings stay above or below the target
+(a replica at a third of its current, for example) is rejected instead of being shipped at
+code 0 or 15. Every ratio of adjacent readings must match the DAC's (31 + code) / (30 + code)
+within what the DAC's own leg mismatch allows, 4.5 sigma of 1.42 % x sqrt(n) / (30 + code) for
+the n unit legs that switch, plus 0.15 % for the reading. That is 0.36 % from code 0 to 1 and
+0.82 % from 7 to 8. The derivation is a comment in the module. In the 20 tt samples of the
+run below the largest departure was XXSTEP of its tolerance.
+
+The trim holds the output stage at 36 mA +/- 8 % only if the replica tracks the output stage,
+and the budget is, at three sigma:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - Share of 36 mA
+     - Source
+XXBUDGET
+
+XXTABLE
+
 Results
 -------
 
