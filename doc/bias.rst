@@ -99,8 +99,9 @@ sits in pa_bias instead, with its base on the IB3 node and its emitter on BIAS3,
 stage 3's bias node. Stage 3's base feeds are what ballast the 10 % area spread of its HBT
 units (section Stage 3 replica and trim), and their drop stacks under the IB3 output: the IB3
 node sits one helper VBE above the bias node, which is one reference VBE plus the feed's drop
-above ground. At ss_hot and 2.3 V, where beta is near 190, the feeds drop 0.37 V and the IB3
-node sits at 2.03 V, just inside the 2.05 V that the output's compliance is held to. With the
+above ground. At ss_hot and 2.3 V, where beta is near 190, feeds of 6.5 um segments dropped
+0.37 V and put the IB3 node at 2.03 V (dc bench, ss_hot), just inside the 2.05 V that the
+output's compliance is held to. The 5 um segments now used drop about 0.29 V. With the
 helper in pa_bias, a driver with more headroom can take its place without a change to the drawn
 stage. One such driver, a PMOS under an amplifier that held IB3 at VCB, is described in the
 design notes. It let the feeds drop 1 V, but its operating points failed under mismatch.
@@ -323,7 +324,7 @@ Stage 3 replica and trim
 
 The output stage's current is trimmed once, at 27 C and 2.5 V, from the replica slice in
 stage 3. The slice is 16 CE units over 16 CB units on VCB, fed from stage 3's bias node like
-the output halves. Each half's feed is two 1 um x 6.5 um rppd segments for 12 units, the
+the output halves. Each half's feed is two 1 um x 5 um rppd segments for 12 units, the
 replica's is two parallel strings of three for 16 units, and the reference array's is twelve
 in series for two units, so every feed scales exactly by current. IREP, the CB collectors'
 current, is 2/3 of the output stage's, 24 mA at 36 mA. The tester reads IREP at every code,

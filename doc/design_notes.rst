@@ -204,12 +204,17 @@ Replica tracking under mismatch
   4.6 % of tracking (one sigma) at ff_cold from area alone.
 
   The replica is now 16 + 16 units, so its own spread counts as 1/16 against the output's
-  1/24, and the feeds are 1.5 times stronger, as much as the IB3 output's headroom allows at
-  ss_hot with the helper under it. Every feed is a chain of identical 1 um x 6.5 um rppd
-  segments, so the feeds scale exactly by current. The sweep predicts 1.6 % of tracking at tt,
-  1.3 to 1.5 % at the slow corners and 2.1 % at ff_cold and 1.9 % at ff_hot, where beta is
-  highest, before the DAC's quantisation. The 1.6 % that the trim budget asks for at the worst
-  outer corner is therefore not met at the fast corners.
+  1/24. Every feed is a chain of identical 1 um x 5 um rppd segments, so the feeds scale
+  exactly by current, and together they are 1.15 times stronger than the old feeds. With
+  6.5 um segments (1.5 times, as much as the IB3 output's headroom allows at ss_hot with the
+  helper under it, IB3 node at 2.03 V in the dc bench at ss_hot) the sweep predicted 1.6 % of
+  tracking at tt, 1.3 to 1.5 % at the slow corners, 2.1 % at ff_cold and 1.9 % at ff_hot,
+  where beta is highest, before the DAC's quantisation. But the idle transient's operating
+  point failed in both ff_cold mismatch samples, naming the helper, and with 5 um segments it
+  converged in the same sample (4 um and 3 um also did). The 5 um feeds track somewhat worse
+  than those predictions, and the 1.6 % that the trim budget asks for at the worst outer
+  corner is not met at the fast corners (section Stage 3 replica and trim of the pa_bias
+  document has the samples).
 
   A stronger feed needs a driver for the bias node that does not stack under the IB3 output.
   We tried a PMOS driven by a small amplifier in pa_bias that held IB3 at VCB, with a 300 ohm
