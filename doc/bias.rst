@@ -101,7 +101,8 @@ units (section Stage 3 replica and trim), and their drop stacks under the IB3 ou
 node sits one helper VBE above the bias node, which is one reference VBE plus the feed's drop
 above ground. At ss_hot and 2.3 V, where beta is near 190, feeds of 6.5 um segments dropped
 0.37 V and put the IB3 node at 2.03 V (dc bench, ss_hot), just inside the 2.05 V that the
-output's compliance is held to. The 5 um segments now used drop about 0.29 V. With the
+output's compliance is held to. The 5 um segments now used drop about 0.29 V there, scaled
+from that run. With the
 helper in pa_bias, a driver with more headroom can take its place without a change to the drawn
 stage. One such driver, a PMOS under an amplifier that held IB3 at VCB, is described in the
 design notes. It let the feeds drop 1 V, but its operating points failed under mismatch.
