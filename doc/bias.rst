@@ -520,6 +520,48 @@ before the outputs had their source resistors, and the other three columns with 
 of the IB3 supply drift is the reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA.
 Without it, the same run at tt gave 0.05 % for supply and 0.03 % for temperature.
 
+Loop gain of the regulated mirrors (ib_loop, codes 0 and 15, the smaller margin of the two
+with its code, schematic with stand-in loads, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib1_pm_deg
+     - ib2_pm_deg
+     - ib3_pm_deg
+     - crossovers
+   * - tt
+     - 57.5 (15)
+     - 56.5 (15)
+     - 70.6 (15)
+     - 17 to 35 MHz
+   * - ss_hot
+     - 62.1 (0)
+     - 61.0 (0)
+     - 75.0 (0)
+     - 2.1 to 25 MHz
+   * - ss_cold
+     - 56.2 (0)
+     - 55.0 (0)
+     - 70.5 (0)
+     - 11 to 38 MHz
+   * - ff_cold
+     - 56.1 (15)
+     - 55.2 (15)
+     - 69.2 (15)
+     - 21 to 42 MHz
+   * - ff_hot
+     - 62.2 (15)
+     - 61.3 (15)
+     - 73.6 (15)
+     - 13 to 27 MHz
+
+Every margin is above the 45 degrees that rows ib1_pm to ib3_pm hold. The lowest IB3
+crossover, 2.1 MHz at ss_hot and code 15, is where the IB3 node sits at 2.01 V and the output
+device is close to its compliance edge, so its loop gain is low and its margin high (87.6
+degrees).
+
 Open points
 -----------
 
@@ -528,6 +570,6 @@ moves VCB by up to 240 mV for a few nanoseconds before the loop catches it, beca
 stages' 7.2 pF carries the step alone until then. We have not simulated slower load
 changes.
 
-There is no mismatch run yet, so the spread of IB and of the trim steps from device
-mismatch is still open. There is no layout either, and no figure includes wiring beyond
-the ``cparasitic`` estimates.
+The mismatch runs of the trim bench (section Stage 3 replica and trim) cover IB3 and the
+trim steps through IREP, but not IB1 and IB2. There is no layout, and no figure includes
+wiring beyond the ``cparasitic`` estimates.
