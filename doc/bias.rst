@@ -338,21 +338,95 @@ code 0 or 15. Every ratio of adjacent readings must match the DAC's (31 + code) 
 within what the DAC's own leg mismatch allows, 4.5 sigma of 1.42 % x sqrt(n) / (30 + code) for
 the n unit legs that switch, plus 0.15 % for the reading. That is 0.36 % from code 0 to 1 and
 0.82 % from 7 to 8. The derivation is a comment in the module. In the 20 tt samples of the
-run below the largest departure was XXSTEP of its tolerance.
+runs below (33 parts at the five corners) the largest departure was 0.55 of its tolerance.
 
-The trim holds the output stage at 36 mA +/- 8 % only if the replica tracks the output stage,
-and the budget is, at three sigma:
+The trim holds the output stage at 36 mA +/- 8 % only if the replica tracks the output stage.
+The trim bench (``signoff sim``, schematic, commit 597ec78, 2026-12-21) ran 20 mismatch samples
+at tt and two at each outer corner, each with its nominal part. The tester trims at 27 C and
+2.5 V on the corner's process, and the idle current is then read at the corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+
+   * - Corner
+     - Samples
+     - IREP / Iq, mean
+     - IREP / Iq, sigma
+     - Iq after trim
+     - Codes
+     - Iq, nominal part
+   * - tt
+     - 20
+     - 0.6683
+     - 1.55 %
+     - 35.05 to 38.06 mA
+     - 5 to 10
+     - 36.31 mA
+   * - ss_hot
+     - 2
+     - 0.6667
+     - (2 samples)
+     - 35.39 to 36.23 mA
+     - 6 and 8
+     - 36.24 mA
+   * - ss_cold
+     - 2
+     - 0.6679
+     - (2 samples)
+     - 35.76 to 35.98 mA
+     - 6 and 8
+     - 36.22 mA
+   * - ff_cold
+     - 2
+     - 0.6698
+     - (2 samples)
+     - 35.67 to 35.86 mA
+     - 6 and 8
+     - 36.05 mA
+   * - ff_hot
+     - 2
+     - 0.6691
+     - (2 samples)
+     - 35.95 to 36.38 mA
+     - 6 and 8
+     - 36.53 mA
+
+The nominal ratio is 2/3 (0.6667). Two samples give no useful sigma, and the corner samples
+draw the same seeds as tt samples 1 and 2, so they show drift on two dies rather than spread.
+Every sample lies inside 33.12 to 38.88 mA. The highest, tt sample 11 at 38.06 mA, has its
+replica 4.4 % low (IREP / Iq 0.6374), 2.8 sigma.
+
+The budget at three sigma, in shares of 36 mA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
 
    * - Part
-     - Share of 36 mA
+     - Share
      - Source
-XXBUDGET
+   * - tracking
+     - 4.7 %
+     - three times the 1.55 % of the 20 tt samples
+   * - quantisation
+     - 1.7 %
+     - half the DAC's local step, 1 / (2 (30 + code)), 1.67 % at code 0 and 1.11 % at 15
+   * - drift over supply and temperature
+     - 0.7 %
+     - nominal part after trim at each corner against tt, -0.72 % (ff_cold) to +0.60 % (ff_hot)
+   * - total
+     - 7.1 %
+     - against 8 %
 
-XXTABLE
+At the fast corners the tracking is expected to be worse than at tt, because beta is highest
+there and the feeds ballast least. The sensitivity sweep of the design notes predicts about
+2.1 % (one sigma) at ff_cold for 6.5 um segments, and the 5 um segments in use ballast a little
+less, so the budget there, about 9 % at three sigma, is not closed, and the 1.6 % aimed for at
+the worst outer corner is not met. The two samples at each corner do not test that tail.
+
+The untrimmed spread is larger than planned: the 20 tt samples give iq_untrimmed_ma a sigma of
+4.3 % of its mean (stretch row iq_untrimmed_spread, 2.67 %), from the two-unit reference
+array. The chosen codes (5 to 10 at tt) stay well inside the DAC's range.
 
 Results
 -------
