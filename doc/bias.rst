@@ -434,7 +434,9 @@ Results
 All figures are from schematic simulations in ngspice with the kit's models, run with
 ``signoff sim`` at the five corners of the specification and at codes 0, 8 and 15. The bias_dc
 and vcb_loop tables below were run before stage 3's helper moved into the block (port BIAS3)
-and before the injection segments xrbreak1 to 3 went in, and have not been rerun since. The
+and before the injection segments xrbreak1 to 3 went in. Since then both benches were rerun
+at tt only (codes 0, 8 and 15), where every row holds and the figures agree with the tt column
+within 0.035 % of DAC error and 0.2 degrees of VCB margin. The
 corners are tt (2.5 V, 27 C), ss_hot (2.3 V, 105 C), ss_cold (2.3 V, -40 C), ff_cold
 (2.7 V, -40 C) and ff_hot (2.7 V, 105 C), with resistors, capacitors and HBTs at typ, wcs
 and bcs to match. Where a row gives one value per corner, it is the worst over the three
