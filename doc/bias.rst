@@ -2,8 +2,9 @@ pa_bias
 =======
 
 pa_bias biases the three cascode stages of mudflat_pa. It sinks the 100 uA reference on
-IREF, sources a trimmed current into the reference array of each stage (IB1 to IB3), and
-drives VCB, the common-base node that all three stages share. The block is one
+IREF, sources a trimmed current into the reference array of each stage (IB1 to IB3), drives
+stage 3's base-bias node (BIAS3) from a beta helper on the IB3 node, and drives VCB, the
+common-base node that all three stages share. The block is one
 hand-written netlist of kit devices, ``cells/pa_bias.sp``. It holds no ideal source,
 switch or amplifier.
 
@@ -26,6 +27,8 @@ Ports
    * - IB1, IB2, IB3
      - Currents sourced into the stage reference arrays, 1.5, 1.43 and 3.0 mA at code 8,
        each scaled by (30 + code) / 38
+   * - BIAS3
+     - Stage 3's base-bias node, the emitter of its beta helper, 0.9 to 1.25 V over the corners
    * - VCB
      - Common-base bias, 1.75 V at typical. It sources and sinks 0.5 mA.
 
@@ -87,6 +90,22 @@ A weak start device pulls the gate down through the amplifier's tail while both 
 are low. Without it the loop can rest with both the output and the replica off, and at
 ss_cold a power-up sat there for over 2 us. In normal operation the tail sits at most
 0.43 V below the device's gate, which keeps it well under threshold.
+
+Stage 3 base drive
+------------------
+
+Stages 1 and 2 have their beta helpers inside the stage cell. Stage 3's helper (``xqhelp3``)
+sits in pa_bias instead, with its base on the IB3 node and its emitter on BIAS3, which is
+stage 3's bias node. Stage 3's base feeds are what ballast the 10 % area spread of its HBT
+units (section Stage 3 replica and trim), and their drop stacks under the IB3 output: the IB3
+node sits one helper VBE above the bias node, which is one reference VBE plus the feed's drop
+above ground. At ss_hot and 2.3 V, where beta is near 190, feeds of 6.5 um segments dropped
+0.37 V and put the IB3 node at 2.03 V (dc bench, ss_hot), just inside the 2.05 V that the
+output's compliance is held to. The 5 um segments now used drop about 0.29 V there, scaled
+from that run. With the
+helper in pa_bias, a driver with more headroom can take its place without a change to the drawn
+stage. One such driver, a PMOS under an amplifier that held IB3 at VCB, is described in the
+design notes. It let the feeds drop 1 V, but its operating points failed under mismatch.
 
 VCB regulator
 -------------
@@ -176,6 +195,12 @@ Device sizes
    * - xccomp
      - cap_cmim 26 um x 26 um, 1.0 pF
      - dominant pole of the VCB loop
+   * - xqhelp3
+     - one npn13G2 unit
+     - stage 3's beta helper, emitter on BIAS3
+   * - xrbreak1 to 3
+     - rppd 2 um x 1 um, 164 ohm
+     - loop-gain injection points between each amplifier's output and its PMOS gates
 
 Each device carries a short note on its size in the netlist. Matched devices of
 different size are separate instances. The long nets carry kit ``cparasitic`` loads of
@@ -184,9 +209,11 @@ different size are separate instances. The long nets carry kit ``cparasitic`` lo
 Testbenches
 -----------
 
-Both testbenches load each output with a stage reference array: one npn13G2 unit for IB1
-and IB2 and two for IB3, with a beta-helper follower, an rppd base resistor of about
-80 mV drop at typical and a 100 uA pull-down. VCB carries three 2.4 pF cap_cmim and a DC
+``bias_dc.sp`` and ``vcb_loop.sp`` load each output with a stage reference array: one
+npn13G2 unit for IB1 and IB2 and two for IB3, with a beta-helper follower, an rppd base
+resistor of about 80 mV drop at typical and a 100 uA pull-down. In ``vcb_loop.sp`` the IB3
+array is fed from BIAS3. In ``bias_dc.sp`` it keeps a helper of its own, and BIAS3 drives a
+6 kohm pull-down, so that the compliance sweep can cut the array off. VCB carries three 2.4 pF cap_cmim and a DC
 load. IREF comes from a current source with 1 Mohm across it, from a source at VCC. The
 trim pins are driven through 1 kohm from the parameter ``code``. Every source ramps from
 2 % of its value, since the HBT self-heating stalls a simulation at exactly zero current.
@@ -256,19 +283,160 @@ The reference arrays in ``vcb_loop.sp`` run without self-heating, because with i
 operating points for the loop gain do not converge at ff_cold. The arrays do not touch
 VCB.
 
-``tests/test_benches.py`` runs both testbenches on a behavioural stand-in with known
+``benches/ib_loop.sp`` shows the stability of the three regulated mirrors. Each loop is cut
+at a 164 ohm segment between its amplifier's output and the PMOS gates that it drives, so
+both amplifier inputs stay inside the loop. (Cut at an amplifier input, the loop read -180
+degrees at low frequency, because the path through the output device and the IB node is a
+positive inner loop that the cut leaves closed.) Two AC runs per loop, a series voltage
+injected across the segment and a current injected into its gate side, give Middlebrook's T
+= (Tv Ti - 1) / (Tv + Ti + 2), whatever the impedances on either side. An identical rppd
+with a known current gives the segment's value at the corner. The loads are stand-ins
+without self-heating: one reference unit with its helper for IB1 and IB2, and for IB3 a copy
+of stage 3's whole DC network (reference array, both output halves, the replica and every
+feed segment), whose feed lengths must follow the cell's. The operating point is checked
+against a 4 us transient. ngspice's fallback for an operating point that does not converge,
+a transient from rest, would run with the sources at their 2 % time-zero values, so the
+ramps are flattened at their final values before the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Definition
+   * - ib1_pm_deg, ib2_pm_deg, ib3_pm_deg
+     - phase margin of each regulated mirror's loop
+   * - ib1_crossover_hz, ib2_crossover_hz, ib3_crossover_hz
+     - the matching 0 dB frequencies
+
+A loop whose gain at 10 Hz is not within 10 degrees of zero phase, or that has no 0 dB
+crossing, prints an error and no margin, so its row fails.
+
+``tests/test_benches.py`` runs the three testbenches on a behavioural stand-in with known
 answers (``tests/cases/pa_bias_stub.sp``) and checks the currents, trim error, compliance,
-drifts, phase margin, settling time and the failures on an unsettled run or a missing
-injection node.
+drifts, phase margins, crossovers, settling time and the failures on an unsettled run, a
+missing injection node or an inverted loop.
 
 The shifts print in mV and stay below 1 mV, so a sign-off configuration lists
 vcb_shift_source_mv and vcb_shift_sink_mv under the bench's ``as_printed``.
+
+Stage 3 replica and trim
+------------------------
+
+The output stage's current is trimmed once, at 27 C and 2.5 V, from the replica slice in
+stage 3. The slice is 16 CE units over 16 CB units on VCB, fed from stage 3's bias node like
+the output halves. Each half's feed is two 1 um x 5 um rppd segments for 12 units, the
+replica's is two parallel strings of three for 16 units, and the reference array's is twelve
+in series for two units, so every feed scales exactly by current. IREP, the CB collectors'
+current, is 2/3 of the output stage's, 24 mA at 36 mA. The tester reads IREP at every code,
+and ``mudflat_pa/trim.py`` picks the code whose reading is nearest 24 mA.
+
+The procedure refuses a part that it cannot trim. Its nearest reading must lie within half
+the local step of the target, so a part whose readings stay above or below the target
+(a replica at a third of its current, for example) is rejected instead of being shipped at
+code 0 or 15. Every ratio of adjacent readings must match the DAC's (31 + code) / (30 + code)
+within what the DAC's own leg mismatch allows, 4.5 sigma of 1.42 % x sqrt(n) / (30 + code) for
+the n unit legs that switch, plus 0.15 % for the reading. That is 0.36 % from code 0 to 1 and
+0.82 % from 7 to 8. The derivation is a comment in the module. In the 20 tt samples of the
+runs below (33 parts at the five corners) the largest departure was 0.55 of its tolerance.
+
+The trim holds the output stage at 36 mA +/- 8 % only if the replica tracks the output stage.
+The trim bench (``signoff sim``, schematic, commit 597ec78, 2026-12-21) ran 20 mismatch samples
+at tt and two at each outer corner, each with its nominal part. The tester trims at 27 C and
+2.5 V on the corner's process, and the idle current is then read at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - IREP / Iq, mean
+     - IREP / Iq, sigma
+     - Iq after trim
+     - Codes
+     - Iq, nominal part
+   * - tt
+     - 20
+     - 0.6683
+     - 1.55 %
+     - 35.05 to 38.06 mA
+     - 5 to 10
+     - 36.31 mA
+   * - ss_hot
+     - 2
+     - 0.6667
+     - (2 samples)
+     - 35.39 to 36.23 mA
+     - 6 and 8
+     - 36.24 mA
+   * - ss_cold
+     - 2
+     - 0.6679
+     - (2 samples)
+     - 35.76 to 35.98 mA
+     - 6 and 8
+     - 36.22 mA
+   * - ff_cold
+     - 2
+     - 0.6698
+     - (2 samples)
+     - 35.67 to 35.86 mA
+     - 6 and 8
+     - 36.05 mA
+   * - ff_hot
+     - 2
+     - 0.6691
+     - (2 samples)
+     - 35.95 to 36.38 mA
+     - 6 and 8
+     - 36.53 mA
+
+The nominal ratio is 2/3 (0.6667). Two samples give no useful sigma, and the corner samples
+draw the same seeds as tt samples 1 and 2, so they show drift on two dies rather than spread.
+Every sample lies inside 33.12 to 38.88 mA. The highest, tt sample 11 at 38.06 mA, has its
+replica 4.4 % low (IREP / Iq 0.6374), 2.8 sigma.
+
+The budget at three sigma, in shares of 36 mA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Part
+     - Share
+     - Source
+   * - tracking
+     - 4.7 %
+     - three times the 1.55 % of the 20 tt samples
+   * - quantisation
+     - 1.7 %
+     - half the DAC's local step, 1 / (2 (30 + code)), 1.67 % at code 0 and 1.11 % at 15
+   * - drift over supply and temperature
+     - 0.7 %
+     - nominal part after trim at each corner against tt, -0.72 % (ff_cold) to +0.60 % (ff_hot)
+   * - total
+     - 7.1 %
+     - against 8 %
+
+At the fast corners the tracking is expected to be worse than at tt, because beta is highest
+there and the feeds ballast least. The sensitivity sweep of the design notes predicts about
+2.1 % (one sigma) at ff_cold for 6.5 um segments, and the 5 um segments in use ballast a little
+less, so the budget there, about 9 % at three sigma, is not closed, and the 1.6 % aimed for at
+the worst outer corner is not met. The two samples at each corner do not test that tail.
+
+The untrimmed spread is larger than planned: the 20 tt samples give iq_untrimmed_ma a sigma of
+4.3 % of its mean (stretch row iq_untrimmed_spread, 2.67 %), from the two-unit reference
+array. The chosen codes (5 to 10 at tt) stay well inside the DAC's range.
 
 Results
 -------
 
 All figures are from schematic simulations in ngspice with the kit's models, run with
-``signoff sim`` at the five corners of the specification and at codes 0, 8 and 15. The
+``signoff sim`` at the five corners of the specification and at codes 0, 8 and 15. The bias_dc
+and vcb_loop tables below were run before stage 3's helper moved into the block (port BIAS3)
+and before the injection segments xrbreak1 to 3 went in. Since then both benches were rerun
+at tt only (codes 0, 8 and 15), where every row holds and the figures agree with the tt column
+within 0.035 % of DAC error and 0.2 degrees of VCB margin. The
 corners are tt (2.5 V, 27 C), ss_hot (2.3 V, 105 C), ss_cold (2.3 V, -40 C), ff_cold
 (2.7 V, -40 C) and ff_hot (2.7 V, 105 C), with resistors, capacitors and HBTs at typ, wcs
 and bcs to match. Where a row gives one value per corner, it is the worst over the three
@@ -428,6 +596,48 @@ before the outputs had their source resistors, and the other three columns with 
 of the IB3 supply drift is the reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA.
 Without it, the same run at tt gave 0.05 % for supply and 0.03 % for temperature.
 
+Loop gain of the regulated mirrors (ib_loop, codes 0 and 15, the smaller margin of the two
+with its code, schematic with stand-in loads, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ib1_pm_deg
+     - ib2_pm_deg
+     - ib3_pm_deg
+     - crossovers
+   * - tt
+     - 57.5 (15)
+     - 56.5 (15)
+     - 70.6 (15)
+     - 17 to 35 MHz
+   * - ss_hot
+     - 62.1 (0)
+     - 61.0 (0)
+     - 75.0 (0)
+     - 2.1 to 25 MHz
+   * - ss_cold
+     - 56.2 (0)
+     - 55.0 (0)
+     - 70.5 (0)
+     - 11 to 38 MHz
+   * - ff_cold
+     - 56.1 (15)
+     - 55.2 (15)
+     - 69.2 (15)
+     - 21 to 42 MHz
+   * - ff_hot
+     - 62.2 (15)
+     - 61.3 (15)
+     - 73.6 (15)
+     - 13 to 27 MHz
+
+Every margin is above the 45 degrees that rows ib1_pm to ib3_pm hold. The lowest IB3
+crossover, 2.1 MHz at ss_hot and code 15, is where the IB3 node sits at 2.01 V and the output
+device is close to its compliance edge, so its loop gain is low and its margin high (87.6
+degrees).
+
 Open points
 -----------
 
@@ -436,6 +646,6 @@ moves VCB by up to 240 mV for a few nanoseconds before the loop catches it, beca
 stages' 7.2 pF carries the step alone until then. We have not simulated slower load
 changes.
 
-There is no mismatch run yet, so the spread of IB and of the trim steps from device
-mismatch is still open. There is no layout either, and no figure includes wiring beyond
-the ``cparasitic`` estimates.
+The mismatch runs of the trim bench (section Stage 3 replica and trim) cover IB3 and the
+trim steps through IREP, but not IB1 and IB2. There is no layout, and no figure includes
+wiring beyond the ``cparasitic`` estimates.

@@ -328,13 +328,67 @@ Hold length of the power sweep
   them.
 
 Replica tracking under mismatch
-  With every mismatch sample converging, the trim bench shows the replica slice tracking the
-  output stage less well than the trim budget needs. Sample 1 reads 40.2 mA after trim at tt
-  and 40.4 mA at ff_cold, where its replica current is 12 % low against the output stage and
-  the tester picks code 13. The replica has 3 + 3 units against 24 in the output stage, and
-  the kit gives every unit a 10 % area spread, so a replica this small carries a few percent
-  of tracking error on its own. A larger replica or more ballast in its feed is the next step.
-  Until then iq_trimmed_mismatch and iq_trimmed_mismatch_corners stand in the pending list.
+  With every mismatch sample converging, the trim bench showed the replica slice tracking the
+  output stage less well than the trim budget needs. Sample 1 read 40.2 mA after trim at tt
+  and 40.4 mA at ff_cold, where its replica current was 12 % low against the output stage.
+  The replica had 3 + 3 units against 24 in the output stage, and the kit gives every unit a
+  10 % area spread. The base feeds ballast that spread far less than Ic R / (beta VT)
+  suggests, for two reasons that a sensitivity sweep showed (one unit's area moved by 10 % in
+  a DC run of stage 3 with pa_bias, for each corner). A unit's own emitter resistance divides
+  its transconductance, and at 1.5 mA, two thirds of the card's high-injection knee, beta
+  falls with current density, so even a pure current feed leaves about a third of the area
+  error. Beta also runs from about 185 at ss_hot to 1900 at ff_cold, so a feed that drops
+  0.25 V at ss_hot drops 20 mV at ff_cold and ballasts almost nothing there. The old feeds gave
+  4.6 % of tracking (one sigma) at ff_cold from area alone.
+
+  The replica is now 16 + 16 units, so its own spread counts as 1/16 against the output's
+  1/24. Every feed is a chain of identical 1 um x 5 um rppd segments, so the feeds scale
+  exactly by current, and together they are 1.15 times stronger than the old feeds. With
+  6.5 um segments (1.5 times, as much as the IB3 output's headroom allows at ss_hot with the
+  helper under it, IB3 node at 2.03 V in the dc bench at ss_hot) the sweep predicted 1.6 % of
+  tracking at tt, 1.3 to 1.5 % at the slow corners, 2.1 % at ff_cold and 1.9 % at ff_hot,
+  where beta is highest, before the DAC's quantisation. But the idle transient's operating
+  point failed in both ff_cold mismatch samples, naming the helper, and with 5 um segments it
+  converged in the same sample (4 um and 3 um also did). The 5 um feeds track somewhat worse
+  than those predictions, and the 1.6 % that the trim budget asks for at the worst outer
+  corner is not met at the fast corners (section Stage 3 replica and trim of the pa_bias
+  document has the samples).
+
+  A stronger feed needs a driver for the bias node that does not stack under the IB3 output.
+  We tried a PMOS driven by a small amplifier in pa_bias that held IB3 at VCB, with a 300 ohm
+  rppd from IB3 to VCB and a 3 pF Miller capacitor. With 20 um segments (about 1 V of drop at
+  ss_hot) the sweep predicted 1.2 % at tt and 1.5 % at ff_cold, and 19 of 20 mismatch samples
+  at tt read 34.9 to 36.8 mA after trim, with IREP / Iq spread by 1.36 % (one sigma) (trim
+  bench, signoff sim, tt, schematic). With 18 um segments the loop bench gave 51 to 99 degrees
+  of margin on every loop at every corner, codes 0 and 15. But the tester's operating points
+  failed under mismatch: one code in one of 20 samples, then two or three codes a sample once
+  the feed segments were 18 um long, and a settled transient could not stand in because its
+  own operating point failed too. A 120-finger driver made it worse (the loop bench's operating
+  point at ff_hot ran past 10 minutes). The PMOS drive is the next step once its operating
+  point converges, and it needs no change to the drawn stage, only longer segments.
+
+Loop gain read across an inner loop
+  The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
+  input. The loop gain then read -180 degrees at 1 kHz, although the mirrors are stable: the
+  path from the output device through the IB node back to the other input is a positive inner
+  loop, which that cut leaves closed. The bench now cuts between each amplifier's output and
+  the PMOS gates, where both paths run through the cut.
+
+Loop bench operating point at ff_cold
+  At ff_cold the loop bench's operating point failed with the stages themselves as loads, and
+  with stand-ins without self-heating it still failed with the PMOS base drive in place.
+  ngspice then falls back to a transient from rest with every source at its time-zero value,
+  which for the ramped sources is 2 %, and the AC analysis ran about a dead circuit (VCB at
+  0 V). The bench now flattens every ramp at its final value after the settling transient,
+  and checks the operating point against it.
+
+Tester operating point under mismatch
+  In a 20-sample trim run at tt with the PMOS base drive, sample 17's operating point at code
+  14 did not converge, and the whole sample gave no figure. A code whose operating point fails
+  is now read from a settled 30 ns transient, which must agree within 0.02 % over its last
+  4 ns, and only the errors of that one failed operating point are let through in the
+  tester's log. The transient starts from an operating point of its own, so it helps only
+  where that one converges. With the PMOS drive it often did not, and the sample still fails.
 
 Compliance run stalled at ss_hot
   After the IB source resistors went in, the bias_dc bench's compliance transient stopped at
