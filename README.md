@@ -10,10 +10,11 @@ at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias
 
 ```
           balun_in        stage 1        ismn1         stage 2        ismn2        stage 3          omn
- RFIN --[ SE -> diff ]--[ CE/CB x2 ]--[ ~162 GHz ]--[ CE/CB x2 ]--[ ~120 GHz ]--[ CE/CB x2 ]--[ 40 ohm ]-- RFOUTP/N
- 50 ohm                  4 units        Lb 6 pH        7 units       Lb 3.4 pH     12 units       100 ohm diff
-                         12 mA                         20 mA                       36 mA, replica --> IREP
- IREF, T[3:0] --[ pa_bias: trim DAC, mirrors, VCB ]------------------------------------+
+ RFIN --[ SE -> diff ]--[ CE/CB x2 ]--[ tuned     ]--[ CE/CB x2 ]--[ tuned     ]--[ CE/CB x2 ]--[ own damped ]-- RFOUTP/N
+ 50 ohm                  4 units        network       7 units       network       12 units       feed, 100 ohm diff
+                         12 mA          Lb 8 pH        20 mA         Lb 3.2 pH     36 mA, drawn
+                                                                                  replica 16 units --> IREP (24 mA)
+ IREF, T[3:0] --[ pa_bias: trim DAC, regulated mirrors, VCB, stage 3 helper ]-----+
 ```
 
 ## Results
@@ -76,6 +77,23 @@ figures are in the bias document and the stability benches' in the stability doc
 under doc.
 
 
+## Layout
+
+The output stage pa_stage3 is drawn by `layout/draw_stage3.py` from the kit's npn13G2 cell and
+its rppd and cap_cmim PCells, and every whole-amplifier row simulates its extracted netlist
+(capacitance only). It measures 134.0 x 72.2 um (9675 um2) and passes the kit's DRC and LVS in
+its own configuration, `signoff/pa_stage3.toml`. The two halves mirror about the centre line,
+and the replica and reference units sit in a row of their own under the middle of the array.
+The script prints the inductance of the drawn wires and buses, which pa_core adds in series:
+7.0 pH on each input, 10.0 pH on each output, 1.77 pH on each CB-base bus and 0.88 pH on each
+emitter bus. Stage 3's lumped boost inductor is 0.23 pH, so that with its bus it has 2 pH.
+
+![pa_stage3](doc/pa_stage3_layout.png)
+
+Everything else is still a schematic. pa_bias is drawn with stages 1 and 2 after the
+specification stands, and until then it is simulated as a schematic with estimated wire loads.
+The networks and passives stay lumped models outside the drawn core.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -86,7 +104,11 @@ under doc.
 | GND | supply | ground |
 | IREF | in | 100 uA reference current, sunk by the bias block |
 | T3, T2, T1, T0 | in | static trim code, logic 1 at VCC, mid-scale 8 = 1000 |
-| IREP | out | collector of the replica slice, tied to VCC in use and held at VCC by the tester |
+| IREP | out | collector of the replica slice (2/3 of the output stage's current, about 24 mA), tied to VCC in use and held at VCC by the tester |
+
+The macro tolerates up to 500 pH in series with VCC and 100 pH in series with GND. The row
+kcm_min_supply_wiring holds the common-mode stability factor above 1 with that wiring at every
+corner, codes 0 and 15.
 
 ## Getting started
 
@@ -95,14 +117,30 @@ The project needs these tools on the machine: ngspice 45, the IHP SG13G2 kit und
 every row of the specification. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. The first installs the Python packages and
-runs the whole sign-off, the second installs them and runs the tests:
+Two commands do all the set-up on a fresh machine. The first makes a virtual environment in
+`.venv` with the pinned Python packages, draws the output stage and runs the whole sign-off, the
+second makes the same environment and runs the tests:
 
     make signoff
     make test
 
+KLayout's Python module draws the stage. `make gds` runs `layout/draw_stage3.py` with
+`$PYTHON_EXE`, which must have the `klayout` module, and `$KLAYOUT_PATH` pointing at the kit's
+KLayout folder (the Makefile sets it from `$PDK_ROOT`).
+
 `signoff sim signoff/mudflat_pa.toml BENCH --corner tt` runs one bench at one corner while
-designing. `make sweeps` reruns the design sweeps recorded under `runs/sweeps`.
+designing (with `.venv/bin` first on PATH, so that the benches' posts find the packages). These
+make targets run outside the sign-off and record their results under `runs`:
+
+| Target | What it runs |
+|---|---|
+| `make sweeps` | the unit and cascode sweeps, `runs/sweeps` |
+| `make junction` | the settled junction temperatures at ss_hot and ff_hot, `runs/junction.txt` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, `runs/crossings.txt` |
+| `make layout-plot` | the picture of the drawn stage, `doc/pa_stage3_layout.png` |
+
+The chain's network values come from `scripts/tune_chain.py`, whose attempts are under
+`runs/tuning`.
 
 The kit ships npn13G2 as the VBIC model that is built into ngspice, so that is what every bench
 simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
@@ -112,9 +150,11 @@ simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
 | Folder | Contents |
 |---|---|
 | cells | one block a file: balun_in, pa_cascode (stages 1 and 2), pa_stage3, pa_bias, ismn1, ismn2, omn, and the levels pa_core and pa_top |
+| layout | the drawing of pa_stage3 and its plot |
 | passives | lumped inductor and line models, Q = 10 at 140 GHz |
 | benches | ngspice decks and the trim bench |
-| mudflat_pa | measurements, the tester's trim procedure |
+| mudflat_pa | measurements, the tester's trim procedure, the drawn buses' inductance |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | doc | design notes, the design review, measurement definitions |
-| sweeps, runs/sweeps | design sweeps and their recorded tables |
+| sweeps, runs | design sweeps, the junction and crossing runs, and their recorded tables |
+| scripts | the chain tuner, the sweep runners and the CPU budget table |
