@@ -503,8 +503,8 @@ and the same wiring inductance in pa_core, and 26.5 dB on the first whole circui
 (README, Results). The extracted response peaks at 108 GHz (27.6 dB), the schematic one with
 the wiring at 160 GHz (33.2 dB), so neither has a 3-dB band around 140 GHz. Least K over codes
 0, 8 and 15 is 169 and the greatest abs(Delta) 0.84. At code 8 the extracted stage gives
-11.8 dB at ss_hot and 33.3 dB at ff_cold, where the least K is 4.3. The networks of stage 2's
-output and of the output stage must be tuned again on the extracted stage.
+11.8 dB at ss_hot and 33.3 dB at ff_cold, where the least K is 4.3. These figures predate the
+tuned chain of attempt 6. With it, stage 3's boost had to come back to 2 pH in all (below).
 
 Signal lines on Metal4 under the plate
   The first drawing doubled every line of the array on Metal3 and Metal4. Metal4 lies 0.5 um
@@ -524,12 +524,25 @@ Bias shorted to ground through a plate
   own bottom plate, and lvs reported bias and gnd shorted (the substrate's net). The landing
   now sits beside the plate.
 
+Stage 3 boost with the drawn bus
+  With the chain of attempt 6 (3 pH of stage-3 boost, tuned on the schematic) and the
+  extracted stage, whose CB-base bus carries 44 fF against the 12 fF estimated, the least K at
+  ff_cold fell to -12.6 at code 8 (sp bench, signoff sim, 2026-12-21). With 1.77 pH of drawn
+  bus and 0.6 pH of lumped inductor it was still -0.57. With the lumped inductor at 0.23 pH
+  (2 pH in all, the first circuit's value) the least K is 11.8 and 5.2 at codes 0 and 15 at
+  ff_cold and the least common-mode K 6.2 and 2.1, while S21 at ss_hot falls only by about
+  0.3 dB against 3 pH. We keep 2 pH.
+
 Thermal nodes of the output units in the extracted netlist
   The extracted netlist renumbers devices that are parallel units (only a unique device keeps
-  its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t, xcbn1.t, xcep1.t,
-  xqrcb1.t and xqrce1.t find no vector. The dc bench gave no figure (signoff sim, tt), and the
-  stress and power benches probe the same nodes.
-  The benches need another way to read the junction rise of stage 3.
+  its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t and the like found
+  no vector. The power bench now judges its thermal settling on stage 2's units, which run at
+  the same current density and nearly the same VCE, the stress bench prints the largest rise of
+  stages 1 and 2, and the dc bench no longer prints junction rises. The settled rise of stage 3
+  and the replica comes from the junction run (make junction), which uses the schematic stage.
+
+Power sweep and its integration
+-------------------------------
 
 Power sweep read low with gear integration
   The power bench's small-signal level read 0.9 dB under S21 at tt and 1.5 dB under it at
@@ -561,17 +574,29 @@ Power sweep levels from the corner's gain
   close to compression at ff_cold, and the three larger levels held 15 ns each cost 36 to
   more than 70 minutes of CPU a corner. The bench now reads the 140 GHz gain from an AC
   analysis at the operating point and sets two levels from it, -21 dBm out and 6.5 dBm out
-  before compression (Measurements, section Power sweep). The run at tt took 9.6 minutes of
-  CPU with gear (signoff sim, schematic stage 3, 2026-12-21). The -7 dBm level whose supply
-  current had not settled at ss_cold is no longer run. Its cause was not traced further,
-  because the rows need no level that deep in compression.
+  before compression (Measurements, section Power sweep). A run takes about 12 minutes of CPU
+  (signoff sim, tt, 11.8 minutes, extracted stage 3, 2026-12-21). The -7 dBm level whose
+  supply current had not settled at ss_cold is no longer run.
+
+Slow settling under drive
+  With the levels of the two-level sweep, stage 2's junctions are the slowest thing to settle,
+  and at ss_hot they still move by 0.11 K between the last two 2 ns windows of the driven level
+  while the supply current has settled to 0.02 % (power bench, signoff sim, extracted stage 3,
+  2026-12-21). The drift runs with a time constant of about 17 ns, far longer than a unit's
+  5 ns. A 9 ns run with the nodes saved shows VCB falling by 5.5 mV in the first 3 ns of drive
+  and still moving, because the common-base base currents change with the drive and the VCB
+  generator settles in 37 to 77 ns (vcb_settle, bias document). VCB sets the common-emitter
+  devices' VCE, so their dissipation drifts with it. This is also the likeliest cause of the
+  unsettled -7 dBm level at ss_cold. A faster VCB generator is the fix, and it is not made yet.
 
 Compression at ss_hot
-  With the two-level sweep (gear, schematic stage 3, code 8) the driven level at ss_hot gave
-  4.9 dBm out at -7.1 dBm in, 1.5 dB below the small-signal level's gain, and the
-  trap runs above put the compression there near 2.2 dB. A 9 ns run with the
-  stage nodes saved shows where it comes from: stage 1's collectors sit at 2.04 V and stage
-  2's at 1.90 V against a VCB of 1.80 V, and the driven level swings them by 0.39 and 0.26 V,
-  so both common-base devices are pushed towards saturation. The drop comes from the DC
-  resistance of the feed inductors (the loss resistor of the lumped model), which the
-  inductor model with a spiral's DC resistance removes.
+  With the two-level sweep (gear, schematic stage 3, code 8, first inductor model) the driven
+  level at ss_hot gave 4.9 dBm out at -7.1 dBm in, 1.5 dB below the small-signal level's gain.
+  A 9 ns run with the stage nodes saved showed stage 1's collectors at 2.04 V and stage 2's at
+  1.90 V against a VCB of 1.80 V, with the driven level swinging them by 0.39 and 0.26 V, so
+  both common-base devices were pushed towards saturation. The inductor model with a spiral's
+  DC resistance lifted the collectors of stages 1 and 2 to 2.13 and 2.15 V at ss_cold. With it,
+  the tuned chain and the extracted stage 3, the driven level at ss_hot still gives only
+  3.4 dBm out at -8.8 dBm in, 1.9 dB below the small-signal gain (power bench, signoff sim,
+  2026-12-21), so gain_change_5dbm is missed there. Where the compression now sits has not been
+  traced.

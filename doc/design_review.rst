@@ -88,10 +88,11 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
                                                      the feeds, stage 3's boost held at 2 pH.     rows _trim_ends); attempts 4 to 6 in
                                                      S21 at ss_hot and the band stay open after   runs/tuning and the design notes, section
                                                      attempt 6 (design notes, Tuning the chain).  Tuning the chain
-12 high     1 of 20 trimmed samples at tt and 4 of   A 16 + 16 unit replica slice with feeds of   trim bench, 20 samples at tt (row
-            8 at the outer corners leave             1.5 times the ballast, scaled by current,    iq_trimmed_mismatch) and 2 at each outer
-            33.12 to 38.88 mA.                       and the tracking budget from the samples     corner (row iq_trimmed_mismatch_corners),
-                                                     (bias document, section Trim budget).        printing irep_ratio
+12 high     1 of 20 trimmed samples at tt and 4 of   A 16 + 16 unit replica slice, with every     trim bench, 20 samples at tt (row
+            8 at the outer corners leave             feed built of equal segments and scaled by   iq_trimmed_mismatch) and 2 at each outer
+            33.12 to 38.88 mA.                       current, and the tracking budget from the    corner (row iq_trimmed_mismatch_corners),
+                                                     samples (bias document). Tracking at the     printing irep_ratio; open at the fast
+                                                     fast corners is still above 1.6 %.           corners in signoff/pending
 13 high     The trim procedure picks code 0 or 15    mudflat_pa.trim rejects a part whose         tests/test_trim.py (target out of reach
             for a part it can't trim.                nearest reading is more than half a local    both ways, steps unlike the DAC's in both
                                                      step from the target, or whose steps are     orders, good parts at codes 0 and 15)
@@ -101,7 +102,7 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
             ff_hot.                                  there. The README states the wiring that     and 15 (row kcm_min_supply_wiring)
                                                      the macro tolerates.
 15 medium   The regulated mirrors that drive IB1 to  A loop bench that breaks each mirror's loop  ib_loop bench at every corner, codes 0 and
-            IB3 are feedback amplifiers that no      by voltage injection, with the stage's       15 (rows of the phase margin of each loop)
+            IB3 are feedback amplifiers that no      by voltage injection, with the stage's       15 (rows ib1_pm, ib2_pm and ib3_pm)
             bench checks.                            reference array as the load.
 16 medium   The junction rise after 4 ns of drive    The settled rise measured outside CI and     make junction (runs/junction.txt) and the
             puts the 105 C corners beyond the HBT    stated in the README. The specified 105 C    stress bench
