@@ -20,9 +20,10 @@ def figures(log, corner):
 def main(reuse=False):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    rows = [f"# written by scripts/junction.py at commit {commit}: signoff sim sweeps/junction.toml junction "
-            f"--schematic, code 8, {VDD} V, 0 dBm in for 30 ns; rises in K above the corner's temperature"]
+    rows = [f"# written by scripts/junction.py: signoff sim sweeps/junction.toml junction --schematic, "
+            f"code 8, {VDD} V, 0 dBm in for 30 ns; rises in K above the corner's temperature"]
     for corner in CORNERS:
+        stamp = ROOT / "build" / "junction" / corner / "commit"
         # --reuse reads the logs of an earlier make junction again
         if not reuse:
             command = ["signoff", "sim", "sweeps/junction.toml", "junction", "--corner", corner,
@@ -30,6 +31,10 @@ def main(reuse=False):
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
             if result.returncode != 0:
                 raise SystemExit(f"junction: signoff sim failed at {corner}:\n{result.stdout}{result.stderr}")
+            stamp.write_text(commit + "\n")
+        if not stamp.exists():
+            raise SystemExit(f"junction: no run at {corner} to read again")
+        rows.append(f"# {corner}: circuit of commit {stamp.read_text().strip()}")
         logs = list((ROOT / "build" / "junction" / corner / "spec" / "junction").glob("*/run.log"))
         if len(logs) != 1:
             raise SystemExit(f"junction: expected one run log at {corner}, found {len(logs)}")

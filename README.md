@@ -77,6 +77,25 @@ figures are in the bias document and the stability benches' in the stability doc
 under doc.
 
 
+## Junction temperature
+
+At 105 C the junctions run beyond the HBT model's valid range of -40 to 125 C, so every figure
+at ss_hot and ff_hot comes from a model used above its range. The settled rises were measured
+by `make junction` (`runs/junction.txt`: schematic stage 3, 2.7 V, code 8, 30 ns at 0 dBm in,
+on the circuit of commit a649e2e, before the tuned chain and the 5 um replica feeds went in).
+
+| Unit | ss_hot idle | ss_hot driven | ff_hot idle | ff_hot driven |
+|---|---|---|---|---|
+| stage 3 CB | 132.3 C | 126.6 C | 135.1 C | 129.9 C |
+| stage 3 CE | 121.5 C | 120.3 C | 118.6 C | 119.5 C |
+| replica CB | 135.2 C | 135.1 C | 138.0 C | 138.6 C |
+| stage 1 CB | 130.5 C | 126.8 C | 133.5 C | 135.0 C |
+| stage 2 CB | 126.8 C | 124.4 C | 129.8 C | 133.9 C |
+
+The hottest junction is a replica CB unit, 13.6 K beyond 125 C at ff_hot under drive, and
+every common-base unit is beyond 125 C at idle at both hot corners. The specified 105 C ambient
+is kept as it is. Each level changed by less than 0.11 K over the last 2 ns of the run.
+
 ## Layout
 
 The output stage pa_stage3 is drawn by `layout/draw_stage3.py` from the kit's npn13G2 cell and
