@@ -28,8 +28,8 @@ save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b
 + xdut.xcore.c1n xdut.xcore.c1p xdut.xcore.c2n xdut.xcore.c2p xdut.xcore.s3on xdut.xcore.s3op xdut.xcore.s3in xdut.xcore.s3ip xdut.xcore.s3en xdut.xcore.s3ep
 + xdut.xcore.vcb xdut.xcore.xstage1.cbbn xdut.xcore.xstage1.cbbp xdut.xcore.xstage1.midn xdut.xcore.xstage1.midp xdut.xcore.xstage1.xcbn1.t
 + xdut.xcore.xstage1.xcbp1.t xdut.xcore.xstage1.xcen1.t xdut.xcore.xstage1.xcep1.t xdut.xcore.xstage2.cbbn xdut.xcore.xstage2.cbbp xdut.xcore.xstage2.midn
-+ xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.xstage3.cbbn
-+ xdut.xcore.xstage3.cbbp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
++ xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.s3bn
++ xdut.xcore.s3bp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
 
 tran 0.7p 6n 0 0.7p
 let vcecb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.midp)
@@ -54,13 +54,13 @@ let vebcb2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.xstage2.cbbn)
 let vebce2n = -v(xdut.xcore.b2n)
 let vcecb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.midp)
 let vcece3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
-let vcbcb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.cbbp)
-let vebcb3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.xstage3.cbbp)
+let vcbcb3p = v(xdut.xcore.s3op)-v(xdut.xcore.s3bp)
+let vebcb3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3bp)
 let vebce3p = v(xdut.xcore.s3ep)-v(xdut.xcore.s3ip)
 let vcecb3n = v(xdut.xcore.s3on)-v(xdut.xcore.xstage3.midn)
 let vcece3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.s3en)
-let vcbcb3n = v(xdut.xcore.s3on)-v(xdut.xcore.xstage3.cbbn)
-let vebcb3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.xstage3.cbbn)
+let vcbcb3n = v(xdut.xcore.s3on)-v(xdut.xcore.s3bn)
+let vebcb3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.s3bn)
 let vebce3n = v(xdut.xcore.s3en)-v(xdut.xcore.s3in)
 meas tran mcb_0 max vcecb1p from=3n to=6n
 meas tran mcb_1 max vcecb1n from=3n to=6n

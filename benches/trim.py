@@ -13,6 +13,7 @@ from mudflat_pa import trim  # noqa: E402
 TESTER_TEMP = 27
 TESTER_VDD = 2.5
 SETTLE_NS = 30
+RAMP_TIMING = dict(settle=600, late=580, early=560)
 
 TOP = """\
 .include {netlist}
@@ -60,19 +61,21 @@ echo "reading {code} $&irep_ma"
 destroy all
 """
 
-# A code whose operating point fails is read from a settled transient instead.
+# A code whose operating point fails is read from a settled transient instead. Its own
+# operating point can fail too, so it starts from 5 % of the supply (uic) and ramps up, and
+# it is long because VCB takes up to 330 ns to start.
 SETTLED = """\
 * tester: IREP at code {code} from a settled transient, 27 C, 2.5 V
 {header}
 {top}
 .param code={code}
-vsup vcc 0 {{vdd}}
+vsup vcc 0 pwl(0 {{0.05*vdd}} 50n {{vdd}})
 virep irep vcc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save virep#branch
-tran 20p {settle}n
+tran 0.1n {settle}n uic
 let irep = -i(virep)*1000
 meas tran irep_late avg irep from={late}n to={settle}n
 meas tran irep_early avg irep from={early}n to={late}n
@@ -197,7 +200,7 @@ def main():
     found, failed = readings(log)
     timing = dict(settle=SETTLE_NS, late=SETTLE_NS - 2, early=SETTLE_NS - 4)
     for code in failed:
-        text = SETTLED.format(header=tester_header, top=top, code=code, **timing)
+        text = SETTLED.format(header=tester_header, top=top, code=code, **RAMP_TIMING)
         found.append((code, settled_reading(run(text, f"tester_code{code}", workdir))))
         print(f"tester: code {code} read from a settled transient", file=sys.stderr)
     code = trim.pick_code(sorted(found))

@@ -15,6 +15,13 @@ xw3ip b3p s3ip ind_q10 l=7.01p  $ input wire and lines
 xw3in b3n s3in ind_q10 l=7.01p
 xw3op s3op c3p ind_q10 l=10.01p  $ output wire and lines
 xw3on s3on c3n ind_q10 l=10.01p
+
+* A lumped wire inductance with the wire's capacitance at its ends rings near 1 THz, which a
+* drawn line does not, so each wire carries a shunt resistor that damps it there.
+xr3ip b3p s3ip gnd rppd w=2.6u l=0.5u  $ about 50 ohm, 44 ohm of the wire's 7 pH at 1 THz
+xr3in b3n s3in gnd rppd w=2.6u l=0.5u
+xr3op s3op c3p gnd rppd w=2.6u l=0.5u  $ about 50 ohm, 63 ohm of the wire's 10 pH at 1 THz
+xr3on s3on c3n gnd rppd w=2.6u l=0.5u
 xw3ep s3ep gnd ind_q10 l=0.88p  $ emitter bus
 xw3en s3en gnd ind_q10 l=0.88p
 xw3bp s3bp s3lp ind_q10 l=1.77p  $ CB-base bus

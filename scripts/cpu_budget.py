@@ -1,7 +1,7 @@
 """Minutes of every simulation run that a sign-off left under build/signoff, as a table that sums.
 
-A run is a folder holding run.log.cmd. Its time runs from that file's modification to the
-newest file in the folder. Every ngspice run is one thread, so with no more runs than cores
+A run is a folder holding run.log.cmd (a deck) or command.log.cmd (a command bench). Its time
+runs from that file's modification to the newest other file in the folder. Every ngspice run is one thread, so with no more runs than cores
 the time of a run is its CPU time.
 """
 import argparse
@@ -14,14 +14,17 @@ class BudgetError(ValueError):
     pass
 
 
-def run_minutes(folder):
-    start = (folder / "run.log.cmd").stat().st_mtime
-    written = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and path.name != "run.log.cmd"]
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
+def run_minutes(folder, start_file):
+    start = (folder / start_file).stat().st_mtime
+    written = [path.stat().st_mtime for path in folder.iterdir() if path.is_file() and path.name != start_file]
     if not written:
         raise BudgetError(f"{folder}: the run wrote nothing")
     stop = max(written)
     if stop < start:
-        raise BudgetError(f"{folder}: files older than run.log.cmd")
+        raise BudgetError(f"{folder}: files older than {start_file}")
     return (stop - start) / 60
 
 
@@ -31,13 +34,14 @@ def runs(top):
     if not top.is_dir():
         raise BudgetError(f"{top}: no such folder")
     found = []
-    for command in sorted(top.rglob("spec/*/*/run.log.cmd")):
+    starts = sorted(path for name in STARTS for path in top.rglob(f"spec/*/*/{name}"))
+    for command in starts:
         folder = command.parent
         parts = folder.relative_to(top).parts
         group = parts[0] if parts[0] not in ("spec", "faults") else top.name
         if "faults" in parts:
             group += f" fault {parts[parts.index('faults') + 1]}"
-        found.append((group, parts[-2], run_minutes(folder)))
+        found.append((group, parts[-2], run_minutes(folder, command.name)))
     if not found:
         raise BudgetError(f"{top}: no simulation runs found")
     return found
