@@ -533,6 +533,33 @@ Stage 3 boost with the drawn bus
   ff_cold and the least common-mode K 6.2 and 2.1, while S21 at ss_hot falls only by about
   0.3 dB against 3 pH. We keep 2 pH.
 
+Ring of the lumped wires near 1 THz
+  In the CI rehearsal of commit 908094c, modes_damping fell to 0.0093 (ss_cold, code 15) and
+  missed its limit at every corner but ff_cold at code 15. The worst kicks were at stage 3's
+  ports, ringing at 205 to 230 GHz in common mode at the input and at 430 to 860 GHz at the
+  output. Each printed wire of stage 3 is one lumped inductor (7 pH in, 10 pH out) between two
+  small capacitances, the extracted port on one side and 3 fF of wire load on the other, which
+  rings where a drawn line, whose capacitance is spread along it, does not. A shunt resistor of
+  about 50 ohm across each wire damps it: the modes bench then reads 0.038 at tt and 0.039 at
+  ss_cold, both at code 0 (signoff sim, extracted stage 3). It costs 1.2 dB of S21 at tt and
+  0.9 dB at ss_hot, because at 140 GHz the resistor takes a little of the wire's current.
+
+Stage 3's CB bases in the stress bench
+  The stress bench read the common-base base of stage 3 at xstage3.cbbp, an inner node of the
+  schematic. In the extracted netlist it is a port of the stage, so the node is s3bp in
+  pa_core, and vce_cb_peak and vce_ce_peak gave no value at any corner in the CI rehearsal.
+  The bench now reads s3bp and s3bn.
+
+Tester operating point at ff_cold
+  In the CI rehearsal the tester's operating point at code 0 failed on the nominal part at
+  ff_cold and on sample 2 there, and at code 7 on sample 18 at tt, with gmin and source stepping
+  failing and a singular matrix in stage 3's feed nets. The fallback transient started from the
+  same failing operating point. A longer iteration limit, a smaller gmin, tighter tolerances and
+  1e12 ohm shunts (rshunt) all left code 0 at ff_cold failing. The fallback now starts from 5 %
+  of the supply with uic, ramps it over 50 ns, and reads IREP between 580 and 600 ns, because
+  VCB takes up to 330 ns to start. Code 0 at ff_cold then reads 19.105 mA, within 0.01 % of the
+  window before.
+
 Thermal nodes of the output units in the extracted netlist
   The extracted netlist renumbers devices that are parallel units (only a unique device keeps
   its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t and the like found

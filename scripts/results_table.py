@@ -65,11 +65,15 @@ def table(values, sources, rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/results_table.py")
-    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("values", nargs="+", help="spec/values.csv of sign-off runs; a later file's rows replace an earlier's")
     parser.add_argument("--config", default="signoff/mudflat_pa.toml")
     arguments = parser.parse_args(argv)
     try:
-        values, sources = read_values(arguments.values)
+        values, sources = {}, {}
+        for path in arguments.values:
+            more, more_sources = read_values(path)
+            values.update(more)
+            sources.update(more_sources)
         print(table(values, sources, spec_rows(arguments.config)))
     except (ValueError, OSError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)

@@ -19,63 +19,78 @@ at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias
 
 ## Results
 
-All figures come from schematic simulations in ngspice 45 with the kit's models, made with
-`signoff sim signoff/mudflat_pa.toml BENCH --corner C` on 2026-12-21 for the circuit as
-committed, except where a note says otherwise. Nothing is extracted from a layout yet, and the
-behavioural model is not built yet. Code 8 unless noted.
+The figures below come from transistor simulations in ngspice 45 with the kit's models, with
+the drawn output stage extracted (capacitance only) and every other block a schematic. The
+table was made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal
+(`bash .ci/run` on a clean clone of commit 908094c, 2026-12-21). A row whose runs did not all
+give a value is missing from that file, and its figures below are read from the run folders of
+the same rehearsal. The behavioural model is not built yet.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 at 140 GHz, dB | >= 17 | 26.5 | 15.1 | 24.1 | 35.8 | 27.6 |
-| 3-dB band, GHz | covers 125 to 155 | 106.5 to 173.7 | 63.3 to 152.7 | 89.0 to 164.9 | none (1) | 133.0 to 183.3 |
-| least K, codes 0 and 15 | > 1 | 885 | 5848 | 1464 | 84 | 514 |
-| greatest abs(Delta) | < 1 | 0.84 | 0.84 | 0.84 | 0.84 | 0.84 |
-| common-mode K, codes 0 and 15 | > 1 | 117 | 452 | 169 | 21.7 | 76.6 |
-| common-mode abs(Delta) | < 1 | 0.95 | 0.93 | 0.95 | 0.96 | 0.96 |
-| common-mode K with 20 pH of supply wiring, code 15 | > 1 (own row) | 4.8 | 42.7 | 12.9 | -0.91 | -0.19 |
-| output-stage current after the 27 C trim, mA | 33.12 to 38.88 | 36.3 | 36.2 | 36.2 | 36.0 | 36.5 |
-| the same, mismatch samples, mA (2) | 33.12 to 38.88 | 33.8 to 39.9 (20 samples) | 2 samples a corner, 4 of 8 above 38.88, worst 41.0 at ff_hot | | | |
-| replica ratio IREP / Iq | | 0.1250 | 0.1250 | 0.1250 | 0.1251 | 0.1252 |
-| DC power at 2.5 V, mW | <= 300 | 207 | | | | |
-| stage currents, mA | | 12.0, 19.9, 36.3 | | | | |
-| peak VCE of the CB and CE devices at 2.7 V, 0 dBm in, V (3) | <= 3.5 and <= 1.6 | 2.82 and 1.12 | 2.36 and 1.17 | 2.66 and 1.19 | 3.23 and 1.07 | 3.09 and 1.05 |
-| largest junction rise at 2.7 V, 0 dBm in, K (3) | 30 at ff_hot (budget) | 31.9 | 30.2 | 30.6 | 32.8 | 33.2 |
-| 140 GHz gain from the power sweep, small signal, dB | >= 17 at tt | 25.7 | | | none (6) | |
-| gain change at 5 dBm output, dB | <= 1 | 0.16 | no figure (7) | 0.03 (4) | none (6) | 0.21 (7), 0.21 (4) |
-| OP1dB, Psat, dBm | | at least 8.9 (5), 11.6 | | | | |
-| PAE at OP1dB, % | >= 4 (stretch) | at least 3.7 (5) | | | | |
+| s21, dB (code 8) | >= 17 | 29.49 | 15.29 | 26.72 | 38.43 | 30.12 |
+| s21_trim_ends, dB (codes 0 and 15) | >= 17 | 27.48 to 30.65 | 13.32 to 16.25 | 25.16 to 27.57 | 36.7 to 39.47 | 27.84 to 31.46 |
+| bw3db, GHz | >= 30 | 40.96 | none | 37.93 | 35.29 | 46.19 |
+| f3db_low, GHz | <= 125 | 112.2 | none | 107.5 | 131.8 | 116.1 |
+| f3db_high, GHz | >= 155 | 153.1 | none | 145.4 | 167.1 | 162.3 |
+| k_min (codes 0 and 15) | >= 1 | 146.5 to 221.3 | 1317 to 1918 | 269.8 to 356.1 | 5.185 to 11.8 | 86.73 to 157 |
+| delta_max | <= 1 | 0.8532 | 0.8532 | 0.8532 | 0.8533 | 0.8533 |
+| kcm_min | >= 1 | 55.29 to 75.1 | 230 to 302.1 | 78.82 to 101.5 | 2.143 to 6.204 | 37.82 to 54.69 |
+| deltacm_max | <= 1 | 0.9709 to 0.9762 | 0.9494 to 0.9617 | 0.974 to 0.9783 | 0.9805 to 0.9824 | 0.9719 to 0.977 |
+| kcm_min_supply_wiring (500 pH, 100 pH) | >= 1 | 5.506 to 7.164 | 17.27 to 24.05 | 6.203 to 7.717 | 1.58 to 2.692 | 4.425 to 6.662 |
+| gain_typical_tran, dB | >= 17 | 29.23 | | | | |
+| gain_change_5dbm, dB | <= 1 | 0.66 | no figure (1) | no figure (2) | 0.43 | 0.50 |
+| pdc, mW | <= 300 | 256.4 | | | | |
+| ib1_pm, ib2_pm, ib3_pm, degrees | >= 45 | 56.5 to 72.15 | 61.03 to 87.58 | 55.05 to 79.53 | 55.16 to 71.34 | 61.29 to 75.47 |
+| vcb_pm, degrees | >= 45 | 73.98 | 75.92 | 74.69 | 72.18 | 73.57 |
+| vcb_start, ns | <= 2000 | 286.2 | 276.5 | 321 | 266.9 | 257.2 |
+| vcb_settle, ns (stretch) | <= 200 | 52.41 | 76.55 | 53.66 | 37.32 | 53.69 |
 
-(1) At ff_cold S21 peaks more than 3 dB above its 140 GHz value, so there is no 3-dB band
-around 140 GHz.
+(1) At ss_hot the driven level gives 3.4 dBm out at -8.8 dBm in, 1.9 dB below the small-signal
+gain, and stage 2's junctions still move by 0.11 K between its last two windows. (2) At ss_cold
+the driven level gives 4.9 dBm out, 0.67 dB below the small-signal gain, short of 5 dBm, and the
+junctions move by 0.050 K, at the limit. Both are described in the design notes (sections Slow
+settling under drive and Compression at ss_hot).
 
-(2) From the CI rehearsal on 2026-12-21 (signoff run on a clean clone). One sample at tt
-and four at the outer corners read above 38.88 mA, because the replica tracks the output
-stage poorly.
+After the rehearsal, a shunt resistor went across each of stage 3's lumped wires (about 50 ohm)
+to damp a ring near 1 THz that the lumped wire model makes, which had taken modes_damping below
+its limit at every corner but ff_cold code 15 (least 0.0093 at ss_cold). Two bugs were mended at
+the same time: the stress bench read stage 3's CB bases at nodes that the extracted stage no
+longer has, and the tester's fallback transient for a code whose operating point fails now
+starts from a supply ramp. These were run again on commit be93187 with signoff sim, and the rows
+that they move are in the next table. The shunt takes about 1.2 dB from S21 at tt and 0.9 dB at
+ss_hot (sp bench, schematic networks, extracted stage 3).
 
-(3) tt, ss_hot, ss_cold and ff_hot come from the stress bench of the CI rehearsal on
-2026-12-20, which drove 10 ns and had no IB output resistors. ff_cold comes from the committed
-bench, which drives 4 ns, so its junction rise reads a little low.
+RERUN_TABLE
 
-(4) From the 25 ns hold comparison recorded under runs, read after 15 ns holds as the bench
-does. The ff_hot run was made before the IB output resistors went in.
+The bias block's own figures are in the bias document and the stability benches' in the
+stability document, both under doc. Every row that is not met stands in `signoff/pending`
+with its reason.
 
-(5) The sweep has four levels (-45, -19, -13 and -7 dBm in), and the 1-dB point is interpolated
-between -19 and -13 dBm with the gain linear in input power. The gain falls faster than in
-proportion to the input there, so the interpolation reads the 1-dB point low. The small-signal
-gain reads 0.8 dB below S21 because gear integration at 0.7 ps damps the tanks a little.
+### CPU budget
 
-(6) At ff_cold the -45 dBm level would need an OP1dB above 14.8 dBm to sit 25 dB below the
-input 1-dB point, which the measurement asks of a small-signal level, so the sweep gives no
-figures there. The run there also takes more than 70 minutes of CPU.
+The rehearsal took 55 minutes on 8 cores and 372 CPU-minutes (user time of `bash .ci/run`).
+`scripts/cpu_budget.py` sums the run folders' times, each from its command file to its last
+file, which on a loaded machine is the CPU time of that single-threaded run:
 
-(7) In the CI rehearsal on 2026-12-21 the -45 dBm level read 10.96 dB at ss_hot, 4 dB below
-S21, so the sweep was refused (design notes, section "Power sweep at ss_hot and ss_cold"). The
-ff_hot figure 0.21 dB also comes from that rehearsal.
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| mudflat_pa | bias_dc | 15 | 14.5 |
+| mudflat_pa | cm | 20 | 3.9 |
+| mudflat_pa | dc | 1 | 0.6 |
+| mudflat_pa | ib_loop | 10 | 5.8 |
+| mudflat_pa | modes | 10 | 125.4 |
+| mudflat_pa | power | 5 | 75.9 |
+| mudflat_pa | sp | 15 | 2.5 |
+| mudflat_pa | stress | 5 | 77.4 |
+| mudflat_pa | trim | 33 | 76.7 |
+| mudflat_pa | vcb_loop | 5 | 3.2 |
+| mudflat_pa fault replica_feed_unscaled | trim | 5 | 10.0 |
+| all | | 124 | 396.0 |
 
-Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
-figures are in the bias document and the stability benches' in the stability document, both
-under doc.
-
+That is about twice the 200 CPU-minutes that a 2-core machine can finish inside CI's limit, and
+the budget is open in `signoff/pending`. The modes bench (12.5 minutes a run on the extracted
+stage), the stress bench (15.5 minutes a run), the power bench and the tester's 33 runs carry it.
 
 ## Junction temperature
 
@@ -105,7 +120,8 @@ its own configuration, `signoff/pa_stage3.toml`. The two halves mirror about the
 and the replica and reference units sit in a row of their own under the middle of the array.
 The script prints the inductance of the drawn wires and buses, which pa_core adds in series:
 7.0 pH on each input, 10.0 pH on each output, 1.77 pH on each CB-base bus and 0.88 pH on each
-emitter bus. Stage 3's lumped boost inductor is 0.23 pH, so that with its bus it has 2 pH.
+emitter bus. Each wire has a 50 ohm shunt that damps the ring of its lumped model near 1 THz.
+Stage 3's lumped boost inductor is 0.23 pH, so that with its bus it has 2 pH.
 
 ![pa_stage3](doc/pa_stage3_layout.png)
 
