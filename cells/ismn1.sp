@@ -18,7 +18,7 @@ xcsn midn outn cap_cmim w=27.6u l=27.6u
 xcf vccf gnd cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds
 xrdamp vccf damp gnd rppd w=10u l=0.5u  $ about 20 ohm, damps the decoupling against the supply wiring
 xcdamp damp gnd cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
-xrsup vcc vccf gnd rppd w=16u l=0.5u  $ about 10 ohm, keeps the supply wiring's ripple out of this stage's feed
+xrsup vcc vccf gnd rppd w=10u l=0.5u  $ about 15 ohm: takes stage 1's CB peak VCE down to 3.23 V at ff_cold and 2.7 V, and leaves 0.14 V of CB headroom at ss_cold
 
 * estimated wire loads
 xwmp midp gnd cparasitic c=3f

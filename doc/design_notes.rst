@@ -560,6 +560,15 @@ Tester operating point at ff_cold
   VCB takes up to 330 ns to start. Code 0 at ff_cold then reads 19.105 mA, within 0.01 % of the
   window before.
 
+Stage 1's CB peak VCE at ff_cold
+  With the inductor model's lower DC resistance, stage 1's collectors sit higher, and the
+  stress bench read 3.54 V of peak VCE on stage 1's CB devices at ff_cold and 2.7 V, just after
+  the 0 dBm drive turns on (signoff sim, extracted stage 3, commit be93187), above the 3.5 V
+  limit. Stage 1's supply resistor in ismn1 went from about 10 to about 15 ohm. The bench then
+  reads 3.23 V on stage 1 and 3.37 V at most over the stages at ff_cold, and the dc bench 0.14 V
+  of CB headroom for stage 1 at ss_cold (0.24 V before). About 20 ohm read 3.33 V with only
+  0.08 V of headroom.
+
 Thermal nodes of the output units in the extracted netlist
   The extracted netlist renumbers devices that are parallel units (only a unique device keeps
   its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t and the like found
