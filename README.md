@@ -69,15 +69,14 @@ ss_hot (sp bench, schematic networks, extracted stage 3).
 | f3db_high, GHz | >= 155 | 153.5 | none | 145.7 | 167.5 | 162.7 |
 | k_min (codes 0 and 15) | >= 1 | 346.9 to 500.1 | 2085 to 3013 | 488.2 to 639.3 | 47.91 to 70.69 | 294 to 461.3 |
 | kcm_min_supply_wiring | >= 1 | 5.509 to 7.168 | 17.28 to 24.07 | 6.206 to 7.721 | 1.582 to 2.694 | 4.428 to 6.666 |
-| modes_damping (codes 0 and 15) | >= 0.025 | 0.0365 to 0.0384 | 0.0436 to 0.0438 | 0.0343 to 0.0390 | 0.0434 at code 0 (1) | 0.0365 to 0.0445 |
-| vce_cb_peak, V (2.7 V) | <= 3.5 | 3.07 | 2.46 | 2.74 | 3.37 (2) | 3.26 |
-| vce_ce_peak, V (2.7 V) | <= 1.6 | 1.28 | 1.21 | 1.30 | 1.33 (2) | 1.27 |
+| modes_damping (codes 0 and 15) | >= 0.025 | 0.0365 to 0.0384 | 0.0436 to 0.0438 | 0.0343 to 0.0390 | 0.0380 to 0.0434 | 0.0365 to 0.0445 |
+| vce_cb_peak, V (2.7 V) | <= 3.5 | 3.07 | 2.46 | 2.74 | 3.37 (1) | 3.26 |
+| vce_ce_peak, V (2.7 V) | <= 1.6 | 1.28 | 1.21 | 1.30 | 1.33 (1) | 1.27 |
 | iq_trimmed, mA | 33.12 to 38.88 | 36.28 | | | 35.99 | |
 | iq_trimmed_mismatch, mA (20 samples) | 33.12 to 38.88 | 35.04 to 37.12 | | | | |
 | iq_trimmed_mismatch_corners, mA (2 samples) | 33.12 to 38.88 | | | | 34.84 to 36.70 | |
 
-(1) The run at ff_cold, code 15, had not finished when these figures were written.
-(2) With stage 1's supply resistor at about 15 ohm (design notes, section Stage 1's CB peak VCE
+(1) With stage 1's supply resistor at about 15 ohm (design notes, section Stage 1's CB peak VCE
 at ff_cold), which came last. The other corners' stress figures are from before that change,
 which only lowers stage 1's collectors. The sp, cm and modes figures above are from before it
 too. With it, S21 at tt is 28.33 dB and the least common-mode K with the wiring 1.82 at ff_cold.
