@@ -21,7 +21,7 @@ BENCH_HOLD_NS = 15
 
 
 def timing(text):
-    """The lead-in, small-signal and driven hold times of the power bench, in ns."""
+    """The start, small-signal and driven hold times of the power bench, in ns."""
     match = re.search(r"^\.param tw=([\d.]+)n t1=([\d.]+)n th=([\d.]+)n", text, re.MULTILINE)
     if not match:
         raise SystemExit("hold_check: no '.param tw= t1= th=' line in the power bench")
