@@ -130,7 +130,7 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
             about 3 pH that extraction misses.       inductances from the geometry, pa_core adds  extracted stage in every whole-amplifier
                                                      them, and the lumped boost is 2 pH less the  row; tests/test_wiring.py
                                                      drawn bus.
-25 medium   The lumped inductor's loss resistor is   The inductor model has a spiral's DC         dc bench at every corner, printing
+25 medium   The lumped inductor's loss resistor is   The inductor model has a spiral's DC         dc bench (signoff sim at ss_cold), printing
             its DC resistance, so stage 2's          resistance (8 ohm per nH) and keeps Q = 10   cb_headroom_stage1_v to _stage3_v;
             collectors sit at VCB at ss_cold.        at 140 GHz with a lossy branch.              tests/test_ind_q10.py
 == ======== ======================================== ============================================ ============================================
