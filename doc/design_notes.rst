@@ -577,6 +577,30 @@ Thermal nodes of the output units in the extracted netlist
   stages 1 and 2, and the dc bench no longer prints junction rises. The settled rise of stage 3
   and the replica comes from the junction run (make junction), which uses the schematic stage.
 
+Modes bench over the CPU budget
+  In the CI rehearsal of commit 908094c the modes bench took 12.5 minutes a run, 125 of the
+  sign-off's CPU-minutes for its ten runs. Its twelve kicks came 1.5 ns apart, so each run was
+  18.5 ns long at 0.25 ps steps. A 3.5 ns cut of the run at tt took 14044 steps and about
+  100 s of CPU with the extracted stage 3 and with its schematic alike, so the cost was the
+  record's length and not the extraction. One kick now reaches all six interfaces at once, and
+  the run is 1.5 ns long, about one minute of CPU (signoff sim at tt, ff_cold and ss_hot,
+  2026-12-21).
+
+A knee in a mixed tail
+  With one kick everywhere, the differential response at the stage 3 collectors holds its own
+  fast mode near 165 GHz about 70 dB above the chain's slow mode near 40 GHz. With the floor
+  80 dB under the peak, the fit ended at the knee between the two and read a damping of -0.006
+  at tt, code 0, a growing mode that no other response showed. Two slow modes beat there at
+  about 13 GHz and ripple the tail by about 8 dB from one window to the next, so a short fit
+  near the knee is unreliable: the same record read 0.033 to 0.048 with floors of 90 to
+  120 dB. The floor is now 120 dB under the peak. The least damping then reads 0.045 at tt and
+  0.040 at ff_cold (code 0) and 0.048 at ss_hot (code 15), near 39 GHz at the stage 2 collectors
+  or the stage 3 ports, against 0.038 and 0.043 from the twelve kicks at tt and ff_cold
+  (signoff sim, extracted stage 3, the circuit of commit be93187 for the twelve kicks). A
+  quadratic taken out of each window instead of a line would have removed the drift that the
+  deeper floor lets through, but it read the 40 GHz mode at 52 to 57 GHz and less damped, so
+  the line stays.
+
 Power sweep and its integration
 -------------------------------
 

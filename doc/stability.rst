@@ -54,57 +54,65 @@ Kick test
 
 ``benches/modes.sp`` runs one transient of pa_top terminated as in use, with 50 ohm on RFIN (so
 the source is seen through the balun) and 50 ohm from each output to ground. The simulation
-starts from the operating point. The first kick comes 0.5 ns later, and eleven more follow 1.5
-ns apart, one at each interface in differential and in common mode.
+starts from the operating point, and 0.2 ns later one kick reaches all six interfaces at once.
+At each interface it is injected into the p net only, so it holds a differential and a
+common-mode part, and the difference and the mean of the two nets are read as two responses.
 
-==== ================================ ============ ============
-Kick Interface                        Nets         Mode
-==== ================================ ============ ============
-1    input (stage 1 bases)            inp, inn     differential
-2    input (stage 1 bases)            inp, inn     common
-3    stage 1 collectors               c1p, c1n     differential
-4    stage 1 collectors               c1p, c1n     common
-5    stage 2 bases                    b2p, b2n     differential
-6    stage 2 bases                    b2p, b2n     common
-7    stage 2 collectors               c2p, c2n     differential
-8    stage 2 collectors               c2p, c2n     common
-9    stage 3 bases                    b3p, b3n     differential
-10   stage 3 bases                    b3p, b3n     common
-11   stage 3 collectors               c3p, c3n     differential
-12   stage 3 collectors               c3p, c3n     common
-==== ================================ ============ ============
+======== ================================ ============ ==========
+Response Interface                        Nets         Kick
+======== ================================ ============ ==========
+1, 2     input (stage 1 bases)            inp, inn     +0.3 mA
+3, 4     stage 1 collectors               c1p, c1n     -0.25 mA
+5, 6     stage 2 bases                    b2p, b2n     +0.2 mA
+7, 8     stage 2 collectors               c2p, c2n     -0.3 mA
+9, 10    stage 3 bases                    b3p, b3n     +0.25 mA
+11, 12   stage 3 collectors               c3p, c3n     -0.2 mA
+======== ================================ ============ ==========
 
-A kick is a doublet of two 2 ps lobes of 0.3 mA and opposite sign. It is injected into both nets
-of the interface, with opposite signs for the differential mode and equal signs for the common
-mode, and leaves no net charge behind. A single lobe of 1 mA shifts the stage 2 bases by about
-5 mV, which relaxes over nanoseconds and moves the bias far enough to make the ring-down
-nonlinear. The response is the difference of the two nets for a differential kick and their mean
-for a common-mode kick.
+The odd responses are differential (p less n), the even ones common mode (the mean of p and n).
+
+A natural mode belongs to the whole circuit. Once the kick has excited it from any interface,
+it rings in the tail of every response in which it can be seen, so a kick at every interface at
+once shows at least what kicks in turn would show, unless two kicks cancel one mode exactly.
+The kicks differ in strength and sign from one interface to the next to avoid that. The earlier
+bench kicked each interface in turn, twelve kicks 1.5 ns apart, and took about nine times as long.
+
+The kick is a doublet of two 2 ps lobes of opposite sign, so it leaves no net charge behind.
+A single lobe of 1 mA shifts the stage 2 bases by about 5 mV, which relaxes over nanoseconds and
+moves the bias far enough to make the ring-down nonlinear.
 
 The transient uses trapezoidal integration with a largest step of 0.25 ps. Gear integration adds
 numerical damping and would make a weak mode look better damped. On the lossless tank of the
 tests it reads a decay of 5.0 dB/ns with Gear and 0.05 dB/ns with the trapezoidal rule. A run
-takes about 2.5 minutes when the amplifier is stable and up to about 20 minutes when it
-oscillates.
+of 1.5 ns takes about one minute of CPU with the extracted stage 3.
 
 The bench writes ``modes.raw`` (an ngspice binary raw file) with the vectors ``response1`` to
-``response12`` and ``drive1`` to ``drive12``, the normalised shape of each kick.
+``response12`` and ``drive``, the normalised shape of the kick. The measurement also reads
+records with one drive for each response (``drive1`` to ``driveN``, kicks in turn), which the
+tests use.
 ``python3 -m mudflat_pa.post modes`` reads it with ``mudflat_pa.modes``.
 
 Ring-down measurement
 ~~~~~~~~~~~~~~~~~~~~~
 
-The ring-down of a kick is read over 1.2 ns, starting 5 ps after the end of its doublet. The
+The ring-down of a response is read over 1.2 ns, starting 5 ps after the end of its doublet. The
 response is resampled every 0.25 ps and cut into 25 ps windows. A least-squares line is taken
 out of every window, so that a slow drift of the bias counts neither as ringing nor as its
 frequency, and the RMS of what is left is the envelope.
 
 The least damped mode is what remains in the tail. The decay rate is therefore the slope of a
 straight line fitted to the envelope in dB, from the first window 20 dB below the peak to the
-last window above the floor. The floor is 80 dB below the peak but never below 1 nV, which is
+last window above the floor. The floor is 120 dB below the peak but never below 1 nV, which is
 well above the simulator's own noise (a few tens of picovolts at most in these runs). When the
 tail spans six windows or more, its later half is also fitted on its own and the slower of the
 two rates is kept, so that a weak growing mode under a large decaying one is not averaged away.
+With one kick at every interface, a response often holds a fast mode excited next to it and the
+slow mode of the whole chain far below it. The 120 dB range reaches the slow mode's tail, where
+80 dB ended the fit at the knee between the two (Design notes, section Failures met). The
+deeper floor has one known weakness, kept as a failing test: a bias drift of half the ringing's
+size, relaxing over 2 ns, leaves enough curvature in each window to read as a slow decay. That
+error can only fail a run, and the doublet kick leaves no drift of that size in the amplifier's
+records.
 Three cases are handled differently:
 
 - An envelope that falls neither 20 dB nor to the floor (a steady or growing oscillation) is
@@ -123,17 +131,17 @@ mode of quality factor Q has a damping ratio of about 1 / (2 Q).
 ========================== ===== ==========================================================
 Figure                     Unit  Definition
 ========================== ===== ==========================================================
-damping_min                      least damping ratio over the kicks
-damping_worst_kick               number of the kick that gave damping_min
-damping_worst_ghz          GHz   ringing frequency of that kick
-decay_min_db_per_ns        dB/ns least decay rate over the kicks
-decay_worst_kick                 number of the kick that gave decay_min_db_per_ns
-kick_N_damping                   damping ratio of kick N
-kick_N_decay_db_per_ns     dB/ns decay rate of kick N
-kick_N_ghz                 GHz   ringing frequency of kick N, 0 when it does not ring
+damping_min                      least damping ratio over the responses
+damping_worst_kick               number of the response that gave damping_min
+damping_worst_ghz          GHz   ringing frequency of that response
+decay_min_db_per_ns        dB/ns least decay rate over the responses
+decay_worst_kick                 number of the response that gave decay_min_db_per_ns
+kick_N_damping                   damping ratio of response N
+kick_N_decay_db_per_ns     dB/ns decay rate of response N
+kick_N_ghz                 GHz   ringing frequency of response N, 0 when it does not ring
 ========================== ===== ==========================================================
 
-On a tie the lower kick number is given. The post exits with an error, and the run counts as
+On a tie the lower response number is given. The post exits with an error, and the run counts as
 failed, for a missing vector, a NaN, a drive with no pulse or with more than one, a kick that
 falls inside the ring-down of another, a record that ends before a ring-down does, and a
 response that is too small to measure.
@@ -166,7 +174,10 @@ Results
 The figures below come from schematic simulations with ``signoff sim``, one bench at one corner
 at a time, with the stand-in bias block made of ideal sources. The stand-in ignores T3 to T0, so
 codes 0 and 15 gave identical figures at every corner, and one row stands for both. The supply
-inductance is 0.
+inductance is 0. These runs used the earlier modes bench with twelve kicks in turn, so a kick
+number there is its kick: odd numbers differential and even ones common mode, at the input (1,
+2), the stage 1 collectors (3, 4), the stage 2 bases (5, 6) and collectors (7, 8), and the stage
+3 bases (9, 10) and collectors (11, 12), the same numbering as the responses now.
 
 ======== ======= =========== ======= =========== =========== ========== ======= ============
 Corner   kdd_min deltadd_max kcm_min deltacm_max damping_min worst kick ringing decay_min

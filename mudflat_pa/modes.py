@@ -10,7 +10,7 @@ STEP_S = 0.25e-12
 WINDOW_S = 25e-12
 SKIP_S = 5e-12
 SPAN_S = 1.2e-9
-RANGE_DB = 80.0
+RANGE_DB = 120.0
 FLOOR_V = 1e-9
 DROP_DB = 20.0
 SMALLEST_V = 1e-7
@@ -150,30 +150,40 @@ def kick_span(time, drive, name="drive", gap=PULSE_GAP_S):
 
 
 def kick_numbers(vectors):
+    """Numbers of the responses, and the drive vector of each.
+
+    Each response has its own drive (driveN, kicks in turn), or all share one drive (drive, one
+    kick at every interface at once).
+    """
     numbers = sorted(int(match.group(1)) for match in
                      (re.fullmatch(r"response(\d+)", name) for name in vectors) if match)
     if not numbers:
         raise MeasurementError("no response vectors (response1, response2, ...)")
     if numbers != list(range(1, len(numbers) + 1)):
         raise MeasurementError(f"response vectors are not numbered 1 to {len(numbers)}: {numbers}")
+    numbered = [name for name in vectors if re.fullmatch(r"drive\d+", name)]
+    if "drive" in vectors:
+        if numbered:
+            raise MeasurementError(f"a shared drive and numbered drives ({', '.join(sorted(numbered))}) together")
+        return numbers, {number: "drive" for number in numbers}
     missing = [f"drive{number}" for number in numbers if f"drive{number}" not in vectors]
     if missing:
         raise MeasurementError(f"missing vectors: {', '.join(missing)}")
-    return numbers
+    return numbers, {number: f"drive{number}" for number in numbers}
 
 
 def modes_figures(vectors, skip=SKIP_S, span=SPAN_S, window=WINDOW_S):
     if "time" not in vectors:
         raise MeasurementError("missing vector: time")
-    numbers = kick_numbers(vectors)
+    numbers, drives = kick_numbers(vectors)
     time = vectors["time"]
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time runs backwards")
-    for name in ["time"] + [f"{kind}{number}" for number in numbers for kind in ("response", "drive")]:
+    for name in ["time"] + [f"response{number}" for number in numbers] + sorted(set(drives.values())):
         if not np.all(np.isfinite(vectors[name])):
             raise MeasurementError(f"NaN or inf in vector {name}")
 
-    spans = {number: kick_span(time, vectors[f"drive{number}"], f"drive{number}") for number in numbers}
+    spans = {number: kick_span(time, vectors[drives[number]], drives[number]) for number in numbers}
 
     figures = {}
     results = {}
@@ -181,7 +191,7 @@ def modes_figures(vectors, skip=SKIP_S, span=SPAN_S, window=WINDOW_S):
         start = spans[number][1] + skip
         stop = start + span
         for other, (other_start, other_end) in spans.items():
-            if other != number and other_start < stop and other_end > spans[number][0]:
+            if drives[other] != drives[number] and other_start < stop and other_end > spans[number][0]:
                 raise MeasurementError(f"kick {other} falls within the ring-down of kick {number}")
         try:
             decay, damping, frequency = ring_down(time, vectors[f"response{number}"], start, stop, window)
