@@ -396,33 +396,58 @@ draw the same seeds as tt samples 1 and 2, so they show drift on two dies rather
 Every sample lies inside 33.12 to 38.88 mA. The highest, tt sample 11 at 38.06 mA, has its
 replica 4.4 % low (IREP / Iq 0.6374), 2.8 sigma.
 
-The budget at three sigma, in shares of 36 mA:
+The tracking itself is measured by a sweep outside the sign-off, ``sweeps/tracking.toml``,
+which ``python3 sweeps/tracking.py`` runs and writes up in ``runs/tracking.txt``. It simulates
+the core at code 8 with the kit's mismatch, 20 fixed-seed samples a corner, and reads IREP and
+the output stage's current from a settled idle transient (about 8 CPU-seconds a sample). On the
+schematic of commit a62fb95 (2026-12-21) it gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 15 55
 
-   * - Part
-     - Share
-     - Source
-   * - tracking
-     - 4.7 %
-     - three times the 1.55 % of the 20 tt samples
-   * - quantisation
-     - 1.7 %
-     - half the DAC's local step, 1 / (2 (30 + code)), 1.67 % at code 0 and 1.11 % at 15
-   * - drift over supply and temperature
-     - 0.7 %
-     - nominal part after trim at each corner against tt, -0.72 % (ff_cold) to +0.60 % (ff_hot)
-   * - total
-     - 7.1 %
-     - against 8 %
+   * - Corner
+     - IREP / Iq, mean
+     - IREP / Iq, sigma
+     - Tracking at three sigma
+     - Budget total
+   * - tt
+     - 0.6660
+     - 1.65 %
+     - 5.0 %
+     - 7.4 %
+   * - ss_hot
+     - 0.6658
+     - 1.33 %
+     - 4.0 %
+     - 6.4 %
+   * - ss_cold
+     - 0.6657
+     - 1.70 %
+     - 5.1 %
+     - 7.5 %
+   * - ff_cold
+     - 0.6665
+     - 2.17 %
+     - 6.5 %
+     - 8.9 %
+   * - ff_hot
+     - 0.6669
+     - 1.73 %
+     - 5.2 %
+     - 7.6 %
 
-At the fast corners the tracking is expected to be worse than at tt, because beta is highest
-there and the feeds ballast least. The sensitivity sweep of the design notes predicts about
-2.1 % (one sigma) at ff_cold for 6.5 um segments, and the 5 um segments in use ballast a little
-less, so the budget there, about 9 % at three sigma, is not closed, and the 1.6 % aimed for at
-the worst outer corner is not met. The two samples at each corner do not test that tail.
+The budget total adds, in shares of 36 mA, the tracking at three sigma, 1.7 % of quantisation
+(half the DAC's local step, 1 / (2 (30 + code)), 1.67 % at code 0 and 1.11 % at 15) and 0.7 % of
+drift over supply and temperature (the nominal part after trim at each corner against tt,
+-0.72 % at ff_cold to +0.60 % at ff_hot, from the trim bench above). The mean ratios stay
+within 0.2 % of each other, so the drift row holds for the samples too. Twenty samples fix a
+sigma to about 16 % of itself, and the sweep's 1.65 % at tt agrees with the trim bench's 1.55 %.
+
+The budget closes against 8 % at every corner but ff_cold, where beta is near 1900 and the
+feeds ballast least. The 1.6 % that the budget needs at the worst outer corner is not met. An
+emitter ballast reached 1.3 to 1.4 % at every corner but made the common mode unstable
+(design notes, section Replica tracking under mismatch, attempt 4). The two trim-bench samples
+at each corner do not test this tail.
 
 The untrimmed spread is larger than planned: the 20 tt samples give iq_untrimmed_ma a sigma of
 4.3 % of its mean (stretch row iq_untrimmed_spread, 2.67 %), from the two-unit reference

@@ -367,6 +367,55 @@ Replica tracking under mismatch
   point at ff_hot ran past 10 minutes). The PMOS drive is the next step once its operating
   point converges, and it needs no change to the drawn stage, only longer segments.
 
+  Attempt 4 ballasted the emitters, which does not depend on beta. Every two CE units got one
+  rppd segment of 8 um x 0.5 um (25 ohm, 75 mV at 3 mA): twelve from a node that both emitter
+  plates share, so that only common mode flows through them, eight under the replica and one
+  under the reference pair, so the three groups stayed scaled exactly by current. The feed
+  segments went from 5 um to 4 um to pay for the drop at the IB3 output, and 5 kohm went into
+  the helper's base (below). The tracking sweep (``sweeps/tracking.toml``, 20 samples a
+  corner, code 8, schematic, 2026-12-21) gave these sigmas of IREP / Iq, with the highest IB3
+  node over the samples:
+
+  ========= ================== ================= ================
+  Corner    committed circuit  attempt 4         attempt 4 IB3
+  ========= ================== ================= ================
+  tt        1.65 %             1.38 %            1.90 V
+  ss_hot    1.33 %             1.35 %            2.03 V
+  ss_cold   1.70 %             1.41 %            2.05 V
+  ff_cold   2.17 %             1.30 % (18 of 20) 1.91 V
+  ff_hot    1.73 %             1.39 %            1.71 V
+  ========= ================== ================= ================
+
+  The drawn stage passed DRC and LVS at the same area, and S21 moved by 0.12 dB at most (sp
+  bench, extracted stage 3, code 8, five corners). But the common mode became unstable. The cm
+  bench gave a least K of -16.6 at tt, -1.39 at ss_cold, -38.7 at ff_cold and -13.2 at ff_hot
+  (code 8, extracted, no supply wiring), where the committed circuit has 61, 86, 12.9 and 43
+  in the same run. The CB decoupling capacitors sit on the emitter plates, so the ballast's
+  common-mode impedance is in series with the CB bases' AC ground. A 5 pF bypass across the
+  shared ballast did not help (schematic, least K -22.5 at tt and -26.5 at ff_cold). With less
+  ballast, ff_cold stays stable only up to about 20 mV (schematic, code 8, no wiring, drops at
+  typical sheet resistance: least K 5.9 at 19 mV, 0.09 at 25 mV, -7.3 at 30 mV), and 19 mV
+  with the 4 um feeds tracks at 2.15 % there (18 of 20 samples). Returning the CB decoupling
+  to ground kept the common mode stable with the full 75 mV (least K 64 at tt and 15 at
+  ff_cold, schematic), but it moved S21 by up to 0.6 dB (ff_cold) and shifted the band, so the
+  chain would need retuning and the emitter plates redrawing. That is the next step for the
+  emitter ballast. The committed circuit is the one of attempt 2.
+
+  The sweep's operating point also failed in 2 to 7 of the 20 ff_cold samples in the variants of
+  attempt 4 (and in one tt sample), each time ending at stage 3's helper. The failing samples
+  changed with every change to the netlist. A 5 kohm resistor in the helper's base or 50 ohm
+  in its emitter rescued the failing samples of one netlist but not those of the next.
+
+Stage 3 helper beyond BVceo
+  The helper in pa_bias has its collector on VCC and its emitter on stage 3's bias node, so at
+  2.7 V it sits at 1.75 V of VCE, beyond the card's 1.6 V. In mismatch sample 1 at ff_cold
+  (schematic, code 8) it carries 201 uA with its base current reversed by avalanche (-138 nA),
+  and every failed operating point of attempt 4 ended on it. A collector resistor that takes
+  it below 1.6 V at ff_cold drops about 0.6 V at ss_hot, where the helper carries about 0.5 mA
+  and its base sits near 2 V on a 2.3 V supply, and brings it close to saturation. A 1.1 kohm
+  one also lost the operating point in all 20 ff_hot samples of attempt 4. The helper's VCE is
+  still open.
+
 Loop gain read across an inner loop
   The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
   input. The loop gain then read -180 degrees at 1 kHz, although the mirrors are stable: the
