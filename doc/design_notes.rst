@@ -397,9 +397,12 @@ Replica tracking under mismatch
   typical sheet resistance: least K 5.9 at 19 mV, 0.09 at 25 mV, -7.3 at 30 mV), and 19 mV
   with the 4 um feeds tracks at 2.15 % there (18 of 20 samples). Returning the CB decoupling
   to ground kept the common mode stable with the full 75 mV (least K 64 at tt and 15 at
-  ff_cold, schematic), but it moved S21 by up to 0.6 dB (ff_cold) and shifted the band, so the
-  chain would need retuning and the emitter plates redrawing. That is the next step for the
-  emitter ballast. The committed circuit is the one of attempt 2.
+  ff_cold, schematic), but it moved S21 by up to 0.6 dB (ff_cold) and shifted the band. With
+  its own 0.88 pH return to ground, as the emitter bus had, the least K was 67 at tt and 16 at
+  ff_cold, and 9.8 and 3.9 with the supply wiring, while S21 moved by -0.19 dB (ss_hot) to
+  +0.89 dB (ff_cold) against the committed schematic (sp and cm benches, code 8, schematic
+  stage 3). Either way the chain would need retuning and the emitter plates redrawing. That is
+  the next step for the emitter ballast. The committed circuit is the one of attempt 2.
 
   The sweep's operating point also failed in 2 to 7 of the 20 ff_cold samples in the variants of
   attempt 4 (and in one tt sample), each time ending at stage 3's helper. The failing samples
