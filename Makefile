@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps junction crossings clean gds layout-plot
+.PHONY: setup signoff test sweeps junction tracking crossings stress-long clean gds layout-plot
 
 setup: $(VENV)/.installed
 
@@ -33,6 +33,20 @@ sweeps: setup
 # settled junction temperatures at the hot corners, recorded under runs
 junction: setup
 	$(PYTHON) scripts/junction.py
+
+# full drive held until the peaks settle, at the stress ceiling, recorded under runs
+stress-long: setup gds
+	mkdir -p build
+	commit=$$(git rev-parse --short HEAD); \
+	signoff sim sweeps/stress_long.toml stress_long --corner ff_cold --at vdd=2.7 -j 1 --out build/stress_long \
+	  > build/stress_long.log; status=$$?; \
+	  { echo "# written by make stress-long: signoff sim of sweeps/stress_long.toml at ff_cold, 2.7 V, on commit $$commit, exit status $$status"; \
+	    echo "# window_ns: end of each 2 ns window; cb and ce: peak VCE of stages 1 to 3 (p side); vcb: mean VCB; tj2: stage 2 CE and CB rise, K"; \
+	    grep -h "^window_ns" build/stress_long/spec/stress_long/*/run.log; cat build/stress_long.log; } > runs/stress_long.txt; cat runs/stress_long.txt
+
+# replica tracking under mismatch at every corner, recorded under runs
+tracking: setup gds
+	$(PYTHON) sweeps/tracking.py
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS = ss_cold_hi,ff_hot_lo,hbt_slow_rc_fast,hbt_fast_rc_slow
