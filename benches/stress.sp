@@ -1,4 +1,4 @@
-* mudflat_pa stress at full swing: 0 dBm at 140 GHz for 4 ns, code 8
+* mudflat_pa stress at full swing: 0 dBm at 140 GHz for 1.5 ns, code 8
 .include cells/pa_core.sp
 .include cells/pa_top.sp
 
@@ -14,14 +14,15 @@ rt2 t2 0 1k
 rt1 t1 0 1k
 rt0 t0 0 1k
 
-* 0 dBm available at 140 GHz from 2 ns on, behind 50 ohm
-venv env 0 pwl(0 0 2n 0 2.5n {sqrt(8*50*1e-3)} 6n {sqrt(8*50*1e-3)})
+* 0 dBm available at 140 GHz from 0.5 ns on, behind 50 ohm
+venv env 0 pwl(0 0 0.5n 0 0.8n {sqrt(8*50*1e-3)} 2n {sqrt(8*50*1e-3)})
 bsrc src 0 v=v(env)*sin(2*3.14159265358979*140e9*time)
 rsrc src rfin 50
 rlp rfoutp 0 50
 rln rfoutn 0 50
 
-.options method=gear reltol=1e-4 trtol=20
+* Trapezoidal integration, because gear damps the tanks at this step and reads the swing low.
+.options method=trap reltol=1e-4 trtol=20
 .control
 set num_threads=1
 save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b3p
@@ -31,7 +32,7 @@ save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b
 + xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.s3bn
 + xdut.xcore.s3bp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
 
-tran 0.7p 6n 0 0.7p
+tran 0.7p 2n 0 0.7p
 let vcecb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.midp)
 let vcece1p = v(xdut.xcore.xstage1.midp)
 let vcbcb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.cbbp)
@@ -62,12 +63,12 @@ let vcece3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.s3en)
 let vcbcb3n = v(xdut.xcore.s3on)-v(xdut.xcore.s3bn)
 let vebcb3n = v(xdut.xcore.xstage3.midn)-v(xdut.xcore.s3bn)
 let vebce3n = v(xdut.xcore.s3en)-v(xdut.xcore.s3in)
-meas tran mcb_0 max vcecb1p from=3n to=6n
-meas tran mcb_1 max vcecb1n from=3n to=6n
-meas tran mcb_2 max vcecb2p from=3n to=6n
-meas tran mcb_3 max vcecb2n from=3n to=6n
-meas tran mcb_4 max vcecb3p from=3n to=6n
-meas tran mcb_5 max vcecb3n from=3n to=6n
+meas tran mcb_0 max vcecb1p from=1.2n to=2n
+meas tran mcb_1 max vcecb1n from=1.2n to=2n
+meas tran mcb_2 max vcecb2p from=1.2n to=2n
+meas tran mcb_3 max vcecb2n from=1.2n to=2n
+meas tran mcb_4 max vcecb3p from=1.2n to=2n
+meas tran mcb_5 max vcecb3n from=1.2n to=2n
 let vce_cb_max = mcb_0
 if mcb_1 > vce_cb_max
   let vce_cb_max = mcb_1
@@ -84,12 +85,12 @@ end
 if mcb_5 > vce_cb_max
   let vce_cb_max = mcb_5
 end
-meas tran mce_0 max vcece1p from=3n to=6n
-meas tran mce_1 max vcece1n from=3n to=6n
-meas tran mce_2 max vcece2p from=3n to=6n
-meas tran mce_3 max vcece2n from=3n to=6n
-meas tran mce_4 max vcece3p from=3n to=6n
-meas tran mce_5 max vcece3n from=3n to=6n
+meas tran mce_0 max vcece1p from=1.2n to=2n
+meas tran mce_1 max vcece1n from=1.2n to=2n
+meas tran mce_2 max vcece2p from=1.2n to=2n
+meas tran mce_3 max vcece2n from=1.2n to=2n
+meas tran mce_4 max vcece3p from=1.2n to=2n
+meas tran mce_5 max vcece3n from=1.2n to=2n
 let vce_ce_max = mce_0
 if mce_1 > vce_ce_max
   let vce_ce_max = mce_1
@@ -106,12 +107,12 @@ end
 if mce_5 > vce_ce_max
   let vce_ce_max = mce_5
 end
-meas tran mvcb_0 max vcbcb1p from=3n to=6n
-meas tran mvcb_1 max vcbcb1n from=3n to=6n
-meas tran mvcb_2 max vcbcb2p from=3n to=6n
-meas tran mvcb_3 max vcbcb2n from=3n to=6n
-meas tran mvcb_4 max vcbcb3p from=3n to=6n
-meas tran mvcb_5 max vcbcb3n from=3n to=6n
+meas tran mvcb_0 max vcbcb1p from=1.2n to=2n
+meas tran mvcb_1 max vcbcb1n from=1.2n to=2n
+meas tran mvcb_2 max vcbcb2p from=1.2n to=2n
+meas tran mvcb_3 max vcbcb2n from=1.2n to=2n
+meas tran mvcb_4 max vcbcb3p from=1.2n to=2n
+meas tran mvcb_5 max vcbcb3n from=1.2n to=2n
 let vcb_max = mvcb_0
 if mvcb_1 > vcb_max
   let vcb_max = mvcb_1
@@ -128,18 +129,18 @@ end
 if mvcb_5 > vcb_max
   let vcb_max = mvcb_5
 end
-meas tran mvbe_0 max vebcb1p from=3n to=6n
-meas tran mvbe_1 max vebce1p from=3n to=6n
-meas tran mvbe_2 max vebcb1n from=3n to=6n
-meas tran mvbe_3 max vebce1n from=3n to=6n
-meas tran mvbe_4 max vebcb2p from=3n to=6n
-meas tran mvbe_5 max vebce2p from=3n to=6n
-meas tran mvbe_6 max vebcb2n from=3n to=6n
-meas tran mvbe_7 max vebce2n from=3n to=6n
-meas tran mvbe_8 max vebcb3p from=3n to=6n
-meas tran mvbe_9 max vebce3p from=3n to=6n
-meas tran mvbe_10 max vebcb3n from=3n to=6n
-meas tran mvbe_11 max vebce3n from=3n to=6n
+meas tran mvbe_0 max vebcb1p from=1.2n to=2n
+meas tran mvbe_1 max vebce1p from=1.2n to=2n
+meas tran mvbe_2 max vebcb1n from=1.2n to=2n
+meas tran mvbe_3 max vebce1n from=1.2n to=2n
+meas tran mvbe_4 max vebcb2p from=1.2n to=2n
+meas tran mvbe_5 max vebce2p from=1.2n to=2n
+meas tran mvbe_6 max vebcb2n from=1.2n to=2n
+meas tran mvbe_7 max vebce2n from=1.2n to=2n
+meas tran mvbe_8 max vebcb3p from=1.2n to=2n
+meas tran mvbe_9 max vebce3p from=1.2n to=2n
+meas tran mvbe_10 max vebcb3n from=1.2n to=2n
+meas tran mvbe_11 max vebce3n from=1.2n to=2n
 let vbe_rev_max = mvbe_0
 if mvbe_1 > vbe_rev_max
   let vbe_rev_max = mvbe_1
@@ -174,14 +175,14 @@ end
 if mvbe_11 > vbe_rev_max
   let vbe_rev_max = mvbe_11
 end
-meas tran mtj_0 max v(xdut.xcore.xstage1.xcep1.t) from=3n to=6n
-meas tran mtj_1 max v(xdut.xcore.xstage1.xcbp1.t) from=3n to=6n
-meas tran mtj_2 max v(xdut.xcore.xstage1.xcen1.t) from=3n to=6n
-meas tran mtj_3 max v(xdut.xcore.xstage1.xcbn1.t) from=3n to=6n
-meas tran mtj_4 max v(xdut.xcore.xstage2.xcep1.t) from=3n to=6n
-meas tran mtj_5 max v(xdut.xcore.xstage2.xcbp1.t) from=3n to=6n
-meas tran mtj_6 max v(xdut.xcore.xstage2.xcen1.t) from=3n to=6n
-meas tran mtj_7 max v(xdut.xcore.xstage2.xcbn1.t) from=3n to=6n
+meas tran mtj_0 max v(xdut.xcore.xstage1.xcep1.t) from=1.2n to=2n
+meas tran mtj_1 max v(xdut.xcore.xstage1.xcbp1.t) from=1.2n to=2n
+meas tran mtj_2 max v(xdut.xcore.xstage1.xcen1.t) from=1.2n to=2n
+meas tran mtj_3 max v(xdut.xcore.xstage1.xcbn1.t) from=1.2n to=2n
+meas tran mtj_4 max v(xdut.xcore.xstage2.xcep1.t) from=1.2n to=2n
+meas tran mtj_5 max v(xdut.xcore.xstage2.xcbp1.t) from=1.2n to=2n
+meas tran mtj_6 max v(xdut.xcore.xstage2.xcen1.t) from=1.2n to=2n
+meas tran mtj_7 max v(xdut.xcore.xstage2.xcbn1.t) from=1.2n to=2n
 let tj_rise_max = mtj_0
 if mtj_1 > tj_rise_max
   let tj_rise_max = mtj_1
@@ -204,8 +205,8 @@ end
 if mtj_7 > tj_rise_max
   let tj_rise_max = mtj_7
 end
-meas tran vcb_idle avg v(xdut.xcore.vcb) from=1n to=2n
-meas tran vcb_drive avg v(xdut.xcore.vcb) from=5n to=6n
+meas tran vcb_idle avg v(xdut.xcore.vcb) from=0.2n to=0.5n
+meas tran vcb_drive avg v(xdut.xcore.vcb) from=1.6n to=2n
 let vcb_shift = abs(vcb_drive-vcb_idle)*1000
 echo "vce_cb_max_v = $&vce_cb_max"
 echo "vce_ce_max_v = $&vce_ce_max"

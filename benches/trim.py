@@ -12,7 +12,7 @@ from mudflat_pa import trim  # noqa: E402
 
 TESTER_TEMP = 27
 TESTER_VDD = 2.5
-SETTLE_NS = 30
+SETTLE_NS = 10
 RAMP_TIMING = dict(settle=600, late=580, early=560)
 
 TOP = """\

@@ -300,11 +300,17 @@ Natural modes at ff_cold
   2026-12-21, 15 CPU-minutes a run of both codes).
 
 Stress run length
-  At full drive the whole amplifier takes about 20 s of CPU for each nanosecond of transient, so
-  the stress bench drives 0 dBm for 4 ns only. The peak voltages settle within a few periods, but
-  the junctions do not (thermal time constant near 5 ns), so tj_rise_max_k reads the rise after
-  4 ns of drive and is low. The settled rise under drive is still to be measured in a longer run
-  outside CI.
+  At full drive the whole amplifier takes about 190 s of CPU for each nanosecond of transient
+  with the extracted stage 3 (trap, reltol 1e-4), because the step falls to about 0.14 ps. The
+  stress bench ramps 0 dBm in over 0.3 ns from 0.5 ns on and reads the peaks from 1.2 to 2 ns,
+  about 6 minutes of CPU a run. Gear, which the bench used before, read the swing low, as in the
+  power bench. The peaks reach their first level within a few periods, but an 8 ns run at
+  ff_cold (trap, trtol 60, extracted stage 3, commit a5b1af6's circuit) shows stage 2's CB peak
+  still creeping up with its junctions, from 3.32 V in the window that ends at 2 ns to 3.36 V
+  at 4 ns and 3.41 V at 8 ns, while stage 2's CE junction had risen 13 to 17 K and was still
+  rising. The bench's figure is therefore the peak after 1.2 ns of full drive, and the settled
+  peak comes from the long stress run outside CI (make stress-long, runs/stress_long.txt),
+  which holds the drive for 30 ns at ff_cold.
 
 Power sweep refused at tt
   With the transistor bias the first CI run of the power bench printed no figures at tt, so
@@ -629,6 +635,18 @@ Thermal nodes of the output units in the extracted netlist
   stages 1 and 2, and the dc bench no longer prints junction rises. The settled rise of stage 3
   and the replica comes from the junction run (make junction), which uses the schematic stage.
 
+Trim bench time
+  The idle transients of the trim bench now run 10 ns instead of 30 ns. They start from the
+  operating point, which already holds the junctions at their DC temperatures, and the check
+  that the last two 2 ns windows agree within 0.2 % is unchanged. The nominal part at tt then
+  takes 53 s instead of about 75 s (signoff sim, extracted stage 3, 2026-12-21). At ff_cold the
+  nominal part takes 509 s, because the tester's operating point fails at two codes (0 and 3),
+  each failure costing about 2.5 minutes of gmin and source stepping before the settled
+  transient reads it in about 75 s. Reading a failed code by a DC sweep from a code that
+  converged reached code 0 from code 8 in 8 s, but a sweep that walked every code in turn, with
+  the pins driven from one swept source, took about 4 s a point and stopped before its last
+  code, so the tester still uses its operating points.
+
 Modes bench over the CPU budget
   In the CI rehearsal of commit 908094c the modes bench took 12.5 minutes a run, 125 of the
   sign-off's CPU-minutes for its ten runs. Its twelve kicks came 1.5 ns apart, so each run was
@@ -678,8 +696,7 @@ Power sweep read low with gear integration
   the full run's small-signal gain by only 0.13 dB, because the steps are set by the error
   estimate. The power bench now integrates with trap at reltol 1e-4. It reads the small-signal
   gain 0.2 dB low, the gain change between its levels within about 0.06 dB of the reltol 1e-5
-  run, and it takes about a quarter fewer steps than gear. The stress bench still uses gear,
-  because its peak voltages move far less than a small-signal gain.
+  run, and it takes about a quarter fewer steps than gear. The stress bench now uses trap too.
 
 Power sweep levels from the corner's gain
   The fixed -45 dBm small-signal level sat at the simulator's resolution at ss_hot and too
