@@ -422,8 +422,12 @@ Stage 3 helper beyond BVceo
   and every failed operating point of attempt 4 ended on it. A collector resistor that takes
   it below 1.6 V at ff_cold drops about 0.6 V at ss_hot, where the helper carries about 0.5 mA
   and its base sits near 2 V on a 2.3 V supply, and brings it close to saturation. A 1.1 kohm
-  one also lost the operating point in all 20 ff_hot samples of attempt 4. The helper's VCE is
-  still open.
+  one also lost the operating point in all 20 ff_hot samples of attempt 4. With the collector
+  on VCB instead, about 0.85 V of VCE at ff_cold, the dc bench held at ss_hot (stage 3 at
+  36.2 mA, code 8), the tester's operating point failed at one code at ff_cold instead of two,
+  and the vcb_loop and ib_loop rows held at ss_hot and ff_cold, but the bias_dc bench lost its
+  operating point at ff_cold at codes 0 and 8 (signoff sim, 2026-12-21). The helper stays on
+  VCC, and its VCE is still open (signoff/pending).
 
 Loop gain read across an inner loop
   The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
