@@ -52,7 +52,7 @@ tracking: setup gds
 CROSSINGS = ss_cold_hi,ff_hot_lo,hbt_slow_rc_fast,hbt_fast_rc_slow
 crossings: setup gds
 	mkdir -p build
-	signoff sim sweeps/crossings.toml sp cm dc bias_dc vcb_loop ib_loop --corner $(CROSSINGS) --out build/crossings \
+	signoff sim sweeps/crossings.toml sp cm dc bias_dc vcb_loop ib_loop --corner $(CROSSINGS) -j 2 --out build/crossings \
 	  > build/crossings.log; status=$$?; \
 	  { echo "# written by make crossings: signoff sim of sweeps/crossings.toml, exit status $$status"; \
 	    cat build/crossings.log; } > runs/crossings.txt; cat runs/crossings.txt
