@@ -1,9 +1,10 @@
 """Tune the chain's networks against the corner window on half-circuit two-ports from ngspice.
 
 Each stage is simulated once a corner with the real bias block, its gm-boost inductors cut out and
-the CB base brought to a port. The balun, the lumped networks, the boost inductors and the stage-3
-port wires are then cascaded in Python, and a fixed-seed differential evolution sets the element
-values against the worst corner. Every run writes a table under runs/tuning/.
+the CB base brought to a port; the output stage carries the wiring that pa_core adds around it.
+The balun, the lumped networks and the boost inductors are then cascaded in Python, and a
+fixed-seed differential evolution sets the element values against the worst corner. Every run
+writes a table under runs/tuning/.
 """
 import argparse
 import os
@@ -33,6 +34,9 @@ STAGES = [("stage1", "pa_cascode4", "cells/pa_cascode.sp"),
           ("stage2", "pa_cascode7", "cells/pa_cascode.sp"),
           ("stage3", "pa_stage3", "cells/pa_stage3.sp")]
 BOOST_LINE = re.compile(r"^xlb([pn]) cbb([pn]) cbd([pn]) ind_q10 .*$", re.M)
+DAMP_LINE = re.compile(r"^xrb([pn]) cbb([pn]) cbd([pn]) .*\n", re.M)
+CORE_BOOST_LINE = re.compile(r"^xlb3([pn]) (\S+) (\S+) ind_q10 ")
+BLOCKS = {"balun_in", "pa_bias", "pa_cascode4", "pa_cascode7", "pa_stage3", "ismn1", "ismn2", "omn", "pa_core"}
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -180,15 +184,141 @@ def line(z0, length, frequency):
 
 # Stage data from ngspice
 
-def open_stage(text, cell):
-    """The cell's subcircuit with its boost inductors replaced by chokes and the CB bases as ports."""
-    match = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends {cell}", text, re.M | re.S)
+def subckt_ports(text, cell):
+    match = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
     if not match:
         raise SystemExit(f"tune_chain: no subcircuit {cell}")
-    body, count = BOOST_LINE.subn(r"lchoke\1 cbb\2 cbd\3 1u", match.group(2))
+    return match.group(1).split("params:")[0].split()
+
+
+def instance(name, cell, text, nodes, params=""):
+    """Instance line of a cell with its ports connected by name, in the order of its .subckt line."""
+    ports = [port.lower() for port in subckt_ports(text, cell)]
+    nodes = {port.lower(): node for port, node in nodes.items()}
+    missing = [port for port in ports if port not in nodes]
+    extra = [port for port in nodes if port not in ports]
+    if missing or extra:
+        raise SystemExit(f"tune_chain: {cell} has the ports {' '.join(ports)}; the deck leaves "
+                         f"{' '.join(missing) or 'none'} unconnected and connects {' '.join(extra) or 'none'} that it lacks")
+    return " ".join([name] + [nodes[port] for port in ports] + [cell] + ([params] if params else []))
+
+
+def body(text, cell):
+    match = re.search(rf"^\.subckt {cell} .*?$(.*?)^\.ends {cell}", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"tune_chain: no subcircuit {cell}")
+    return match.group(1)
+
+
+def device(line):
+    """Name, nodes and subcircuit of an instance line."""
+    tokens = line.split("$")[0].split()
+    cell = [index for index, token in enumerate(tokens) if "=" not in token][-1]
+    return tokens[0], tokens[1:cell], tokens[cell]
+
+
+def connections(line, text, cell):
+    """Port-to-node map of an instance line, which must give every port of the cell's .subckt line."""
+    name, nodes, _ = device(line)
+    ports = [port.lower() for port in subckt_ports(text, cell)]
+    if len(nodes) != len(ports):
+        raise SystemExit(f"tune_chain: {name} connects {len(nodes)} nodes to {cell}, which has {len(ports)} ports")
+    return dict(zip(ports, nodes))
+
+
+def open_stage(text, cell):
+    """The cell's subcircuit with its boost inductors replaced by chokes and the CB bases as ports.
+
+    The damping resistors across the boost inductors go too, because the cascade puts them back
+    with the boost.
+    """
+    inner, count = BOOST_LINE.subn(r"lchoke\1 cbb\2 cbd\3 1u", body(text, cell))
     if count != 2:
         raise SystemExit(f"tune_chain: {cell} has {count} boost inductor lines, expected 2")
-    return f".subckt {cell}_open {match.group(1).strip()} cbbp cbbn{body}.ends {cell}_open\n"
+    inner, count = DAMP_LINE.subn("", inner)
+    if count not in (0, 2):
+        raise SystemExit(f"tune_chain: {cell} has {count} boost damping lines, expected 0 or 2")
+    ports = " ".join(subckt_ports(text, cell))
+    return f".subckt {cell}_open {ports} cbbp cbbn{inner}.ends {cell}_open\n"
+
+
+def wired_stage(core, cells):
+    """The output stage with the wiring that pa_core adds around it, its boost inductors cut.
+
+    Every line of pa_core that instantiates no block is wiring of the output stage. Each boost
+    inductor becomes a choke with a port across it, whose far end is the stage's decoupling node.
+    """
+    lines = [line for line in body(core, "pa_core").splitlines() if line.strip() and not line.startswith("*")]
+    stage = [line for line in lines if device(line)[2] == "pa_stage3"]
+    if len(stage) != 1:
+        raise SystemExit(f"tune_chain: pa_core holds {len(stage)} pa_stage3 instances, expected 1")
+    roles = connections(stage[0], cells, "pa_stage3")
+    blocks = [line for line in lines if device(line)[2] in BLOCKS and line is not stage[0]]
+    wiring = [line for line in lines if device(line)[2] not in BLOCKS]
+    outside = {node for line in blocks for node in device(line)[1]} | set(subckt_ports(core, "pa_core"))
+
+    boosts = {}
+    for line in wiring:
+        match = CORE_BOOST_LINE.match(line)
+        if match:
+            side, first, second = match.groups()
+            if roles[f"cbd{side}"] not in (first, second):
+                raise SystemExit(f"tune_chain: {device(line)[0]} does not end on the stage's cbd{side}")
+            boosts[side] = (second if first == roles[f"cbd{side}"] else first, roles[f"cbd{side}"], device(line)[0])
+    if sorted(boosts) != ["n", "p"]:
+        raise SystemExit(f"tune_chain: pa_core has {len(boosts)} stage-3 boost inductor lines, expected 2")
+    ends = {node for base, decoupling, _ in boosts.values() for node in (base, decoupling)}
+
+    def reach(node):
+        """The outside node or boost end that wiring leads to from a stage node."""
+        seen, todo, found = {node}, [node], set()
+        while todo:
+            here = todo.pop()
+            if here in outside or here in ends:
+                found.add(here)
+                continue
+            for line in wiring:
+                nodes = device(line)[1]
+                if here in nodes and not CORE_BOOST_LINE.match(line):
+                    for other in nodes:
+                        if other not in seen and other != "gnd":
+                            seen.add(other)
+                            todo.append(other)
+        if len(found) != 1:
+            raise SystemExit(f"tune_chain: pa_core's wiring leads from {node} to {sorted(found) or 'nothing'}")
+        return found.pop()
+
+    ports = {role: reach(roles[role]) for role in ("inp", "inn", "outp", "outn")}
+    for role in ("vcc", "vcb", "ib", "bias", "irep", "gnd"):
+        if roles[role] not in outside:
+            raise SystemExit(f"tune_chain: pa_core's {roles[role]} at pa_stage3's {role} reaches no other block")
+        ports[role] = roles[role]
+    for side in "pn":
+        if reach(roles[f"cbb{side}"]) != boosts[side][0]:
+            raise SystemExit(f"tune_chain: pa_stage3's cbb{side} does not reach {boosts[side][2]}")
+        ports[f"cbb{side}"], ports[f"cbd{side}"] = boosts[side][:2]
+
+    for line in wiring:
+        strays = [node for node in device(line)[1] if node in outside and node not in ports.values()]
+        if strays:
+            raise SystemExit(f"tune_chain: pa_core's {device(line)[0]} reaches {' '.join(strays)}, outside the output stage")
+
+    # pa_core's nodes at the ports take the port names
+    names = {node: role for role, node in ports.items()}
+    inner = {node for line in [stage[0]] + wiring for node in device(line)[1]} - set(names)
+    if inner & set(ports):
+        raise SystemExit(f"tune_chain: pa_core's {' '.join(sorted(inner & set(ports)))} would clash with a port name")
+    lines = []
+    for line in [stage[0]] + wiring:
+        name, nodes, _ = device(line)
+        nodes = [names.get(node, node) for node in nodes]
+        match = CORE_BOOST_LINE.match(line)
+        if match:
+            lines.append(f"lchoke3{match.group(1)} {' '.join(nodes)} 1u")
+        else:
+            lines.append(" ".join([name] + nodes + line.split("$")[0].split()[len(nodes) + 1:]))
+    order = ["inp", "inn", "outp", "outn", "vcc", "vcb", "ib", "bias", "irep", "gnd", "cbbp", "cbbn", "cbdp", "cbdn"]
+    return "\n".join([f".subckt pa_stage3_wired {' '.join(order)}"] + lines + [".ends pa_stage3_wired"]) + "\n"
 
 
 PAIRS = ["in", "out", "cbb"]
@@ -203,6 +333,13 @@ def ports():
             table.append((f"{name}_{pair}p", run, ROOT2))
             table.append((f"{name}_{pair}n", run, -ROOT2))
     return table
+
+
+def reference(node):
+    """Node that a port's source returns to: ground, or the far end of a cut output-stage boost."""
+    if node.startswith("stage3_cbb"):
+        return f"stage3_dut_cbd{node[-1]}"
+    return "0"
 
 
 RUNS = 6
@@ -232,12 +369,37 @@ def characterisation_deck(code, corner):
              header(corner, str(models)),
              f".lib {models}/cornerDIO.lib dio_{process}",
              f".param code={code}"]
+    texts = {path: (ROOT / path).read_text() for path in
+             ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp",
+              "cells/pa_core.sp", "cells/pa_top.sp"] + [path for _, _, path in STAGES]}
     for path in ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp"]:
-        lines.append((ROOT / path).read_text())
-    for _, cell, path in STAGES:
-        lines.append(open_stage((ROOT / path).read_text(), cell))
-    top = (ROOT / "cells" / "pa_top.sp").read_text()
-    balun = re.search(r"^xbalun rfin inp inn gnd balun_in (.*?)(\$.*)?$", top, re.M)
+        lines.append(texts[path])
+
+    # stages, the output stage with pa_core's wiring
+    core = texts["cells/pa_core.sp"]
+    stage_nodes = {}
+    for index, (name, cell, path) in enumerate(STAGES, start=1):
+        nodes = {"inp": f"{name}_dut_inp", "inn": f"{name}_dut_inn", "outp": f"{name}_dut_outp",
+                 "outn": f"{name}_dut_outn", "vcc": "vcc", "vcb": "vcb", "ib": f"ib{index}", "gnd": "0",
+                 "cbbp": f"{name}_dut_cbbp", "cbbn": f"{name}_dut_cbbn"}
+        if cell == "pa_stage3":
+            lines.append(texts[path])
+            wired = wired_stage(core, texts[path])
+            lines.append(wired)
+            nodes.update(bias="bias3", irep="vcc", cbdp=f"{name}_dut_cbdp", cbdn=f"{name}_dut_cbdn")
+            stage_nodes[name] = instance(f"x{name}", "pa_stage3_wired", wired, nodes)
+        else:
+            opened = open_stage(texts[path], cell)
+            lines.append(opened)
+            stage_nodes[name] = instance(f"x{name}", f"{cell}_open", opened, nodes)
+
+    # bias and balun as the levels above connect them
+    bias = [line for line in body(core, "pa_core").splitlines() if line.strip() and device(line)[2] == "pa_bias"]
+    if len(bias) != 1:
+        raise SystemExit(f"tune_chain: pa_core holds {len(bias)} pa_bias instances, expected 1")
+    bias_nodes = {port: "0" if node == "gnd" else node
+                  for port, node in connections(bias[0], texts["cells/pa_bias.sp"], "pa_bias").items()}
+    balun = re.search(r"^xbalun rfin inp inn gnd balun_in (.*?)(\$.*)?$", texts["cells/pa_top.sp"], re.M)
     if not balun:
         raise SystemExit("tune_chain: no balun instance in cells/pa_top.sp")
     lines += [
@@ -248,23 +410,26 @@ def characterisation_deck(code, corner):
         "vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}",
         "vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
         "vt0 t0 0 {vdd*(code-2*floor(code/2))}",
-        "xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 vcb pa_bias",
-        f"xbalun balun_in balun_outp balun_outn 0 balun_in {balun.group(1).strip()}",
+        instance("xbias", "pa_bias", texts["cells/pa_bias.sp"], bias_nodes),
+        instance("xbalun", "balun_in", texts["cells/balun_in.sp"],
+                 {"rfin": "balun_in", "outp": "balun_outp", "outn": "balun_outn", "gnd": "0"},
+                 balun.group(1).strip()),
     ]
+
+    # ports
     for node, run, amplitude in ports():
         phase = 0 if amplitude > 0 else 180
-        lines.append(f"vs_{node} s_{node} 0 dc 0 ac 0 {phase}")
+        lines.append(f"vs_{node} s_{node} {reference(node)} dc 0 ac 0 {phase}")
         lines.append(f"rs_{node} s_{node} {node} 50")
-    for index, (name, cell, _) in enumerate(STAGES, start=1):
+    for name, _, _ in STAGES:
         for side in "pn":
             lines.append(f"cb_{name}_in{side} {name}_in{side} {name}_dut_in{side} 1m")
             lines.append(f"cb_{name}_out{side} {name}_out{side} {name}_dut_out{side} 1m")
             lines.append(f"cb_{name}_cbb{side} {name}_cbb{side} {name}_dut_cbb{side} 1m")
             lines.append(f"l_{name}_feed{side} vcc {name}_dut_out{side} 1m")
-        extra = " vcc" if cell == "pa_stage3" else ""
-        lines.append(f"x{name} {name}_dut_inp {name}_dut_inn {name}_dut_outp {name}_dut_outn vcc vcb ib{index}{extra} 0 "
-                     f"{name}_dut_cbbp {name}_dut_cbbn {cell}_open")
-    vectors = " ".join(f"v({node})" for node, _, _ in ports())
+        lines.append(stage_nodes[name])
+    vectors = " ".join(f"v({node})" if reference(node) == "0" else f"v({node},{reference(node)})"
+                       for node, _, _ in ports())
     lines += [".control", "set num_threads=1"]
     lines.append("op")
     for run in range(1, RUNS + 1):
@@ -383,7 +548,7 @@ class Chain:
     block3: float = 21.8
     boost1: float = 6e-12
     boost2: float = 3.4e-12
-    boost3: float = 2e-12
+    boost3: float = 2e-12     # lumped part in pa_core, in series with the drawn CB-base bus
     tank1: float = 0.0        # MIM side across the stage 1 collectors to the feed node, 0 for none
     tank2: float = 0.0
     tank3: float = 0.0
@@ -393,15 +558,15 @@ class Chain:
     load1: float = 0.0        # resistor across the feed, 0 for none
     load2: float = 0.0
     load3: float = 0.0
-    wire3: float = 10e-12     # each stage-3 RF port wire
     pad_line: float = 20e-6
     supply1: tuple = (50.0, 20.0, 75.0, 10.3)  # feed node: MIM side, damping ohm and MIM side, ohm to VCC
     supply2: tuple = (50.0, 20.0, 75.0, 5.0)
     supply3: tuple = (150.0, 4.1, 75.0, 3.0)  # four 75 um squares
 
 
-def boost_gamma(chain_value, damp, corner, frequency):
-    decoupling = 1 / (1 / mim(30, frequency, corner.cap) + 1 / (50 * corner.res))
+def boost_gamma(chain_value, damp, corner, frequency, decoupled=False):
+    """Reflection at a stage's boost port pair. The output stage's deck keeps its own decoupling."""
+    decoupling = 0 if decoupled else 1 / (1 / mim(30, frequency, corner.cap) + 1 / (50 * corner.res))
     coil = inductor(chain_value, frequency) if chain_value > 0 else 1e-6 + 0j * frequency
     if damp > 0:
         coil = 1 / (1 / coil + 1 / (damp * corner.res))
@@ -424,9 +589,9 @@ def chain_s(chain, corner, frequency=FREQUENCY):
     """Two-port from the 50 ohm single-ended input to the 100 ohm differential load."""
     stages = []
     for index, stage in enumerate(corner.stages, start=1):
-        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency)
+        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency,
+                            decoupled=index == 3)
         stages.append(abcd_from_s(terminate(stage, gamma), DIFF, DIFF))
-    wire = differential(series(inductor(chain.wire3, frequency)))
     networks = [differential(interstage(chain.feed1, chain.series1, chain.block1, chain.tank1, chain.load1,
                                         corner, frequency)),
                 differential(interstage(chain.feed2, chain.series2, chain.block2, chain.tank2, chain.load2,
@@ -435,7 +600,7 @@ def chain_s(chain, corner, frequency=FREQUENCY):
                                                 corner, frequency, OMN_ENTRY),
                                      line(50, chain.pad_line, frequency)))]
     total = cascade(abcd_from_s(corner.balun, PORT, DIFF), stages[0], networks[0], stages[1], networks[1],
-                    wire, stages[2], wire, networks[2])
+                    stages[2], networks[2])
     return s_from_abcd(total, PORT, DIFF)
 
 
@@ -459,13 +624,9 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
     measured = corner.stages if mode == "differential" else corner.commons
     parts = [series(mim(19, frequency, corner.cap))]
     for index, stage in enumerate(measured, start=1):
-        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency)
-        half = abcd_from_s(terminate(stage, gamma), PORT, PORT)
-        if index == 3:
-            parts.append(series(inductor(chain.wire3, frequency)))
-        parts.append(half)
-        if index == 3:
-            parts.append(series(inductor(chain.wire3, frequency)))
+        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency,
+                            decoupled=index == 3)
+        parts.append(abcd_from_s(terminate(stage, gamma), PORT, PORT))
         supply = getattr(chain, f"supply{index}")
         shared = 0 if mode == "differential" else 2 * feed_node(supply, corner, frequency, wiring)
         feed = inductor(getattr(chain, f"feed{index}"), frequency) + shared
@@ -678,27 +839,87 @@ def apply(chain):
                 line += "  $ fixed tank capacitance, so the device's share of the tuning is smaller"
             text = optional_line(text, f"xct{side}", f"xlc{side}", line)
         path.write_text(text)
-    for index, (_, cell, path) in enumerate(STAGES, start=1):
+    for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
         text = (ROOT / path).read_text()
         match = re.search(rf"^\.subckt {cell} .*?^\.ends {cell}", text, re.M | re.S)
         body = match.group(0)
         damp = getattr(chain, f"damp{index}")
-        if damp and cell == "pa_stage3":
-            raise SystemExit("tune_chain: the stage 3 boost inductors take no damping resistor in this cell")
         for side in "pn":
             body = inductor_line(body, f"xlb{side}", getattr(chain, f"boost{index}"))
-            if cell != "pa_stage3":
-                width, length = rppd(damp) if damp else (0, 0)
-                line = f"xrb{side} cbb{side} cbd{side} gnd rppd w={width:g}u l={length:g}u" if damp else ""
-                if damp and side == "p":
-                    line += f"  $ about {damp:.0f} ohm, damps the boost's peaking at the fast corners"
-                body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
+            width, length = rppd(damp) if damp else (0, 0)
+            line = f"xrb{side} cbb{side} cbd{side} gnd rppd w={width:g}u l={length:g}u" if damp else ""
+            if damp and side == "p":
+                line += f"  $ about {damp:.0f} ohm, damps the boost's peaking at the fast corners"
+            body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
         (ROOT / path).write_text(text.replace(match.group(0), body))
+
+    # The output stage's wires and buses come from its layout, so only its lumped boost is written.
+    if chain.damp3:
+        raise SystemExit("tune_chain: the output stage's boost inductors take no damping resistor")
     core = ROOT / "cells" / "pa_core.sp"
     text = core.read_text()
-    for device in ("xwire3ip", "xwire3in", "xwire3op", "xwire3on"):
-        text = inductor_line(text, device, chain.wire3)
+    for side in "pn":
+        text = inductor_line(text, f"xlb3{side}", chain.boost3)
     core.write_text(text)
+
+
+def read_cells():
+    """Element values as the cells hold them, read from the device lines that apply() writes."""
+    def values(text, names, key, where):
+        found = []
+        for name in names:
+            match = re.search(rf"^{name} [^$\n]*?\b{key}=([-+.\deE]+)([pu]?)\s", text, re.M)
+            if match:
+                found.append(float(match.group(1)) * {"p": 1e-12, "u": 1e-6, "": 1.0}[match.group(2)])
+        if not found:
+            return None
+        if len(found) != len(names) or len(set(found)) != 1:
+            raise SystemExit(f"tune_chain: {' and '.join(names)} differ in {where}")
+        return found[0]
+
+    def required(text, names, key, where):
+        value = values(text, names, key, where)
+        if value is None:
+            raise SystemExit(f"tune_chain: no {names[0]} line with {key}= in {where}")
+        return value
+
+    def ohm(text, names, where):
+        """An rppd line's resistance at typ, 0 where there is none."""
+        width = values(text, names, "w", where)
+        return 0.0 if width is None else (260 * required(text, names, "l", where) + 35e-6) / width
+
+    def halves(name):
+        return [name + "p", name + "n"]
+
+    chain = Chain()
+    for index, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
+        where = f"cells/{cell}.sp"
+        text = (ROOT / where).read_text()
+        setattr(chain, f"feed{index}", required(text, halves("xlc"), "l", where))
+        setattr(chain, f"series{index}", required(text, halves("xls"), "l", where))
+        setattr(chain, f"block{index}", required(text, halves("xcs"), "w", where) * 1e6)
+        setattr(chain, f"load{index}", ohm(text, halves("xrl"), where))
+        tank = values(text, halves("xct"), "w", where)
+        setattr(chain, f"tank{index}", 0.0 if tank is None else tank * 1e6)
+        feed_caps = re.findall(r"^xcf\d* vccf gnd cap_cmim w=(\S+)u l=(\S+)u", text, re.M)
+        if not feed_caps:
+            raise SystemExit(f"tune_chain: no feed capacitor in {where}")
+        # one square of the same area stands for several feed capacitors
+        side = float(np.sqrt(sum(float(w) * float(l) for w, l in feed_caps)))
+        damping = ohm(text, ["xrdamp"], where)
+        supply = ohm(text, ["xrsup"], where)
+        if not damping or not supply:
+            raise SystemExit(f"tune_chain: no xrdamp or xrsup line in {where}")
+        setattr(chain, f"supply{index}", (side, damping, required(text, ["xcdamp"], "w", where) * 1e6, supply))
+    chain.pad_line = required((ROOT / "cells" / "omn.sp").read_text(), halves("xtl"), "len", "cells/omn.sp")
+    for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
+        text = body((ROOT / path).read_text(), cell)
+        setattr(chain, f"boost{index}", required(text, halves("xlb"), "l", cell))
+        setattr(chain, f"damp{index}", ohm(text, halves("xrb"), cell))
+    core = body((ROOT / "cells" / "pa_core.sp").read_text(), "pa_core")
+    chain.boost3 = required(core, halves("xlb3"), "l", "pa_core")
+    chain.damp3 = ohm(core, halves("xrb3"), "pa_core")
+    return chain
 
 
 STABILITY_CORNERS = ["ff_cold", "ff_hot"]
@@ -722,28 +943,41 @@ def load_corners(code=8, cache=True, names=CORNERS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="scripts/tune_chain.py")
-    parser.add_argument("attempt", help="attempt number (ATTEMPT_SEARCH), or now for the first circuit's values")
-    parser.add_argument("--wire", type=float, default=10.0, help="each stage-3 RF port wire, pH")
+    parser.add_argument("attempt", nargs="?",
+                        help="attempt number (ATTEMPT_SEARCH), or now for the first circuit's values")
+    parser.add_argument("--cells", action="store_true", help="tabulate the values in the cells, without a search")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners, all by default")
     parser.add_argument("--maxiter", type=int, default=60)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--rerun", action="store_true", help="simulate the stages again")
     parser.add_argument("--apply", action="store_true", help="write the attempt's values into the cells")
     parser.add_argument("--evaluate", action="store_true", help="tabulate the attempt's recorded values again")
     args = parser.parse_args(argv)
+    if (args.attempt is None) == (not args.cells) or (args.cells and args.apply):
+        parser.error("give an attempt or --cells, and --apply only with an attempt")
+    names = args.corners.split(",")
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        parser.error(f"no corner {' '.join(unknown)}")
 
     if args.apply:
         apply(read_chain(ROOT / "runs" / "tuning" / f"attempt_{args.attempt}.txt"))
         return
-    corners = load_corners(cache=not args.rerun)
-    stability_corners = load_corners(15, cache=not args.rerun, names=STABILITY_CORNERS)
-    start = Chain(wire3=args.wire * 1e-12)
-    if args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
-        start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
-        start.wire3 = args.wire * 1e-12
-        for name, value in FIXED.get(args.attempt, {}).items():
-            setattr(start, name, value)
+    corners = load_corners(cache=not args.rerun, names=names)
+    stability_corners = load_corners(15, cache=not args.rerun,
+                                     names=[name for name in STABILITY_CORNERS if name in names])
     out = ROOT / "runs" / "tuning"
     out.mkdir(parents=True, exist_ok=True)
+    if args.cells:
+        text = table(read_cells(), corners + stability_corners, "the values in the cells, cascaded")
+        (out / "cells.txt").write_text(text)
+        print(text)
+        return
+    start = Chain()
+    if args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
+        start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
+        for name, value in FIXED.get(args.attempt, {}).items():
+            setattr(start, name, value)
     if args.attempt == "now":
         text = table(start, corners + stability_corners, "the first circuit's values, cascaded")
     elif args.evaluate:
@@ -755,7 +989,7 @@ def main(argv=None):
         chain, cost, evaluations = search(corners, space, start, seed=args.seed, maxiter=args.maxiter,
                                           stability_corners=stability_corners)
         text = table(chain, corners + stability_corners, f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, "
-                                     f"{evaluations} evaluations, cost {cost:.3f}, wire {args.wire:g} pH")
+                                     f"{evaluations} evaluations, cost {cost:.3f}")
     (out / f"attempt_{args.attempt}.txt").write_text(text)
     print(text)
 

@@ -1,4 +1,5 @@
 """Known answers for the two-port algebra of scripts/tune_chain.py."""
+import re
 import sys
 from pathlib import Path
 
@@ -148,3 +149,171 @@ def test_recorded_attempt_reads_back(tmp_path):
     path.write_text("# check\n" + "\n".join(lines[:-3]) + "\n")
     with pytest.raises(SystemExit):
         tune.read_chain(path)
+
+
+# Characterisation deck and cells
+
+def tree(tmp_path):
+    """Copy of the cells and passives that a test may edit, with the tuner pointed at it."""
+    import shutil
+    for folder in ("cells", "passives"):
+        shutil.copytree(tune.ROOT / folder, tmp_path / folder)
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(tune.ROOT / "signoff" / "mudflat_pa.limits.toml", tmp_path / "signoff")
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+
+
+def test_deck_connects_every_port_of_every_cell(kit):
+    deck = tune.characterisation_deck(8, "tt")
+    counts = {}
+    for match in re.finditer(r"^\.subckt (\S+) (.*)$", deck, re.M):
+        counts[match.group(1).lower()] = len(match.group(2).split("params:")[0].split())
+    used = set()
+    for line in deck.splitlines():
+        if line[:1].lower() == "x":
+            name, nodes, cell = tune.device(line)
+            if cell.lower() in counts:
+                assert len(nodes) == counts[cell.lower()], line
+                used.add(cell.lower())
+    assert {"pa_bias", "balun_in", "pa_cascode4_open", "pa_cascode7_open", "pa_stage3", "pa_stage3_wired"} <= used
+    assert "\nxbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias\n" in deck
+    assert "\nxstage3 stage3_dut_inp stage3_dut_inn stage3_dut_outp stage3_dut_outn vcc vcb ib3 bias3 vcc 0 " in deck
+    assert "\nvs_stage3_cbbp s_stage3_cbbp stage3_dut_cbdp " in deck
+    assert "\nvs_stage1_cbbp s_stage1_cbbp 0 " in deck
+    assert "v(stage3_cbbn,stage3_dut_cbdn)" in deck
+
+
+def test_stages_1_and_2_lose_boost_and_damping():
+    text = (tune.ROOT / "cells" / "pa_cascode.sp").read_text()
+    opened = tune.open_stage(text, "pa_cascode7")
+    assert opened.startswith(".subckt pa_cascode7_open inp inn outp outn vcc vcb ib gnd cbbp cbbn\n")
+    assert "lchokep cbbp cbdp 1u" in opened and "lchoken cbbn cbdn 1u" in opened
+    assert not re.search(r"^x(lb|rb)[pn] ", opened, re.M)
+    assert "xcdp cbdp gnd cap_cmim" in opened
+
+
+def test_output_stage_carries_the_core_wiring():
+    core = (tune.ROOT / "cells" / "pa_core.sp").read_text()
+    stage = (tune.ROOT / "cells" / "pa_stage3.sp").read_text()
+    wired = tune.wired_stage(core, stage)
+    assert wired.startswith(".subckt pa_stage3_wired inp inn outp outn vcc vcb ib bias irep gnd cbbp cbbn cbdp cbdn\n")
+    assert "xw3ip inp s3ip ind_q10 l=7.01p" in wired
+    assert "xw3op s3op outp ind_q10 l=10.01p" in wired
+    assert "xr3on s3on outn gnd rppd" in wired
+    assert "xw3ep s3ep gnd ind_q10 l=0.88p" in wired
+    assert "xw3bp s3bp cbbp ind_q10 l=1.77p" in wired
+    assert "lchoke3p cbbp cbdp 1u" in wired and "lchoke3n cbbn cbdn 1u" in wired
+    assert "xlb3" not in wired
+    assert "xstage3 s3ip s3in s3op s3on vcc vcb ib bias irep gnd s3bp s3bn cbdp cbdn s3ep s3en pa_stage3" in wired
+
+
+def test_output_stage_wiring_that_is_missing_or_strays_fails():
+    core = (tune.ROOT / "cells" / "pa_core.sp").read_text()
+    stage = (tune.ROOT / "cells" / "pa_stage3.sp").read_text()
+    with pytest.raises(SystemExit, match="boost inductor lines"):
+        tune.wired_stage(re.sub(r"^xlb3n .*\n", "", core, flags=re.M), stage)
+    with pytest.raises(SystemExit, match="outside the output stage"):
+        tune.wired_stage(core.replace(".ends pa_core", "xstray c1p gnd ind_q10 l=1p\n.ends pa_core"), stage)
+    with pytest.raises(SystemExit, match="leads from s3ip"):
+        tune.wired_stage(re.sub(r"^x[wr]3ip .*\n", "", core, flags=re.M), stage)
+
+
+def test_instance_names_the_missing_and_the_extra_port():
+    cell = ".subckt cell a b c params: k=1\n.ends cell\n"
+    assert tune.instance("x1", "cell", cell, {"c": "n3", "a": "n1", "B": "n2"}, "k=2") == "x1 n1 n2 n3 cell k=2"
+    with pytest.raises(SystemExit, match="leaves c unconnected"):
+        tune.instance("x1", "cell", cell, {"a": "n1", "b": "n2"})
+    with pytest.raises(SystemExit, match="connects d that it lacks"):
+        tune.instance("x1", "cell", cell, {"a": "n1", "b": "n2", "c": "n3", "d": "n4"})
+    with pytest.raises(SystemExit, match="no subcircuit"):
+        tune.instance("x1", "other", cell, {"a": "n1"})
+
+
+def test_bias_cell_without_bias3_or_with_an_extra_port_fails(tmp_path, monkeypatch, kit):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    bias = root / "cells" / "pa_bias.sp"
+    edit(bias, "IB3 BIAS3 VCB\n", "IB3 VCB\n")
+    with pytest.raises(SystemExit, match="xbias connects 12 nodes to pa_bias, which has 11 ports"):
+        tune.characterisation_deck(8, "tt")
+    edit(bias, "IB3 VCB\n", "IB3 BIAS3 VCB SPARE\n")
+    with pytest.raises(SystemExit, match="which has 13 ports"):
+        tune.characterisation_deck(8, "tt")
+
+
+def test_stage_cell_with_a_port_changed_fails(tmp_path, monkeypatch, kit):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    stage = root / "cells" / "pa_stage3.sp"
+    edit(stage, "cbdn ep en\n", "cbdn ep\n")
+    with pytest.raises(SystemExit, match="xstage3 connects 16 nodes to pa_stage3, which has 15 ports"):
+        tune.characterisation_deck(8, "tt")
+    edit(stage, "cbdn ep\n", "cbdn ep en\n")
+    edit(root / "cells" / "pa_cascode.sp", ".subckt pa_cascode4 inp inn outp outn vcc vcb ib gnd",
+         ".subckt pa_cascode4 inp inn outp outn vcc ib gnd")
+    with pytest.raises(SystemExit, match="pa_cascode4_open .* connects vcb that it lacks"):
+        tune.characterisation_deck(8, "tt")
+
+
+def test_output_stage_boost_port_sees_no_decoupling():
+    corner = tune.CornerData("tt", 1.0, 1.0, None)
+    z = tune.inductor(0.23e-12, F)
+    assert np.allclose(tune.boost_gamma(0.23e-12, 0, corner, F, decoupled=True), (2 * z - 100) / (2 * z + 100))
+    assert np.allclose(tune.boost_gamma(0.0, 0, corner, F, decoupled=True), -1, atol=1e-6)
+    assert np.all(abs(tune.boost_gamma(0.0, 0, corner, F) + 1) > 1e-3)
+
+
+def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    chain = tune.read_cells()
+    assert chain.feed2 == pytest.approx(587e-12)
+    assert chain.block3 == pytest.approx(8.41)
+    assert chain.boost3 == pytest.approx(0.23e-12)
+    assert chain.damp2 == pytest.approx((260 * 0.5 + 35) / 7.03)
+    assert chain.load1 == pytest.approx(260 * 2.54 + 35)
+    assert chain.pad_line == pytest.approx(20e-6)
+    assert chain.supply3 == pytest.approx((150.0, 165 / 40, 75.0, 165 / 55))
+    stage3 = (root / "cells" / "pa_stage3.sp").read_text()
+    changed = tune.Chain(**dict(vars(chain), feed1=200e-12, damp1=0.0, load2=0.0, boost3=0.5e-12, boost2=4e-12))
+    tune.apply(changed)
+    back = tune.read_cells()
+    assert back.feed1 == pytest.approx(200e-12)
+    assert back.damp1 == 0 and back.load2 == 0
+    assert back.boost2 == pytest.approx(4e-12)
+    assert back.boost3 == pytest.approx(0.5e-12)
+    assert "xlb3n s3ln s3dn ind_q10 l=0.5p" in (root / "cells" / "pa_core.sp").read_text()
+    assert (root / "cells" / "pa_stage3.sp").read_text() == stage3
+
+
+def test_cells_with_unequal_halves_or_no_boost_fail(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    edit(root / "cells" / "ismn2.sp", "xlcn inn vccf ind_q10 l=587p", "xlcn inn vccf ind_q10 l=500p")
+    with pytest.raises(SystemExit, match="xlcp and xlcn differ"):
+        tune.read_cells()
+    edit(root / "cells" / "ismn2.sp", "xlcn inn vccf ind_q10 l=500p", "xlcn inn vccf ind_q10 l=587p")
+    core = root / "cells" / "pa_core.sp"
+    core.write_text(re.sub(r"^xlb3[pn] .*\n", "", core.read_text(), flags=re.M))
+    with pytest.raises(SystemExit, match="no xlb3p line"):
+        tune.read_cells()
+
+
+def test_cells_with_one_half_missing_fail(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    omn = root / "cells" / "omn.sp"
+    omn.write_text(re.sub(r"^xrln .*\n", "", omn.read_text(), flags=re.M))
+    with pytest.raises(SystemExit, match="xrlp and xrln differ"):
+        tune.read_cells()
