@@ -82,10 +82,13 @@ stages once a corner with the transistor bias block at code 8, and again at code
 and ff_hot for the stability rows. In that deck each stage has its gm-boost inductors replaced
 by chokes and its CB bases brought out to a port, so one run serves every boost value. Each
 port pair is driven differentially and then in common mode through 50 ohm, which gives the
-balun's two-port and a three-port for every stage (input, output, CB base). The lumped
-networks, the boost inductors with their decoupling and the stage-3 port wires (10 pH a port
-until the drawn stage prints its lengths, ``--wire``) are then cascaded as ABCD matrices in
-Python, with the impedance of the inductor model and the corner's cap_cmim and rppd values.
+balun's two-port and a three-port for every stage (input, output, CB base). The output stage
+is simulated with the wiring that pa_core adds around the drawn block (the port wires with
+their shunt resistors, the emitter and CB-base buses), so its three-port is the one the
+amplifier sees. Its lumped boost inductors are cut and each port sits across the cut, with the
+block's own decoupling behind it. The lumped networks and the boost inductors (with their
+decoupling for stages 1 and 2) are then cascaded as ABCD matrices in Python, with the impedance
+of the inductor model and the corner's cap_cmim and rppd values.
 A differential evolution (scipy, seed 1, iteration count in each table) minimises the worst
 corner's shortfall from S21 >= 17.5 dB, edges at 123 and 157 GHz, no peak more than 3 dB
 above the 140 GHz gain anywhere from 1 to 300 GHz and K > 1.5. From attempt 5 on it also
@@ -93,13 +96,37 @@ holds the core's common-mode K and the gain below 80 GHz (10 dB under the 140 GH
 5, 3 dB in attempt 6) at the code 15 corners.
 ``python3 scripts/tune_chain.py N`` writes ``runs/tuning/attempt_N.txt``, ``--apply`` writes
 the attempt's values into the cells, and ``runs/tuning/attempt_N.sp.txt`` keeps what the
-benches read on the whole amplifier.
+benches read on the whole amplifier. ``--cells`` reads the values that the cells hold and
+tabulates them without a search (``runs/tuning/cells.txt``), and ``--corners`` limits a run to
+some corners. The characterisation takes about 20 CPU seconds a corner at tt and 30 at ss_hot
+and ff_cold.
 
 With the first circuit's values the tuner reads within 0.1 dB of the sp bench at every corner
 (26.33 against 26.35 dB at tt, 35.63 against 35.68 dB at ff_cold) and K within 3 %. Its
 reverse transmission drifts from the whole amplifier's above about 160 GHz once stage 3 has
 more than 3 pH of boost (attempt 5 at ff_cold, code 15: core K 5.1 against -4.7 at 167 GHz),
 so stability is always judged by the cm bench.
+
+On the cells with the drawn stage's wiring in pa_core, ``--cells --corners tt,ss_hot,ff_cold``
+and the sp bench (signoff sim, schematic, ``runs/tuning/cells.sp.txt``) read at code 8 on
+2026-12-21:
+
+========= ============== ============== ============ ==================== ====================
+Corner    S21, tuner     S21, sp bench  Difference   Band, tuner          Band, sp bench
+========= ============== ============== ============ ==================== ====================
+tt        27.93 dB       28.52 dB       -0.59 dB     134.1 to 162.8 GHz   133.0 to 161.3 GHz
+ss_hot    17.44 dB       17.35 dB       +0.09 dB     111.0 to 149.6 GHz   109.6 to 147.7 GHz
+ff_cold   34.97 dB       35.58 dB       -0.61 dB     none                 none
+========= ============== ============== ============ ==================== ====================
+
+The least K at ff_cold is 65 in the tuner and 61 on the bench. Two checks at tt that the
+script does not make show that the gap does not come from the stage three-ports. With each
+network's differential S-parameters from ngspice in place of its lumped model, the cascade
+reads 28.29 dB, although each network alone is within 0.04 dB and 1 degree of ngspice at
+140 GHz. With the collector feeds' DC drop also in the deck (the supply resistors and the
+feed inductors' own resistance, where the deck has ideal chokes from VCC), it reads 28.48 dB,
+0.04 dB from the bench. The lumped networks therefore account for about 0.36 dB and the
+deck's collector voltage, 0.1 to 0.2 V higher than in the amplifier, for about 0.2 dB.
 
 Attempts 1 to 3 were made with an earlier script of the same kind, on the lossy inductor
 model, and are kept as they were recorded:
@@ -178,6 +205,17 @@ What limits the rows
   temperature. The recorded 1.0 and 1.2 dB at ss_hot for 26 % and 50 % more current would
   lift S21 there past 17 dB, but they do not widen the band, so the band rows need a circuit
   whose tuning rests less on the devices than these networks do.
+
+The tuner's deck fell behind the cells
+  Once pa_bias gained BIAS3 and the output stage brought its CB-base, decoupling and emitter
+  nodes out to pa_core, the tuner still wrote the old port lists and looked for boost inductors
+  inside pa_stage3, so it stopped at stage 3. The deck now connects every cell by port name
+  against its .subckt line and takes the bias and the output stage's wiring from pa_core, and
+  a missing or extra port stops it with the cell's port list. The deck had also kept the
+  damping resistors of stages 1 and 2 across the chokes, so a table that gives them would
+  have counted them twice. They now leave the deck with the boost inductors, and the cascade
+  adds them. At tt the resistors in the deck alone give 27.94 dB and in the cascade alone
+  27.93 dB.
 
 Inductor loss was also its DC resistance
   The first inductor model put its whole Q = 10 loss in a series resistor, so stage 2's
