@@ -516,6 +516,15 @@ Power sweep at ss_hot and ss_cold
   tighter tolerance or a larger signal at the low-gain corners, and the top level a longer
   hold at ss_cold. Both stand open with gain_change_5dbm.
 
+Tuning against the extracted stage
+  The chain was tuned with the schematic stage 3, and the drawn stage's parasitic capacitance
+  moves the whole response down. With the extracted stage the peak of S21 sits at 118 GHz
+  instead of 134 GHz at ss_hot and at 137 GHz instead of 150 GHz at tt, and S21 at 140 GHz is
+  14.34 dB against 17.35 dB at ss_hot and 28.33 dB against 28.52 dB at tt (sp bench, signoff
+  sim, code 8, the circuit of commit a5b1af6, 2026-12-21). The tuner characterises the
+  schematic stage, so its search cannot see this. A search with the extracted stage's two-port
+  is the next attempt at the gain and band rows. It has not been made.
+
 Layout
 ------
 
