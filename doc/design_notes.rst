@@ -600,39 +600,116 @@ Power sweep read low with gear integration
   The same reltol with a ten times larger trtol gives the same steps and the same gain, so
   the Newton tolerance is not what limits. Halving the largest step to 0.35 ps with gear moved
   the full run's small-signal gain by only 0.13 dB, because the steps are set by the error
-  estimate. The power bench now integrates with trap at reltol 1e-4. It reads the small-signal
-  gain 0.2 dB low, the gain change between its levels within about 0.06 dB of the reltol 1e-5
-  run, and it takes about a quarter fewer steps than gear. The stress bench still uses gear,
+  estimate. The power bench now integrates with trap at reltol 1e-4. On that circuit it read
+  the small-signal gain 0.2 dB low, the gain change between its levels within about 0.06 dB
+  of the reltol 1e-5 run, and it takes about a quarter fewer steps than gear. The stress bench still uses gear,
   because its peak voltages move far less than a small-signal gain.
 
 Power sweep levels from the corner's gain
   The fixed -45 dBm small-signal level sat at the simulator's resolution at ss_hot and too
   close to compression at ff_cold, and the three larger levels held 15 ns each cost 36 to
   more than 70 minutes of CPU a corner. The bench now reads the 140 GHz gain from an AC
-  analysis at the operating point and sets two levels from it, -21 dBm out and 6.5 dBm out
-  before compression (Measurements, section Power sweep). A run takes about 12 minutes of CPU
-  (signoff sim, tt, 11.8 minutes, extracted stage 3, 2026-12-21). The -7 dBm level whose
-  supply current had not settled at ss_cold is no longer run.
+  analysis at the operating point and sets two levels from it, -21 dBm out and a driven level
+  (Measurements, section Power sweep). The -7 dBm level whose supply current had not settled
+  at ss_cold is no longer run. The driven level first aimed at 6.5 dBm out before compression
+  and landed at 4.9 dBm at ss_cold, so that corner had no figure. It now aims at 7.5 dBm and
+  lands at 5.40 dBm at ss_cold and 6.06 dBm at tt (power bench, signoff sim, code 8, extracted
+  stage 3, 2026-12-21). A level farther above 5 dBm reads a larger change through the
+  interpolation, 0.88 dB at tt against 0.66 dB with the lower aim.
 
 Slow settling under drive
-  With the levels of the two-level sweep, stage 2's junctions are the slowest thing to settle,
-  and at ss_hot they still move by 0.11 K between the last two 2 ns windows of the driven level
-  while the supply current has settled to 0.02 % (power bench, signoff sim, extracted stage 3,
-  2026-12-21). The drift runs with a time constant of about 17 ns, far longer than a unit's
-  5 ns. A 9 ns run with the nodes saved shows VCB falling by 5.5 mV in the first 3 ns of drive
-  and still moving, because the common-base base currents change with the drive and the VCB
-  generator settles in 37 to 77 ns (vcb_settle, bias document). VCB sets the common-emitter
-  devices' VCE, so their dissipation drifts with it. This is also the likeliest cause of the
-  unsettled -7 dBm level at ss_cold. A faster VCB generator is the fix, and it is not made yet.
+  In the CI rehearsal stage 2's junctions were the slowest thing to settle under drive, and
+  at ss_hot they still moved by 0.11 K between the last two 2 ns windows of the driven level
+  while the supply current had settled to 0.02 %. A 9 ns run with the nodes saved showed VCB
+  falling by 5.5 mV in the first 3 ns of drive, because the common-base base currents change
+  with the drive and the VCB loop, which crossed over at 8 to 13 MHz, took 37 to 77 ns to
+  settle. The loop now crosses over at 34 to 67 MHz (bias document, section VCB regulator)
+  and vcb_settle reads 30 to 43 ns.
+
+  The faster loop did not remove the drift. Two short runs at ss_cold that differ only in the
+  VCB loop (the power bench's deck with 1 ns of the small level and 10 ns of the driven level
+  at the 7.5 dBm aim, trtol = 100, nodes saved, extracted stage 3) show it:
+
+  ========================================= ============ ===========
+  At ss_cold, code 8                        First loop   Present loop
+  ========================================= ============ ===========
+  largest dip of VCB under drive            1.4 mV       2.0 mV
+  VCB 9 ns into the drive, against idle     -0.9 mV      +0.5 mV
+  stage 2 CB unit cooling, 5 to 7 ns        0.057 K/ns   0.057 K/ns
+  stage 2 unit current, 1 ns and 10 ns      1.429, 1.416 1.429, 1.416
+  ========================================= ============ ===========
+
+  The drift belongs to stage 2 itself. Under drive its unit current falls by about 0.9 %
+  over 10 ns while its base DC voltage falls by 0.7 mV, and its CB units cool with it. In the
+  power bench at tt the change of the largest junction rise between the two windows decays
+  with a time constant of about 11 ns, twice the 4.9 ns of a unit's own thermal RC (11.35 kK/W
+  and 0.43 pJ/K in the card), while the output power settles within 0.003 dB by 14.6 ns. We
+  have not traced which part of stage 2's bias sets the 11 ns. The candidates are the
+  regulated IB2 mirror, whose loop crosses over at a few tens of MHz, the base feed with its
+  DC block, and the feedback of the CE junctions' temperature through their ballast. With the
+  15 ns hold and the 7.5 dBm aim, the junctions move by 0.0497 K at tt (limit 0.05 K, met)
+  and 0.076 K at ss_cold, so ss_cold still has no figure. A run at ss_hot with a 12 ns hold
+  moved by 0.192 K.
 
 Compression at ss_hot
-  With the two-level sweep (gear, schematic stage 3, code 8, first inductor model) the driven
-  level at ss_hot gave 4.9 dBm out at -7.1 dBm in, 1.5 dB below the small-signal level's gain.
-  A 9 ns run with the stage nodes saved showed stage 1's collectors at 2.04 V and stage 2's at
-  1.90 V against a VCB of 1.80 V, with the driven level swinging them by 0.39 and 0.26 V, so
-  both common-base devices were pushed towards saturation. The inductor model with a spiral's
-  DC resistance lifted the collectors of stages 1 and 2 to 2.13 and 2.15 V at ss_cold. With it,
-  the tuned chain and the extracted stage 3, the driven level at ss_hot still gives only
-  3.4 dBm out at -8.8 dBm in, 1.9 dB below the small-signal gain (power bench, signoff sim,
-  2026-12-21), so gain_change_5dbm is missed there. Where the compression now sits has not been
-  traced.
+  With the first inductor model the driven level at ss_hot pushed the CB devices of stages 1
+  and 2 towards saturation (collectors at 2.04 and 1.90 V against a VCB of 1.80 V). With the
+  tuned chain and the extracted stage 3 it gave 3.4 dBm out at -8.8 dBm in, 1.9 dB below the
+  small-signal gain. Short runs of the power bench's deck at ss_hot (code 8, 2.5 ns of each
+  level, nodes saved, trtol = 20) show where the compression sits, as the change of each
+  node's differential 140 GHz amplitude from the small-signal level to the level aimed at
+  6.5 dBm (3.25 dBm out, -7.84 dBm in):
+
+  ======================================= ==========
+  Block                                   Change, dB
+  ======================================= ==========
+  stage 1, input to collectors            -0.55
+  ismn1                                   +0.24
+  stage 2, bases to collectors            -0.85
+  ismn2 and the stage 3 input wire        +0.60
+  stage 3 CE, bases to CE collectors      -0.74
+  stage 3 CB, CE collectors to outputs    -0.76
+  output network                          +0.02
+  ======================================= ==========
+
+  At that level stage 2's unit current swings from 0.45 to 2.48 mA, past the 2.2 mA of peak
+  fT at ss_hot. Stage 3's collectors swing from 1.62 to 2.69 V against a CB base of 1.80 V,
+  and its CE collectors from 0.77 to 1.12 V while their bases reach 0.98 V, so both devices
+  of the output cascode are forward biased at the base-collector junction at the peaks. The
+  output saturates near 5 dBm. Raising the drive by 2 and 4 dB gives 4.03 and 4.51 dBm
+  out, so no level at ss_hot reaches 5 dBm with less than 1 dB of compression. VCB moves the
+  compression between stages rather than removing it. With VCB at 1.69, 1.75, 1.80, 1.92 and
+  2.03 V the change at the 6.5 dBm level reads 2.11, 2.11, 2.16, 2.42 and 2.91 dB (trtol =
+  100, which reads every gain lower), because a higher VCB saturates stage 1's CB (-1.21 dB
+  at 2.03 V) and helps stage 3's CE by only 0.06 dB.
+
+  At ss_cold the same kind of run (level aimed at 7.5 dBm, 5.54 dBm out) puts 1.06 dB of
+  compression at the output. Stage 3 takes 1.14 dB of it (0.77 dB in the CB), stage 2 0.60 dB
+  and stage 1 0.11 dB, while the networks give back 0.79 dB. Stage 3's collectors swing from 1.47 to 2.81 V
+  against a CB base of 1.89 V there. VCB 0.1 V lower took only 0.03 dB off. The bench's
+  driven level at ss_cold (5.40 dBm out) is 1.20 dB below the small-signal level, so the
+  gain change at 5 dBm reads near 1.1 dB once the level settles. The output stage at 2.3 V
+  therefore needs more output power, either more current or a larger voltage swing before
+  its cascode saturates, and that is a change to stage 3 and its bias. At tt the bench reads
+  an OP1dB of 5.43 dBm, so the output stage has little to spare there either.
+
+Transient gain at these steps
+  The same short runs show how far the transient reads below the AC gain at ss_hot (14.34 dB
+  at code 8). With trap at reltol 1e-4 and trtol = 20, the steps are 0.51 ps on the
+  small-signal level and 0.39 ps on the driven one, and the small-signal level reads
+  13.14 dB. With trtol = 100 the steps reach the 0.7 ps limit, the run takes half the CPU,
+  and the level reads 12.05 dB, while the change to the driven level grows from 2.04 to
+  2.16 dB. The error follows the square of the step, as the frequency warping of the
+  trapezoidal rule does, and it is largest at ss_hot, where the response falls steeply above
+  its 123 GHz peak. The bench therefore keeps trtol = 20. The KLU solver took the same
+  steps and a third less CPU, but the operating point failed at ss_cold, so the bench keeps
+  the default solver.
+
+Power bench CPU
+  A run of the power bench now holds 19.6 ns (0.2 ns at rest, 4.4 ns of small signal, which
+  the 0.3 ns ring-up of the networks and the two windows need, and 15 ns of drive). It takes
+  679 s of CPU at tt and 873 s at ss_cold (signoff sim, user time, 2026-12-21), against 12 to
+  18 minutes before. Each nanosecond costs 35 to 45 s, because the steps are set by trap's
+  error estimate, not by the 0.7 ps limit. Seven minutes a corner would need the hold cut to
+  5 to 7 ns or the steps doubled, and neither is open. The junction check needs the 15 ns at
+  tt already, and the larger steps cost 1.1 dB of small-signal gain at ss_hot.
