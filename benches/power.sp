@@ -42,7 +42,7 @@ set filetype=binary
 * levels from the small-signal gain
 * The small-signal level gives -21 dBm out, 26 dB under 5 dBm. The driven level aims at 7.5 dBm
 * uncompressed. The transient reads up to 1.2 dB under the AC gain, so with the compression it
-* lands at 5.4 to 6.1 dBm, except at ss_hot, where the output saturates near 5 dBm.
+* lands at 5.4 to 7.2 dBm, except at ss_hot, where the output saturates near 5 dBm.
 op
 ac lin 1 140G 140G
 let gain_db = db(v(rfoutp)-v(rfoutn)) + 10*log10(2)

@@ -613,9 +613,10 @@ Power sweep levels from the corner's gain
   (Measurements, section Power sweep). The -7 dBm level whose supply current had not settled
   at ss_cold is no longer run. The driven level first aimed at 6.5 dBm out before compression
   and landed at 4.9 dBm at ss_cold, so that corner had no figure. It now aims at 7.5 dBm and
-  lands at 5.40 dBm at ss_cold and 6.06 dBm at tt (power bench, signoff sim, code 8, extracted
-  stage 3, 2026-12-21). A level farther above 5 dBm reads a larger change through the
-  interpolation, 0.88 dB at tt against 0.66 dB with the lower aim.
+  lands at 5.40 dBm at ss_cold, 6.06 dBm at tt, 7.15 dBm at ff_cold and 6.52 dBm at ff_hot
+  (power bench, signoff sim, code 8, extracted stage 3, 2026-12-21). A level farther above
+  5 dBm reads a larger change through the interpolation, 0.88 dB at tt against 0.66 dB with
+  the lower aim, 0.46 dB at ff_cold (0.43 dB) and 0.69 dB at ff_hot (0.50 dB).
 
 Slow settling under drive
   In the CI rehearsal stage 2's junctions were the slowest thing to settle under drive, and
@@ -708,8 +709,9 @@ Transient gain at these steps
 Power bench CPU
   A run of the power bench now holds 19.6 ns (0.2 ns at rest, 4.4 ns of small signal, which
   the 0.3 ns ring-up of the networks and the two windows need, and 15 ns of drive). It takes
-  679 s of CPU at tt and 873 s at ss_cold (signoff sim, user time, 2026-12-21), against 12 to
-  18 minutes before. Each nanosecond costs 35 to 45 s, because the steps are set by trap's
-  error estimate, not by the 0.7 ps limit. Seven minutes a corner would need the hold cut to
-  5 to 7 ns or the steps doubled, and neither is open. The junction check needs the 15 ns at
-  tt already, and the larger steps cost 1.1 dB of small-signal gain at ss_hot.
+  679 s of CPU at tt, 873 s at ss_cold, 1056 s at ff_cold and 871 s at ff_hot (signoff sim,
+  user time, 2026-12-21), against 12 to 18 minutes before. Each nanosecond costs 35 to 54 s,
+  because the steps are set by trap's error estimate, not by the 0.7 ps limit. Seven minutes
+  a corner would need the drive held only 3 to 7 ns or the steps doubled, and neither is
+  open. The junction check needs the 15 ns at tt already, and the larger steps cost 1.1 dB
+  of small-signal gain at ss_hot.

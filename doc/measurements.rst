@@ -115,7 +115,7 @@ level_k_pout_dbm    dBm  output power of level k
 level_k_gain_db     dB   gain of level k
 =================== ==== ========================================================================
 
-The bench runs two levels, because every nanosecond at full drive costs 35 to 45 s of CPU.
+The bench runs two levels, because every nanosecond at full drive costs 35 to 54 s of CPU.
 Its control script first finds the small-signal gain G at 140 GHz with an AC analysis at
 the operating point. The small-signal level is then set for -21 dBm out (input -21 dBm - G),
 26 dB below 5 dBm, and the driven level for 7.5 dBm out before compression (input

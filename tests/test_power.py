@@ -266,10 +266,11 @@ def test_sweep_without_compression_gives_no_1db_figures():
     assert not {"op1db_dbm", "psat_dbm", "pae_op1db_pct"} & set(figures)
 
 
-def test_two_levels_bracket_5dbm():
-    # the bench's two levels, -21 dBm and 6.5 dBm out before compression; the upper one is 1.4 dB
-    # down on this curve, so the 1-dB point lies between them too
-    pins = np.array([-41.0, -13.5])
+@pytest.mark.parametrize("upper", [-13.5, -12.5])
+def test_two_levels_bracket_5dbm(upper):
+    # the bench's two levels, -21 dBm out and 6.5 or 7.5 dBm out before compression; the upper
+    # one is 1.4 or 1.8 dB down on this curve, so the 1-dB point lies between them too
+    pins = np.array([-41.0, upper])
     figures = sweep_figures(*sweep(pins, third_order))
     assert figures["gain_ss_db"] == pytest.approx(third_order(-41), abs=1e-9)
     assert figures["gain_change_5dbm_db"] == pytest.approx(third_order(-41) - third_order_gain_at(5), abs=1e-6)
