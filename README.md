@@ -84,6 +84,28 @@ too. With it, S21 at tt is 28.33 dB and the least common-mode K with the wiring 
 The trim figures are from signoff sim on be93187 with the tester's ramped fallback, at tt (20
 samples) and ff_cold (nominal part and 2 samples), where the rehearsal had failed.
 
+The VCB loop came next. It now crosses over at 34 to 67 MHz instead of 8 to 13 MHz, so VCB
+comes back within about 8 ns when the common-base base currents change with drive (bias
+document, section VCB regulator). The power sweep's driven level now aims at 7.5 dBm out
+before compression, so that it lands above 5 dBm at ss_cold. These rows were run again with
+signoff sim at code 8 (schematic networks, extracted stage 3, 2026-12-21):
+
+| Row (rerun) | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| gain_typical_tran, dB | >= 17 | 28.11 | | | | |
+| gain_change_5dbm, dB | <= 1 | 0.88 | no figure (1) | no figure (2) | 0.46 | 0.69 |
+| vcb_pm, degrees | >= 45 | 64.4 | 73.1 | 54.2 | 59.2 | 68.4 |
+| vcb_start, ns | <= 2000 | 242 | 253 | 275 | 230 | 203 |
+| vcb_settle, ns (stretch) | <= 200 | 35 | 43 | 41 | 30 | 35 |
+
+(1) The output saturates near 5 dBm at ss_hot, where a short run with 4 dB more drive gave
+4.51 dBm, and the junctions still move after 15 ns of drive. (2) The driven level gives
+5.40 dBm out, 1.20 dB below the small-signal gain, and stage 2's junctions move by 0.076 K
+between the last two windows. The design notes trace both (sections Slow settling under
+drive and Compression at ss_hot). With the new loop S21 moves by less than 0.02 dB and K by
+less than 0.3 % at tt, ss_hot, ff_cold and ff_hot (sp bench with either loop), every cm row is met at every corner, and the least
+common-mode K with the supply wiring is 1.82 at ff_cold as before (cm bench).
+
 The bias block's own figures are in the bias document and the stability benches' in the
 stability document, both under doc. Every row that is not met stands in `signoff/pending`
 with its reason.
