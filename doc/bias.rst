@@ -132,7 +132,7 @@ against the stages' 7.2 pF lies near 100 MHz.
 
 The loop is fast because the common-base base currents change as soon as RF drive starts,
 and VCB must come back before the power sweep reads its levels. A 0.29 pF capacitor in
-series with about 16 kohm at the amplifier output sets the crossover at 34 to 67 MHz, and
+series with about 16 kohm at the amplifier output sets the crossover at 30 to 67 MHz, and
 the zero of that resistor (near 35 MHz) takes back most of the follower's phase. The
 amplifier's NMOS mirror is 2 um x 1 um, the one NMOS in the block that is not built from
 the unit finger, so that its pole sits far above the crossover. The phase margin is 54 to

@@ -624,7 +624,7 @@ Slow settling under drive
   while the supply current had settled to 0.02 %. A 9 ns run with the nodes saved showed VCB
   falling by 5.5 mV in the first 3 ns of drive, because the common-base base currents change
   with the drive and the VCB loop, which crossed over at 8 to 13 MHz, took 37 to 77 ns to
-  settle. The loop now crosses over at 34 to 67 MHz (bias document, section VCB regulator)
+  settle. The loop now crosses over at 30 to 67 MHz (bias document, section VCB regulator)
   and vcb_settle reads 30 to 43 ns.
 
   The faster loop did not remove the drift. Two short runs at ss_cold that differ only in the

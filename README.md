@@ -84,7 +84,7 @@ too. With it, S21 at tt is 28.33 dB and the least common-mode K with the wiring 
 The trim figures are from signoff sim on be93187 with the tester's ramped fallback, at tt (20
 samples) and ff_cold (nominal part and 2 samples), where the rehearsal had failed.
 
-The VCB loop came next. It now crosses over at 34 to 67 MHz instead of 8 to 13 MHz, so VCB
+The VCB loop came next. It now crosses over at 30 to 67 MHz instead of 8 to 13 MHz, so VCB
 comes back within about 8 ns when the common-base base currents change with drive (bias
 document, section VCB regulator). The power sweep's driven level now aims at 7.5 dBm out
 before compression, so that it lands above 5 dBm at ss_cold. These rows were run again with
