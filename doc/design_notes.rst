@@ -649,8 +649,8 @@ Slow settling under drive
   regulated IB2 mirror, whose loop crosses over at a few tens of MHz, the base feed with its
   DC block, and the feedback of the CE junctions' temperature through their ballast. With the
   15 ns hold and the 7.5 dBm aim, the junctions move by 0.0497 K at tt (limit 0.05 K, met)
-  and 0.076 K at ss_cold, so ss_cold still has no figure. A run at ss_hot with a 12 ns hold
-  moved by 0.192 K.
+  and 0.076 K at ss_cold, so ss_cold still has no figure. At ss_hot they move by 0.155 K
+  (0.192 K with a 12 ns hold).
 
 Compression at ss_hot
   With the first inductor model the driven level at ss_hot pushed the CB devices of stages 1
@@ -678,7 +678,9 @@ Compression at ss_hot
   and its CE collectors from 0.77 to 1.12 V while their bases reach 0.98 V, so both devices
   of the output cascode are forward biased at the base-collector junction at the peaks. The
   output saturates near 5 dBm. Raising the drive by 2 and 4 dB gives 4.03 and 4.51 dBm
-  out, so no level at ss_hot reaches 5 dBm with less than 1 dB of compression. VCB moves the
+  out, so no level at ss_hot reaches 5 dBm with less than 1 dB of compression. The bench's
+  driven level at the 7.5 dBm aim gives 3.49 dBm out at -6.84 dBm in, 2.81 dB below the
+  small-signal level (power bench, signoff sim, 2026-12-21). VCB moves the
   compression between stages rather than removing it. With VCB at 1.69, 1.75, 1.80, 1.92 and
   2.03 V the change at the 6.5 dBm level reads 2.11, 2.11, 2.16, 2.42 and 2.91 dB (trtol =
   100, which reads every gain lower), because a higher VCB saturates stage 1's CB (-1.21 dB
@@ -709,8 +711,8 @@ Transient gain at these steps
 Power bench CPU
   A run of the power bench now holds 19.6 ns (0.2 ns at rest, 4.4 ns of small signal, which
   the 0.3 ns ring-up of the networks and the two windows need, and 15 ns of drive). It takes
-  679 s of CPU at tt, 873 s at ss_cold, 1056 s at ff_cold and 871 s at ff_hot (signoff sim,
-  user time, 2026-12-21), against 12 to 18 minutes before. Each nanosecond costs 35 to 54 s,
+  679 s of CPU at tt, 952 s at ss_hot, 873 s at ss_cold, 1056 s at ff_cold and 871 s at
+  ff_hot (signoff sim, user time, 2026-12-21), against 12 to 18 minutes before. Each nanosecond costs 35 to 54 s,
   because the steps are set by trap's error estimate, not by the 0.7 ps limit. Seven minutes
   a corner would need the drive held only 3 to 7 ns or the steps doubled, and neither is
   open. The junction check needs the 15 ns at tt already, and the larger steps cost 1.1 dB

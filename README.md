@@ -98,8 +98,9 @@ signoff sim at code 8 (schematic networks, extracted stage 3, 2026-12-21):
 | vcb_start, ns | <= 2000 | 242 | 253 | 275 | 230 | 203 |
 | vcb_settle, ns (stretch) | <= 200 | 35 | 43 | 41 | 30 | 35 |
 
-(1) The output saturates near 5 dBm at ss_hot, where a short run with 4 dB more drive gave
-4.51 dBm, and the junctions still move after 15 ns of drive. (2) The driven level gives
+(1) The driven level gives 3.49 dBm out at -6.84 dBm in, 2.81 dB below the small-signal
+gain, and stage 2's junctions move by 0.155 K between the last two windows. The output
+saturates near 5 dBm there, and a short run at -3.84 dBm in gave only 4.51 dBm. (2) The driven level gives
 5.40 dBm out, 1.20 dB below the small-signal gain, and stage 2's junctions move by 0.076 K
 between the last two windows. The design notes trace both (sections Slow settling under
 drive and Compression at ss_hot). With the new loop S21 moves by less than 0.02 dB and K by
