@@ -640,8 +640,8 @@ Slow settling under drive
   stage 2 unit current, 1 ns and 10 ns      1.429, 1.416 1.429, 1.416
   ========================================= ============ ===========
 
-  The drift belongs to stage 2 itself. Under drive its unit current falls by about 0.9 %
-  over 10 ns while its base DC voltage falls by 0.7 mV, and its CB units cool with it. In the
+  The drift is not VCB's. Under drive stage 2's unit current falls by about 0.9 % over
+  10 ns while its base DC voltage falls by 0.7 mV, and its CB units cool with it. In the
   power bench at tt the change of the largest junction rise between the two windows decays
   with a time constant of about 11 ns, twice the 4.9 ns of a unit's own thermal RC (11.35 kK/W
   and 0.43 pJ/K in the card), while the output power settles within 0.003 dB by 14.6 ns. We
@@ -673,28 +673,28 @@ Compression at ss_hot
   output network                          +0.02
   ======================================= ==========
 
-  At that level stage 2's unit current swings from 0.45 to 2.48 mA, past the 2.2 mA of peak
-  fT at ss_hot. Stage 3's collectors swing from 1.62 to 2.69 V against a CB base of 1.80 V,
-  and its CE collectors from 0.77 to 1.12 V while their bases reach 0.98 V, so both devices
-  of the output cascode are forward biased at the base-collector junction at the peaks. The
-  output saturates near 5 dBm. Raising the drive by 2 and 4 dB gives 4.03 and 4.51 dBm
-  out, so no level at ss_hot reaches 5 dBm with less than 1 dB of compression. The bench's
-  driven level at the 7.5 dBm aim gives 3.49 dBm out at -6.84 dBm in, 2.81 dB below the
-  small-signal level (power bench, signoff sim, 2026-12-21). VCB moves the
-  compression between stages rather than removing it. With VCB at 1.69, 1.75, 1.80, 1.92 and
-  2.03 V the change at the 6.5 dBm level reads 2.11, 2.11, 2.16, 2.42 and 2.91 dB (trtol =
-  100, which reads every gain lower), because a higher VCB saturates stage 1's CB (-1.21 dB
-  at 2.03 V) and helps stage 3's CE by only 0.06 dB.
+  At that level stage 2's unit current swings from 0.45 to 2.48 mA, past the 2.2 mA of peak fT
+  at ss_hot. Stage 3's collectors swing from 1.62 to 2.69 V against a CB base of 1.80 V, and
+  its CE collectors from 0.77 to 1.12 V while their bases reach 0.98 V, so both devices of the
+  output cascode are forward biased at the base-collector junction at the peaks. The output
+  saturates near 5 dBm. Raising the drive by 2 and 4 dB gives 4.03 and 4.51 dBm out, so no
+  level at ss_hot reaches 5 dBm with less than 1 dB of compression. The bench's driven level
+  at the 7.5 dBm aim gives 3.49 dBm out at -6.84 dBm in, 2.81 dB below the small-signal level
+  (power bench, signoff sim, 2026-12-21). VCB moves the compression between stages rather than
+  removing it. With VCB at 1.69, 1.75, 1.80, 1.92 and 2.03 V the change at the 6.5 dBm level
+  reads 2.11, 2.11, 2.16, 2.42 and 2.91 dB (trtol = 100, which reads every gain lower),
+  because a higher VCB saturates stage 1's CB (-1.21 dB at 2.03 V) and helps stage 3's CE by
+  only 0.06 dB.
 
   At ss_cold the same kind of run (level aimed at 7.5 dBm, 5.54 dBm out) puts 1.06 dB of
   compression at the output. Stage 3 takes 1.14 dB of it (0.77 dB in the CB), stage 2 0.60 dB
-  and stage 1 0.11 dB, while the networks give back 0.79 dB. Stage 3's collectors swing from 1.47 to 2.81 V
-  against a CB base of 1.89 V there. VCB 0.1 V lower took only 0.03 dB off. The bench's
-  driven level at ss_cold (5.40 dBm out) is 1.20 dB below the small-signal level, so the
-  gain change at 5 dBm reads near 1.1 dB once the level settles. The output stage at 2.3 V
-  therefore needs more output power, either more current or a larger voltage swing before
-  its cascode saturates, and that is a change to stage 3 and its bias. At tt the bench reads
-  an OP1dB of 5.43 dBm, so the output stage has little to spare there either.
+  and stage 1 0.11 dB, while the networks give back 0.79 dB. Stage 3's collectors swing from
+  1.47 to 2.81 V against a CB base of 1.89 V there. VCB 0.1 V lower took only 0.03 dB off. The
+  bench's driven level at ss_cold (5.40 dBm out) is 1.20 dB below the small-signal level, so
+  the gain change at 5 dBm reads near 1.1 dB once the level settles. The output stage at 2.3 V
+  therefore needs more output power, either more current or a larger voltage swing before its
+  cascode saturates, and that is a change to stage 3 and its bias. At tt the bench reads an
+  OP1dB of 5.43 dBm, so the output stage has little to spare there either.
 
 Transient gain at these steps
   The same short runs show how far the transient reads below the AC gain at ss_hot (14.34 dB
