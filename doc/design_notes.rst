@@ -629,7 +629,8 @@ Slow settling under drive
 
   The faster loop did not remove the drift. Two short runs at ss_cold that differ only in the
   VCB loop (the power bench's deck with 1 ns of the small level and 10 ns of the driven level
-  at the 7.5 dBm aim, trtol = 100, nodes saved, extracted stage 3) show it:
+  at the 7.5 dBm aim, trtol = 100, nodes saved, extracted stage 3, decks made by hand from the
+  bench and not kept) show it:
 
   ========================================= ============ ===========
   At ss_cold, code 8                        First loop   Present loop
@@ -657,7 +658,8 @@ Compression at ss_hot
   and 2 towards saturation (collectors at 2.04 and 1.90 V against a VCB of 1.80 V). With the
   tuned chain and the extracted stage 3 it gave 3.4 dBm out at -8.8 dBm in, 1.9 dB below the
   small-signal gain. Short runs of the power bench's deck at ss_hot (code 8, 2.5 ns of each
-  level, nodes saved, trtol = 20) show where the compression sits, as the change of each
+  level, nodes saved, trtol = 20, first VCB loop, decks not kept) show where the compression
+  sits, as the change of each
   node's differential 140 GHz amplitude from the small-signal level to the level aimed at
   6.5 dBm (3.25 dBm out, -7.84 dBm in):
 
