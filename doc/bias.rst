@@ -660,9 +660,10 @@ Open points
 -----------
 
 The step response is clean, with one overshoot and no ringing, but a 1 mA step in 100 ps
-moves VCB by up to 240 mV for a few nanoseconds before the loop catches it, because the
-stages' 7.2 pF carries the step alone until then. We have not simulated slower load
-changes.
+moves VCB by up to 325 mV (240 mV with the first compensation) for a few nanoseconds before
+the loop catches it, because the stages' 7.2 pF carries the step alone until then. The
+slower change of the base currents when RF drive starts moves VCB by about 2 mV at ss_cold,
+and VCB is back within about 8 ns (design notes, section Slow settling under drive).
 
 The mismatch runs of the trim bench (section Stage 3 replica and trim) cover IB3 and the
 trim steps through IREP, but not IB1 and IB2. There is no layout, and no figure includes
