@@ -134,7 +134,7 @@ The loop is fast because the common-base base currents change as soon as RF driv
 and VCB must come back before the power sweep reads its levels. A 0.29 pF capacitor in
 series with about 16 kohm at the amplifier output sets the crossover at 30 to 67 MHz, and
 the zero of that resistor (near 35 MHz) takes back most of the follower's phase. The
-amplifier's NMOS mirror is 2 um x 1 um, the one NMOS in the block that is not built from
+amplifier's NMOS mirror is 2 um x 1 um, the one NMOS mirror in the block not built from
 the unit finger, so that its pole sits far above the crossover. The phase margin is 54 to
 73 degrees. The first loop had a 1.0 pF capacitor alone and a 4 um long mirror, crossed
 over at 8 to 13 MHz and took 37 to 77 ns to settle. Under drive it let VCB fall by 5.5 mV
