@@ -84,6 +84,28 @@ echo "settled $&irep_late $&irep_early"
 .end
 """
 
+# A code whose operating point fails is first reached by a DC sweep of one pin from a code that
+# converged, so that every point of the sweep starts from its neighbour's solution.
+SWEPT = """\
+* tester: IREP at code {code}, swept from code {start} on pin T{bit}, 27 C, 2.5 V
+{header}
+{top}
+.param code={start}
+vsup vcc 0 {{vdd}}
+virep irep vcc 0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+dc vt{bit} {sweep_from} {sweep_to} {sweep_step}
+let irep = -i(virep)*1000
+let count = length(irep)
+let last = irep[count-1]
+echo "swept $&count $&last"
+.endc
+.end
+"""
+SWEPT_STEPS = 20
+
 # Idle current from a settled transient, because a failed operating point goes unnoticed.
 IDLE = """\
 * idle current at the corner, code {code}
@@ -166,6 +188,37 @@ def readings(log):
     return found, failed
 
 
+def neighbour(code, converged):
+    """A converged code that differs from code in one pin, and that pin; (None, None) if none does."""
+    for bit in range(4):
+        start = code ^ (1 << bit)
+        if start in converged:
+            return start, bit
+    return None, None
+
+
+def swept_deck(header, top, code, start, bit, vdd=TESTER_VDD):
+    level_from = vdd * ((start >> bit) & 1)
+    level_to = vdd * ((code >> bit) & 1)
+    step = (level_to - level_from) / SWEPT_STEPS
+    return SWEPT.format(header=header, top=top, code=code, start=start, bit=bit,
+                        sweep_from=f"{level_from:g}", sweep_to=f"{level_to:g}", sweep_step=f"{step:g}")
+
+
+def swept_reading(log, points=SWEPT_STEPS + 1):
+    """IREP at the sweep's last point, which must be its points-th."""
+    lines = [line.split()[1:] for line in log.splitlines() if line.startswith("swept ")]
+    if len(lines) != 1 or len(lines[0]) != 2:
+        raise BenchError("swept reading: no result line")
+    try:
+        count, value = int(float(lines[0][0])), float(lines[0][1])
+    except ValueError:
+        raise BenchError(f"swept reading: unparsed line: swept {' '.join(lines[0])}") from None
+    if count != points:
+        raise BenchError(f"swept reading: the sweep stopped after {count} of {points} points")
+    return value
+
+
 def settled_reading(log):
     lines = [line.split()[1:] for line in log.splitlines() if line.startswith("settled ")]
     if len(lines) != 1:
@@ -199,7 +252,17 @@ def main():
     log = run(TESTER.format(header=tester_header, top=top, steps=steps), "tester", workdir, allow_failed_op=True)
     found, failed = readings(log)
     timing = dict(settle=SETTLE_NS, late=SETTLE_NS - 2, early=SETTLE_NS - 4)
+    converged = {code for code, _ in found}
     for code in failed:
+        start, bit = neighbour(code, converged)
+        if start is not None:
+            try:
+                text = swept_deck(tester_header, top, code, start, bit)
+                found.append((code, swept_reading(run(text, f"tester_code{code}_swept", workdir))))
+                print(f"tester: code {code} read from a sweep of T{bit} from code {start}", file=sys.stderr)
+                continue
+            except BenchError as error:
+                print(f"tester: code {code}: {error}", file=sys.stderr)
         text = SETTLED.format(header=tester_header, top=top, code=code, **RAMP_TIMING)
         found.append((code, settled_reading(run(text, f"tester_code{code}", workdir))))
         print(f"tester: code {code} read from a settled transient", file=sys.stderr)
