@@ -356,16 +356,38 @@ def drive(run):
     return np.array(amplitudes)
 
 
-def characterisation_deck(code, corner):
+def extracted_stage(path, cell_text):
+    """The pa_stage3 subcircuit of an extracted netlist, which must have the cell's own ports."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"tune_chain: no extracted netlist {path}")
+    text = path.read_text()
+    count = len(re.findall(r"^\.subckt pa_stage3\s", text, re.M | re.I))
+    if count != 1:
+        raise SystemExit(f"tune_chain: {path} holds {count} pa_stage3 subcircuits, expected 1")
+    match = re.search(r"^\.subckt pa_stage3\s.*?^\.ends pa_stage3\s*$", text, re.M | re.S | re.I)
+    if not match:
+        raise SystemExit(f"tune_chain: {path} has no .ends pa_stage3")
+    ports = [port.lower() for port in subckt_ports(match.group(0), "pa_stage3")]
+    expected = [port.lower() for port in subckt_ports(cell_text, "pa_stage3")]
+    if ports != expected:
+        raise SystemExit(f"tune_chain: {path} has the ports {' '.join(ports)}, "
+                         f"cells/pa_stage3.sp has {' '.join(expected)}")
+    return match.group(0) + "\n"
+
+
+def characterisation_deck(code, corner, stage3=None):
     """Deck that drives the balun and each stage's port pairs differentially, one pair type a run.
 
     Each port is a 50 ohm Thevenin source, so a source of 2 V sends a unit incident wave. The
     stages don't load each other, so one run drives the same pair of every stage at once.
+    With stage3, an extracted netlist, the output stage is the drawn one.
     """
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     models = kit / "libs.tech" / "ngspice" / "models"
     process = corner_process(corner)["process"]
-    lines = [f"* chain stages at {corner}, code {code}, written by scripts/tune_chain.py",
+    drawn = f", output stage from {stage3}" if stage3 else ""
+    lines = [f"* chain stages at {corner}, code {code}{drawn}, written by scripts/tune_chain.py",
              header(corner, str(models)),
              f".lib {models}/cornerDIO.lib dio_{process}",
              f".param code={code}"]
@@ -374,6 +396,8 @@ def characterisation_deck(code, corner):
               "cells/pa_core.sp", "cells/pa_top.sp"] + [path for _, _, path in STAGES]}
     for path in ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp"]:
         lines.append(texts[path])
+    if stage3:
+        texts["cells/pa_stage3.sp"] = extracted_stage(stage3, texts["cells/pa_stage3.sp"])
 
     # stages, the output stage with pa_core's wiring
     core = texts["cells/pa_core.sp"]
@@ -450,11 +474,16 @@ def corner_process(corner):
     raise SystemExit(f"tune_chain: no corner {corner!r}")
 
 
-def run_corner(corner, code=8):
+def store_name(corner, code, stage3=None):
+    """Name of a corner's deck folder and cache, apart for the extracted output stage."""
+    return f"{corner}_code{code}" + ("_extracted" if stage3 else "")
+
+
+def run_corner(corner, code=8, stage3=None):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    work = ROOT / "build" / "tuning" / f"{corner}_code{code}"
+    work = ROOT / "build" / "tuning" / store_name(corner, code, stage3)
     work.mkdir(parents=True, exist_ok=True)
-    (work / "deck.sp").write_text(characterisation_deck(code, corner))
+    (work / "deck.sp").write_text(characterisation_deck(code, corner, stage3))
     (work / ".spiceinit").write_text(SPICEINIT.format(kit=kit))
     for run in range(1, RUNS + 1):
         (work / f"run{run}.dat").unlink(missing_ok=True)
@@ -713,11 +742,16 @@ ATTEMPT_SEARCH = {
     "4": ({}, None),
     "5": (DAMPING, "4"),
     "6": (dict(DAMPING, tank1=(0.0, 25.0), tank2=(0.0, 25.0), tank3=(0.0, 25.0)), "5"),
+    "7": ({"load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0),
+           "boost3": (0.1e-12, 0.8e-12)}, "cells"),
 }
 # Stage 3's CB-base bus alone will add about 3 pH once the stage is drawn, and the sp and cm
 # benches at ff_cold, code 15 showed stage 3 potentially unstable near 170 to 190 GHz from
 # 3.75 pH up, so from attempt 6 on its boost stays at 3 pH.
 FIXED = {"6": {"boost3": 3e-12}}
+# Attempt 7 starts from the cells and keeps their circuit: the boost damping of stages 1 and 2
+# stays as drawn and no tank is added. Its lumped stage-3 boost stays under 0.8 pH, because
+# with the 1.77 pH CB-base bus 3 pH in all is unstable at ff_cold.
 
 
 def read_chain(path):
@@ -925,14 +959,14 @@ def read_cells():
 STABILITY_CORNERS = ["ff_cold", "ff_hot"]
 
 
-def load_corners(code=8, cache=True, names=CORNERS):
+def load_corners(code=8, cache=True, names=CORNERS, stage3=None):
     corners = []
     for name in names:
-        store = ROOT / "build" / "tuning" / f"{name}_code{code}.npz"
+        store = ROOT / "build" / "tuning" / f"{store_name(name, code, stage3)}.npz"
         if cache and store.exists():
             voltages = list(np.load(store)["voltages"])
         else:
-            voltages = run_corner(name, code)
+            voltages = run_corner(name, code, stage3)
             store.parent.mkdir(parents=True, exist_ok=True)
             np.savez(store, voltages=np.array(voltages))
         corner = split(voltages, name)
@@ -952,6 +986,8 @@ def main(argv=None):
     parser.add_argument("--rerun", action="store_true", help="simulate the stages again")
     parser.add_argument("--apply", action="store_true", help="write the attempt's values into the cells")
     parser.add_argument("--evaluate", action="store_true", help="tabulate the attempt's recorded values again")
+    parser.add_argument("--stage3", type=Path,
+                        help="extracted netlist of the output stage, in place of cells/pa_stage3.sp")
     args = parser.parse_args(argv)
     if (args.attempt is None) == (not args.cells) or (args.cells and args.apply):
         parser.error("give an attempt or --cells, and --apply only with an attempt")
@@ -963,18 +999,21 @@ def main(argv=None):
     if args.apply:
         apply(read_chain(ROOT / "runs" / "tuning" / f"attempt_{args.attempt}.txt"))
         return
-    corners = load_corners(cache=not args.rerun, names=names)
-    stability_corners = load_corners(15, cache=not args.rerun,
+    corners = load_corners(cache=not args.rerun, names=names, stage3=args.stage3)
+    stability_corners = load_corners(15, cache=not args.rerun, stage3=args.stage3,
                                      names=[name for name in STABILITY_CORNERS if name in names])
+    drawn = ", extracted stage 3" if args.stage3 else ""
     out = ROOT / "runs" / "tuning"
     out.mkdir(parents=True, exist_ok=True)
     if args.cells:
-        text = table(read_cells(), corners + stability_corners, "the values in the cells, cascaded")
-        (out / "cells.txt").write_text(text)
+        text = table(read_cells(), corners + stability_corners, f"the values in the cells, cascaded{drawn}")
+        (out / ("cells_extracted.txt" if args.stage3 else "cells.txt")).write_text(text)
         print(text)
         return
     start = Chain()
-    if args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
+    if args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1] == "cells":
+        start = read_cells()
+    elif args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
         start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
         for name, value in FIXED.get(args.attempt, {}).items():
             setattr(start, name, value)
@@ -989,7 +1028,7 @@ def main(argv=None):
         chain, cost, evaluations = search(corners, space, start, seed=args.seed, maxiter=args.maxiter,
                                           stability_corners=stability_corners)
         text = table(chain, corners + stability_corners, f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, "
-                                     f"{evaluations} evaluations, cost {cost:.3f}")
+                                     f"{evaluations} evaluations, cost {cost:.3f}{drawn}")
     (out / f"attempt_{args.attempt}.txt").write_text(text)
     print(text)
 

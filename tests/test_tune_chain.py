@@ -317,3 +317,33 @@ def test_cells_with_one_half_missing_fail(tmp_path, monkeypatch):
     omn.write_text(re.sub(r"^xrln .*\n", "", omn.read_text(), flags=re.M))
     with pytest.raises(SystemExit, match="xrlp and xrln differ"):
         tune.read_cells()
+
+
+def test_deck_takes_the_output_stage_from_an_extracted_netlist(kit):
+    case = tune.ROOT / "tests" / "cases" / "pa_stage3_extracted.spice"
+    deck = tune.characterisation_deck(8, "tt", case)
+    assert deck.count(".subckt pa_stage3 ") == 1
+    assert "\nC0 inp gnd 1.5e-15\nC1 inn gnd 2.5e-15\n" in deck
+    assert "xcep1 midp inp ep gnd npn13G2" not in deck
+    schematic = tune.characterisation_deck(8, "tt")
+    assert "C0 inp gnd 1.5e-15" not in schematic
+    assert "pa_stage3_wired" in deck and "xw3bp s3bp cbbp ind_q10 l=1.77p" in deck
+    assert tune.store_name("tt", 8, case) != tune.store_name("tt", 8)
+
+
+def test_extracted_netlist_that_is_missing_or_garbled_fails(tmp_path, kit):
+    case = (tune.ROOT / "tests" / "cases" / "pa_stage3_extracted.spice").read_text()
+    with pytest.raises(SystemExit, match="no extracted netlist"):
+        tune.characterisation_deck(8, "tt", tmp_path / "missing.spice")
+    wrong_ports = tmp_path / "ports.spice"
+    wrong_ports.write_text(case.replace("cbdn ep en\n", "cbdn en ep\n"))
+    with pytest.raises(SystemExit, match="cbdn en ep, cells"):
+        tune.characterisation_deck(8, "tt", wrong_ports)
+    unended = tmp_path / "unended.spice"
+    unended.write_text(case.replace(".ends pa_stage3\n", ""))
+    with pytest.raises(SystemExit, match="no .ends pa_stage3"):
+        tune.characterisation_deck(8, "tt", unended)
+    twice = tmp_path / "twice.spice"
+    twice.write_text(case + case)
+    with pytest.raises(SystemExit, match="holds 2 pa_stage3 subcircuits"):
+        tune.characterisation_deck(8, "tt", twice)
