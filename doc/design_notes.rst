@@ -99,7 +99,11 @@ the attempt's values into the cells, and ``runs/tuning/attempt_N.sp.txt`` keeps 
 benches read on the whole amplifier. ``--cells`` reads the values that the cells hold and
 tabulates them without a search (``runs/tuning/cells.txt``), and ``--corners`` limits a run to
 some corners. The characterisation takes about 20 CPU seconds a corner at tt and 30 at ss_hot
-and ff_cold.
+and ff_cold. With ``--stage3`` and an extracted netlist the output stage is the drawn one. A
+signoff sim run of any bench that uses the layout writes that netlist to
+``netlists/pa_stage3.spice`` in its output folder, and the tuner keeps the drawn stage's
+characterisation apart from the schematic one (``--cells`` then writes
+``runs/tuning/cells_extracted.txt``). It takes about 27 CPU seconds a corner.
 
 With the first circuit's values the tuner reads within 0.1 dB of the sp bench at every corner
 (26.33 against 26.35 dB at tt, 35.63 against 35.68 dB at ff_cold) and K within 3 %. Its
@@ -188,8 +192,55 @@ use for the fixed tank capacitance, because the smallest cap_cmim (75 fF) across
 resonates at 140 GHz with 17 pH, far below the 156 and 587 pH feeds that the match of stages
 1 and 2 wants, so it returned attempt 5's values.
 
+Attempt 7 was tuned against the extracted stage 3 (``--stage3``, the netlist of signoff sim of
+the sp bench at tt, 2026-12-21). It has attempt 6's objective and keeps the circuit in the
+cells. It starts from the cells' values, holds the boost damping of stages 1 and 2 as drawn,
+adds no tank, and searches the feeds, series arms, DC blocks and feed resistors of the three
+networks and the boost inductors, with stage 3's lumped part between 0.1 and 0.8 pH. Seed 1
+and 60 iterations (10980 evaluations, 12 CPU-minutes) brought the worst-corner cost from 12.7
+for the cells to 7.1. On the cells the tuner with the drawn stage reads within 0.7 dB of the
+sp bench at code 8 (14.66 against 14.34 dB at ss_hot, 28.13 against 28.81 dB at ff_hot), with
+the ss_hot peak at 118 GHz in both. The sp bench read (extracted stage 3, signoff sim,
+2026-12-21, S21 at 140 GHz at codes 0, 8 and 15 in dB, the band at code 8 in GHz):
+
+========= ===================== ===================== ================= =================
+Corner    S21, cells            S21, attempt 7        Band, cells       Band, attempt 7
+========= ===================== ===================== ================= =================
+tt        26.33, 28.33, 29.50   26.90, 28.95, 30.16   109.2 to 153.3    114.4 to 154.7
+ss_hot    12.42, 14.34, 15.26   13.10, 15.08, 16.04   none              none
+ss_cold   24.17, 25.71, 26.55   25.01, 26.62, 27.52   105.0 to 145.4    108.6 to 147.1
+ff_cold   35.39, 37.13, 38.19   35.55, 37.31, 38.38   130.0 to 167.3    none
+ff_hot    26.52, 28.81, 30.15   26.78, 29.10, 30.48   112.6 to 162.6    120.0 to 163.7
+========= ===================== ===================== ================= =================
+
+The stability and stress rows on the same circuits (extracted stage 3, signoff sim,
+2026-12-21) were:
+
+============================================ ======================= =======================
+Row                                          Cells                   Attempt 7
+============================================ ======================= =======================
+least K, sp bench, codes 0 and 15            47.3 (ff_cold, 15)      13.0 (ff_cold, 15)
+greatest abs(Delta), sp bench                0.853                   0.853
+least common-mode K, cm bench                11.3 (ff_cold, 15)      4.23 (ff_cold, 15)
+the same with the supply wiring              1.82 (ff_cold, 15)      2.55 (ff_cold, 15)
+least damping, modes bench                   0.0359 (ss_cold, 0)     0.0381 (ss_cold, 0)
+peak CB VCE, stress bench, ff_cold, 2.7 V    3.30 V (stage 2)        3.52 V (stage 2)
+peak CE VCE, stress bench, ff_cold, 2.7 V    1.31 V (stage 3)        1.32 V (stage 3)
+============================================ ======================= =======================
+
+Attempt 7 lifts the worst corner by 0.7 dB at every code, but it is not in the cells, because
+stage 2's CB peak VCE at ff_cold goes past the 3.5 V limit. The search took stage 2's boost
+from 3.17 to 6.04 pH and its feed from 587 to 494 pH, and its objective sees no large-signal
+swing. It also gives up the band at ff_cold, where the gain at 140 GHz ends up more than 3 dB
+below the peak (near 160 GHz in the tuner). Even so, ss_hot stays 1.9 dB short at code 8 and
+3.9 dB short at code 0, and it still has no band. The search judges code 8 alone, while the gain at ss_hot falls
+by 2 dB from code 8 to code 0. A further attempt needs a bound on stage 2's boost (or the
+stress row in the objective) and codes 0 and 15 among the judged corners.
+
 What limits the rows
-  S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed. Attempt 4 is
+  S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed, both with the
+  schematic stage 3. With the extracted stage it is 14.34 dB as committed and 15.08 dB in
+  attempt 7. Attempt 4 is
   potentially unstable at ff_cold (cm bench, code 15: common-mode K -5.18 and differential K
   -7.77 near 187 GHz), because the boost that lifts ss_hot is far stronger at the fast
   corners. The tuner's stage three-ports show why. Without boost, one stage reaches 10.4 dB
@@ -521,9 +572,9 @@ Tuning against the extracted stage
   moves the whole response down. With the extracted stage the peak of S21 sits at 118 GHz
   instead of 134 GHz at ss_hot and at 137 GHz instead of 150 GHz at tt, and S21 at 140 GHz is
   14.34 dB against 17.35 dB at ss_hot and 28.33 dB against 28.52 dB at tt (sp bench, signoff
-  sim, code 8, the circuit of commit a5b1af6, 2026-12-21). The tuner characterises the
-  schematic stage, so its search cannot see this. A search with the extracted stage's two-port
-  is the next attempt at the gain and band rows. It has not been made.
+  sim, code 8, the circuit of commit a5b1af6, 2026-12-21). The tuner characterised the
+  schematic stage, so its search could not see this. It now takes the extracted netlist
+  (``--stage3``), and attempt 7 was tuned that way (above).
 
 Layout
 ------
