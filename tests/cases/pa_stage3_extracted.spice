@@ -1,4 +1,4 @@
-* pa_stage3, extracted by Magic (a hand-written stand-in with the cell's ports)
+* pa_stage3 stand-in in the form of an extracted netlist, with the cell's ports
 .subckt pa_stage3 inp inn outp outn vcc vcb ib bias irep gnd cbbp cbbn cbdp cbdn ep en
 X0 cbdp vcb gnd rppd l=0.5u w=4u b=0
 X1 bias gnd cap_cmim l=20u w=20u
