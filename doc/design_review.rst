@@ -90,9 +90,10 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
                                                      attempt 6 (design notes, Tuning the chain).  Tuning the chain
 12 high     1 of 20 trimmed samples at tt and 4 of   A 16 + 16 unit replica slice, with every     trim bench, 20 samples at tt (row
             8 at the outer corners leave             feed built of equal segments and scaled by   iq_trimmed_mismatch) and 2 at each outer
-            33.12 to 38.88 mA.                       current, and the tracking budget from the    corner (row iq_trimmed_mismatch_corners),
-                                                     samples (bias document). Tracking at the     printing irep_ratio; open at the fast
-                                                     fast corners is still above 1.6 %.           corners in signoff/pending
+            33.12 to 38.88 mA.                       current, and the tracking budget from the    corner (row iq_trimmed_mismatch_corners);
+                                                     samples (bias document). Tracking at the     make tracking, 20 samples a corner
+                                                     fast corners is still above 1.6 %.           (runs/tracking.txt); open at ff_cold in
+                                                                                                  signoff/pending
 13 high     The trim procedure picks code 0 or 15    mudflat_pa.trim rejects a part whose         tests/test_trim.py (target out of reach
             for a part it can't trim.                nearest reading is more than half a local    both ways, steps unlike the DAC's in both
                                                      step from the target, or whose steps are     orders, good parts at codes 0 and 15)
@@ -104,13 +105,16 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
 15 medium   The regulated mirrors that drive IB1 to  A loop bench that breaks each mirror's loop  ib_loop bench at every corner, codes 0 and
             IB3 are feedback amplifiers that no      by voltage injection, with the stage's       15 (rows ib1_pm, ib2_pm and ib3_pm)
             bench checks.                            reference array as the load.
-16 medium   The junction rise after 4 ns of drive    The settled rise measured outside CI and     make junction (runs/junction.txt) and the
-            puts the 105 C corners beyond the HBT    stated in the README. The specified 105 C    stress bench
-            model's 125 C.                           is kept.
+16 medium   The junction rise after 4 ns of drive    The settled rise measured outside CI and     make junction (runs/junction.txt), make
+            puts the 105 C corners beyond the HBT    stated in the README. The specified 105 C    stress-long (runs/stress_long.txt) and the
+            model's 125 C.                           is kept.                                     stress bench
 17 medium   The whole CI used 231 CPU-minutes, so a  The power bench runs two levels set from     scripts/cpu_budget.py on the CI run's
-            2-core machine would not land it.        the corner's gain.                           folders; the README's budget table
+            2-core machine would not land it.        the corner's gain. The modes bench kicks     folders; the README's budget table by
+                                                     every interface at once. The stress bench    bench and corner; open in signoff/pending
+                                                     reads 1.5 ns of drive, and the settled       while it exceeds 200 CPU-minutes
+                                                     peaks come from a long run outside CI.
 18 medium   The fixed -45 dBm small-signal level is  The levels come from an AC analysis at the   power bench at every corner (row
-            refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 6.5 dBm     gain_change_5dbm); tests/test_power.py
+            refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 7.5 dBm     gain_change_5dbm); tests/test_power.py
             gain_change_5dbm has no figure there.    out before compression. Trapezoidal          (two levels that bracket 5 dBm)
                                                      integration, because gear read the gain up
                                                      to 1.5 dB low.
