@@ -150,15 +150,9 @@ xmshift level IREF GND GND sg13_hv_nmos w=76u l=4u ng=38 as=15.04p ad=14.44p ps=
 xmatail atail pbias VCC VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ two PMOS bias units, 21 uA
 xmaina amirror vbe_ref atail atail sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ own well, input near 0.9 V
 xmainb agate level atail atail sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ own well, input near 0.9 V
-xmamira amirror amirror GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ not the unit finger: short, so the mirror pole sits far above the crossover
-xmamirb agate amirror GND GND sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ not the unit finger: short, so the mirror pole sits far above the crossover
-
-* VCB compensation
-* The loop crosses over near 35 MHz, so VCB comes back within about 10 ns when the common-base
-* base currents change with RF drive. The resistor's zero takes back the phase of the
-* follower's output pole, which sits near 100 MHz against the stages' decoupling.
-xccomp zcomp GND cap_cmim w=14u l=14u $ 0.29 pF, dominant pole
-xrzero agate zcomp GND rppd w=0.5u l=30u $ about 16 kohm, zero near 35 MHz
+xmamira amirror amirror GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
+xmamirb agate amirror GND GND sg13_hv_nmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 4 units, 10.5 uA
+xccomp agate GND cap_cmim w=26u l=26u $ 1.0 pF, sets the crossover near 10 MHz
 
 * VCB output
 * A PMOS follower sinks and a fixed PMOS source pulls up. An NPN follower would need

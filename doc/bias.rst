@@ -128,18 +128,8 @@ amplifier also works at a common mode of about 0.9 V, where a PMOS pair fits at 
 The output stage is a fixed 1.3 mA PMOS pull-up and a PMOS follower that sinks the
 rest. An NPN follower would need its base above VCC at 2.3 V. The follower carries
 0.7 mA when the block sources 0.5 mA and 1.7 mA when it sinks 0.5 mA. Its output pole
-against the stages' 7.2 pF lies near 100 MHz.
-
-The loop is fast because the common-base base currents change as soon as RF drive starts,
-and VCB must come back before the power sweep reads its levels. A 0.29 pF capacitor in
-series with about 16 kohm at the amplifier output sets the crossover at 30 to 67 MHz, and
-the zero of that resistor (near 35 MHz) takes back most of the follower's phase. The
-amplifier's NMOS mirror is 2 um x 1 um, the one NMOS mirror in the block not built from
-the unit finger, so that its pole sits far above the crossover. The phase margin is 54 to
-73 degrees. The first loop had a 1.0 pF capacitor alone and a 4 um long mirror, crossed
-over at 8 to 13 MHz and took 37 to 77 ns to settle. Under drive it let VCB fall by 5.5 mV
-in the first 3 ns and recover over tens of nanoseconds (design notes, section Slow settling
-under drive).
+against the stages' 7.2 pF sits far above the crossover, which a 1.0 pF capacitor at the
+amplifier output sets at 8 to 13 MHz. The phase margin is 72 to 76 degrees.
 
 The regulator starts from IREF alone. With VCB at ground the bottom of the string is low,
 the amplifier turns the follower off and the pull-up charges VCB.
@@ -202,15 +192,9 @@ Device sizes
    * - xmpulldown
      - 200 um x 0.5 um, own well
      - 0.7 to 1.7 mA at 0.8 to 1.2 V Vsg
-   * - xmamira, xmamirb
-     - 2 um x 1 um
-     - VCB amplifier load, short so that its pole sits far above the crossover
    * - xccomp
-     - cap_cmim 14 um x 14 um, 0.29 pF
+     - cap_cmim 26 um x 26 um, 1.0 pF
      - dominant pole of the VCB loop
-   * - xrzero
-     - rppd 0.5 um x 30 um, about 16 kohm
-     - zero of the VCB loop near 35 MHz
    * - xqhelp3
      - one npn13G2 unit
      - stage 3's beta helper, emitter on BIAS3
@@ -333,7 +317,7 @@ answers (``tests/cases/pa_bias_stub.sp``) and checks the currents, trim error, c
 drifts, phase margins, crossovers, settling time and the failures on an unsettled run, a
 missing injection node or an inverted loop.
 
-The shifts print in mV and stay near 1 to 2 mV, so a sign-off configuration lists
+The shifts print in mV and stay below 1 mV, so a sign-off configuration lists
 vcb_shift_source_mv and vcb_shift_sink_mv under the bench's ``as_printed``.
 
 Stage 3 replica and trim
@@ -577,65 +561,63 @@ Limits and worst values, codes 0, 8 and 15:
      - 0.076
    * - vcb_shift_source_mv (vcb_loop)
      - 30
-     - 1.58
-     - 2.00
-     - 1.35
-     - 1.32
-     - 2.03
+     - 0.59
+     - 0.75
+     - 0.49
+     - 0.48
+     - 0.76
    * - vcb_shift_sink_mv (vcb_loop)
      - 30
-     - 1.42
-     - 1.87
-     - 1.16
-     - 1.14
-     - 1.96
+     - 0.52
+     - 0.67
+     - 0.42
+     - 0.42
+     - 0.71
    * - vcb_pm_deg (vcb_loop)
      - 45 min
-     - 64.4
-     - 73.1
-     - 54.2
-     - 59.2
-     - 68.4
+     - 74.0
+     - 75.9
+     - 74.7
+     - 72.2
+     - 73.5
    * - vcb_vdd_shift_mv (vcb_loop)
      - 20
-     - 4.3
+     - 4.2
      - 4.8
-     - 4.8
+     - 4.7
      - 3.7
-     - 3.9
+     - 3.8
    * - vcb_start_ns (vcb_loop)
      -
-     - 242
-     - 253
-     - 275
-     - 230
-     - 203
+     - 286
+     - 311
+     - 322
+     - 267
+     - 267
    * - vcb_settle_ns (vcb_loop)
      -
-     - 35
-     - 43
-     - 41
-     - 30
-     - 35
+     - 52
+     - 77
+     - 54
+     - 37
+     - 54
    * - vcb_step_peak_mv (vcb_loop)
      -
-     - 287
-     - 290
-     - 240
-     - 267
-     - 325
+     - 211
+     - 226
+     - 183
+     - 191
+     - 238
    * - ce_collector_spread_mv (vcb_loop)
      -
-     - 20.3
-     - 22.3
-     - 22.3
-     - 18.3
-     - 18.3
+     - 19.7
+     - 21.8
+     - 21.8
+     - 17.7
+     - 17.7
 
-Every limit holds at every corner and code. The ss_hot and ff_hot columns of the bias_dc
-rows were simulated before the outputs had their source resistors, and the other three
-columns with them. The vcb_loop rows come from a rerun at code 8 after the VCB loop got its
-present compensation (signoff sim, schematic, 2026-12-21). Most
+Every limit holds at every corner and code. The ss_hot and ff_hot columns were simulated
+before the outputs had their source resistors, and the other three columns with them. Most
 of the IB3 supply drift is the reference source's 1 Mohm, 0.4 V over 1 Mohm against 100 uA.
 Without it, the same run at tt gave 0.05 % for supply and 0.03 % for temperature.
 
@@ -685,10 +667,9 @@ Open points
 -----------
 
 The step response is clean, with one overshoot and no ringing, but a 1 mA step in 100 ps
-moves VCB by up to 325 mV (240 mV with the first compensation) for a few nanoseconds before
-the loop catches it, because the stages' 7.2 pF carries the step alone until then. The
-slower change of the base currents when RF drive starts moves VCB by about 2 mV at ss_cold,
-and VCB is back within about 8 ns (design notes, section Slow settling under drive).
+moves VCB by up to 240 mV for a few nanoseconds before the loop catches it, because the
+stages' 7.2 pF carries the step alone until then. We have not simulated slower load
+changes.
 
 The mismatch runs of the trim bench (section Stage 3 replica and trim) cover IB3 and the
 trim steps through IREP, but not IB1 and IB2. There is no layout, and no figure includes

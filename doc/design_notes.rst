@@ -820,8 +820,9 @@ Slow settling under drive
   while the supply current had settled to 0.02 %. A 9 ns run with the nodes saved showed VCB
   falling by 5.5 mV in the first 3 ns of drive, because the common-base base currents change
   with the drive and the VCB loop, which crossed over at 8 to 13 MHz, took 37 to 77 ns to
-  settle. The loop now crosses over at 30 to 67 MHz (bias document, section VCB regulator)
-  and vcb_settle reads 30 to 43 ns.
+  settle. A faster loop was tried: a 0.29 pF capacitor in series with about 16 kohm at the
+  amplifier output and a 2 um x 1 um mirror in the amplifier crossed over at 30 to 67 MHz,
+  with 54 to 73 degrees of margin, and vcb_settle read 30 to 43 ns.
 
   The faster loop did not remove the drift. Two short runs at ss_cold that differ only in the
   VCB loop (the power bench's deck with 1 ns of the small level and 10 ns of the driven level
@@ -829,7 +830,7 @@ Slow settling under drive
   bench and not kept) show it:
 
   ========================================= ============ ===========
-  At ss_cold, code 8                        First loop   Present loop
+  At ss_cold, code 8                        First loop   Faster loop 
   ========================================= ============ ===========
   largest dip of VCB under drive            1.4 mV       2.0 mV
   VCB 9 ns into the drive, against idle     -0.9 mV      +0.5 mV
@@ -848,6 +849,11 @@ Slow settling under drive
   15 ns hold and the 7.5 dBm aim, the junctions move by 0.0497 K at tt (limit 0.05 K, met)
   and 0.076 K at ss_cold, so ss_cold still has no figure. At ss_hot they move by 0.155 K
   (0.192 K with a 12 ns hold).
+
+  The faster loop was taken out again. With it the stress bench's operating point failed at
+  ss_hot and 2.7 V in the CI rehearsal of commit 822c6b7 (gmin and source stepping failed,
+  singular matrix in a stage 3 unit), and the same deck converged with the first loop. The
+  power figures of this note and the one before were run with the faster loop.
 
 Compression at ss_hot
   With the first inductor model the driven level at ss_hot pushed the CB devices of stages 1
