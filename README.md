@@ -155,6 +155,17 @@ The hottest junction is a replica CB unit, 13.6 K beyond 125 C at ff_hot under d
 every common-base unit is beyond 125 C at idle at both hot corners. The specified 105 C ambient
 is kept as it is. Each level changed by less than 0.11 K over the last 2 ns of the run.
 
+## Stress at full drive
+
+The stress bench reads the peak collector-emitter voltages after 1.2 ns of full drive (0 dBm in
+at 2.7 V), which is short of thermal settling. The long stress run (`make stress-long`,
+`runs/stress_long.txt`: ff_cold, 2.7 V, code 8, extracted stage 3, the circuit of this release)
+holds the drive for 30 ns. Stage 2's CB peak rises from 3.33 V in the first 2 ns to 3.419 V near
+15 ns, while its CE junctions warm from 13 to 19 K above ambient, and then eases to 3.404 V at
+30 ns. Stage 1's CB peaks at 3.385 V just after the drive turns on and stage 3's CB at 3.318 V.
+The CE devices stay under 1.33 V. The settled peaks therefore sit about 0.1 V above the bench's
+figure at ff_cold and 0.08 V under the 3.5 V limit.
+
 ## Layout
 
 The output stage pa_stage3 is drawn by `layout/draw_stage3.py` from the kit's npn13G2 cell and
@@ -221,7 +232,7 @@ make targets run outside the sign-off and record their results under `runs`:
 | `make layout-plot` | the picture of the drawn stage, `doc/pa_stage3_layout.png` |
 
 The chain's network values come from `scripts/tune_chain.py`, whose attempts are under
-`runs/tuning`.
+`runs/tuning`. With `--stage3` it characterises the output stage from its extracted netlist.
 
 The kit ships npn13G2 as the VBIC model that is built into ngspice, so that is what every bench
 simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
