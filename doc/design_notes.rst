@@ -773,6 +773,33 @@ A knee in a mixed tail
   deeper floor lets through, but it read the 40 GHz mode at 52 to 57 GHz and less damped, so
   the line stays.
 
+Corner crossings
+----------------
+
+The five corners move the transistors, resistors and capacitors together. ``make crossings``
+runs each block's shortest benches (sp, cm and dc for the amplifier, bias_dc, vcb_loop and
+ib_loop for pa_bias) once at four crossings that the specification's ranges allow: slow and
+cold at 2.7 V (ss_cold_hi), fast and hot at 2.3 V (ff_hot_lo), slow HBTs with fast resistors
+and capacitors at 2.3 V and 105 C (hbt_slow_rc_fast), and fast HBTs with slow resistors and
+capacitors at 2.7 V and -40 C (hbt_fast_rc_slow). The run is recorded in
+``runs/crossings.txt`` (extracted stage 3, the circuit of this release, codes 0, 8 and 15 as
+the rows ask).
+
+- ss_cold_hi and ff_hot_lo hold every row that the five corners hold. S21 at 140 GHz is 26.1
+  and 29.1 dB (code 8), and the band ends at 147.1 GHz at ss_cold_hi, as at ss_cold.
+- hbt_slow_rc_fast is the gain floor. S21 is 12.48 dB at code 8 (10.75 dB at code 0), below
+  ss_hot's 14.34 dB, and there is no 3-dB band around 140 GHz, because fast capacitors raise
+  the tanks less than slow HBTs lower the gain. Every bias row holds there.
+- hbt_fast_rc_slow has 40.2 dB of S21 at code 8 and the band starts at 136.6 GHz, as at
+  ff_cold, with K above 20. The operating points of the dc and vcb_loop benches fail there
+  (gmin and source stepping fail, and the transient start names stage 3's beta helper), so
+  pdc and the VCB rows give no figure at that crossing. The helper runs beyond the card's VCE
+  at 2.7 V (section Stage 3 helper beyond BVceo), which is the likeliest cause.
+
+The gain, band and operating-point misses stand in signoff/pending. A row of the project's own
+configuration cannot reach the passives-against-transistors crossings without a new corner,
+which every row would run, so they are not kept as rows.
+
 Power sweep and its integration
 -------------------------------
 
@@ -808,11 +835,15 @@ Power sweep levels from the corner's gain
   analysis at the operating point and sets two levels from it, -21 dBm out and a driven level
   (Measurements, section Power sweep). The -7 dBm level whose supply current had not settled
   at ss_cold is no longer run. The driven level first aimed at 6.5 dBm out before compression
-  and landed at 4.9 dBm at ss_cold, so that corner had no figure. It now aims at 7.5 dBm and
-  lands at 5.40 dBm at ss_cold, 6.06 dBm at tt, 7.15 dBm at ff_cold and 6.52 dBm at ff_hot
-  (power bench, signoff sim, code 8, extracted stage 3, 2026-12-21). A level farther above
-  5 dBm reads a larger change through the interpolation, 0.88 dB at tt against 0.66 dB with
-  the lower aim, 0.46 dB at ff_cold (0.43 dB) and 0.69 dB at ff_hot (0.50 dB).
+  and landed at 4.9 dBm at ss_cold, so that corner had no figure. Aimed at 7.5 dBm, with the
+  faster VCB loop of the next note, it landed at 5.40 dBm at ss_cold, 6.06 dBm at tt,
+  7.15 dBm at ff_cold and 6.52 dBm at ff_hot (power bench, signoff sim, code 8, extracted
+  stage 3, 2026-12-21), and a level farther above 5 dBm read a larger change through the
+  interpolation, 0.88 dB at tt against 0.66 dB with the lower aim. With the first VCB loop
+  back, the CI rehearsal of commit 1a14312 read stage 2's junctions at tt still moving by
+  0.055 K between the last two windows of the 7.5 dBm level (limit 0.05 K), so tt lost its
+  figures and gain_typical_tran its value. The bench aims at 6.5 dBm again, as in the CI
+  rehearsal of commit 908094c, where tt, ff_cold and ff_hot were met.
 
 Slow settling under drive
   In the CI rehearsal stage 2's junctions were the slowest thing to settle under drive, and

@@ -114,7 +114,7 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
                                                      reads 1.5 ns of drive, and the settled       while it exceeds 200 CPU-minutes
                                                      peaks come from a long run outside CI.
 18 medium   The fixed -45 dBm small-signal level is  The levels come from an AC analysis at the   power bench at every corner (row
-            refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 7.5 dBm     gain_change_5dbm); tests/test_power.py
+            refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 6.5 dBm     gain_change_5dbm); tests/test_power.py
             gain_change_5dbm has no figure there.    out before compression. Trapezoidal          (two levels that bracket 5 dBm)
                                                      integration, because gear read the gain up
                                                      to 1.5 dB low.

@@ -118,13 +118,12 @@ level_k_gain_db     dB   gain of level k
 The bench runs two levels, because every nanosecond at full drive costs 35 to 54 s of CPU.
 Its control script first finds the small-signal gain G at 140 GHz with an AC analysis at
 the operating point. The small-signal level is then set for -21 dBm out (input -21 dBm - G),
-26 dB below 5 dBm, and the driven level for 7.5 dBm out before compression (input
-7.5 dBm - G). The small-signal level stays clear of the simulator's tolerance at every corner,
+26 dB below 5 dBm, and the driven level for 6.5 dBm out before compression (input
+6.5 dBm - G). The small-signal level stays clear of the simulator's tolerance at every corner,
 because the signals inside the chain are the same whatever the gain, and it is the lower
 bracket of 5 dBm output. The transient reads the gain up to 1.2 dB below the AC analysis at
-the slow corners, so the driven level lands above 5 dBm wherever the gain change there is
-under about 1.3 dB, and one driven level serves a corner. The small-signal level holds
-4.3 ns and the driven level 15 ns.
+the slow corners, so the driven level can land under 5 dBm there, and then the corner has no
+figure. The small-signal level holds 5 ns and the driven level 15 ns.
 
 Between two levels the gain in dB is taken as linear in the available input power in watts,
 and so is the DC power. This is exact for third-order compression, where the gain falls in
