@@ -20,121 +20,101 @@ at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias
 ## Results
 
 The figures below come from transistor simulations in ngspice 45 with the kit's models, with
-the drawn output stage extracted (capacitance only) and every other block a schematic. The
-table was made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal
-(`bash .ci/run` on a clean clone of commit 908094c, 2026-12-21). A row whose runs did not all
-give a value is missing from that file, and its figures below are read from the run folders of
-the same rehearsal. The behavioural model is not built yet.
+the drawn output stage extracted (capacitance only) and every other block a schematic (the
+sign-off's values file names every run's netlist "schematic" for that reason). The table was
+made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal: `bash .ci/run` on
+a clean clone of commit 1a14312 with an empty HOME, 2026-12-21. Its cells are those of this
+release. The behavioural model is not built yet.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| s21, dB (code 8) | >= 17 | 29.49 | 15.29 | 26.72 | 38.43 | 30.12 |
-| s21_trim_ends, dB (codes 0 and 15) | >= 17 | 27.48 to 30.65 | 13.32 to 16.25 | 25.16 to 27.57 | 36.7 to 39.47 | 27.84 to 31.46 |
-| bw3db, GHz | >= 30 | 40.96 | none | 37.93 | 35.29 | 46.19 |
-| f3db_low, GHz | <= 125 | 112.2 | none | 107.5 | 131.8 | 116.1 |
-| f3db_high, GHz | >= 155 | 153.1 | none | 145.4 | 167.1 | 162.3 |
-| k_min (codes 0 and 15) | >= 1 | 146.5 to 221.3 | 1317 to 1918 | 269.8 to 356.1 | 5.185 to 11.8 | 86.73 to 157 |
-| delta_max | <= 1 | 0.8532 | 0.8532 | 0.8532 | 0.8533 | 0.8533 |
-| kcm_min | >= 1 | 55.29 to 75.1 | 230 to 302.1 | 78.82 to 101.5 | 2.143 to 6.204 | 37.82 to 54.69 |
-| deltacm_max | <= 1 | 0.9709 to 0.9762 | 0.9494 to 0.9617 | 0.974 to 0.9783 | 0.9805 to 0.9824 | 0.9719 to 0.977 |
-| kcm_min_supply_wiring (500 pH, 100 pH) | >= 1 | 5.506 to 7.164 | 17.27 to 24.05 | 6.203 to 7.717 | 1.58 to 2.692 | 4.425 to 6.662 |
-| gain_typical_tran, dB | >= 17 | 29.23 | | | | |
-| gain_change_5dbm, dB | <= 1 | 0.66 | no figure (1) | no figure (2) | 0.43 | 0.50 |
-| pdc, mW | <= 300 | 256.4 | | | | |
-| ib1_pm, ib2_pm, ib3_pm, degrees | >= 45 | 56.5 to 72.15 | 61.03 to 87.58 | 55.05 to 79.53 | 55.16 to 71.34 | 61.29 to 75.47 |
-| vcb_pm, degrees | >= 45 | 73.98 | 75.92 | 74.69 | 72.18 | 73.57 |
-| vcb_start, ns | <= 2000 | 286.2 | 276.5 | 321 | 266.9 | 257.2 |
-| vcb_settle, ns (stretch) | <= 200 | 52.41 | 76.55 | 53.66 | 37.32 | 53.69 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| s21 | >= 17 | 28.33 | 14.34 | 25.71 | 37.13 | 28.81 | schematic |
+| s21_typical_aim | >= 20 (stretch) | 28.33 |  |  |  |  | schematic |
+| bw3db | >= 30 | 44.1 | 0 | 40.4 | 37.32 | 50.01 | schematic |
+| f3db_low | <= 125 | 109.2 | 140 | 105 | 130 | 112.6 | schematic |
+| f3db_high | >= 155 | 153.3 | 140 | 145.4 | 167.3 | 162.6 | schematic |
+| k_min | >= 1 | 345.7 to 497.7 | 2065 to 2994 | 487.2 to 638.2 | 47.33 to 70.21 | 287.3 to 454.2 | schematic |
+| delta_max | <= 1 | 0.8532 to 0.8532 | 0.8532 to 0.8532 | 0.8532 to 0.8532 | 0.8533 to 0.8533 | 0.8533 to 0.8533 | schematic |
+| kcm_min | >= 1 | 55.03 to 74.83 | 228.9 to 301.1 | 78.49 to 101.2 | 11.27 to 16.44 | 37.45 to 54.34 | schematic |
+| deltacm_max | <= 1 | 0.9708 to 0.9762 | 0.9494 to 0.9617 | 0.974 to 0.9783 | 0.9804 to 0.9823 | 0.9718 to 0.977 | schematic |
+| iq_trimmed | >= 33.12 and <= 38.88 | 36.28 | 36.22 | 36.19 | 35.99 | 36.5 | schematic |
+| iq_trimmed_mismatch | >= 33.12 and <= 38.88 | 35.04 to 37.12 (20) |  |  |  |  | schematic |
+| iq_untrimmed | >= 33.12 and <= 38.88 (stretch) | 36.28 | 36.22 | 36.19 | 35.99 | 36.5 | schematic |
+| iq_untrimmed_spread | <= 0.0267 (stretch) |  |  |  |  |  | schematic |
+| pdc | <= 300 | 256.4 |  |  |  |  | schematic |
+| vce_cb_peak | <= 3.5 | 2.91 | 2.405 | 2.728 | 3.303 | 3.127 | schematic |
+| vce_ce_peak | <= 1.6 | 1.264 | 1.219 | 1.292 | 1.31 | 1.256 | schematic |
+| iq_trimmed_mismatch_corners | >= 33.12 and <= 38.88 |  | 35.56 to 36.61 | 35.23 to 37.18 | 34.84 to 36.7 | 35.67 to 36.52 | schematic |
+| ib1_compliance | <= 1 | 0.01551 to 0.0196 | 0.03389 to 0.05502 | 0.0199 to 0.03082 | 0.01447 to 0.01577 | 0.01162 to 0.01375 | schematic |
+| ib2_compliance | <= 1 | 0.01557 to 0.01957 | 0.03396 to 0.05499 | 0.01988 to 0.03074 | 0.01457 to 0.01579 | 0.01158 to 0.01379 | schematic |
+| ib3_compliance | <= 1 | 0.01126 to 0.01676 | 0.02876 to 0.04936 | 0.01884 to 0.02873 | 0.006487 to 0.00997 | 0.009401 to 0.02258 | schematic |
+| dac_ratio | <= 1 | 0.06142 to 0.09137 | 0.05093 to 0.08104 | 0.04697 to 0.07055 | 0.06883 to 0.1028 | 0.08627 to 0.1325 | schematic |
+| ib3_vdd_drift | <= 1 (stretch) | 0.4513 | 0.4503 | 0.4471 | 0.4507 | 0.4749 | schematic |
+| ib3_temp_drift | <= 1 (stretch) | 0.07165 | 0.06313 | 0.06313 | 0.09376 | 0.09376 | schematic |
+| vcb_shift_source | <= 30 | 0.589 | 0.747 | 0.492 | 0.484 | 0.76 | schematic |
+| vcb_shift_sink | <= 30 | 0.52 | 0.673 | 0.424 | 0.421 | 0.704 | schematic |
+| vcb_pm | >= 45 | 73.98 | 75.92 | 74.69 | 72.18 | 73.57 | schematic |
+| vcb_vdd_shift | <= 20 | 4.233 | 4.771 | 4.73 | 3.71 | 3.829 | schematic |
+| vcb_start | <= 2000 | 286.2 | 276.5 | 321 | 266.9 | 257.2 | schematic |
+| vcb_settle | <= 200 (stretch) | 52.41 | 76.55 | 53.66 | 37.32 | 53.69 | schematic |
+| modes_damping | >= 0.025 | 0.04152 to 0.04483 | 0.0475 to 0.04755 | 0.03595 to 0.03996 | 0.04007 to 0.04159 | 0.03812 to 0.04236 | schematic |
+| kcm_min_supply_wiring | >= 1 | 5.036 to 6.306 | 14.79 to 20.53 | 5.524 to 6.756 | 1.818 to 2.633 | 4.085 to 5.812 | schematic |
+| s21_trim_ends | >= 17 | 26.33 to 29.5 | 12.42 to 15.26 | 24.17 to 26.55 | 35.39 to 38.19 | 26.52 to 30.15 | schematic |
+| bw3db_trim_ends | >= 30 | 43.34 to 45.17 | 0 | 40 to 40.94 | 35.5 to 40.29 | 48.51 to 52.03 | schematic |
+| f3db_low_trim_ends | <= 125 | 108.4 to 109.7 | 140 | 104.7 to 105.1 | 127.5 to 131.4 | 110.9 to 113.6 | schematic |
+| f3db_high_trim_ends | >= 155 | 153 to 153.5 | 140 | 145.1 to 145.6 | 166.9 to 167.7 | 162.2 to 162.9 | schematic |
+| ib1_pm | >= 45 | 57.5 to 59.64 | 62.07 to 67.58 | 56.16 to 61.5 | 56.11 to 58.73 | 62.16 to 64.72 | schematic |
+| ib2_pm | >= 45 | 56.5 to 58.69 | 61.03 to 65.19 | 55.05 to 59.51 | 55.16 to 57.8 | 61.29 to 63.88 | schematic |
+| ib3_pm | >= 45 | 70.65 to 72.15 | 74.95 to 87.58 | 70.52 to 79.53 | 69.16 to 71.34 | 73.58 to 75.47 | schematic |
 
-(1) At ss_hot the driven level gives 3.4 dBm out at -8.8 dBm in, 1.9 dB below the small-signal
-gain, and stage 2's junctions still move by 0.11 K between its last two windows. (2) At ss_cold
-the driven level gives 4.9 dBm out, 0.67 dB below the small-signal gain, short of 5 dBm, and the
-junctions move by 0.050 K, at the limit. Both are described in the design notes (sections Slow
-settling under drive and Compression at ss_hot).
+Rows that a run could not give a value stay out of the values file:
 
-After the rehearsal, a shunt resistor went across each of stage 3's lumped wires (about 50 ohm)
-to damp a ring near 1 THz that the lumped wire model makes, which had taken modes_damping below
-its limit at every corner but ff_cold code 15 (least 0.0093 at ss_cold). Two bugs were mended at
-the same time: the stress bench read stage 3's CB bases at nodes that the extracted stage no
-longer has, and the tester's fallback transient for a code whose operating point fails now
-starts from a supply ramp. These were run again on commit be93187 with signoff sim, and the rows
-that they move are in the next table. The shunt takes about 1.2 dB from S21 at tt and 0.9 dB at
-ss_hot (sp bench, schematic networks, extracted stage 3).
+- gain_typical_tran and gain_change_5dbm: the rehearsal's power bench aimed its driven level at
+  7.5 dBm and left stage 2's junctions at tt moving by 0.055 K between its last two windows
+  (limit 0.05 K), so tt had no figure. The bench aims at 6.5 dBm again, as in the CI rehearsal of
+  commit 908094c, which had the same cells apart from stage 3's wire shunts and stage 1's supply
+  resistor: gain_typical_tran 29.23 dB, and gain_change_5dbm 0.66 dB at tt, 0.43 dB at ff_cold
+  and 0.50 dB at ff_hot. At ss_hot the output saturates near 5 dBm, and at ss_cold the driven
+  level lands at 4.9 dBm, so those corners have no figure (design notes, sections Power sweep
+  levels from the corner's gain and Compression at ss_hot).
+- iq_untrimmed_spread (stretch) is 4.2 % of the mean over the 20 tt samples, against 2.67 %.
+- psat and pae_op1db (stretch, tt) read 6.06 dBm and 1.36 % in that rehearsal, against 9 dBm
+  and 4 %. The bench gives them only where its driven level compresses by 1 dB or more.
 
-| Row (rerun) | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| s21, dB (code 8) | >= 17 | 28.28 | 14.42 | 25.71 | 37.08 | 28.73 |
-| bw3db, GHz | >= 30 | 44.45 | none | 40.79 | 37.66 | 50.45 |
-| f3db_low, GHz | <= 125 | 109.1 | none | 104.9 | 129.8 | 112.3 |
-| f3db_high, GHz | >= 155 | 153.5 | none | 145.7 | 167.5 | 162.7 |
-| k_min (codes 0 and 15) | >= 1 | 346.9 to 500.1 | 2085 to 3013 | 488.2 to 639.3 | 47.91 to 70.69 | 294 to 461.3 |
-| kcm_min_supply_wiring | >= 1 | 5.509 to 7.168 | 17.28 to 24.07 | 6.206 to 7.721 | 1.582 to 2.694 | 4.428 to 6.666 |
-| modes_damping (codes 0 and 15) | >= 0.025 | 0.0365 to 0.0384 | 0.0436 to 0.0438 | 0.0343 to 0.0390 | 0.0380 to 0.0434 | 0.0365 to 0.0445 |
-| vce_cb_peak, V (2.7 V) | <= 3.5 | 3.07 | 2.46 | 2.74 | 3.37 (1) | 3.26 |
-| vce_ce_peak, V (2.7 V) | <= 1.6 | 1.28 | 1.21 | 1.30 | 1.33 (1) | 1.27 |
-| iq_trimmed, mA | 33.12 to 38.88 | 36.28 | | | 35.99 | |
-| iq_trimmed_mismatch, mA (20 samples) | 33.12 to 38.88 | 35.04 to 37.12 | | | | |
-| iq_trimmed_mismatch_corners, mA (2 samples) | 33.12 to 38.88 | | | | 34.84 to 36.70 | |
+Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
+figures are in the bias document and the stability benches' in the stability document.
 
-(1) With stage 1's supply resistor at about 15 ohm (design notes, section Stage 1's CB peak VCE
-at ff_cold), which came last. The other corners' stress figures are from before that change,
-which only lowers stage 1's collectors. The sp, cm and modes figures above are from before it
-too. With it, S21 at tt is 28.33 dB and the least common-mode K with the wiring 1.82 at ff_cold.
+## CPU budget
 
-The trim figures are from signoff sim on be93187 with the tester's ramped fallback, at tt (20
-samples) and ff_cold (nominal part and 2 samples), where the rehearsal had failed.
+The CI rehearsal of commit 1a14312 took 43 minutes on 8 cores and 232 CPU-minutes (user time of
+`bash .ci/run`, which stopped after the mudflat_pa sign-off, before pa_stage3's checks and the
+tests). That is above the 200 CPU-minutes that a 2-core machine can finish inside CI's 120
+minutes, and the budget stands open in `signoff/pending`. `scripts/cpu_budget.py` sums the run
+folders' times, each from its command file to its last file, by bench and corner. Up to ten
+single-threaded runs shared the eight cores in that rehearsal, so the folders' minutes sum to
+more than the CPU time:
 
-The VCB loop came next. It now crosses over at 30 to 67 MHz instead of 8 to 13 MHz, so VCB
-comes back within about 8 ns when the common-base base currents change with drive (bias
-document, section VCB regulator). The power sweep's driven level now aims at 7.5 dBm out
-before compression, so that it lands above 5 dBm at ss_cold. These rows were run again with
-signoff sim at code 8 (schematic networks, extracted stage 3, 2026-12-21):
+| Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| mudflat_pa | bias_dc | 4.3 | 4.4 | 4.8 | 4.8 | 4.1 | 15 | 22.3 |
+| mudflat_pa | cm | 0.6 | 1.5 | 1.0 | 1.6 | 1.3 | 20 | 6.0 |
+| mudflat_pa | dc | 0.8 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.8 |
+| mudflat_pa | ib_loop | 1.5 | 1.5 | 1.5 | 1.7 | 1.5 | 10 | 7.7 |
+| mudflat_pa | modes | 2.3 | 2.9 | 2.6 | 3.7 | 2.7 | 10 | 14.2 |
+| mudflat_pa | power | 17.7 | 18.9 | 20.7 | 18.5 | 22.0 | 5 | 97.8 |
+| mudflat_pa | sp | 0.4 | 1.1 | 0.4 | 0.7 | 0.6 | 15 | 3.3 |
+| mudflat_pa | stress | 4.8 | 3.1 | 6.6 | 9.9 | 9.8 | 5 | 34.3 |
+| mudflat_pa | trim | 28.8 | 4.7 | 4.6 | 27.3 | 26.2 | 33 | 91.5 |
+| mudflat_pa | vcb_loop | 0.8 | 0.9 | 0.9 | 0.9 | 0.9 | 5 | 4.4 |
+| mudflat_pa fault replica_feed_unscaled | trim | 1.0 | 1.0 | 0.9 | 3.7 | 3.9 | 5 | 10.5 |
+| all | | 62.9 | 40.0 | 43.9 | 72.8 | 73.1 | 124 | 292.8 |
 
-| Row (rerun) | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| gain_typical_tran, dB | >= 17 | 28.11 | | | | |
-| gain_change_5dbm, dB | <= 1 | 0.88 | no figure (1) | no figure (2) | 0.46 | 0.69 |
-| vcb_pm, degrees | >= 45 | 64.4 | 73.1 | 54.2 | 59.2 | 68.4 |
-| vcb_start, ns | <= 2000 | 242 | 253 | 275 | 230 | 203 |
-| vcb_settle, ns (stretch) | <= 200 | 35 | 43 | 41 | 30 | 35 |
-
-(1) The driven level gives 3.49 dBm out at -6.84 dBm in, 2.81 dB below the small-signal
-gain, and stage 2's junctions move by 0.155 K between the last two windows. The output
-saturates near 5 dBm there, and a short run at -3.84 dBm in gave only 4.51 dBm. (2) The driven level gives
-5.40 dBm out, 1.20 dB below the small-signal gain, and stage 2's junctions move by 0.076 K
-between the last two windows. The design notes trace both (sections Slow settling under
-drive and Compression at ss_hot). With the new loop S21 moves by less than 0.02 dB and K by
-less than 0.3 % at tt, ss_hot, ff_cold and ff_hot (sp bench with either loop), every cm row is met at every corner, and the least
-common-mode K with the supply wiring is 1.82 at ff_cold as before (cm bench).
-
-The bias block's own figures are in the bias document and the stability benches' in the
-stability document, both under doc. Every row that is not met stands in `signoff/pending`
-with its reason.
-
-### CPU budget
-
-The rehearsal took 55 minutes on 8 cores and 372 CPU-minutes (user time of `bash .ci/run`).
-`scripts/cpu_budget.py` sums the run folders' times, each from its command file to its last
-file, which on a loaded machine is the CPU time of that single-threaded run:
-
-| Configuration | Bench | Runs | Minutes |
-|---|---|---|---|
-| mudflat_pa | bias_dc | 15 | 14.5 |
-| mudflat_pa | cm | 20 | 3.9 |
-| mudflat_pa | dc | 1 | 0.6 |
-| mudflat_pa | ib_loop | 10 | 5.8 |
-| mudflat_pa | modes | 10 | 125.4 |
-| mudflat_pa | power | 5 | 75.9 |
-| mudflat_pa | sp | 15 | 2.5 |
-| mudflat_pa | stress | 5 | 77.4 |
-| mudflat_pa | trim | 33 | 76.7 |
-| mudflat_pa | vcb_loop | 5 | 3.2 |
-| mudflat_pa fault replica_feed_unscaled | trim | 5 | 10.0 |
-| all | | 124 | 396.0 |
-
-That is about twice the 200 CPU-minutes that a 2-core machine can finish inside CI's limit, and
-the budget is open in `signoff/pending`. The modes bench (12.5 minutes a run on the extracted
-stage), the stress bench (15.5 minutes a run), the power bench and the tester's 33 runs carry it.
+The power bench holds its driven level 15 ns, because stage 2's junctions settle with a time
+constant near 11 ns, and at full drive each nanosecond costs 35 to 54 s of CPU. The tester's
+operating point fails at one or two codes at ff_cold and ff_hot, and each failure costs about
+2.5 minutes of stepping before a sweep from a converged neighbour reads the code in a few
+seconds. The modes bench went from 125 to about 10 CPU-minutes with one kick at every
+interface, and the stress bench from 77 to about 30 with 1.5 ns of drive.
 
 ## Junction temperature
 
