@@ -71,12 +71,14 @@ Rows that a run could not give a value stay out of the values file:
 
 - gain_typical_tran and gain_change_5dbm: the rehearsal's power bench aimed its driven level at
   7.5 dBm and left stage 2's junctions at tt moving by 0.055 K between its last two windows
-  (limit 0.05 K), so tt had no figure. The bench aims at 6.5 dBm again, as in the CI rehearsal of
-  commit 908094c, which had the same cells apart from stage 3's wire shunts and stage 1's supply
-  resistor: gain_typical_tran 29.23 dB, and gain_change_5dbm 0.66 dB at tt, 0.43 dB at ff_cold
-  and 0.50 dB at ff_hot. At ss_hot the output saturates near 5 dBm, and at ss_cold the driven
-  level lands at 4.9 dBm, so those corners have no figure (design notes, sections Power sweep
-  levels from the corner's gain and Compression at ss_hot).
+  (limit 0.05 K), so tt had no figure. The bench aims at 6.5 dBm again. With it, signoff sim of
+  the power bench at tt on this release (extracted stage 3, 2026-12-21, 734 CPU-seconds) reads
+  gain_typical_tran 28.10 dB and gain_change_5dbm 0.82 dB at 5.36 dBm out. At ff_cold and
+  ff_hot the same bench read 0.43 and 0.50 dB in the CI rehearsal of commit 908094c, whose cells
+  differed only by stage 3's wire shunts and stage 1's supply resistor, and was not run there
+  again. At ss_hot the output saturates near 5 dBm, and at ss_cold the driven level lands at
+  4.9 dBm, so those corners have no figure (design notes, sections Power sweep levels from the
+  corner's gain and Compression at ss_hot).
 - iq_untrimmed_spread (stretch) is 4.2 % of the mean over the 20 tt samples, against 2.67 %.
 - psat and pae_op1db (stretch, tt) read 6.06 dBm and 1.36 % in that rehearsal, against 9 dBm
   and 4 %. The bench gives them only where its driven level compresses by 1 dB or more.
