@@ -744,10 +744,13 @@ Trim bench time
   takes 53 s instead of about 75 s (signoff sim, extracted stage 3, 2026-12-21). At ff_cold the
   nominal part takes 509 s, because the tester's operating point fails at two codes (0 and 3),
   each failure costing about 2.5 minutes of gmin and source stepping before the settled
-  transient reads it in about 75 s. Reading a failed code by a DC sweep from a code that
-  converged reached code 0 from code 8 in 8 s, but a sweep that walked every code in turn, with
-  the pins driven from one swept source, took about 4 s a point and stopped before its last
-  code, so the tester still uses its operating points.
+  transient reads it in about 75 s. A DC sweep of one pin from a code that converged reads a
+  failed code in a few seconds (code 0 from code 1 and code 3 from code 2 at ff_cold, 8 s and
+  4 s), so the bench now reads failed codes that way and keeps the transient for a code with no
+  converged neighbour. A sweep that walked every code in turn, with the pins driven from one
+  swept source, took about 4 s a point and stopped before its last code, and sweeps from code 8
+  for every code took 86 s at tt against 35 s for the operating points, so the tester still
+  tries its operating points first. The failed attempts still cost about 2.5 minutes each.
 
 Modes bench over the CPU budget
   In the CI rehearsal of commit 908094c the modes bench took 12.5 minutes a run, 125 of the
