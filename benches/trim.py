@@ -37,7 +37,10 @@ rlp rfoutp 0 50
 rln rfoutn 0 50
 """
 
-# The tester holds IREP at VCC and reads the current in that pin.
+# The tester holds IREP at VCC and reads the current in that pin. A code whose operating point
+# fails is read by a sweep from its neighbour (SWEPT below), so the tester's operating point
+# gets no transient fallback (optran with a zero step): at ff_cold that fallback spent about
+# 135 s failing on each such code, against about 16 s for the direct attempts.
 TESTER = """\
 * tester: IREP at every code, 27 C, 2.5 V
 {header}
@@ -47,6 +50,7 @@ virep irep vcc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+optran 1 1 1 0 0 0
 {steps}
 .endc
 .end

@@ -752,6 +752,15 @@ Trim bench time
   for every code took 86 s at tt against 35 s for the operating points, so the tester still
   tries its operating points first. The failed attempts still cost about 2.5 minutes each.
 
+  Those 2.5 minutes were not the stepping. With gmin and source stepping both switched off a
+  failing code still took 144 s, and with ngspice's transient operating point (optran) switched
+  off by a zero step it took 16 s (code 0 at ff_cold, nominal part, tester deck alone). The
+  transient fallback ran to "timestep too small" on every failed code. The tester now switches
+  it off, since a failed code is read by the sweep anyway. The nominal part at ff_cold then
+  took 113 s instead of 509 s, with the same readings and iq_ma = 35.9916 mA as before, and the
+  two mismatch samples there 80 s and 151 s (signoff sim, extracted stage 3, code 8,
+  2026-12-21).
+
 Modes bench over the CPU budget
   In the CI rehearsal of commit 908094c the modes bench took 12.5 minutes a run, 125 of the
   sign-off's CPU-minutes for its ten runs. Its twelve kicks came 1.5 ns apart, so each run was
