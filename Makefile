@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps junction tracking crossings stress-long clean gds layout-plot
+.PHONY: setup signoff test sweeps junction tracking crossings stress-long clean gds layout-plot datasheet
 
 setup: $(VENV)/.installed
 
@@ -66,6 +66,14 @@ gds:
 
 layout-plot: gds
 	$(LAYOUT_PYTHON) layout/plot_stage3.py build/gds/pa_stage3.gds doc/pa_stage3_layout.png
+
+# datasheet and its plots from a finished sign-off run, outside CI:
+#   make datasheet RUN=build/signoff/mudflat_pa LABEL="CI rehearsal of commit abc1234, 2026-12-21"
+EVM ?= runs/model_sweeps/evm_tt.csv
+datasheet: setup
+	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make datasheet needs RUN=... and LABEL=..."; exit 1; }
+	$(PYTHON) scripts/plots.py $(RUN) --label "$(LABEL)" --evm $(EVM)
+	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
 
 clean:
 	rm -rf build $(VENV)
