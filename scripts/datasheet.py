@@ -414,6 +414,8 @@ def readme_parts(path):
 # reStructuredText
 
 def inline(text):
+    text = re.sub(r"([|*])", r"\\\1", text)
+    text = re.sub(r"(\w)_(?=\W|$)", r"\1\\_", text)
     return re.sub(r"`([^`]+)`", r"``\1``", text)
 
 
