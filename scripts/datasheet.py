@@ -509,17 +509,18 @@ def area_section(stage_um2, stage_source, areas):
         "",
         paragraph(f"The drawn output stage pa_stage3 measures {stage_um2:.0f} um2, from {stage_source}."),
         "",
-        paragraph("The rest of the macro is not drawn yet, so its area is an estimate from the sizes of the "
-        "passives in the cells' netlists, counted over the hierarchy under pa_top. A cap_cmim or rppd "
+        paragraph("Only pa_stage3 is drawn, so the area of the whole macro is an estimate from the sizes "
+        "of the passives in the cells' netlists, counted over the hierarchy under pa_top. A cap_cmim or rppd "
         "counts its w x l. An inductor of up to "
         f"{WIRE_LIMIT_PH:g} pH counts as a straight top-metal wire {SPIRAL_WIDTH_UM:g} um wide at "
         f"{WIRE_PH_PER_UM:g} pH/um. A larger one counts the outer square of the smallest square spiral "
         f"that gives its inductance by the modified Wheeler formula, with {SPIRAL_WIDTH_UM:g} um "
         f"traces, {SPIRAL_SPACE_UM:g} um spacing, 1 to {max(SPIRAL_TURNS)} turns and an inner opening "
-        f"of at least {SPIRAL_HOLLOW:.0%} of the outer side. The balun's coupled windings are stacked, "
+        f"of at least {SPIRAL_HOLLOW * 100:.0f} % of the outer side. The balun's coupled windings are stacked, "
         "so they count once, at the footprint of the largest. Transistors, wiring, spacing between the "
         "parts, the pads and the line sections to the pads are not counted, so the estimate is a floor. "
-        f"It comes to {total:.0f} um2 ({total / 1e6:.3f} mm2)."),
+        f"It comes to {total:.0f} um2 ({total / 1e6:.3f} mm2) with pa_stage3's passives, and to "
+        f"{total - drawn + stage_um2:.0f} um2 with pa_stage3 at its drawn area instead."),
         "",
         paragraph(f"The drawn stage shows how much such a floor leaves out. Its passives sum to {drawn:.0f} um2 "
         f"against the {stage_um2:.0f} um2 drawn, because its {areas.get(DRAWN, {}).get('units', 0)} "

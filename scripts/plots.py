@@ -20,6 +20,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 EXTRACTED = "schematic, stage 3 extracted"
 CENTRE_HZ = 140e9
 PIN_DBM = np.arange(-40.0, 5.01, 0.5)
+COMPRESSION_SHOWN_DB = 6.0
 
 
 class PlotError(ValueError):
@@ -121,15 +122,16 @@ def model_sweep(model_json, frequency=CENTRE_HZ, pin_dbm=PIN_DBM):
     return tuple(arrays)
 
 
-def power_plot(model_json, label, out):
+def power_plot(model_json, label, out, shown_db=COMPRESSION_SHOWN_DB):
     pout, gain, phase = model_sweep(model_json)
+    kept = gain >= gain[0] - shown_db
     figure, axis = new_axis()
-    axis.plot(pout, gain, color="C0")
+    axis.plot(pout[kept], gain[kept], color="C0")
     axis.set_xlabel("output power (dBm)")
     axis.set_ylabel("gain (dB)", color="C0")
     phase_axis = axis.twinx()
-    phase_axis.plot(pout, phase, color="C3")
-    phase_axis.set_ylabel("phase change (deg)", color="C3")
+    phase_axis.plot(pout[kept], phase[kept] - phase[0], color="C3")
+    phase_axis.set_ylabel("phase from small signal (deg)", color="C3")
     finish(figure, axis, "Gain and phase at 140 GHz, tt, model", label, out)
 
 
