@@ -115,7 +115,10 @@ def model_sweep(model_json, frequency=CENTRE_HZ, pin_dbm=PIN_DBM):
     path = Path(model_json)
     if not path.is_file():
         raise PlotError(f"{path} is missing; the model bench writes it")
-    sweep = model.Amplifier.load(path).sweep(frequency, pin_dbm)
+    try:
+        sweep = model.Amplifier.load(path).sweep(frequency, pin_dbm)
+    except model.ModelError as error:
+        raise PlotError(f"{path}: {error}")
     arrays = [np.asarray(sweep[key], dtype=float) for key in ("pout_dbm", "gain_db", "phase_deg")]
     if any(array.shape != np.shape(pin_dbm) or not np.all(np.isfinite(array)) for array in arrays):
         raise PlotError(f"{path}: the model's sweep gave a garbled result")

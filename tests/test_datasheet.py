@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 import plots  # noqa: E402
 
-import mudflat_pa  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 RUN = CASES / "datasheet_run"
@@ -252,59 +251,48 @@ def test_rollett_k_needs_the_whole_sweep():
         plots.rollett_k(attenuator(high_hz=200e9))
 
 
-class MadeUpAmplifier:
-    """Rapp-compressed gain with a phase that grows with drive, for the plot tests."""
+def made_up_amplifier(path):
+    """Two made-up compressing stages, saved as the model bench would save them."""
+    from mudflat_pa import model
 
-    def __init__(self, gain_db, psat_dbm, broken=False):
-        self.gain_db, self.psat_dbm, self.broken = gain_db, psat_dbm, broken
-
-    @classmethod
-    def load(cls, path):
-        return cls(**json.loads(Path(path).read_text()))
-
-    def sweep(self, frequency_hz, pin_dbm):
-        pin_w = 1e-3 * 10 ** (np.asarray(pin_dbm) / 10)
-        linear_w = pin_w * 10 ** (self.gain_db / 10)
-        saturation_w = 1e-3 * 10 ** (self.psat_dbm / 10)
-        pout_w = linear_w / (1 + (linear_w / saturation_w) ** 2) ** 0.5
-        pout_dbm = 10 * np.log10(pout_w / 1e-3)
-        phase = 10 * pout_w / saturation_w
-        if self.broken:
-            phase[3] = np.nan
-        return {"pout_dbm": pout_dbm, "gain_db": pout_dbm - pin_dbm, "phase_deg": phase}
+    frequency = np.linspace(100e9, 180e9, 17)
+    blocks = []
+    for name, gain_db, z0 in (("one", 14.0, (50.0, 100.0)), ("two", 12.0, (100.0, 100.0))):
+        s = np.zeros((frequency.size, 2, 2), dtype=complex)
+        s[:, 0, 0], s[:, 1, 1], s[:, 0, 1] = 0.2, -0.1, 0.01
+        s[:, 1, 0] = 10 ** (gain_db / 20)
+        blocks.append(model.Block.from_s(name, frequency, s, z0, rapp=(10.0, 0.8, 2.0), saleh=(0.3, 0.5)))
+    amplifier = model.Amplifier(blocks, temp_c=27.0, corner="tt")
+    amplifier.save(path)
+    return amplifier
 
 
-@pytest.fixture
-def made_up_model(monkeypatch):
-    module = type(sys)("mudflat_pa.model")
-    module.Amplifier = MadeUpAmplifier
-    monkeypatch.setitem(sys.modules, "mudflat_pa.model", module)
-    monkeypatch.setattr(mudflat_pa, "model", module, raising=False)
-    return module
-
-
-def test_model_sweep_reads_the_model(tmp_path, made_up_model):
-    (tmp_path / "model.json").write_text(json.dumps({"gain_db": 28.0, "psat_dbm": 7.0}))
+def test_model_sweep_reads_the_model(tmp_path):
+    amplifier = made_up_amplifier(tmp_path / "model.json")
     pout, gain, phase = plots.model_sweep(tmp_path / "model.json")
-    assert gain[0] == pytest.approx(28.0, abs=0.01)
-    assert gain[-1] < 10
-    assert np.all(np.diff(phase) > 0)
+    assert gain[0] == pytest.approx(amplifier.gain_db(140e9), abs=0.05)
+    assert gain[-1] < gain[0] - 3
+    assert abs(phase[0]) < 0.1 < abs(phase[-1])
+    assert pout[-1] == pytest.approx(plots.PIN_DBM[-1] + gain[-1])
 
 
-def test_power_plot_is_small(tmp_path, made_up_model):
-    (tmp_path / "model.json").write_text(json.dumps({"gain_db": 28.0, "psat_dbm": 7.0}))
+def test_power_plot_is_small(tmp_path):
+    made_up_amplifier(tmp_path / "model.json")
     plots.power_plot(tmp_path / "model.json", LABEL, tmp_path / "power_tt.png")
     assert Image.open(tmp_path / "power_tt.png").size == (600, 360)
     assert (tmp_path / "power_tt.png").stat().st_size < 60_000
 
 
-def test_missing_model_fails(tmp_path, made_up_model):
+def test_missing_model_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.model_sweep(tmp_path / "model.json")
 
 
-def test_garbled_model_sweep_fails(tmp_path, made_up_model):
-    (tmp_path / "model.json").write_text(json.dumps({"gain_db": 28.0, "psat_dbm": 7.0, "broken": True}))
+def test_garbled_model_fails(tmp_path):
+    made_up_amplifier(tmp_path / "model.json")
+    data = json.loads((tmp_path / "model.json").read_text())
+    data["blocks"][0]["s_real"] = "garbled"
+    (tmp_path / "model.json").write_text(json.dumps(data))
     with pytest.raises(plots.PlotError):
         plots.model_sweep(tmp_path / "model.json")
 
