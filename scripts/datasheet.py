@@ -537,7 +537,7 @@ def plots_section(label, image_dir):
     for name, caption in PLOTS + [("pa_stage3_layout.png", "The drawn output stage pa_stage3 (make layout-plot).")]:
         if not (image_dir / name).is_file():
             raise DatasheetError(f"{image_dir / name} is missing; make datasheet draws the plots first")
-        suffix = "" if name == "pa_stage3_layout.png" else f" Run: {label}."
+        suffix = "" if name == "pa_stage3_layout.png" else f" Run: {inline(label)}."
         text += [f".. figure:: {name}", "   :width: 600px", "", "   " + caption + suffix, ""]
     return "\n".join(text).rstrip()
 
@@ -581,7 +581,7 @@ def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, r
         "",
         "\n".join("    " + line if line else "" for line in diagram.splitlines()),
         "",
-        paragraph(f"Every figure in the tables comes from one sign-off run ({label}). The whole-amplifier "
+        paragraph(f"Every figure of the specification comes from one sign-off run ({inline(label)}). The whole-amplifier "
                   "benches simulate transistors with the drawn output stage extracted (capacitance only) "
                   "and every other block as a schematic. The sign-off's values file names every netlist "
                   "\"schematic\" all the same, so the Source column says what was simulated. The bias "
@@ -644,11 +644,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/mudflat_pa.toml")
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     parser.add_argument("--stage-run", help="folder of the pa_stage3 sign-off run, beside the run by default")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"))
+    parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"), help="the plots must be beside it")
     arguments = parser.parse_args(argv)
     try:
         text = datasheet(arguments.run, arguments.label, arguments.config, arguments.pending,
-                         stage_run=arguments.stage_run)
+                         stage_run=arguments.stage_run, image_dir=Path(arguments.out).parent)
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
