@@ -69,10 +69,11 @@ layout-plot: gds
 
 # datasheet and its plots from a finished sign-off run, outside CI:
 #   make datasheet RUN=build/signoff/mudflat_pa LABEL="CI rehearsal of commit abc1234, 2026-12-21"
+# MODEL=... takes another model.json than the run's model bench at tt
 EVM ?= runs/model_sweeps/evm_tt.csv
 datasheet: setup
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make datasheet needs RUN=... and LABEL=..."; exit 1; }
-	$(PYTHON) scripts/plots.py $(RUN) --label "$(LABEL)" --evm $(EVM)
+	$(PYTHON) scripts/plots.py $(RUN) --label "$(LABEL)" --evm $(EVM) $(if $(MODEL),--model $(MODEL))
 	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
 
 clean:
