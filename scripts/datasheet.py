@@ -118,11 +118,13 @@ def read_values(path):
 
 
 def read_status(path, rows):
-    """signoff's own status of each row, from the Status column of spec/table.md."""
+    """signoff's own status of each row, from the Status column of spec/table.md.
+
+    The table names a row by its about text, which two rows may share, so its lines are
+    matched to the configuration's rows in their order.
+    """
     path = Path(path)
-    by_about = {}
-    for row in rows.values():
-        by_about.setdefault(row.get("about", row["name"]), []).append(row["name"])
+    order = [(row.get("about", row["name"]), row["name"]) for row in rows.values()]
     status = {}
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2:
@@ -130,15 +132,18 @@ def read_status(path, rows):
     header = [cell.strip() for cell in re.split(r"(?<!\\)\|", lines[0])[1:-1]]
     if "Row" not in header or "Status" not in header:
         raise DatasheetError(f"{path}: no Row and Status columns")
+    position = 0
     for line in lines[2:]:
         cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]]
         if len(cells) != len(header):
             raise DatasheetError(f"{path}: garbled line {line[:60]}")
         about, text = cells[header.index("Row")], cells[header.index("Status")]
-        names = by_about.get(about, [])
-        if len(names) != 1:
-            raise DatasheetError(f"{path}: row {about!r} matches {len(names)} rows of the configuration")
-        status[names[0]] = re.sub(r" on the (schematic|layout|extracted\w*)", "", text)
+        while position < len(order) and order[position][0] != about:
+            position += 1
+        if position == len(order):
+            raise DatasheetError(f"{path}: row {about!r} is not in the configuration, or out of its order")
+        status[order[position][1]] = re.sub(r" on the (schematic|layout|extracted\w*)", "", text)
+        position += 1
     return status
 
 

@@ -300,3 +300,16 @@ def test_garbled_model_fails(tmp_path):
 def test_missing_sp_data_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.sp_two_ports(tmp_path)
+
+
+@pytest.mark.parametrize("table", [
+    "| Row | Limit |\n|---|---|\n| S21 at 140 GHz, typical aim | at least 20 |\n",
+    "| Row | Status |\n|---|---|\n| S21 at 140 GHz, typical aim | met |\n| S21 at 140 GHz, 100 ohm differential load | met |\n",
+    "| Row | Status |\n|---|---|\n| gain of a nokit amplifier | met |\n",
+    "| Row | Status |\n|---|---|\n| S21 at 140 GHz, typical aim | met | extra |\n",
+])
+def test_garbled_run_table_fails(tmp_path, table):
+    rows = {row["name"]: row for row in datasheet.load_config("signoff/mudflat_pa.toml")["spec"]}
+    (tmp_path / "table.md").write_text(table)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_status(tmp_path / "table.md", rows)
