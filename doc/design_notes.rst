@@ -858,45 +858,71 @@ Power sweep levels from the corner's gain
   rehearsal of commit 908094c, where tt, ff_cold and ff_hot were met.
 
 Slow settling under drive
-  In the CI rehearsal stage 2's junctions were the slowest thing to settle under drive, and
-  at ss_hot they still moved by 0.11 K between the last two 2 ns windows of the driven level
-  while the supply current had settled to 0.02 %. A 9 ns run with the nodes saved showed VCB
-  falling by 5.5 mV in the first 3 ns of drive, because the common-base base currents change
-  with the drive and the VCB loop, which crossed over at 8 to 13 MHz, took 37 to 77 ns to
-  settle. A faster loop was tried: a 0.29 pF capacitor in series with about 16 kohm at the
-  amplifier output and a 2 um x 1 um mirror in the amplifier crossed over at 30 to 67 MHz,
-  with 54 to 73 degrees of margin, and vcb_settle read 30 to 43 ns.
+  Under drive stage 2's CB units are the slowest thing to settle, and they set the power
+  bench's hold. When the drive steps up, each CB unit hands about 0.1 mW to its load as RF
+  power and dissipates that much less, less the rise of its DC power. At ss_cold and the
+  6.5 dBm aim its power drops by 64 uW (1.735 to 1.671 mW), and the junction cools towards a
+  rise about 0.7 K lower with the unit's own thermal time constant. In ngspice that is not
+  the 4.9 ns that the card's rth and cth give (11.35 kK/W and 0.43 pJ/K). A lone Nx = 1 unit
+  whose VCE steps from 1.2 to 1.4 V at constant base current (hbt_typ, 27 C) settles with
+  11.3 kK/W and 9.3 ns, and a fit of a stage 2 CB unit's temperature to its own power in the
+  amplifier at ss_cold gives 11.35 kK/W and 11.5 ns. The 11 ns that the bench showed is
+  mostly the unit's own thermal response, not a slow loop in the bias.
 
-  The faster loop did not remove the drift. Two short runs at ss_cold that differ only in the
-  VCB loop (the power bench's deck with 1 ns of the small level and 10 ns of the driven level
-  at the 7.5 dBm aim, trtol = 100, nodes saved, extracted stage 3, decks made by hand from the
-  bench and not kept) show it:
+  We first suspected VCB. Its loop crosses over at 8 to 13 MHz and dips by 1.4 mV under
+  drive, but a loop three to five times faster (a 0.29 pF capacitor in series with about
+  16 kohm at the amplifier output and a 2 um x 1 um mirror) left stage 2's unit current and
+  the cooling of its CB units where they were, and it cost the stress bench's operating point
+  at ss_hot and 2.7 V in the CI rehearsal of commit 822c6b7, so it was taken out again.
 
-  ========================================= ============ ===========
-  At ss_cold, code 8                        First loop   Faster loop 
-  ========================================= ============ ===========
-  largest dip of VCB under drive            1.4 mV       2.0 mV
-  VCB 9 ns into the drive, against idle     -0.9 mV      +0.5 mV
-  stage 2 CB unit cooling, 5 to 7 ns        0.057 K/ns   0.057 K/ns
-  stage 2 unit current, 1 ns and 10 ns      1.429, 1.416 1.429, 1.416
-  ========================================= ============ ===========
+  Short runs at ss_cold then separated the rest (the power bench's deck with 1.2 ns of the
+  small level and 10 ns of the driven level at the 6.5 dBm aim, code 8, trtol = 100, nodes and
+  device power saved, extracted stage 3, decks made by hand from the bench and not kept). The
+  table gives the change of stage 2's collector current from 0.1 to 9.1 ns into the drive, and
+  the change of the hottest junction between the last two 2 ns windows that a 7.6 ns hold
+  would see.
 
-  The drift is not VCB's. Under drive stage 2's unit current falls by about 0.9 % over
-  10 ns while its base DC voltage falls by 0.7 mV, and its CB units cool with it. In the
-  power bench at tt the change of the largest junction rise between the two windows decays
-  with a time constant of about 11 ns, twice the 4.9 ns of a unit's own thermal RC (11.35 kK/W
-  and 0.43 pJ/K in the card), while the output power settles within 0.003 dB by 14.6 ns. We
-  have not traced which part of stage 2's bias sets the 11 ns. The candidates are the
-  regulated IB2 mirror, whose loop crosses over at a few tens of MHz, the base feed with its
-  DC block, and the feedback of the CE junctions' temperature through their ballast. With the
-  15 ns hold and the 7.5 dBm aim, the junctions move by 0.0497 K at tt (limit 0.05 K, met)
-  and 0.076 K at ss_cold, so ss_cold still has no figure. At ss_hot they move by 0.155 K
-  (0.192 K with a 12 ns hold).
+  ================================================== ================ ===============
+  At ss_cold, code 8, 6.5 dBm aim                    Current change   Junction change
+  ================================================== ================ ===============
+  as drawn                                           -0.90 %          -0.092 K
+  VCB from an ideal source at its operating point    -0.89 %          -0.094 K
+  no self-heating in stages 1 and 3                  -0.84 %          -0.087 K
+  no self-heating in stage 2's CE, CB or both        -0.89 to -1.02 %
+  DC block of ismn1 doubled (2.3 pF)                 -0.62 %          -0.083 K
+  stage 2's feed and reference resistors halved      -0.53 %          -0.085 K
+  stage 2's feed and reference resistors quartered   -0.20 %          -0.078 K
+  ================================================== ================ ===============
 
-  The faster loop was taken out again. With it the stress bench's operating point failed at
-  ss_hot and 2.7 V in the CI rehearsal of commit 822c6b7 (gmin and source stepping failed,
-  singular matrix in a stage 3 unit), and the same deck converged with the first loop. The
-  power figures of this note and the one before were run with the faster loop.
+  Stage 2's bias node stayed within 0.02 mV and the drop across IB2's output degeneration
+  within 0.003 mV, so the regulated IB2 mirror and the beta helper do not take part. The
+  current drift needs no self-heating at all. It comes from the base feed. Under drive the CE
+  units' DC base current rises by 1.5 % over 9 ns while their base DC voltage falls by
+  0.7 mV, and the base node settles through the 4.4 kohm feed (wcs) against the 1.14 pF DC
+  block of ismn1, about 5 ns. With the feed and reference quartered the drift is 0.2 % and the
+  CB unit's power stays within 2 uW from 2 ns into the drive, yet the junction still moves by
+  0.078 K, because the 64 uW step remains. The quartered feed also loads the bases at
+  140 GHz. S21 at 140 GHz read 14.27 dB at ss_hot against 14.34 dB, 28.29 dB at tt against
+  28.33 dB and 25.67, 37.11 and 28.79 dB at ss_cold, ff_cold and ff_hot against 25.71, 37.13
+  and 28.81 dB (sp bench, signoff sim, code 8, extracted stage 3, 2026-12-21). A DC block of a
+  quarter (0.29 pF, with 3.4 pH more in the series arm for its extra 3 ohm) keeps the feed but
+  read 14.24 dB at ss_hot and 28.26 dB at tt. Shortening ismn1's series arm to 100 pH won
+  back only 0.03 dB at ss_hot. Neither change was kept, because both lower the gain at
+  ss_hot, whose S21 already misses 17 dB.
+
+  The power bench was run with the driven level aimed at 7 dBm and the 15 ns hold (signoff
+  sim, code 8, extracted stage 3, 2026-12-21), and shorter holds were read by cutting the
+  runs short. As drawn, tt met the junction check only at the full 15 ns (gain change at
+  5 dBm 0.85 dB, 693 s of CPU) and ss_cold moved by 0.067 K at 5.10 dBm out. The quartered
+  feed met it at tt from 11 ns on (0.83 dB) and left ss_cold moving by 0.051 K at 5.11 dBm
+  out (limit 0.05 K). The quarter DC block left ss_cold moving by 0.062 K. With the
+  quartered feed the rise follows an exponential of 12.4 ns at tt and 13.4 ns at
+  ss_cold towards a rise 0.58 and 0.91 K lower. Seven CPU-minutes a corner allow a hold of
+  3 to 7 ns, and the 0.05 K floor then needs that step under about 0.4 K. The step is the RF
+  power that a class-A stage delivers, so it shrinks only if the stage's DC power rises with
+  the drive by about as much (some 4 % more current in stage 2 at full drive), which the
+  present bias does not do. The supply current also moves by more than 0.2 % for the first
+  6.6 ns of drive at ss_cold, most of it outside stage 2.
 
 Compression at ss_hot
   With the first inductor model the driven level at ss_hot pushed the CB devices of stages 1
@@ -956,11 +982,14 @@ Transient gain at these steps
   the default solver.
 
 Power bench CPU
-  A run of the power bench now holds 19.6 ns (0.2 ns at rest, 4.4 ns of small signal, which
-  the 0.3 ns ring-up of the networks and the two windows need, and 15 ns of drive). It takes
+  A run of the power bench that held 19.6 ns (0.2 ns at rest, 4.4 ns of small signal, which
+  the 0.3 ns ring-up of the networks and the two windows need, and 15 ns of drive) took
   679 s of CPU at tt, 952 s at ss_hot, 873 s at ss_cold, 1056 s at ff_cold and 871 s at
-  ff_hot (signoff sim, user time, 2026-12-21), against 12 to 18 minutes before. Each nanosecond costs 35 to 54 s,
+  ff_hot (signoff sim, user time, 2026-12-21), against 12 to 18 minutes before. The bench
+  now rests 0.5 ns and holds the small signal 5 ns again (20.5 ns in all), as in the CI
+  rehearsal of commit 908094c. Each nanosecond costs 35 to 54 s,
   because the steps are set by trap's error estimate, not by the 0.7 ps limit. Seven minutes
   a corner would need the drive held only 3 to 7 ns or the steps doubled, and neither is
-  open. The junction check needs the 15 ns at tt already, and the larger steps cost 1.1 dB
-  of small-signal gain at ss_hot.
+  open. The junction check needs the 15 ns at tt already, because a CB unit's own thermal
+  time constant is near 11 ns (section Slow settling under drive), and the larger steps cost
+  1.1 dB of small-signal gain at ss_hot.
