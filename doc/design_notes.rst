@@ -761,6 +761,14 @@ Trim bench time
   two mismatch samples there 80 s and 151 s (signoff sim, extracted stage 3, code 8,
   2026-12-21).
 
+Power bench step control
+  The power bench's steps are not set by its 0.7 ps largest step. A 3.6 ns cut of its deck at
+  tt (1.2 ns of the small level, 2.2 ns of the driven level aimed at 6.5 dBm, extracted stage 3
+  from the CI rehearsal of commit 1a14312, decks made by hand and not kept) took 7631 steps and
+  1714 rejected ones in 124 s of CPU with trtol = 20, and the same with itl4 = 40. With
+  trtol = 200 it took 5163 steps in 77 s, but read the driven level's gain 0.35 dB low and its
+  phase 24 degrees off over the last 0.5 ns, so the bench keeps trtol = 20.
+
 Modes bench over the CPU budget
   In the CI rehearsal of commit 908094c the modes bench took 12.5 minutes a run, 125 of the
   sign-off's CPU-minutes for its ten runs. Its twelve kicks came 1.5 ns apart, so each run was
