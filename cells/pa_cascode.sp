@@ -55,7 +55,7 @@ xwbn cbbn gnd cparasitic c=4f
 .ends pa_cascode4
 
 
-.subckt pa_cascode7 inp inn outp outn vcc vcb ib gnd
+.subckt pa_cascode7 inp inn outp outn vcc vcb ib gnd cbbp cbbn
 
 * common-emitter units
 xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee

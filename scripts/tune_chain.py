@@ -238,7 +238,7 @@ def open_stage(text, cell):
     inner, count = DAMP_LINE.subn("", inner)
     if count not in (0, 2):
         raise SystemExit(f"tune_chain: {cell} has {count} boost damping lines, expected 0 or 2")
-    ports = " ".join(subckt_ports(text, cell))
+    ports = " ".join([port for port in subckt_ports(text, cell) if port.lower() not in ("cbbp", "cbbn")])
     return f".subckt {cell}_open {ports} cbbp cbbn{inner}.ends {cell}_open\n"
 
 
