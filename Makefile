@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps junction tracking crossings stress-long clean gds layout-plot
+.PHONY: setup signoff test sweeps junction tracking crossings stress-long model-sweeps model-check clean gds layout-plot
 
 setup: $(VENV)/.installed
 
@@ -56,6 +56,14 @@ crossings: setup gds
 	  > build/crossings.log; status=$$?; \
 	  { echo "# written by make crossings: signoff sim of sweeps/crossings.toml, exit status $$status"; \
 	    cat build/crossings.log; } > runs/crossings.txt; cat runs/crossings.txt
+
+# the behavioural model at tt: band sweeps and the 16-QAM EVM, and the model against the settled
+# whole amplifier at 5 dBm out, recorded under runs (failures too)
+model-sweeps: setup gds
+	$(PYTHON) scripts/model_sweeps.py sweeps
+
+model-check: setup gds
+	$(PYTHON) scripts/model_sweeps.py check
 
 # drawn output stage, with the KLayout Python that loads the kit's PCells
 LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)

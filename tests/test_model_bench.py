@@ -77,7 +77,7 @@ def test_fundamental_refuses_a_window_outside_the_data():
 
 # delay and AM curves
 
-@pytest.mark.parametrize("delay", [3e-12, 11e-12])
+@pytest.mark.parametrize("delay", [3e-12, 11e-12, -4e-12])
 def test_group_delay_from_the_phase_slope(delay):
     frequencies = (139e9, 140e9, 141e9)
     ratios = [2.0 * np.exp(-2j * np.pi * f * delay) for f in frequencies]
@@ -99,6 +99,17 @@ def test_am_curves_pair_the_output_with_the_delayed_input():
     assert 20 * np.log10(np.mean(low_out / low_in) / 4) == pytest.approx(-0.84, abs=0.1)
 
 
+def test_am_curves_take_a_negative_delay():
+    delay = -5e-12
+    time, vin, _ = sine_ramp(0.01, periods=60)
+    _, vout, _ = sine_ramp(0.02, periods=60, delay=delay)
+    centres, fin = bench.window_fundamentals(time, vin, 0.0, 58 * PERIOD)
+    _, fout = bench.window_fundamentals(time, vout, 0.0, 58 * PERIOD)
+    amplitude_in, amplitude_out, _ = bench.am_curves(centres, fin, fout, delay, 5 * PERIOD)
+    assert amplitude_out / amplitude_in == pytest.approx(np.full(len(amplitude_in), 2.0), rel=1e-2)
+    assert centres[-1] - delay > centres[-1] and len(amplitude_in) < len(centres)
+
+
 def test_am_curves_scale_to_the_small_signal_ratio():
     time, vin, _ = sine_ramp(0.01, periods=40)
     centres, fin = bench.window_fundamentals(time, vin, 0.0, 38 * PERIOD)
@@ -111,7 +122,7 @@ def test_am_curves_scale_to_the_small_signal_ratio():
 def test_am_curves_refuse_an_implausible_delay():
     time, vin, _ = sine_ramp(0.01, periods=40)
     centres, fin = bench.window_fundamentals(time, vin, 0.0, 38 * PERIOD)
-    for delay in (-1e-12, 1e-9, math.nan):
+    for delay in (-1e-9, 1e-9, math.nan):
         with pytest.raises(MeasurementError, match="group delay"):
             bench.am_curves(centres, fin, fin, delay, 2 * PERIOD)
 
@@ -182,7 +193,7 @@ def test_operating_point_lines_refused(log):
 def test_failed_simulation_log_fails():
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.check_log("doAnalyses: TRAN:  Timestep too small; trouble with node\n", "stage1_tran")
-    bench.check_log("Note: Dynamic gmin stepping completed\n", "stage1_tran")
+    bench.check_log("Warning: singular matrix:  check node xdut.xcore.x1\nNote: Dynamic gmin stepping completed\n", "stage1_tran")
 
 
 def test_missing_two_port_file_fails(tmp_path):
