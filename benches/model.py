@@ -40,7 +40,7 @@ MIN_SAMPLES_PER_PERIOD = 10
 RESAMPLE_PER_PERIOD = 64
 LINEAR_WINDOWS = 4
 MAX_RAMP_ERROR_DB = 3.0
-DRIVE_DBM = {"stage1": (-25.0, 5.0), "stage2": (-20.0, 12.0), "stage3": (-20.0, 10.0)}
+DRIVE_DBM = {"stage1": (-25.0, 5.0), "stage2": (-18.0, 18.0), "stage3": (-20.0, 10.0)}
 MAX_DELAY_S = 20 * PERIOD_S
 
 BLOCKS = ("balun", "stage1", "stage2", "stage3")
