@@ -964,3 +964,76 @@ Power bench CPU
   a corner would need the drive held only 3 to 7 ns or the steps doubled, and neither is
   open. The junction check needs the 15 ns at tt already, and the larger steps cost 1.1 dB
   of small-signal gain at ss_hot.
+
+Behavioural model
+-----------------
+
+The model bench (measurements document, section Behavioural model) fits every block to its own
+simulations, and the cascade of the fitted blocks gives S21 at 140 GHz within 0.001 dB of the
+whole amplifier's AC at every corner (model bench, signoff sim, code 8, extracted stage 3,
+2026-12-21):
+
+========== =============== ================ ============ ========= ======== ======
+Corner     transistors, dB  model, dB        error, dB    OP1dB     Psat     NF, dB
+========== =============== ================ ============ ========= ======== ======
+tt         28.33           28.33            0.0001       2.31      5.61     6.52
+ss_hot     14.34           14.34            0.0007       -1.92     1.59     10.23
+ss_cold    25.71           25.71            0.0002       0.89      3.21     6.49
+ff_cold    37.13           37.13            0.0006       3.44      7.27     4.14
+ff_hot     28.81           28.81            0.0005       3.49      7.43     6.59
+========== =============== ================ ============ ========= ======== ======
+
+OP1dB and Psat (dBm) are the model's, from quasi-static curves at the idle bias. The power
+bench's settled transient reads an OP1dB of 5.43 dBm at tt, 3.1 dB above the model, because
+the settled stages rectify part of the drive into their bias, which a 0.4 ns ramp leaves out.
+NF is the estimate from ``.noise`` of the whole amplifier. Each stage's operating point in its
+block deck agrees with the whole amplifier's within 0.04 % in current and VCB at every corner.
+
+Noise contributors
+  At tt the transistors give 90.8 % of the output noise power at 140 GHz, the networks' loss
+  resistors 7.7 % (the balun's 6.1 % of it, because they sit ahead of all gain), the rppd
+  resistors 1.5 %, the series resistors of cap_cmim 0.03 % and the bias block's MOS nothing
+  that counts. The kit's rppd (r3_cmc, compiled by OpenVAF) gives thermal noise rows for its
+  body and its ends in ngspice's ``.noise``, so it is not noiseless. Over the corners the rppd
+  share is 1.3 to 1.9 % and the loss resistors' 5.4 to 11.4 %, the largest at ff_cold, where
+  the transistors are quietest.
+
+Temperature runs at the corner's temperature
+  The first runs read a gain slope of -2e-16 dB/K for every stage. The deck set the second
+  temperature with ``option temp`` and then called ``reset``, which puts the deck's own
+  ``.temp`` back, so every run was at the corner's temperature (the log's "Doing analysis at
+  TEMP" lines show it). The option now follows the reset, and the slopes read -0.020 to
+  -0.026 dB/K a stage.
+
+Noise rows counted twice
+  With a summary count, ngspice's ``.noise`` prints a row for each device and a row for each
+  of its mechanisms, and the device's row already sums its mechanisms. Adding every row gave
+  the transistors 113 % of the output noise at tt. The bench now adds the device rows only and
+  refuses a table whose rows miss the total by more than 1 %.
+
+Small-signal gain of a rising ramp
+  The first ramp rose 35 dB in 56 periods and read stage 3's interface voltage ratio 2.0 dB
+  under the AC ratio at tt, and stage 2's 0.5 dB over it. An envelope that grows as exp(s t)
+  samples the block's response at s off the frequency axis, which to first order takes the
+  rate times the group delay off the gain (0.9 dB for stage 3's 10 ps), and the trapezoidal
+  steps read the tanks low as well (section Transient gain at these steps). Pairing the output
+  with the input one group delay earlier leaves 1.1 dB at stage 3, so the bench scales the
+  curve to the AC ratio over its first windows. The model uses only the shape of the
+  compression, so the scaling moves no figure, and a ramp more than 3 dB off is an error.
+
+Negative group delay of stage 2
+  At ff_cold the bench refused stage 2, whose interface voltage ratio has a group delay of
+  -6.6 ps (and -1.0 ps at ff_hot). The ratio is that of two node voltages, the input one
+  loaded by the tuned stage input, not a transmission, so a negative slope is possible there.
+  The bench now takes delays of either sign up to 20 periods and pairs the output with the
+  later input.
+
+Stage 2 expands before it compresses at ff_cold
+  Driven up to 12 dBm, stage 2 at ff_cold gained 2.0 dB over its small-signal ratio near
+  -22 dBV at its input and ended 1.3 dB under it, which the Rapp fit read as 0.67 dB of
+  compression, short of the 1 dB it needs. Stage 2 is now driven to 18 dBm at every corner.
+
+Singular matrix during gmin stepping
+  At ss_hot the whole amplifier's operating point passes through a singular matrix at a node
+  inside the extracted stage 3 while gmin is stepped, and then converges. The bench first took
+  the warning for a failure, and now stops on errors only, as the trim bench does.

@@ -172,3 +172,112 @@ exits non-zero with a ``TrimError`` for any of these:
 
 The last one is there because the DAC's current rises with code at every step. A step down
 points to a bad contact on the tester.
+
+Behavioural model
+-----------------
+
+The model bench (``benches/model.py``, a command bench) simulates each block of the amplifier on
+its own at the corner, fits ``mudflat_pa.model`` to those simulations, and then compares the
+fitted model with the whole amplifier. Nothing is fitted to the whole amplifier. Each block is a
+two-port between two interfaces, and every interface except RFIN is a differential voltage and
+current at 100 ohm reference:
+
+====== =========================== =========================== ==============================================
+Block  Input interface             Output interface            Contents
+====== =========================== =========================== ==============================================
+balun  RFIN, 50 ohm single-ended   stage 1 bases               balun_in with pa_top's values
+stage1 stage 1 bases               stage 2 bases               pa_cascode4 and ismn1
+stage2 stage 2 bases               b3p/b3n, before the wires   pa_cascode7 and ismn2
+stage3 b3p/b3n                     RFOUTP/RFOUTN, 100 ohm      stage 3 wiring, pa_stage3 (extracted) and omn
+====== =========================== =========================== ==============================================
+
+The block decks instantiate the stage cells themselves and never pa_core or pa_top, so a wiring
+slip in pa_core stays out of the blocks. Stage 2's CB bases go to nets of their own, as in
+pa_core. Stage 3's printed wires, buses and boost inductors are the lines of pa_core that
+instantiate no block, because they come from the layout script's printout, and the bench
+refuses them if a net among them reaches only one device. Every deck has its own pa_bias. The
+bias outputs that no block in the deck uses (IB1 to IB3 and BIAS3) are held by voltage sources
+at the voltages of the whole amplifier's operating point, so each regulated mirror runs as it
+does in the amplifier. The bench compares each stage's collector current (the two feed
+inductors of its network) and VCB with the whole amplifier's and stops at a difference above
+1 %.
+
+Every corner runs these simulations:
+
+- The whole amplifier (pa_top from the sign-off netlist) at code 8: the operating point, AC at
+  140 GHz and ``.noise`` with a row for every device. The source EMF drives RFIN through 50 ohm
+  and each output sees 50 ohm, so S21 = sqrt(2) x (V(RFOUTP) - V(RFOUTN)) per volt of EMF.
+- Each block's two-port from 100 to 180 GHz in 5 GHz steps at code 8, then at codes 0 and 15,
+  then at code 8 and a second temperature 20 K toward 27 C (47 C at tt, 85 C at the hot
+  corners, -20 C at the cold ones). Ports on biased nodes reach them through 1 nF testbench DC
+  blocks. The stages' four-ports become differential two-ports as in the S-parameters section.
+- One transient for each stage at 140 GHz, with the stage driven through its real source
+  network and loaded by the next stage:
+
+====== ================================================ =================================================
+Stage  Driven from                                      Loaded by
+====== ================================================ =================================================
+stage1 50 ohm EMF, the balun                            stage 2 with ismn2, 50 ohm from each output
+stage2 50 ohm a side through DC blocks, ismn1           the stage 3 block into 100 ohm
+stage3 50 ohm a side through DC blocks, ismn2           omn into 100 ohm (part of the block)
+====== ================================================ =================================================
+
+The drive rises linearly for 14 periods to its lower level and then steadily in dB for
+44 periods to its upper level (-25 to 5 dBm available for stage 1, -18 to 18 dBm for stage 2
+and -20 to 10 dBm for stage 3), 0.41 ns in all. Integration is trapezoidal with a 0.7 ps
+limit, as in the power bench. Over so short a run the bias nodes and the junction temperatures
+stay at their idle values, so the AM-AM and AM-PM curves are quasi-static. The settled amplifier
+rectifies part of its drive into its bias, which these curves leave out (the model-check target
+below compares the two).
+
+The fundamental at the block's input and output interfaces is read over windows of two whole
+periods, one window a period, with the same cubic resampling as the power bench and the phase
+referred to sin(2 pi f t). A rising envelope leaks about 0.5 % of its image into each reading,
+equally at the input and the output. The envelope keeps rising while it passes through the
+block, so the output window at time t is paired with the input interpolated at t minus the
+group delay, which an AC run in the same deck gives from the interface voltage ratio at 139,
+140 and 141 GHz. Even so the ramp and the trapezoidal steps read the small-signal ratio up to
+about 1.1 dB away from the AC ratio, so the output is scaled to the AC ratio over the first
+four windows after the turn-on. The model uses only the shape of the compression, so this
+scaling moves no figure of the model. A ramp that reads more than 3 dB away is an error.
+
+The fits are those of ``mudflat_pa.model``: ``fit_rapp`` on the output against the input
+amplitude, ``fit_saleh`` on the phase change against the input amplitude, and
+``fit_gain_offsets`` on |S21| at 140 GHz of the four runs of code and temperature. The bench
+writes ``model.json`` into its run folder, reads it back and prints:
+
+============================ ==== ==================================================================
+Figure                       Unit Definition
+============================ ==== ==================================================================
+gain_error_db                dB   abs(model_gain_db - transistor_gain_db), row model_gain_error
+model_gain_db                dB   S21 of the cascaded blocks at 140 GHz, code 8
+transistor_gain_db           dB   S21 of the whole amplifier by AC at 140 GHz, code 8
+op1db_dbm, psat_dbm          dBm  the model's output 1-dB point and its largest output
+nf_db                        dB   10 log10(1 + vn^2 / (4 k 290 K x 50 ohm)), vn the input-referred noise
+noise_GROUP_pct              %    share of the output noise power of hbt, rppd, network_loss, cap_series, mos
+STAGE_current_error_pct      %    the stage's current in its block deck against the whole amplifier
+STAGE_vcb_error_pct          %    VCB in the stage's block deck against the whole amplifier
+STAGE_rapp_*, STAGE_saleh_*       the fitted curves (gain, vsat_v, smoothness; alpha, beta)
+STAGE_gain_db_per_k          dB/K the gain's slope against temperature
+STAGE_gain_code_c1_db, c2_db dB   the gain's terms in (code - 8) and (code - 8)^2
+STAGE_delay_ps               ps   group delay of the interface voltage ratio at 140 GHz
+STAGE_voltage_gain_*_db      dB   that ratio by AC, and as the ramp read it before the scaling
+============================ ==== ==================================================================
+
+The source and load resistors of the noise run are noiseless (``noisy=0``), so the output noise
+is the amplifier's own and the noise figure follows from the input-referred noise directly. A
+device's row in ``.noise`` sums its mechanisms' rows, so the bench adds the device rows only,
+each to the group of the kit cell that holds it, and refuses a table whose device rows miss the
+total by more than 1 %. It also stops if the rppd resistors or the networks' loss resistors give
+no noise at all. The noise figure is an estimate from ``.noise`` of the whole amplifier and is
+not part of the model's fit.
+
+Model sweeps and check
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-sweeps`` runs the model bench at tt and records in ``runs/model_sweeps.txt`` the
+model's AM-AM and AM-PM from 110 to 170 GHz in 10 GHz steps and the EVM of a 16-QAM signal
+(10 GBd, 0.35 root-raised cosine) against output power. ``make model-check`` runs the model and
+power benches at tt and records in ``runs/model_check.txt`` the model's output at the power
+bench's levels and its gain change at 5 dBm out against the settled transistors'. Both record a
+failure too.
