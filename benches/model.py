@@ -1,5 +1,4 @@
-"""Model bench: each block simulated on its own, the behavioural model fitted, and the model against the whole amplifier."""
-import json
+"""Model bench: block simulations, the behavioural model's fit, and the whole amplifier for comparison."""
 import math
 import os
 import re
@@ -283,7 +282,7 @@ def feed_branches(path, cell):
 
 
 def whole_dc():
-    currents = {f"i_{stage}": feed_branches(f"xdut.xcore", NETWORK_CELLS[stage]) for stage in STAGES}
+    currents = {f"i_{stage}": feed_branches("xdut.xcore", NETWORK_CELLS[stage]) for stage in STAGES}
     voltages = {"vcb": "xdut.xcore.vcb", "ib1": "xdut.xcore.ib1", "ib2": "xdut.xcore.ib2",
                 "ib3": "xdut.xcore.ib3", "bias3": "xdut.xcore.bias3"}
     return dc_lines(currents, voltages)
