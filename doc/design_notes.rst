@@ -1037,3 +1037,14 @@ Singular matrix during gmin stepping
   At ss_hot the whole amplifier's operating point passes through a singular matrix at a node
   inside the extracted stage 3 while gmin is stepped, and then converges. The bench first took
   the warning for a failure, and now stops on errors only, as the trim bench does.
+
+Stage 2's boost bypassed
+  The planted model fault ties stage 2's CB bases straight to VCB in pa_core, while the model's
+  stage 2 block keeps them behind their boost inductors. The whole amplifier's S21 at 140 GHz
+  then falls from 28.33 to 27.79 dB at tt, and the model misses it by 0.537 dB at tt,
+  0.473 dB at ss_hot, 0.629 dB at ss_cold, 0.360 dB at ff_cold and 0.399 dB at ff_hot (model
+  bench on a patched copy, signoff sim, code 8, extracted stage 3, 2026-12-21). So
+  model_gain_error catches the fault at tt and ss_cold only, and by 0.04 dB at tt. Stage 2
+  carries little boost (3.17 pH, damped by about 23 ohm), because the tuner put most of it in
+  stage 1, so taking it away moves the gain by about half a decibel. The limit and the boost
+  stay as they are.
