@@ -1044,7 +1044,6 @@ Stage 2's boost bypassed
   then falls from 28.33 to 27.79 dB at tt, and the model misses it by 0.537 dB at tt,
   0.473 dB at ss_hot, 0.629 dB at ss_cold, 0.360 dB at ff_cold and 0.399 dB at ff_hot (model
   bench on a patched copy, signoff sim, code 8, extracted stage 3, 2026-12-21). So
-  model_gain_error catches the fault at tt and ss_cold only, and by 0.04 dB at tt. Stage 2
-  carries little boost (3.17 pH, damped by about 23 ohm), because the tuner put most of it in
-  stage 1, so taking it away moves the gain by about half a decibel. The limit and the boost
-  stay as they are.
+  model_gain_error catches the fault at tt and ss_cold only, and by 0.04 dB at tt. Stage 2's
+  boost inductor is 3.17 pH (22 pH x unit, the least of the three stages), so taking it away
+  moves the gain by only about half a decibel. The limit and the boost stay as they are.
