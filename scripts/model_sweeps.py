@@ -97,7 +97,7 @@ def main(argv=None):
         else:
             spec = simulate(["model", "power"], "build/model_check")
         amplifier = model.Amplifier.load(spec / "model" / CORNER / "model.json")
-        rows.append(f"# model.json of {spec / 'model' / CORNER}")
+        rows.append(f"# model.json of {(spec / 'model' / CORNER).relative_to(ROOT)}")
         rows += model_rows(amplifier) if what == "sweeps" else check_rows(amplifier, spec / "power" / CORNER)
     except Exception as error:  # every failure is recorded as well
         rows += ["", f"failed: {type(error).__name__}: {error}", traceback.format_exc()]
