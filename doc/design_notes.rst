@@ -1047,3 +1047,11 @@ Stage 2's boost bypassed
   model_gain_error catches the fault at tt and ss_cold only, and by 0.04 dB at tt. Stage 2's
   boost inductor is 3.17 pH (22 pH x unit, the least of the three stages), so taking it away
   moves the gain by only about half a decibel. The limit and the boost stay as they are.
+
+Model bench CPU
+  A run of the model bench takes 100 s of CPU at tt, 101 s at ss_hot, 110 s at ss_cold, 156 s
+  at ff_cold and 134 s at ff_hot (signoff sim, user time, two ngspice processes at once,
+  2026-12-21), 10 CPU-minutes over the corners and about 9 more in the fault's reruns. The
+  three ramps take two thirds of it, the largest being stage 2's with stage 3 as its load
+  (47 s at ff_cold). The ramps were cut from 76 to 58 periods to stay near 2.5 minutes a
+  corner.
