@@ -233,8 +233,6 @@ TRAN = """\
 {circuit}
 .param alow={alow} ahigh={ahigh}
 benv env 0 v={{time < {ton} ? alow*time/{ton} : (time < {ton}+{ramp} ? alow*pow(ahigh/alow, (time-{ton})/{ramp}) : ahigh)}}
-bsrc srcb 0 v=v(env)*sin(2*3.14159265358979*{frequency:.6g}*time)
-vac src srcb dc 0 ac 1
 .options method=trap reltol=1e-4 trtol=20
 .control
 set num_threads=1
@@ -344,29 +342,45 @@ def block_deck(name, preamble, dc, temp2):
                         runs="\n".join(runs), temp2=temp2)
 
 
+SINE = "sin(2*3.14159265358979*{frequency:.6g}*time)".format(frequency=CENTRE_HZ)
+
+# The differential sources drive the two halves in antiphase. A source on one half only would
+# put half its swing in common mode, and the driven half would compress at about half the
+# differential input.
+SINGLE_SOURCE = f"""bsrc srcb 0 v=v(env)*{SINE}
+vac src srcb dc 0 ac 1
+rsrc src rfin 50"""
+DIFFERENTIAL_SOURCE = f"""bsrcp srcpb 0 v=0.5*v(env)*{SINE}
+bsrcn srcnb 0 v=-0.5*v(env)*{SINE}
+vacp srcp srcpb dc 0 ac 0.5
+vacn srcn srcnb dc 0 ac 0.5 180
+rsrcp srcp sp 50
+rsrcn srcn sn 50
+cblkp sp cp {DC_BLOCK}
+cblkn sn cn {DC_BLOCK}"""
+
+
 def tran_circuit(name):
-    """The driven stage between its source network and its load, and the interface nets it is read at."""
+    """Sources, the driven stage between its source network and its load, and the bias it uses."""
     if name == "stage1":
-        circuit = ("rsrc src rfin 50\n"
-                   "xbal rfin ip in 0 mb_balun\n"
-                   "xdut ip in op on vcc vcb ib1 0 mb_stage1\n"
-                   "xload op on lp ln vcc vcb ib2 0 mb_stage2\n"
-                   "rlp lp 0 50\nrln ln 0 50")
+        circuit = "\n".join([SINGLE_SOURCE,
+                             "xbal rfin ip in 0 mb_balun",
+                             "xdut ip in op on vcc vcb ib1 0 mb_stage1",
+                             "xload op on lp ln vcc vcb ib2 0 mb_stage2",
+                             "rlp lp 0 50", "rln ln 0 50"])
         used = ("ib1", "ib2")
     elif name == "stage2":
-        circuit = ("rsrcp src sp 50\nrsrcn 0 sn 50\n"
-                   f"cblkp sp cp {DC_BLOCK}\ncblkn sn cn {DC_BLOCK}\n"
-                   "xnet cp cn ip in vcc 0 ismn1\n"
-                   "xdut ip in op on vcc vcb ib2 0 mb_stage2\n"
-                   "xload op on lp ln vcc vcb ib3 bias3 vcc 0 mb_stage3\n"
-                   "rlp lp 0 50\nrln ln 0 50")
+        circuit = "\n".join([DIFFERENTIAL_SOURCE,
+                             "xnet cp cn ip in vcc 0 ismn1",
+                             "xdut ip in op on vcc vcb ib2 0 mb_stage2",
+                             "xload op on lp ln vcc vcb ib3 bias3 vcc 0 mb_stage3",
+                             "rlp lp 0 50", "rln ln 0 50"])
         used = ("ib2", "ib3", "bias3")
     else:
-        circuit = ("rsrcp src sp 50\nrsrcn 0 sn 50\n"
-                   f"cblkp sp cp {DC_BLOCK}\ncblkn sn cn {DC_BLOCK}\n"
-                   "xnet cp cn ip in vcc 0 ismn2\n"
-                   "xdut ip in op on vcc vcb ib3 bias3 vcc 0 mb_stage3\n"
-                   "rlp op 0 50\nrln on 0 50")
+        circuit = "\n".join([DIFFERENTIAL_SOURCE,
+                             "xnet cp cn ip in vcc 0 ismn2",
+                             "xdut ip in op on vcc vcb ib3 bias3 vcc 0 mb_stage3",
+                             "rlp op 0 50", "rln on 0 50"])
         used = ("ib3", "bias3")
     return circuit, used
 
@@ -374,7 +388,9 @@ def tran_circuit(name):
 def tran_deck(name, preamble, dc):
     circuit, used = tran_circuit(name)
     low, high = DRIVE_DBM[name]
-    amplitude = lambda dbm: math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))  # noqa: E731
+    # EMF of the available power, behind 50 ohm or 100 ohm differential
+    source_ohm = SOURCE_OHM if name == "stage1" else 2 * SOURCE_OHM
+    amplitude = lambda dbm: math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))  # noqa: E731
     stop = TURN_ON_S + RAMP_S
     return TRAN.format(name=name, preamble=preamble, holds=holds(used, dc), circuit=circuit,
                        alow=f"{amplitude(low):.6g}", ahigh=f"{amplitude(high):.6g}", ton=f"{TURN_ON_S:.6g}",
