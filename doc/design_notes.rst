@@ -976,16 +976,24 @@ whole amplifier's AC at every corner (model bench, signoff sim, code 8, extracte
 ========== =============== ================ ============ ========= ======== ======
 Corner     transistors, dB  model, dB        error, dB    OP1dB     Psat     NF, dB
 ========== =============== ================ ============ ========= ======== ======
-tt         28.33           28.33            0.0001       2.31      5.61     6.52
-ss_hot     14.34           14.34            0.0007       -1.92     1.59     10.23
-ss_cold    25.71           25.71            0.0002       0.89      3.21     6.49
-ff_cold    37.13           37.13            0.0006       3.44      7.27     4.14
-ff_hot     28.81           28.81            0.0005       3.49      7.43     6.59
+tt         28.33           28.33            0.0001       8.69      11.23    6.52
+ss_hot     14.34           14.34            0.0007       3.90      7.03     10.23
+ss_cold    25.71           25.71            0.0002       7.09      9.10     6.49
+ff_cold    37.13           37.13            0.0006       9.77      13.18    4.14
+ff_hot     28.81           28.81            0.0005       9.96      12.88    6.59
 ========== =============== ================ ============ ========= ======== ======
 
-OP1dB and Psat (dBm) are the model's, from quasi-static curves at the idle bias. The power
-bench's settled transient reads an OP1dB of 5.43 dBm at tt, 3.1 dB above the model, because
-the settled stages rectify part of the drive into their bias, which a 0.4 ns ramp leaves out.
+OP1dB and Psat (dBm) are the model's, from quasi-static curves at the idle bias. Against the
+settled whole amplifier (``make model-check``, ``runs/model_check.txt``, tt, code 8), the model
+gives 6.19 dBm at the power bench's driven level (-21.83 dBm in) where the transistors give
+5.36 dBm, and a gain change at 5 dBm out of 0.18 dB against 0.82 dB. The model therefore
+compresses too little near 5 dBm. The transistors reach 5.4 to 5.6 dBm within 0.3 ns of the
+driven level's start, so the gap is not the bias settling under drive. A scratch run of the
+whole amplifier under stage 3's ramp at tt (not kept) read 0.68 dB of compression at that
+input, stage 3 inside it 0.24 dB at its 0.08 V input against 0.22 dB in its own block, and
+stage 2 inside it about 0.2 dB against 0.08 dB. The missing compression lies in stages 1 and 2
+as they run in the chain, which the blocks driven from 50 ohm do not reproduce, and it is
+still open.
 NF is the estimate from ``.noise`` of the whole amplifier. Each stage's operating point in its
 block deck agrees with the whole amplifier's within 0.04 % in current and VCB at every corner.
 
@@ -1033,6 +1041,15 @@ Stage 2 expands before it compresses at ff_cold
   -22 dBV at its input and ended 1.3 dB under it, which the Rapp fit read as 0.67 dB of
   compression, short of the 1 dB it needs. Stage 2 is now driven to 18 dBm at every corner.
 
+Single-ended drive of the ramps
+  The first ramps of stages 2 and 3 drove one half through 50 ohm and returned the other half
+  to ground through 50 ohm. Half of that drive is common mode, the driven half carries nearly
+  all of the swing, and the stage compresses at about half the differential input. Stage 3's
+  block read 2.3 dB of compression at 0.08 V in, where the same stage inside the whole
+  amplifier, under the same ramp, read 0.24 dB, and the model's OP1dB at tt came out at
+  2.3 dBm. The sources now drive the two halves in antiphase, and the model's OP1dB at tt is
+  8.69 dBm.
+
 Singular matrix during gmin stepping
   At ss_hot the whole amplifier's operating point passes through a singular matrix at a node
   inside the extracted stage 3 while gmin is stepped, and then converges. The bench first took
@@ -1049,9 +1066,9 @@ Stage 2's boost bypassed
   moves the gain by only about half a decibel. The limit and the boost stay as they are.
 
 Model bench CPU
-  A run of the model bench takes 100 s of CPU at tt, 101 s at ss_hot, 110 s at ss_cold, 156 s
-  at ff_cold and 134 s at ff_hot (signoff sim, user time, two ngspice processes at once,
-  2026-12-21), 10 CPU-minutes over the corners and about 9 more in the fault's reruns. The
-  three ramps take two thirds of it, the largest being stage 2's with stage 3 as its load
-  (47 s at ff_cold). The ramps were cut from 76 to 58 periods to stay near 2.5 minutes a
-  corner.
+  A run of the model bench takes 67 s of CPU at tt, 66 s at ss_hot, 84 s at ss_cold, 134 s
+  at ff_cold and 112 s at ff_hot (signoff sim, user time, two ngspice processes at once,
+  2026-12-21), 7.7 CPU-minutes over the corners and about as much again in the fault's
+  reruns. The three ramps take two thirds of it, the largest being stage 2's with stage 3 as
+  its load. The ramps were cut from 76 to 58 periods, which took ff_cold from 165 s to 156 s
+  before the antiphase drive.

@@ -218,17 +218,17 @@ Every corner runs these simulations:
 Stage  Driven from                                      Loaded by
 ====== ================================================ =================================================
 stage1 50 ohm EMF, the balun                            stage 2 with ismn2, 50 ohm from each output
-stage2 50 ohm a side through DC blocks, ismn1           the stage 3 block into 100 ohm
-stage3 50 ohm a side through DC blocks, ismn2           omn into 100 ohm (part of the block)
+stage2 antiphase halves, 50 ohm each, DC blocks, ismn1 the stage 3 block into 100 ohm
+stage3 antiphase halves, 50 ohm each, DC blocks, ismn2 omn into 100 ohm (part of the block)
 ====== ================================================ =================================================
 
 The drive rises linearly for 14 periods to its lower level and then steadily in dB for
 44 periods to its upper level (-25 to 5 dBm available for stage 1, -18 to 18 dBm for stage 2
-and -20 to 10 dBm for stage 3), 0.41 ns in all. Integration is trapezoidal with a 0.7 ps
+and -20 to 10 dBm for stage 3), 0.41 ns in all. The differential sources drive the two halves
+in antiphase, so the drive has no common mode. Integration is trapezoidal with a 0.7 ps
 limit, as in the power bench. Over so short a run the bias nodes and the junction temperatures
-stay at their idle values, so the AM-AM and AM-PM curves are quasi-static. The settled amplifier
-rectifies part of its drive into its bias, which these curves leave out (the model-check target
-below compares the two).
+stay at their idle values, so the AM-AM and AM-PM curves are quasi-static (the model-check
+target below compares the model with the settled amplifier).
 
 The fundamental at the block's input and output interfaces is read over windows of two whole
 periods, one window a period, with the same cubic resampling as the power bench and the phase
