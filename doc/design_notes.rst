@@ -991,9 +991,9 @@ compresses too little near 5 dBm. The transistors reach 5.4 to 5.6 dBm within 0.
 driven level's start, so the gap is not the bias settling under drive. A scratch run of the
 whole amplifier under stage 3's ramp at tt (not kept) read 0.68 dB of compression at that
 input, stage 3 inside it 0.24 dB at its 0.08 V input against 0.22 dB in its own block, and
-stage 2 inside it about 0.2 dB against 0.08 dB. The missing compression lies in stages 1 and 2
-as they run in the chain, which the blocks driven from 50 ohm do not reproduce, and it is
-still open.
+stage 2 inside it about 0.2 dB against 0.08 dB. Most of the missing compression therefore lies
+ahead of stage 3, in stages that the blocks drive from 50 ohm rather than from the chain, and
+it is still open.
 NF is the estimate from ``.noise`` of the whole amplifier. Each stage's operating point in its
 block deck agrees with the whole amplifier's within 0.04 % in current and VCB at every corner.
 
