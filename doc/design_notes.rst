@@ -1068,7 +1068,8 @@ Stage 2's boost bypassed
 Model bench CPU
   A run of the model bench takes 67 s of CPU at tt, 66 s at ss_hot, 84 s at ss_cold, 134 s
   at ff_cold and 112 s at ff_hot (signoff sim, user time, two ngspice processes at once,
-  2026-12-21), 7.7 CPU-minutes over the corners and about as much again in the fault's
-  reruns. The three ramps take two thirds of it, the largest being stage 2's with stage 3 as
+  2026-12-21), 7.7 CPU-minutes over the corners. The fault's reruns of the same bench on a
+  patched copy took 91, 87, 99, 150 and 120 s in the same order, 9.1 CPU-minutes, on a more
+  loaded machine. The three ramps take two thirds of it, the largest being stage 2's with stage 3 as
   its load. The ramps were cut from 76 to 58 periods, which took ff_cold from 165 s to 156 s
   before the antiphase drive.
