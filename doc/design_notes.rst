@@ -1001,3 +1001,112 @@ Power bench CPU
   open. The junction check needs the 15 ns at tt already, because a CB unit's own thermal
   time constant is near 11 ns (section Slow settling under drive), and the larger steps cost
   1.1 dB of small-signal gain at ss_hot.
+
+Behavioural model
+-----------------
+
+The model bench (measurements document, section Behavioural model) fits every block to its own
+simulations, and the cascade of the fitted blocks gives S21 at 140 GHz within 0.001 dB of the
+whole amplifier's AC at every corner (model bench, signoff sim, code 8, extracted stage 3,
+2026-12-21):
+
+========== =============== ================ ============ ========= ======== ======
+Corner     transistors, dB  model, dB        error, dB    OP1dB     Psat     NF, dB
+========== =============== ================ ============ ========= ======== ======
+tt         28.33           28.33            0.0001       8.69      11.23    6.52
+ss_hot     14.34           14.34            0.0007       3.90      7.03     10.23
+ss_cold    25.71           25.71            0.0002       7.09      9.10     6.49
+ff_cold    37.13           37.13            0.0006       9.77      13.18    4.14
+ff_hot     28.81           28.81            0.0005       9.96      12.88    6.59
+========== =============== ================ ============ ========= ======== ======
+
+OP1dB and Psat (dBm) are the model's, from quasi-static curves at the idle bias. Against the
+settled whole amplifier (``make model-check``, ``runs/model_check.txt``, tt, code 8), the model
+gives 6.19 dBm at the power bench's driven level (-21.83 dBm in) where the transistors give
+5.36 dBm, and a gain change at 5 dBm out of 0.18 dB against 0.82 dB. The model therefore
+compresses too little near 5 dBm. The transistors reach 5.4 to 5.6 dBm within 0.3 ns of the
+driven level's start, so the gap is not the bias settling under drive. A scratch run of the
+whole amplifier under stage 3's ramp at tt (not kept) read 0.68 dB of compression at that
+input, stage 3 inside it 0.24 dB at its 0.08 V input against 0.22 dB in its own block, and
+stage 2 inside it about 0.2 dB against 0.08 dB. Most of the missing compression therefore lies
+ahead of stage 3, in stages that the blocks drive from 50 ohm rather than from the chain, and
+it is still open.
+NF is the estimate from ``.noise`` of the whole amplifier. Each stage's operating point in its
+block deck agrees with the whole amplifier's within 0.04 % in current and VCB at every corner.
+
+Noise contributors
+  At tt the transistors give 90.8 % of the output noise power at 140 GHz, the networks' loss
+  resistors 7.7 % (the balun's 6.1 % of it, because they sit ahead of all gain), the rppd
+  resistors 1.5 %, the series resistors of cap_cmim 0.03 % and the bias block's MOS nothing
+  that counts. The kit's rppd (r3_cmc, compiled by OpenVAF) gives thermal noise rows for its
+  body and its ends in ngspice's ``.noise``, so it is not noiseless. Over the corners the rppd
+  share is 1.3 to 1.9 % and the loss resistors' 5.4 to 11.4 %, the largest at ff_cold, where
+  the transistors are quietest.
+
+Temperature runs at the corner's temperature
+  The first runs read a gain slope of -2e-16 dB/K for every stage. The deck set the second
+  temperature with ``option temp`` and then called ``reset``, which puts the deck's own
+  ``.temp`` back, so every run was at the corner's temperature (the log's "Doing analysis at
+  TEMP" lines show it). The option now follows the reset, and the slopes read -0.020 to
+  -0.026 dB/K a stage.
+
+Noise rows counted twice
+  With a summary count, ngspice's ``.noise`` prints a row for each device and a row for each
+  of its mechanisms, and the device's row already sums its mechanisms. Adding every row gave
+  the transistors 113 % of the output noise at tt. The bench now adds the device rows only and
+  refuses a table whose rows miss the total by more than 1 %.
+
+Small-signal gain of a rising ramp
+  The first ramp rose 35 dB in 56 periods and read stage 3's interface voltage ratio 2.0 dB
+  under the AC ratio at tt, and stage 2's 0.5 dB over it. An envelope that grows as exp(s t)
+  samples the block's response at s off the frequency axis, which to first order takes the
+  rate times the group delay off the gain (0.9 dB for stage 3's 10 ps), and the trapezoidal
+  steps read the tanks low as well (section Transient gain at these steps). Pairing the output
+  with the input one group delay earlier leaves 1.1 dB at stage 3, so the bench scales the
+  curve to the AC ratio over its first windows. The model uses only the shape of the
+  compression, so the scaling moves no figure, and a ramp more than 3 dB off is an error.
+
+Negative group delay of stage 2
+  At ff_cold the bench refused stage 2, whose interface voltage ratio has a group delay of
+  -6.6 ps (and -1.0 ps at ff_hot). The ratio is that of two node voltages, the input one
+  loaded by the tuned stage input, not a transmission, so a negative slope is possible there.
+  The bench now takes delays of either sign up to 20 periods and pairs the output with the
+  later input.
+
+Stage 2 expands before it compresses at ff_cold
+  Driven up to 12 dBm, stage 2 at ff_cold gained 2.0 dB over its small-signal ratio near
+  -22 dBV at its input and ended 1.3 dB under it, which the Rapp fit read as 0.67 dB of
+  compression, short of the 1 dB it needs. Stage 2 is now driven to 18 dBm at every corner.
+
+Single-ended drive of the ramps
+  The first ramps of stages 2 and 3 drove one half through 50 ohm and returned the other half
+  to ground through 50 ohm. Half of that drive is common mode, the driven half carries nearly
+  all of the swing, and the stage compresses at about half the differential input. Stage 3's
+  block read 2.3 dB of compression at 0.08 V in, where the same stage inside the whole
+  amplifier, under the same ramp, read 0.24 dB, and the model's OP1dB at tt came out at
+  2.3 dBm. The sources now drive the two halves in antiphase, and the model's OP1dB at tt is
+  8.69 dBm.
+
+Singular matrix during gmin stepping
+  At ss_hot the whole amplifier's operating point passes through a singular matrix at a node
+  inside the extracted stage 3 while gmin is stepped, and then converges. The bench first took
+  the warning for a failure, and now stops on errors only, as the trim bench does.
+
+Stage 2's boost bypassed
+  The planted model fault ties stage 2's CB bases straight to VCB in pa_core, while the model's
+  stage 2 block keeps them behind their boost inductors. The whole amplifier's S21 at 140 GHz
+  then falls from 28.33 to 27.79 dB at tt, and the model misses it by 0.537 dB at tt,
+  0.473 dB at ss_hot, 0.629 dB at ss_cold, 0.360 dB at ff_cold and 0.399 dB at ff_hot (model
+  bench on a patched copy, signoff sim, code 8, extracted stage 3, 2026-12-21). So
+  model_gain_error catches the fault at tt and ss_cold only, and by 0.04 dB at tt. Stage 2's
+  boost inductor is 3.17 pH (22 pH x unit, the least of the three stages), so taking it away
+  moves the gain by only about half a decibel. The limit and the boost stay as they are.
+
+Model bench CPU
+  A run of the model bench takes 67 s of CPU at tt, 66 s at ss_hot, 84 s at ss_cold, 134 s
+  at ff_cold and 112 s at ff_hot (signoff sim, user time, two ngspice processes at once,
+  2026-12-21), 7.7 CPU-minutes over the corners. The fault's reruns of the same bench on a
+  patched copy took 91, 87, 99, 150 and 120 s in the same order, 9.1 CPU-minutes, on a more
+  loaded machine. The three ramps take two thirds of it, the largest being stage 2's with stage 3 as
+  its load. The ramps were cut from 76 to 58 periods, which took ff_cold from 165 s to 156 s
+  before the antiphase drive.
