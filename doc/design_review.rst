@@ -36,9 +36,10 @@ First review
             high-injection knee, junctions reached   sources and sinks 0.5 mA within 30 mV.       (tj_rise_max_k, vcb_shift_mv)
             150 C and avalanche reversed the CB
             base current.
-9  medium   A planted short of stage 2's gm-boost    The model fault is a top-level wiring slip   not built yet: the model bench and the
-            inductor moves block benches and the     that the block benches don't see.            fault entry stand in signoff/pending
-            whole amplifier alike.
+9  medium   A planted short of stage 2's gm-boost    The model fault is a top-level wiring slip   the fault entry stage2_gm_boost_bypass,
+            inductor moves block benches and the     that the block benches don't see.            model bench (row model_gain_error): 0.537
+            whole amplifier alike.                                                                dB at tt and 0.629 dB at ss_cold against
+                                                                                                  0.5 dB, on a patched copy
 10 medium   A common-mode loop reaches neither port  K and abs(Delta) of the common-mode          cm bench at every corner, codes 0 and 15
             of the single-ended to differential      two-port too, 1 to 300 GHz.                  (rows kcm_min, deltacm_max)
             two-port.
@@ -60,8 +61,9 @@ Second reading
 3  medium   The VCB generator is a feedback loop     VCB loop bench with the stage decoupling     vcb_loop bench at every corner (rows vcb_pm,
             whose stability nothing checks.          and loads, sourcing and sinking 0.5 mA.      vcb_shift_source, vcb_shift_sink, vcb_start)
 4  medium   Gain change and model error pass on any  The gain change is an absolute value and     tests of mudflat_pa.power. The model error
-            large negative value.                    the power bench fails when the output never  is not built yet and stands in
-                                                     reaches 5 dBm.                               signoff/pending
+            large negative value.                    the power bench fails when the output never  is printed as the absolute difference of
+                                                     reaches 5 dBm.                               the two gains (model bench, read in its
+                                                                                                  source); the fault run reads 0.537 dB at tt
 5  medium   The 3-dB edges are undefined for a       The band is the contiguous range around      tests of mudflat_pa.sparams
             response with two peaks.                 140 GHz within 3 dB of the sweep's peak,
                                                      and a band that misses 140 GHz reads 0.

@@ -214,13 +214,13 @@ Every corner runs these simulations:
 - One transient for each stage at 140 GHz, with the stage driven through its real source
   network and loaded by the next stage:
 
-====== ================================================ =================================================
-Stage  Driven from                                      Loaded by
-====== ================================================ =================================================
-stage1 50 ohm EMF, the balun                            stage 2 with ismn2, 50 ohm from each output
-stage2 antiphase halves, 50 ohm each, DC blocks, ismn1 the stage 3 block into 100 ohm
-stage3 antiphase halves, 50 ohm each, DC blocks, ismn2 omn into 100 ohm (part of the block)
-====== ================================================ =================================================
+====== ================================================= =================================================
+Stage  Driven from                                       Loaded by
+====== ================================================= =================================================
+stage1 50 ohm EMF, the balun                             stage 2 with ismn2, 50 ohm from each output
+stage2 antiphase halves, 50 ohm each, DC blocks, ismn1   the stage 3 block into 100 ohm
+stage3 antiphase halves, 50 ohm each, DC blocks, ismn2   omn into 100 ohm (part of the block)
+====== ================================================= =================================================
 
 The drive rises linearly for 14 periods to its lower level and then steadily in dB for
 44 periods to its upper level (-25 to 5 dBm available for stage 1, -18 to 18 dBm for stage 2
@@ -243,7 +243,7 @@ scaling moves no figure of the model. A ramp that reads more than 3 dB away is a
 
 The fits are those of ``mudflat_pa.model``: ``fit_rapp`` on the output against the input
 amplitude, ``fit_saleh`` on the phase change against the input amplitude, and
-``fit_gain_offsets`` on |S21| at 140 GHz of the four runs of code and temperature. The bench
+``fit_gain_offsets`` on the magnitude of S21 at 140 GHz of the four runs of code and temperature. The bench
 writes ``model.json`` into its run folder, reads it back and prints:
 
 ============================ ==== ==================================================================
