@@ -8,9 +8,8 @@ PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 <<<<<<< HEAD
-.PHONY: setup signoff test sweeps junction tracking crossings stress-long clean gds layout-plot datasheet
 =======
-.PHONY: setup signoff test sweeps junction tracking crossings stress-long model-sweeps model-check clean gds layout-plot
+.PHONY: setup signoff test sweeps junction tracking crossings stress-long model-sweeps model-check clean gds layout-plot datasheet
 >>>>>>> model
 
 setup: $(VENV)/.installed
@@ -82,7 +81,7 @@ layout-plot: gds
 # datasheet and its plots from a finished sign-off run, outside CI:
 #   make datasheet RUN=build/signoff/mudflat_pa LABEL="CI rehearsal of commit abc1234, 2026-12-21"
 # MODEL=... takes another model.json than the run's model bench at tt
-EVM ?= runs/model_sweeps/evm_tt.csv
+EVM ?= runs/model_evm.csv
 datasheet: setup
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make datasheet needs RUN=... and LABEL=..."; exit 1; }
 	$(PYTHON) scripts/plots.py $(RUN) --label "$(LABEL)" --evm $(EVM) $(if $(MODEL),--model $(MODEL))

@@ -51,10 +51,19 @@ def model_rows(amplifier):
 
     rows += ["", "# 16-QAM, 10 GBd, 0.35 RRC at 140 GHz: average available input dBm, average output dBm, "
                  "EVM %, EVM without the equaliser %"]
-    for result in model.evm_16qam(amplifier, np.arange(-40.0, -13.0, 2.0)):
+    evm = model.evm_16qam(amplifier, np.arange(-40.0, -13.0, 2.0))
+    for result in evm:
         rows.append(f"  {result['pin_dbm']:8.2f} {result['pout_dbm']:8.2f} {result['evm_pct']:8.3f} "
                     f"{result['evm_unequalized_pct']:8.3f}")
-    return rows
+    return rows, evm
+
+
+def write_evm_table(evm, path, heading):
+    """The EVM against output power, as the datasheet's plot reads it."""
+    lines = [heading, "pin_dbm,pout_dbm,evm_pct,evm_unequalized_pct"]
+    lines += [f"{r['pin_dbm']:.2f},{r['pout_dbm']:.3f},{r['evm_pct']:.3f},{r['evm_unequalized_pct']:.3f}"
+              for r in evm]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def check_rows(amplifier, power_dir):
@@ -98,7 +107,12 @@ def main(argv=None):
             spec = simulate(["model", "power"], "build/model_check")
         amplifier = model.Amplifier.load(spec / "model" / CORNER / "model.json")
         rows.append(f"# model.json of {(spec / 'model' / CORNER).relative_to(ROOT)}")
-        rows += model_rows(amplifier) if what == "sweeps" else check_rows(amplifier, spec / "power" / CORNER)
+        if what == "sweeps":
+            sweep_rows, evm = model_rows(amplifier)
+            rows += sweep_rows
+            write_evm_table(evm, ROOT / "runs" / "model_evm.csv", rows[0].replace("sweeps:", "sweeps (EVM table):"))
+        else:
+            rows += check_rows(amplifier, spec / "power" / CORNER)
     except Exception as error:  # every failure is recorded as well
         rows += ["", f"failed: {type(error).__name__}: {error}", traceback.format_exc()]
         status = 1
