@@ -7,10 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-<<<<<<< HEAD
-=======
 .PHONY: setup signoff test sweeps junction tracking crossings stress-long model-sweeps model-check clean gds layout-plot datasheet
->>>>>>> model
 
 setup: $(VENV)/.installed
 
