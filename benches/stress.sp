@@ -28,7 +28,7 @@ set num_threads=1
 save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b3p
 + xdut.xcore.c1n xdut.xcore.c1p xdut.xcore.c2n xdut.xcore.c2p xdut.xcore.s3on xdut.xcore.s3op xdut.xcore.s3in xdut.xcore.s3ip xdut.xcore.s3en xdut.xcore.s3ep
 + xdut.xcore.vcb xdut.xcore.xstage1.cbbn xdut.xcore.xstage1.cbbp xdut.xcore.xstage1.midn xdut.xcore.xstage1.midp xdut.xcore.xstage1.xcbn1.t
-+ xdut.xcore.xstage1.xcbp1.t xdut.xcore.xstage1.xcen1.t xdut.xcore.xstage1.xcep1.t xdut.xcore.xstage2.cbbn xdut.xcore.xstage2.cbbp xdut.xcore.xstage2.midn
++ xdut.xcore.xstage1.xcbp1.t xdut.xcore.xstage1.xcen1.t xdut.xcore.xstage1.xcep1.t xdut.xcore.s2bn xdut.xcore.s2bp xdut.xcore.xstage2.midn
 + xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.s3bn
 + xdut.xcore.s3bp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
 
@@ -45,13 +45,13 @@ let vebcb1n = v(xdut.xcore.xstage1.midn)-v(xdut.xcore.xstage1.cbbn)
 let vebce1n = -v(xdut.inn)
 let vcecb2p = v(xdut.xcore.c2p)-v(xdut.xcore.xstage2.midp)
 let vcece2p = v(xdut.xcore.xstage2.midp)
-let vcbcb2p = v(xdut.xcore.c2p)-v(xdut.xcore.xstage2.cbbp)
-let vebcb2p = v(xdut.xcore.xstage2.midp)-v(xdut.xcore.xstage2.cbbp)
+let vcbcb2p = v(xdut.xcore.c2p)-v(xdut.xcore.s2bp)
+let vebcb2p = v(xdut.xcore.xstage2.midp)-v(xdut.xcore.s2bp)
 let vebce2p = -v(xdut.xcore.b2p)
 let vcecb2n = v(xdut.xcore.c2n)-v(xdut.xcore.xstage2.midn)
 let vcece2n = v(xdut.xcore.xstage2.midn)
-let vcbcb2n = v(xdut.xcore.c2n)-v(xdut.xcore.xstage2.cbbn)
-let vebcb2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.xstage2.cbbn)
+let vcbcb2n = v(xdut.xcore.c2n)-v(xdut.xcore.s2bn)
+let vebcb2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.s2bn)
 let vebce2n = -v(xdut.xcore.b2n)
 let vcecb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.midp)
 let vcece3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)

@@ -729,6 +729,12 @@ Stage 1's CB peak VCE at ff_cold
   of CB headroom for stage 1 at ss_cold (0.24 V before). About 20 ohm read 3.33 V with only
   0.08 V of headroom.
 
+Stage 2's CB bases in the stress bench
+  Once pa_cascode7 brought its CB bases out as ports for the model fault, the stress bench's
+  probes of xstage2.cbbp and xstage2.cbbn named nodes that no longer exist, and vce_cb_peak and
+  vce_ce_peak gave no value at any corner in the CI rehearsal of commit dde1109. The bench now
+  reads the nets s2bp and s2bn of pa_core, as it reads s3bp and s3bn for stage 3.
+
 Thermal nodes of the output units in the extracted netlist
   The extracted netlist renumbers devices that are parallel units (only a unique device keeps
   its name), so the dc, stress and power benches' probes of xstage3.xcbp1.t and the like found
