@@ -148,6 +148,60 @@ holds the drive for 30 ns. Stage 2's CB peak rises from 3.33 V in the first 2 ns
 The CE devices stay under 1.33 V. The settled peaks therefore sit about 0.1 V above the bench's
 figure at ff_cold and 0.08 V under the 3.5 V limit.
 
+## Behavioural model
+
+`mudflat_pa/model.py` is the amplifier for a link budget. It has four blocks: the input balun,
+stage 1 with ismn1, stage 2 with ismn2, and stage 3 with its printed wires and omn. Each block is
+a two-port against frequency with a Rapp AM-AM and a Saleh AM-PM curve at 140 GHz and a gain
+offset against temperature and trim code. The blocks are cascaded as ABCD matrices between the
+50 ohm source and the 100 ohm differential load, so their mismatches are kept, and in a power
+sweep each block compresses at the voltage that the cascade puts on its input.
+
+The model bench (`benches/model.py`) fits the blocks at each corner to their own simulations,
+each stage driven through its real source network and loaded by the next stage, and then
+simulates the whole amplifier. Nothing is fitted to the whole amplifier. The row
+model_gain_error holds the model within 0.5 dB of the transistors at 140 GHz, code 8. A fitted
+model is written to `model.json` in the bench's run folder and is used like this:
+
+```python
+from mudflat_pa.model import Amplifier, evm_16qam
+amplifier = Amplifier.load("build/signoff/mudflat_pa/spec/model/tt/model.json")
+amplifier.gain_db(140e9), amplifier.op1db_dbm(140e9), amplifier.psat_dbm(140e9)
+amplifier.sweep(150e9, [-30, -20, -10])            # pout_dbm, gain_db, phase_deg
+evm_16qam(amplifier, [-24.0])                      # 16-QAM, 10 GBd, 0.35 RRC
+```
+
+From the CI rehearsal of commit 583c088 (model bench, code 8, stage 3 extracted):
+
+| Corner | Transistors, dB | Model, dB | Error, dB | OP1dB, dBm | Psat, dBm | NF, dB |
+|---|---|---|---|---|---|---|
+| tt | 28.33 | 28.33 | 0.0001 | 8.69 | 11.23 | 6.52 |
+| ss_hot | 14.34 | 14.34 | 0.0007 | 3.90 | 7.03 | 10.23 |
+| ss_cold | 25.71 | 25.71 | 0.0002 | 7.09 | 9.10 | 6.49 |
+| ff_cold | 37.13 | 37.13 | 0.0006 | 9.77 | 13.18 | 4.14 |
+| ff_hot | 28.81 | 28.81 | 0.0005 | 9.96 | 12.88 | 6.59 |
+
+OP1dB and Psat are the model's own, from quasi-static curves at the idle bias, and the noise
+figure is an estimate from `.noise` of the whole amplifier at 140 GHz. The model compresses too
+little near 5 dBm out. Against the settled power bench at tt (`make model-check`,
+`runs/model_check.txt`, commit 12f3cac, the cells of this release) it gives 6.19 dBm where the transistors give 5.36 dBm, and a gain
+change at 5 dBm out of 0.18 dB against 0.82 dB, so its OP1dB reads high. That stands in
+`signoff/pending`. The AM-PM curve is fitted at 140 GHz and applied across the band, so the
+band-edge phase in `runs/model_sweeps.txt` is an extrapolation. The planted fault that ties
+stage 2's CB bases straight to VCB in pa_core moves the whole amplifier but not the blocks, and
+model_gain_error catches it at tt (0.537 dB) and ss_cold (0.629 dB).
+
+`make model-sweeps` records the model's AM-AM and AM-PM from 110 to 170 GHz and its 16-QAM EVM
+(`runs/model_sweeps.txt`, `runs/model_evm.csv`). Its run on commit e86d392 (model bench at tt,
+the cells of this release) gives an EVM of 0.4 % at 0.3 dBm average output, 1.8 % at 4.0 dBm
+and 3.5 % at 5.7 dBm, with the amplifier's small-signal response equalised.
+
+## Datasheet
+
+`doc/datasheet.rst` and its plots are generated from a CI run by `make datasheet RUN=...
+LABEL=...` (`scripts/datasheet.py` and `scripts/plots.py`). Every figure there names its run and
+its source.
+
 ## Layout
 
 The output stage pa_stage3 is drawn by `layout/draw_stage3.py` from the kit's npn13G2 cell and
@@ -212,6 +266,9 @@ make targets run outside the sign-off and record their results under `runs`:
 | `make stress-long` | full drive held for 30 ns at ff_cold and 2.7 V, the settled peak voltages, `runs/stress_long.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, `runs/crossings.txt` |
 | `make layout-plot` | the picture of the drawn stage, `doc/pa_stage3_layout.png` |
+| `make model-sweeps` | the model's band sweeps and 16-QAM EVM at tt, `runs/model_sweeps.txt` and `runs/model_evm.csv` |
+| `make model-check` | the model against the settled power bench at tt, `runs/model_check.txt` |
+| `make datasheet` | `doc/datasheet.rst` and its plots from a sign-off run |
 
 The chain's network values come from `scripts/tune_chain.py`, whose attempts are under
 `runs/tuning`. With `--stage3` it characterises the output stage from its extracted netlist.
@@ -226,9 +283,9 @@ simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
 | cells | one block a file: balun_in, pa_cascode (stages 1 and 2), pa_stage3, pa_bias, ismn1, ismn2, omn, and the levels pa_core and pa_top |
 | layout | the drawing of pa_stage3 and its plot |
 | passives | lumped inductor and line models, Q = 10 at 140 GHz |
-| benches | ngspice decks and the trim bench |
-| mudflat_pa | measurements, the tester's trim procedure, the drawn buses' inductance |
+| benches | ngspice decks, the trim bench and the model bench |
+| mudflat_pa | measurements, the tester's trim procedure, the behavioural model, the drawn buses' inductance |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design notes, the design review, measurement definitions |
+| doc | the datasheet and its plots, design notes, the design review, measurement definitions |
 | sweeps, runs | design sweeps, the junction and crossing runs, and their recorded tables |
-| scripts | the chain tuner, the sweep runners and the CPU budget table |
+| scripts | the chain tuner, the sweep runners, the model sweeps, the datasheet and its plots, and the CPU budget table |
