@@ -23,11 +23,14 @@ The figures below come from transistor simulations in ngspice 45 with the kit's 
 the drawn output stage extracted (capacitance only) and every other block a schematic (the
 sign-off's values file names every run's netlist "schematic" for that reason). The table was
 made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal: `bash .ci/run` on
-a clean clone of commit 1a14312 with an empty HOME, 2026-12-21. Its cells are those of this
-release. The behavioural model is not built yet.
+a clean clone of commit 6a88ac9 with an empty HOME, 2026-12-21, whose cells are those of this
+release. It ended in SIGNOFF OPEN for mudflat_pa, with every failure on the pending list, and
+SIGNOFF PASS for pa_stage3. The row model_gain_error comes from the behavioural model against
+the transistors (section Behavioural model).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
+| gain_typical_tran | >= 17 | 28.1 |  |  |  |  | schematic |
 | s21 | >= 17 | 28.33 | 14.34 | 25.71 | 37.13 | 28.81 | schematic |
 | s21_typical_aim | >= 20 (stretch) | 28.33 |  |  |  |  | schematic |
 | bw3db | >= 30 | 44.1 | 0 | 40.4 | 37.32 | 50.01 | schematic |
@@ -44,6 +47,7 @@ release. The behavioural model is not built yet.
 | pdc | <= 300 | 256.4 |  |  |  |  | schematic |
 | vce_cb_peak | <= 3.5 | 2.91 | 2.405 | 2.728 | 3.303 | 3.127 | schematic |
 | vce_ce_peak | <= 1.6 | 1.264 | 1.219 | 1.292 | 1.31 | 1.256 | schematic |
+| model_gain_error | <= 0.5 | 0.0001127 | 0.0007123 | 0.0001582 | 0.0006018 | 0.0004895 | schematic |
 | iq_trimmed_mismatch_corners | >= 33.12 and <= 38.88 |  | 35.56 to 36.61 | 35.23 to 37.18 | 34.84 to 36.7 | 35.67 to 36.52 | schematic |
 | ib1_compliance | <= 1 | 0.01551 to 0.0196 | 0.03389 to 0.05502 | 0.0199 to 0.03082 | 0.01447 to 0.01577 | 0.01162 to 0.01375 | schematic |
 | ib2_compliance | <= 1 | 0.01557 to 0.01957 | 0.03396 to 0.05499 | 0.01988 to 0.03074 | 0.01457 to 0.01579 | 0.01158 to 0.01379 | schematic |
@@ -69,54 +73,56 @@ release. The behavioural model is not built yet.
 
 Rows that a run could not give a value stay out of the values file:
 
-- gain_typical_tran and gain_change_5dbm: the rehearsal's power bench aimed its driven level at
-  7.5 dBm and left stage 2's junctions at tt moving by 0.055 K between its last two windows
-  (limit 0.05 K), so tt had no figure. The bench aims at 6.5 dBm again. With it, signoff sim of
-  the power bench at tt on this release (extracted stage 3, 2026-12-21, 734 CPU-seconds) reads
-  gain_typical_tran 28.10 dB and gain_change_5dbm 0.82 dB at 5.36 dBm out. At ff_cold and
-  ff_hot the same bench read 0.43 and 0.50 dB in the CI rehearsal of commit 908094c, whose cells
-  differed only by stage 3's wire shunts and stage 1's supply resistor, and was not run there
-  again. At ss_hot the output saturates near 5 dBm, and at ss_cold the driven level lands at
-  4.9 dBm, so those corners have no figure (design notes, sections Power sweep levels from the
-  corner's gain and Compression at ss_hot).
-- iq_untrimmed_spread (stretch) is 4.2 % of the mean over the 20 tt samples, against 2.67 %.
-- psat and pae_op1db (stretch, tt) read 6.06 dBm and 1.36 % in that rehearsal, against 9 dBm
-  and 4 %. The bench gives them only where its driven level compresses by 1 dB or more.
+- gain_change_5dbm: the power bench read 0.82 dB at tt (5.36 dBm out), 0.48 dB at ff_cold and
+  0.64 dB at ff_hot in that rehearsal, but the row failed as a whole, so the values file holds
+  none of them. At ss_hot and ss_cold the driven level's junctions still moved by 0.126 K and
+  0.060 K between the last two windows (limit 0.05 K), and at ss_hot the output saturates near
+  5 dBm, so those corners have no figure (design notes, sections Slow settling under drive and
+  Compression at ss_hot).
+- psat and pae_op1db (stretch, tt) come only from a sweep that compresses by 1 dB, and the
+  bench's driven level at tt compresses by 0.82 dB, so they have no figure. The model gives
+  11.23 dBm of Psat at tt (section Behavioural model).
+- iq_untrimmed_spread (stretch) is 4.0 % of the mean over the 20 tt samples, against 2.67 %.
 
 Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
 figures are in the bias document and the stability benches' in the stability document.
 
 ## CPU budget
 
-The CI rehearsal of commit 1a14312 took 43 minutes on 8 cores and 232 CPU-minutes (user time of
-`bash .ci/run`, which stopped after the mudflat_pa sign-off, before pa_stage3's checks and the
-tests). That is above the 200 CPU-minutes that a 2-core machine can finish inside CI's 120
-minutes, and the budget stands open in `signoff/pending`. `scripts/cpu_budget.py` sums the run
-folders' times, each from its command file to its last file, by bench and corner. Up to ten
-single-threaded runs shared the eight cores in that rehearsal, so the folders' minutes sum to
-more than the CPU time:
+The CI rehearsal of commit 6a88ac9 took 33 minutes on 8 cores and 190 CPU-minutes in all (user
+and system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault
+reruns, and the tests), inside the 200 CPU-minutes that a 2-core machine can finish within
+CI's 120 minutes. For the first 20 minutes another sign-off shared the machine, so the
+minutes below, which `scripts/cpu_budget.py` sums from each run folder's first to last file,
+are wall time on a loaded machine and add up to more than the CPU time. The longest run, the
+power bench at ff_hot, took 23.0 minutes there. In the rehearsal of commit dde1109 on a less
+loaded machine the power runs took 10.4 to 13.2 minutes each, and the power bench took 734
+CPU-seconds at tt in a signoff sim of its own.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
 |---|---|---|---|---|---|---|---|---|
-| mudflat_pa | bias_dc | 4.3 | 4.4 | 4.8 | 4.8 | 4.1 | 15 | 22.3 |
-| mudflat_pa | cm | 0.6 | 1.5 | 1.0 | 1.6 | 1.3 | 20 | 6.0 |
-| mudflat_pa | dc | 0.8 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.8 |
-| mudflat_pa | ib_loop | 1.5 | 1.5 | 1.5 | 1.7 | 1.5 | 10 | 7.7 |
-| mudflat_pa | modes | 2.3 | 2.9 | 2.6 | 3.7 | 2.7 | 10 | 14.2 |
-| mudflat_pa | power | 17.7 | 18.9 | 20.7 | 18.5 | 22.0 | 5 | 97.8 |
-| mudflat_pa | sp | 0.4 | 1.1 | 0.4 | 0.7 | 0.6 | 15 | 3.3 |
-| mudflat_pa | stress | 4.8 | 3.1 | 6.6 | 9.9 | 9.8 | 5 | 34.3 |
-| mudflat_pa | trim | 28.8 | 4.7 | 4.6 | 27.3 | 26.2 | 33 | 91.5 |
-| mudflat_pa | vcb_loop | 0.8 | 0.9 | 0.9 | 0.9 | 0.9 | 5 | 4.4 |
-| mudflat_pa fault replica_feed_unscaled | trim | 1.0 | 1.0 | 0.9 | 3.7 | 3.9 | 5 | 10.5 |
-| all | | 62.9 | 40.0 | 43.9 | 72.8 | 73.1 | 124 | 292.8 |
+| mudflat_pa | bias_dc | 2.6 | 2.3 | 2.7 | 2.5 | 2.1 | 15 | 12.2 |
+| mudflat_pa | cm | 0.6 | 1.3 | 0.8 | 1.2 | 0.9 | 20 | 4.7 |
+| mudflat_pa | dc | 0.9 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.9 |
+| mudflat_pa | ib_loop | 0.8 | 0.8 | 0.8 | 0.9 | 0.8 | 10 | 4.2 |
+| mudflat_pa | model | 1.1 | 1.1 | 1.3 | 2.2 | 1.9 | 5 | 7.6 |
+| mudflat_pa | modes | 1.4 | 1.7 | 1.5 | 2.1 | 1.5 | 10 | 8.3 |
+| mudflat_pa | power | 19.0 | 22.5 | 22.1 | 19.7 | 23.0 | 5 | 106.3 |
+| mudflat_pa | sp | 0.6 | 1.3 | 0.4 | 0.8 | 0.8 | 15 | 4.0 |
+| mudflat_pa | stress | 4.4 | 3.0 | 5.4 | 6.8 | 6.6 | 5 | 26.2 |
+| mudflat_pa | trim | 32.8 | 3.6 | 3.0 | 6.5 | 5.5 | 33 | 51.4 |
+| mudflat_pa | vcb_loop | 0.5 | 0.5 | 0.4 | 0.6 | 0.6 | 5 | 2.6 |
+| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.1 | 0.9 | 1.4 | 1.0 | 5 | 5.6 |
+| mudflat_pa fault stage2_gm_boost_bypass | model | 1.1 | 1.1 | 1.1 | 1.6 | 1.0 | 5 | 5.8 |
+| pa_stage3 | stage3_dc | 0.1 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
+| all | | 66.9 | 40.3 | 40.5 | 46.4 | 45.7 | 137 | 239.8 |
 
-The power bench holds its driven level 15 ns, because stage 2's junctions settle with a time
-constant near 11 ns, and at full drive each nanosecond costs 35 to 54 s of CPU. The tester's
-operating point fails at one or two codes at ff_cold and ff_hot, and each failure costs about
-2.5 minutes of stepping before a sweep from a converged neighbour reads the code in a few
-seconds. The modes bench went from 125 to about 10 CPU-minutes with one kick at every
-interface, and the stress bench from 77 to about 30 with 1.5 ns of drive.
+The power bench holds its driven level 15 ns, because the CB units' junctions settle with their
+own thermal time constant of 9 to 12 ns in ngspice, and at full drive each nanosecond costs 35
+to 54 s of CPU (design notes, sections Slow settling under drive and Power bench step control).
+The trim bench reads a code whose tester operating point fails by a sweep from a converged
+neighbour, with ngspice's transient operating point switched off, which took its nominal run at
+ff_cold from 509 s to 113 s (design notes, section Trim bench time).
 
 ## Junction temperature
 
