@@ -112,9 +112,10 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
             model's 125 C.                           is kept.                                     stress bench
 17 medium   The whole CI used 231 CPU-minutes, so a  The power bench runs two levels set from     scripts/cpu_budget.py on the CI run's
             2-core machine would not land it.        the corner's gain. The modes bench kicks     folders; the README's budget table by
-                                                     every interface at once. The stress bench    bench and corner; open in signoff/pending
-                                                     reads 1.5 ns of drive, and the settled       while it exceeds 200 CPU-minutes
-                                                     peaks come from a long run outside CI.
+                                                     every interface at once. The stress bench    bench and corner; the CI rehearsal of
+                                                     reads 1.5 ns of drive, and the settled       commit 6a88ac9 took 190 CPU-minutes
+                                                     peaks come from a long run outside CI. The
+                                                     trim tester reads a failed code by a sweep.
 18 medium   The fixed -45 dBm small-signal level is  The levels come from an AC analysis at the   power bench at every corner (row
             refused at ss_hot and ff_cold, so        operating point: -21 dBm out and 6.5 dBm     gain_change_5dbm); tests/test_power.py
             gain_change_5dbm has no figure there.    out before compression. Trapezoidal          (two levels that bracket 5 dBm)
