@@ -113,7 +113,7 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
 17 medium   The whole CI used 231 CPU-minutes, so a  The power bench runs two levels set from     scripts/cpu_budget.py on the CI run's
             2-core machine would not land it.        the corner's gain. The modes bench kicks     folders; the README's budget table by
                                                      every interface at once. The stress bench    bench and corner; the CI rehearsal of
-                                                     reads 1.5 ns of drive, and the settled       commit 6a88ac9 took 190 CPU-minutes
+                                                     reads 1.5 ns of drive, and the settled       commit e5d4f45 took 176 CPU-minutes
                                                      peaks come from a long run outside CI. The
                                                      trim tester reads a failed code by a sweep.
 18 medium   The fixed -45 dBm small-signal level is  The levels come from an AC analysis at the   power bench at every corner (row

@@ -89,33 +89,32 @@ figures are in the bias document and the stability benches' in the stability doc
 
 ## CPU budget
 
-The CI rehearsal of commit 6a88ac9 took 33 minutes on 8 cores and 190 CPU-minutes in all (user
+The CI rehearsal of commit e5d4f45 took 25 minutes on 8 cores and 176 CPU-minutes in all (user
 and system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault
 reruns, and the tests), inside the 200 CPU-minutes that a 2-core machine can finish within
-CI's 120 minutes. For the first 20 minutes another sign-off shared the machine, so the
-minutes below, which `scripts/cpu_budget.py` sums from each run folder's first to last file,
-are wall time on a loaded machine and add up to more than the CPU time. The longest run, the
-power bench at ff_hot, took 23.0 minutes there. In the rehearsal of commit dde1109 on a less
-loaded machine the power runs took 10.4 to 13.2 minutes each, and the power bench took 734
-CPU-seconds at tt in a signoff sim of its own.
+CI's 120 minutes. `scripts/cpu_budget.py` sums the minutes below from each run folder's first to
+last file. Up to ten single-threaded runs shared the eight cores, so the folders' minutes add up
+to more than the CPU time. The longest run, the power bench at ff_hot, took 15.0 minutes. The
+earlier rehearsal of commit 6a88ac9, whose figures fill the results table, took 190 CPU-minutes
+while another sign-off shared the machine.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
 |---|---|---|---|---|---|---|---|---|
-| mudflat_pa | bias_dc | 2.6 | 2.3 | 2.7 | 2.5 | 2.1 | 15 | 12.2 |
-| mudflat_pa | cm | 0.6 | 1.3 | 0.8 | 1.2 | 0.9 | 20 | 4.7 |
-| mudflat_pa | dc | 0.9 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.9 |
-| mudflat_pa | ib_loop | 0.8 | 0.8 | 0.8 | 0.9 | 0.8 | 10 | 4.2 |
-| mudflat_pa | model | 1.1 | 1.1 | 1.3 | 2.2 | 1.9 | 5 | 7.6 |
-| mudflat_pa | modes | 1.4 | 1.7 | 1.5 | 2.1 | 1.5 | 10 | 8.3 |
-| mudflat_pa | power | 19.0 | 22.5 | 22.1 | 19.7 | 23.0 | 5 | 106.3 |
-| mudflat_pa | sp | 0.6 | 1.3 | 0.4 | 0.8 | 0.8 | 15 | 4.0 |
-| mudflat_pa | stress | 4.4 | 3.0 | 5.4 | 6.8 | 6.6 | 5 | 26.2 |
-| mudflat_pa | trim | 32.8 | 3.6 | 3.0 | 6.5 | 5.5 | 33 | 51.4 |
-| mudflat_pa | vcb_loop | 0.5 | 0.5 | 0.4 | 0.6 | 0.6 | 5 | 2.6 |
-| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.1 | 0.9 | 1.4 | 1.0 | 5 | 5.6 |
-| mudflat_pa fault stage2_gm_boost_bypass | model | 1.1 | 1.1 | 1.1 | 1.6 | 1.0 | 5 | 5.8 |
+| mudflat_pa | bias_dc | 2.5 | 2.4 | 2.5 | 2.6 | 2.4 | 15 | 12.5 |
+| mudflat_pa | cm | 0.4 | 1.0 | 0.6 | 1.0 | 0.8 | 20 | 3.8 |
+| mudflat_pa | dc | 0.5 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.5 |
+| mudflat_pa | ib_loop | 0.9 | 0.8 | 0.8 | 1.1 | 0.8 | 10 | 4.5 |
+| mudflat_pa | model | 1.1 | 1.0 | 1.1 | 1.9 | 1.6 | 5 | 6.7 |
+| mudflat_pa | modes | 1.3 | 1.6 | 1.5 | 2.0 | 1.4 | 10 | 7.7 |
+| mudflat_pa | power | 11.8 | 14.1 | 14.5 | 12.1 | 15.0 | 5 | 67.6 |
+| mudflat_pa | sp | 0.5 | 1.1 | 0.6 | 0.8 | 0.6 | 15 | 3.6 |
+| mudflat_pa | stress | 2.6 | 1.4 | 4.1 | 6.1 | 5.7 | 5 | 19.9 |
+| mudflat_pa | trim | 18.4 | 3.2 | 3.0 | 5.7 | 4.9 | 33 | 35.1 |
+| mudflat_pa | vcb_loop | 0.6 | 0.6 | 0.5 | 0.5 | 0.6 | 5 | 2.8 |
+| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.0 | 1.0 | 1.3 | 1.1 | 5 | 5.5 |
+| mudflat_pa fault stage2_gm_boost_bypass | model | 1.0 | 1.1 | 1.2 | 1.7 | 1.1 | 5 | 6.0 |
 | pa_stage3 | stage3_dc | 0.1 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
-| all | | 66.9 | 40.3 | 40.5 | 46.4 | 45.7 | 137 | 239.8 |
+| all | | 42.7 | 29.3 | 31.3 | 37.1 | 35.9 | 137 | 176.3 |
 
 The power bench holds its driven level 15 ns, because the CB units' junctions settle with their
 own thermal time constant of 9 to 12 ns in ngspice, and at full drive each nanosecond costs 35
