@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from mudflat_pa.decks import SUPPLY  # noqa: E402
 from mudflat_pa.readers import MeasurementError, read_raw  # noqa: E402
 from mudflat_pa.sparams import balun_two_port, mixed_mode_two_ports, read_network  # noqa: E402
 
@@ -156,18 +157,7 @@ PREAMBLE = """\
 {blocks}
 .param code={code}
 xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias
-vsup vcc 0 {{vdd}}
-iref vcc iref 100u
-rref vcc iref 1meg
-vt3 t3d 0 {{vdd*floor(code/8)}}
-vt2 t2d 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vt1 t1d 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vt0 t0d 0 {{vdd*(code-2*floor(code/2))}}
-rt3 t3d t3 1k
-rt2 t2d t2 1k
-rt1 t1d t1 1k
-rt0 t0d t0 1k
-"""
+""" + SUPPLY
 
 WHOLE = """\
 * whole amplifier at 140 GHz, code 8: operating point, S21 and noise
@@ -177,18 +167,7 @@ WHOLE = """\
 .include {root}/cells/pa_top.sp
 .param code={code}
 xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
-vsup vcc 0 {{vdd}}
-iref vcc iref 100u
-rref vcc iref 1meg
-vt3 t3d 0 {{vdd*floor(code/8)}}
-vt2 t2d 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vt1 t1d 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vt0 t0d 0 {{vdd*(code-2*floor(code/2))}}
-rt3 t3d t3 1k
-rt2 t2d t2 1k
-rt1 t1d t1 1k
-rt0 t0d t0 1k
-
+""" + SUPPLY + """
 * The source and the loads are noiseless, so the output noise is the amplifier's own.
 vac src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0

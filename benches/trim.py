@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from mudflat_pa import trim  # noqa: E402
+from mudflat_pa.decks import CODE_PINS  # noqa: E402
 
 TESTER_TEMP = 27
 TESTER_VDD = 2.5
@@ -24,14 +25,7 @@ TOP = """\
 xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 irep pa_top
 iref vcc iref {iref}
 rref vcc iref 1meg
-vt3 t3d 0 {{vdd*floor(code/8)}}
-vt2 t2d 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vt1 t1d 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vt0 t0d 0 {{vdd*(code-2*floor(code/2))}}
-rt3 t3d t3 1k
-rt2 t2d t2 1k
-rt1 t1d t1 1k
-rt0 t0d t0 1k
+""" + CODE_PINS + """\
 rsrc rfin 0 50
 rlp rfoutp 0 50
 rln rfoutn 0 50
