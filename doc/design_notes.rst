@@ -1098,6 +1098,14 @@ Singular matrix during gmin stepping
   inside the extracted stage 3 while gmin is stepped, and then converges. The bench first took
   the warning for a failure, and now stops on errors only, as the trim bench does.
 
+Model fault's build in the fault copy
+  In the CI rehearsal of commit 583c088 the fault stage2_gm_boost_bypass failed as no catch,
+  because its build (make gds) stopped with an error in signoff's copy of the project, while
+  the replica fault's same build passed and the same patch and build passed in a clone by hand.
+  The cause was not found. The patch touches pa_core only, so the entry now has no build and
+  runs on the drawn stage already built. The CI rehearsals of commits 6a88ac9 and e5d4f45 then
+  caught both faults.
+
 Stage 2's boost bypassed
   The planted model fault ties stage 2's CB bases straight to VCB in pa_core, while the model's
   stage 2 block keeps them behind their boost inductors. The whole amplifier's S21 at 140 GHz
