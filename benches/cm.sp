@@ -3,12 +3,12 @@
 
 .param lsup=0 lgnd=0
 
-xdut inp inn outp outn vcc 0 iref t3 t2 t1 t0 vcc pa_core
+xdut inp inn outp outn vcc vss iref t3 t2 t1 t0 vcc pa_core
 
-* supply with its wiring
-vsup vsrc sret {vdd}
+* supply and ground pins with their wiring
+vsup vsrc 0 {vdd}
 lsupply vsrc vcc {lsup}
-lreturn sret 0 {lgnd}
+lground vss 0 {lgnd}
 
 * reference and code pins
 iref vcc iref 100u

@@ -95,7 +95,7 @@ def stage3_wiring(core):
 
 
 def balun_params(top):
-    match = re.search(r"(?m)^xbalun rfin inp inn gnd balun_in (.*?)\s*(\$.*)?$", top)
+    match = re.search(r"(?m)^xbalun rfin inp inn vss balun_in (.*?)\s*(\$.*)?$", top)
     if not match:
         raise BenchError("no balun instance in cells/pa_top.sp")
     return match.group(1).strip()
@@ -105,33 +105,33 @@ def block_subckts(netlist, core, top):
     """Wrapper subcircuits of the four blocks, written by this bench, not taken from pa_core."""
     def stage(cell, index, extra=None):
         nodes = {"inp": "inp", "inn": "inn", "outp": "cp", "outn": "cn", "vcc": "vcc", "vcb": "vcb",
-                 "ib": "ib", "gnd": "gnd"}
+                 "ib": "ib", "vss": "vss"}
         nodes.update(extra or {})
         return instance(f"xstage{index}", cell, netlist, nodes)
 
     def network(cell, inputs, outputs):
         return instance(f"x{cell}", cell, netlist, {"inp": inputs[0], "inn": inputs[1], "outp": outputs[0],
-                                                    "outn": outputs[1], "vcc": "vcc", "gnd": "gnd"})
+                                                    "outn": outputs[1], "vcc": "vcc", "vss": "vss"})
 
     # stage 2's CB bases, when the cell has them as ports, go to nets of their own
     cascode7 = {port: f"s2{port[-2:]}" for port in subckt_ports(netlist, "pa_cascode7") if port in ("cbbp", "cbbn")}
     texts = [
-        ".subckt mb_balun rfin outp outn gnd",
-        instance("xbalun", "balun_in", netlist, {"rfin": "rfin", "outp": "outp", "outn": "outn", "gnd": "gnd"},
+        ".subckt mb_balun rfin outp outn vss",
+        instance("xbalun", "balun_in", netlist, {"rfin": "rfin", "outp": "outp", "outn": "outn", "vss": "vss"},
                  balun_params(top)),
         ".ends mb_balun",
-        ".subckt mb_stage1 inp inn outp outn vcc vcb ib gnd",
+        ".subckt mb_stage1 inp inn outp outn vcc vcb ib vss",
         stage("pa_cascode4", 1),
         network("ismn1", ("cp", "cn"), ("outp", "outn")),
         ".ends mb_stage1",
-        ".subckt mb_stage2 inp inn outp outn vcc vcb ib gnd",
+        ".subckt mb_stage2 inp inn outp outn vcc vcb ib vss",
         stage("pa_cascode7", 2, cascode7),
         network("ismn2", ("cp", "cn"), ("outp", "outn")),
         ".ends mb_stage2",
     ]
 
     stage3 = {"inp": "s3ip", "inn": "s3in", "outp": "s3op", "outn": "s3on", "vcc": "vcc", "vcb": "vcb",
-              "ib": "ib", "bias": "bias", "irep": "irep", "gnd": "gnd", "cbbp": "s3bp", "cbbn": "s3bn",
+              "ib": "ib", "bias": "bias", "irep": "irep", "vss": "vss", "cbbp": "s3bp", "cbbn": "s3bn",
               "cbdp": "s3dp", "cbdn": "s3dn", "ep": "s3ep", "en": "s3en"}
     wiring = stage3_wiring(core)
     lines = [instance("xstage3", "pa_stage3", netlist, stage3),
@@ -141,11 +141,11 @@ def block_subckts(netlist, core, top):
     for line in lines:
         for node in [token for token in line.split() if "=" not in token][1:-1]:
             counts[node] = counts.get(node, 0) + 1
-    ports = {"b3p", "b3n", "outp", "outn", "vcc", "vcb", "ib", "bias", "irep", "gnd"}
+    ports = {"b3p", "b3n", "outp", "outn", "vcc", "vcb", "ib", "bias", "irep", "vss"}
     single = sorted(node for node, count in counts.items() if count < 2 and node not in ports)
     if single or not {"b3p", "b3n"} <= set(counts):
         raise BenchError(f"stage 3 wiring from pa_core leaves {' '.join(single) or 'b3p or b3n'} unconnected")
-    texts += [".subckt mb_stage3 b3p b3n outp outn vcc vcb ib bias irep gnd"] + lines + [".ends mb_stage3"]
+    texts += [".subckt mb_stage3 b3p b3n outp outn vcc vcb ib bias irep vss"] + lines + [".ends mb_stage3"]
     return "\n".join(texts) + "\n"
 
 

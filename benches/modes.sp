@@ -14,12 +14,12 @@
 * and moves the bias far enough to make the ring-down nonlinear.
 vshape drive 0 pwl(0 0 {first} 0 {first+0.5p} 1 {first+2p} 1 {first+2.5p} -1 {first+4p} -1 {first+4.5p} 0)
 
-xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
+xdut rfin rfoutp rfoutn vcc vss iref t3 t2 t1 t0 vcc pa_top
 
-* supply with its wiring
-vsup vsrc sret {vdd}
+* supply and ground pins with their wiring
+vsup vsrc 0 {vdd}
 lsupply vsrc vcc {lsup}
-lreturn sret 0 {lgnd}
+lground vss 0 {lgnd}
 
 * reference and code pins
 iref vcc iref 100u

@@ -2,7 +2,12 @@
 .include cells/pa_core.sp
 .include cells/pa_top.sp
 
-xdut rfin rfoutp rfoutn vcc 0 iref t3 t2 t1 t0 vcc pa_top
+.param lgnd=0
+
+xdut rfin rfoutp rfoutn vcc vss iref t3 t2 t1 t0 vcc pa_top
+
+* ground pin and its wiring
+lground vss 0 {lgnd}
 
 * supply, reference and code pins
 vsup vcc 0 {vdd}

@@ -1,36 +1,36 @@
 * Output network: stage 3 collectors to the 100 ohm differential load
 * Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
-.subckt omn inp inn outp outn vcc gnd
+.subckt omn inp inn outp outn vcc vss
 
 * collector feeds
 xlcp inp vccf ind_q10 l=20.4p  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
-xrlp inp vccf gnd rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the tank's Q
+xrlp inp vccf vss rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the tank's Q
 xlcn inn vccf ind_q10 l=20.4p
-xrln inn vccf gnd rppd w=1u l=2.56u
+xrln inn vccf vss rppd w=1u l=2.56u
 
 * series match and DC blocks
 xlsp inp midp ind_q10 l=26.1p  $ series arm of the match
 xlsn inn midn ind_q10 l=26.1p
 xcsp midp padp cap_cmim w=8.41u l=8.41u  $ 107 fF DC block, part of the match
 xcsn midn padn cap_cmim w=8.41u l=8.41u
-xtlp padp outp gnd line_q10 z0=50 len=20u  $ route to the pad
-xtln padn outn gnd line_q10 z0=50 len=20u
+xtlp padp outp vss line_q10 z0=50 len=20u  $ route to the pad
+xtln padn outn vss line_q10 z0=50 len=20u
 
 * own damped feed of the output stage
 * The stage-3 common-mode current must return here and not through the supply wiring, where it
 * reaches the feeds of stages 1 and 2 and closes a loop near 30 to 40 GHz.
-xcf1 vccf gnd cap_cmim w=75u l=75u  $ 34 pF in four squares, 0.14 ohm at 33 GHz
-xcf2 vccf gnd cap_cmim w=75u l=75u
-xcf3 vccf gnd cap_cmim w=75u l=75u
-xcf4 vccf gnd cap_cmim w=75u l=75u
-xrdamp vccf damp gnd rppd w=40u l=0.5u  $ about 4 ohm, damps the feed capacitance against the supply wiring
-xcdamp damp gnd cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
-xrsup vcc vccf gnd rppd w=55u l=0.5u  $ about 3 ohm, 108 mV at 36 mA
+xcf1 vccf vss cap_cmim w=75u l=75u  $ 34 pF in four squares, 0.14 ohm at 33 GHz
+xcf2 vccf vss cap_cmim w=75u l=75u
+xcf3 vccf vss cap_cmim w=75u l=75u
+xcf4 vccf vss cap_cmim w=75u l=75u
+xrdamp vccf damp vss rppd w=40u l=0.5u  $ about 4 ohm, damps the feed capacitance against the supply wiring
+xcdamp damp vss cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
+xrsup vcc vccf vss rppd w=55u l=0.5u  $ about 3 ohm, 108 mV at 36 mA
 
 * estimated wire loads
-xwip inp gnd cparasitic c=3f  $ junction of the stage-3 wire, feed and series arm
-xwin inn gnd cparasitic c=3f
-xwmp midp gnd cparasitic c=3f
-xwmn midn gnd cparasitic c=3f
-xwfp vccf gnd cparasitic c=10f
+xwip inp vss cparasitic c=3f  $ junction of the stage-3 wire, feed and series arm
+xwin inn vss cparasitic c=3f
+xwmp midp vss cparasitic c=3f
+xwmn midn vss cparasitic c=3f
+xwfp vccf vss cparasitic c=10f
 .ends omn

@@ -1,124 +1,124 @@
 * Stages 1 and 2: pseudo-differential cascode with gm-boosted common-base devices, 4 and 7 units a half
-.subckt pa_cascode4 inp inn outp outn vcc vcb ib gnd
+.subckt pa_cascode4 inp inn outp outn vcc vcb ib vss
 * common-emitter units
-xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
-xcep2 midp inp gnd gnd npn13G2 Nx=1
-xcep3 midp inp gnd gnd npn13G2 Nx=1
-xcep4 midp inp gnd gnd npn13G2 Nx=1
-xcen1 midn inn gnd gnd npn13G2 Nx=1
-xcen2 midn inn gnd gnd npn13G2 Nx=1
-xcen3 midn inn gnd gnd npn13G2 Nx=1
-xcen4 midn inn gnd gnd npn13G2 Nx=1
+xcep1 midp inp vss vss npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
+xcep2 midp inp vss vss npn13G2 Nx=1
+xcep3 midp inp vss vss npn13G2 Nx=1
+xcep4 midp inp vss vss npn13G2 Nx=1
+xcen1 midn inn vss vss npn13G2 Nx=1
+xcen2 midn inn vss vss npn13G2 Nx=1
+xcen3 midn inn vss vss npn13G2 Nx=1
+xcen4 midn inn vss vss npn13G2 Nx=1
 
 * common-base units
-xcbp1 outp cbbp midp gnd npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
-xcbp2 outp cbbp midp gnd npn13G2 Nx=1
-xcbp3 outp cbbp midp gnd npn13G2 Nx=1
-xcbp4 outp cbbp midp gnd npn13G2 Nx=1
-xcbn1 outn cbbn midn gnd npn13G2 Nx=1
-xcbn2 outn cbbn midn gnd npn13G2 Nx=1
-xcbn3 outn cbbn midn gnd npn13G2 Nx=1
-xcbn4 outn cbbn midn gnd npn13G2 Nx=1
+xcbp1 outp cbbp midp vss npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
+xcbp2 outp cbbp midp vss npn13G2 Nx=1
+xcbp3 outp cbbp midp vss npn13G2 Nx=1
+xcbp4 outp cbbp midp vss npn13G2 Nx=1
+xcbn1 outn cbbn midn vss npn13G2 Nx=1
+xcbn2 outn cbbn midn vss npn13G2 Nx=1
+xcbn3 outn cbbn midn vss npn13G2 Nx=1
+xcbn4 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
 xlbp cbbp cbdp ind_q10 l=8.03p  $ 32 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp gnd rppd w=1u l=0.77u  $ about 236 ohm, damps the boost's peaking at the fast corners
+xrbp cbbp cbdp vss rppd w=1u l=0.77u  $ about 236 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=8.03p
-xrbn cbbn cbdn gnd rppd w=1u l=0.77u
-xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
-xcdn cbdn gnd cap_cmim w=30u l=30u
-xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
-xrdn cbdn vcb gnd rppd w=4u l=0.5u
+xrbn cbbn cbdn vss rppd w=1u l=0.77u
+xcdp cbdp vss cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
+xcdn cbdn vss cap_cmim w=30u l=30u
+xrdp cbdp vcb vss rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
+xrdn cbdn vcb vss rppd w=4u l=0.5u
 
 * reference unit and beta helper
-xqref refc refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
-xqrefcb ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
-xrref refb bias gnd rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
-xqhelp vcc ib bias gnd npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
-xrhelp bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
-xcbias bias gnd cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
-xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
+xqref refc refb vss vss npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqrefcb ib ib refc vss npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
+xrref refb bias vss rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
+xqhelp vcc ib bias vss npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
+xrhelp bias vss vss rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
+xcbias bias vss cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
+xcref ib vss cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
 
 * base feeds, ballast scaled by current
-xrfp bias inp gnd rppd w=0.5u l=13.5u  $ 28 kohm / n: Ic R / (beta VT) = 3 at tt
-xrfn bias inn gnd rppd w=0.5u l=13.5u
+xrfp bias inp vss rppd w=0.5u l=13.5u  $ 28 kohm / n: Ic R / (beta VT) = 3 at tt
+xrfn bias inn vss rppd w=0.5u l=13.5u
 
 * estimated wire loads
-xwmp midp gnd cparasitic c=6f
-xwmn midn gnd cparasitic c=6f
-xwip inp gnd cparasitic c=4f
-xwin inn gnd cparasitic c=4f
-xwop outp gnd cparasitic c=6f
-xwon outn gnd cparasitic c=6f
-xwbp cbbp gnd cparasitic c=4f
-xwbn cbbn gnd cparasitic c=4f
+xwmp midp vss cparasitic c=6f
+xwmn midn vss cparasitic c=6f
+xwip inp vss cparasitic c=4f
+xwin inn vss cparasitic c=4f
+xwop outp vss cparasitic c=6f
+xwon outn vss cparasitic c=6f
+xwbp cbbp vss cparasitic c=4f
+xwbn cbbn vss cparasitic c=4f
 .ends pa_cascode4
 
 
-.subckt pa_cascode7 inp inn outp outn vcc vcb ib gnd cbbp cbbn
+.subckt pa_cascode7 inp inn outp outn vcc vcb ib vss cbbp cbbn
 
 * common-emitter units
-xcep1 midp inp gnd gnd npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
-xcep2 midp inp gnd gnd npn13G2 Nx=1
-xcep3 midp inp gnd gnd npn13G2 Nx=1
-xcep4 midp inp gnd gnd npn13G2 Nx=1
-xcep5 midp inp gnd gnd npn13G2 Nx=1
-xcep6 midp inp gnd gnd npn13G2 Nx=1
-xcep7 midp inp gnd gnd npn13G2 Nx=1
-xcen1 midn inn gnd gnd npn13G2 Nx=1
-xcen2 midn inn gnd gnd npn13G2 Nx=1
-xcen3 midn inn gnd gnd npn13G2 Nx=1
-xcen4 midn inn gnd gnd npn13G2 Nx=1
-xcen5 midn inn gnd gnd npn13G2 Nx=1
-xcen6 midn inn gnd gnd npn13G2 Nx=1
-xcen7 midn inn gnd gnd npn13G2 Nx=1
+xcep1 midp inp vss vss npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
+xcep2 midp inp vss vss npn13G2 Nx=1
+xcep3 midp inp vss vss npn13G2 Nx=1
+xcep4 midp inp vss vss npn13G2 Nx=1
+xcep5 midp inp vss vss npn13G2 Nx=1
+xcep6 midp inp vss vss npn13G2 Nx=1
+xcep7 midp inp vss vss npn13G2 Nx=1
+xcen1 midn inn vss vss npn13G2 Nx=1
+xcen2 midn inn vss vss npn13G2 Nx=1
+xcen3 midn inn vss vss npn13G2 Nx=1
+xcen4 midn inn vss vss npn13G2 Nx=1
+xcen5 midn inn vss vss npn13G2 Nx=1
+xcen6 midn inn vss vss npn13G2 Nx=1
+xcen7 midn inn vss vss npn13G2 Nx=1
 
 * common-base units
-xcbp1 outp cbbp midp gnd npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
-xcbp2 outp cbbp midp gnd npn13G2 Nx=1
-xcbp3 outp cbbp midp gnd npn13G2 Nx=1
-xcbp4 outp cbbp midp gnd npn13G2 Nx=1
-xcbp5 outp cbbp midp gnd npn13G2 Nx=1
-xcbp6 outp cbbp midp gnd npn13G2 Nx=1
-xcbp7 outp cbbp midp gnd npn13G2 Nx=1
-xcbn1 outn cbbn midn gnd npn13G2 Nx=1
-xcbn2 outn cbbn midn gnd npn13G2 Nx=1
-xcbn3 outn cbbn midn gnd npn13G2 Nx=1
-xcbn4 outn cbbn midn gnd npn13G2 Nx=1
-xcbn5 outn cbbn midn gnd npn13G2 Nx=1
-xcbn6 outn cbbn midn gnd npn13G2 Nx=1
-xcbn7 outn cbbn midn gnd npn13G2 Nx=1
+xcbp1 outp cbbp midp vss npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
+xcbp2 outp cbbp midp vss npn13G2 Nx=1
+xcbp3 outp cbbp midp vss npn13G2 Nx=1
+xcbp4 outp cbbp midp vss npn13G2 Nx=1
+xcbp5 outp cbbp midp vss npn13G2 Nx=1
+xcbp6 outp cbbp midp vss npn13G2 Nx=1
+xcbp7 outp cbbp midp vss npn13G2 Nx=1
+xcbn1 outn cbbn midn vss npn13G2 Nx=1
+xcbn2 outn cbbn midn vss npn13G2 Nx=1
+xcbn3 outn cbbn midn vss npn13G2 Nx=1
+xcbn4 outn cbbn midn vss npn13G2 Nx=1
+xcbn5 outn cbbn midn vss npn13G2 Nx=1
+xcbn6 outn cbbn midn vss npn13G2 Nx=1
+xcbn7 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
 xlbp cbbp cbdp ind_q10 l=3.17p  $ 22 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp gnd rppd w=7.03u l=0.5u  $ about 23 ohm, damps the boost's peaking at the fast corners
+xrbp cbbp cbdp vss rppd w=7.03u l=0.5u  $ about 23 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=3.17p
-xrbn cbbn cbdn gnd rppd w=7.03u l=0.5u
-xcdp cbdp gnd cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
-xcdn cbdn gnd cap_cmim w=30u l=30u
-xrdp cbdp vcb gnd rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
-xrdn cbdn vcb gnd rppd w=4u l=0.5u
+xrbn cbbn cbdn vss rppd w=7.03u l=0.5u
+xcdp cbdp vss cap_cmim w=30u l=30u  $ 1.35 pF a half, 2.7 pF a stage, AC ground for the CB base
+xcdn cbdn vss cap_cmim w=30u l=30u
+xrdp cbdp vcb vss rppd w=4u l=0.5u  $ about 50 ohm, damps the decoupling against the VCB line
+xrdn cbdn vcb vss rppd w=4u l=0.5u
 
 * reference unit and beta helper
-xqref refc refb gnd gnd npn13G2 Nx=1  $ one unit at the CE unit's current density
-xqrefcb ib ib refc gnd npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
-xrref refb bias gnd rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
-xqhelp vcc ib bias gnd npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
-xrhelp bias gnd gnd rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
-xcbias bias gnd cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
-xcref ib gnd cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
+xqref refc refb vss vss npn13G2 Nx=1  $ one unit at the CE unit's current density
+xqrefcb ib ib refc vss npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
+xrref refb bias vss rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
+xqhelp vcc ib bias vss npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
+xrhelp bias vss vss rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
+xcbias bias vss cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
+xcref ib vss cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
 
 * base feeds, ballast scaled by current
-xrfp bias inp gnd rppd w=0.5u l=7.71u  $ 28 kohm / n: Ic R / (beta VT) = 3 at tt
-xrfn bias inn gnd rppd w=0.5u l=7.71u
+xrfp bias inp vss rppd w=0.5u l=7.71u  $ 28 kohm / n: Ic R / (beta VT) = 3 at tt
+xrfn bias inn vss rppd w=0.5u l=7.71u
 
 * estimated wire loads
-xwmp midp gnd cparasitic c=10.5f
-xwmn midn gnd cparasitic c=10.5f
-xwip inp gnd cparasitic c=7f
-xwin inn gnd cparasitic c=7f
-xwop outp gnd cparasitic c=10.5f
-xwon outn gnd cparasitic c=10.5f
-xwbp cbbp gnd cparasitic c=7f
-xwbn cbbn gnd cparasitic c=7f
+xwmp midp vss cparasitic c=10.5f
+xwmn midn vss cparasitic c=10.5f
+xwip inp vss cparasitic c=7f
+xwin inn vss cparasitic c=7f
+xwop outp vss cparasitic c=10.5f
+xwon outn vss cparasitic c=10.5f
+xwbp cbbp vss cparasitic c=7f
+xwbn cbbn vss cparasitic c=7f
 .ends pa_cascode7

@@ -377,7 +377,7 @@ def build(path):
         drawing.label(f"e{suffix}", "m5", mirror * centre, ROW_CE_B + 1.7)
     drawing.label("vcb", "m4", 0.0, ROW_REP_CB - 1.7)
     drawing.label("irep", "m2", 0.0, ROW_REP_CB + 2.0)
-    drawing.label("gnd", "m2", 0.0, ROW_REP_CE)
+    drawing.label("vss", "m2", 0.0, ROW_REP_CE)
     drawing.label("ib", "m5", 0.0, BANK_TOP + 1.5)
     drawing.label("bias", "m4", 30.0, BANK_TOP + 0.4)
 

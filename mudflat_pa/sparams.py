@@ -12,6 +12,7 @@ BAND_DROP_DB = 3.0
 PORT_OHM = 50.0
 DIFFERENTIAL_OHM = 100.0
 COMMON_OHM = 25.0
+CM_GAIN_HZ = (30e9, 60e9, 140e9)
 
 
 def read_network(path, ports):
@@ -134,9 +135,20 @@ def cm_figures(network):
     differential, common = mixed_mode_two_ports(network)
     kdd_min, deltadd_max = stability(differential)
     kcm_min, deltacm_max = stability(common)
-    return {
+    figures = {
         "kdd_min": kdd_min,
         "deltadd_max": deltadd_max,
         "kcm_min": kcm_min,
         "deltacm_max": deltacm_max,
     }
+
+    # common-mode gain, where the return wiring closes its loops
+    frequency = common.f
+    mask = _sweep_mask(frequency)
+    gain_db = magnitude_db(common.s[:, 1, 0])
+    for at in CM_GAIN_HZ:
+        figures[f"cm_gain_{at / 1e9:g}ghz_db"] = value_at(frequency, gain_db, at)
+    peak = np.argmax(np.where(mask, gain_db, -np.inf))
+    figures["cm_gain_max_db"] = float(gain_db[peak])
+    figures["cm_gain_max_ghz"] = float(frequency[peak] / 1e9)
+    return figures

@@ -281,7 +281,7 @@ def wired_stage(core, cells):
                 nodes = device(line)[1]
                 if here in nodes and not CORE_BOOST_LINE.match(line):
                     for other in nodes:
-                        if other not in seen and other != "gnd":
+                        if other not in seen and other != "vss":
                             seen.add(other)
                             todo.append(other)
         if len(found) != 1:
@@ -289,7 +289,7 @@ def wired_stage(core, cells):
         return found.pop()
 
     ports = {role: reach(roles[role]) for role in ("inp", "inn", "outp", "outn")}
-    for role in ("vcc", "vcb", "ib", "bias", "irep", "gnd"):
+    for role in ("vcc", "vcb", "ib", "bias", "irep", "vss"):
         if roles[role] not in outside:
             raise SystemExit(f"tune_chain: pa_core's {roles[role]} at pa_stage3's {role} reaches no other block")
         ports[role] = roles[role]
@@ -317,7 +317,7 @@ def wired_stage(core, cells):
             lines.append(f"lchoke3{match.group(1)} {' '.join(nodes)} 1u")
         else:
             lines.append(" ".join([name] + nodes + line.split("$")[0].split()[len(nodes) + 1:]))
-    order = ["inp", "inn", "outp", "outn", "vcc", "vcb", "ib", "bias", "irep", "gnd", "cbbp", "cbbn", "cbdp", "cbdn"]
+    order = ["inp", "inn", "outp", "outn", "vcc", "vcb", "ib", "bias", "irep", "vss", "cbbp", "cbbn", "cbdp", "cbdn"]
     return "\n".join([f".subckt pa_stage3_wired {' '.join(order)}"] + lines + [".ends pa_stage3_wired"]) + "\n"
 
 
@@ -404,7 +404,7 @@ def characterisation_deck(code, corner, stage3=None):
     stage_nodes = {}
     for index, (name, cell, path) in enumerate(STAGES, start=1):
         nodes = {"inp": f"{name}_dut_inp", "inn": f"{name}_dut_inn", "outp": f"{name}_dut_outp",
-                 "outn": f"{name}_dut_outn", "vcc": "vcc", "vcb": "vcb", "ib": f"ib{index}", "gnd": "0",
+                 "outn": f"{name}_dut_outn", "vcc": "vcc", "vcb": "vcb", "ib": f"ib{index}", "vss": "0",
                  "cbbp": f"{name}_dut_cbbp", "cbbn": f"{name}_dut_cbbn"}
         if cell == "pa_stage3":
             lines.append(texts[path])
@@ -421,9 +421,9 @@ def characterisation_deck(code, corner, stage3=None):
     bias = [line for line in body(core, "pa_core").splitlines() if line.strip() and device(line)[2] == "pa_bias"]
     if len(bias) != 1:
         raise SystemExit(f"tune_chain: pa_core holds {len(bias)} pa_bias instances, expected 1")
-    bias_nodes = {port: "0" if node == "gnd" else node
+    bias_nodes = {port: "0" if node == "vss" else node
                   for port, node in connections(bias[0], texts["cells/pa_bias.sp"], "pa_bias").items()}
-    balun = re.search(r"^xbalun rfin inp inn gnd balun_in (.*?)(\$.*)?$", texts["cells/pa_top.sp"], re.M)
+    balun = re.search(r"^xbalun rfin inp inn vss balun_in (.*?)(\$.*)?$", texts["cells/pa_top.sp"], re.M)
     if not balun:
         raise SystemExit("tune_chain: no balun instance in cells/pa_top.sp")
     lines += [
@@ -436,7 +436,7 @@ def characterisation_deck(code, corner, stage3=None):
         "vt0 t0 0 {vdd*(code-2*floor(code/2))}",
         instance("xbias", "pa_bias", texts["cells/pa_bias.sp"], bias_nodes),
         instance("xbalun", "balun_in", texts["cells/balun_in.sp"],
-                 {"rfin": "balun_in", "outp": "balun_outp", "outn": "balun_outn", "gnd": "0"},
+                 {"rfin": "balun_in", "outp": "balun_outp", "outn": "balun_outn", "vss": "0"},
                  balun.group(1).strip()),
     ]
 
@@ -863,7 +863,7 @@ def apply(chain):
             text = cap_line(text, f"xcs{side}", getattr(chain, f"block{number}"))
             load = getattr(chain, f"load{number}")
             width, length = rppd(load) if load else (0, 0)
-            line = f"xrl{side} {node} vccf gnd rppd w={width:g}u l={length:g}u" if load else ""
+            line = f"xrl{side} {node} vccf vss rppd w={width:g}u l={length:g}u" if load else ""
             if load and side == "p":
                 line += f"  $ about {load:.0f} ohm across the feed, lowers the tank's Q"
             text = optional_line(text, f"xrl{side}", f"xlc{side}", line)
@@ -881,7 +881,7 @@ def apply(chain):
         for side in "pn":
             body = inductor_line(body, f"xlb{side}", getattr(chain, f"boost{index}"))
             width, length = rppd(damp) if damp else (0, 0)
-            line = f"xrb{side} cbb{side} cbd{side} gnd rppd w={width:g}u l={length:g}u" if damp else ""
+            line = f"xrb{side} cbb{side} cbd{side} vss rppd w={width:g}u l={length:g}u" if damp else ""
             if damp and side == "p":
                 line += f"  $ about {damp:.0f} ohm, damps the boost's peaking at the fast corners"
             body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
@@ -935,7 +935,7 @@ def read_cells():
         setattr(chain, f"load{index}", ohm(text, halves("xrl"), where))
         tank = values(text, halves("xct"), "w", where)
         setattr(chain, f"tank{index}", 0.0 if tank is None else tank * 1e6)
-        feed_caps = re.findall(r"^xcf\d* vccf gnd cap_cmim w=(\S+)u l=(\S+)u", text, re.M)
+        feed_caps = re.findall(r"^xcf\d* vccf vss cap_cmim w=(\S+)u l=(\S+)u", text, re.M)
         if not feed_caps:
             raise SystemExit(f"tune_chain: no feed capacitor in {where}")
         # one square of the same area stands for several feed capacitors

@@ -241,10 +241,10 @@ def test_second_temperature_stays_inside_the_kit(corner, other):
 
 def test_stage3_wiring_with_a_dangling_net_fails():
     netlist = "\n".join(f".subckt {cell} {ports}\n.ends" for cell, ports in [
-        ("balun_in", "rfin outp outn gnd"), ("pa_cascode4", "inp inn outp outn vcc vcb ib gnd"),
-        ("pa_cascode7", "inp inn outp outn vcc vcb ib gnd cbbp cbbn"), ("ismn1", "inp inn outp outn vcc gnd"),
-        ("ismn2", "inp inn outp outn vcc gnd"), ("omn", "inp inn outp outn vcc gnd"),
-        ("pa_stage3", "inp inn outp outn vcc vcb ib bias irep gnd cbbp cbbn cbdp cbdn ep en")])
+        ("balun_in", "rfin outp outn vss"), ("pa_cascode4", "inp inn outp outn vcc vcb ib vss"),
+        ("pa_cascode7", "inp inn outp outn vcc vcb ib vss cbbp cbbn"), ("ismn1", "inp inn outp outn vcc vss"),
+        ("ismn2", "inp inn outp outn vcc vss"), ("omn", "inp inn outp outn vcc vss"),
+        ("pa_stage3", "inp inn outp outn vcc vcb ib bias irep vss cbbp cbbn cbdp cbdn ep en")])
     top = (ROOT / "cells" / "pa_top.sp").read_text()
     core = (ROOT / "cells" / "pa_core.sp").read_text()
     assert ".subckt mb_stage3 " in bench.block_subckts(netlist, core, top)

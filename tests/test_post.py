@@ -87,7 +87,8 @@ def test_cm_prints_every_figure(monkeypatch, capsys, tmp_path):
     code, out, err = run_post(monkeypatch, capsys, "cm", tmp_path)
     assert code == 0, err
     figures = parse(out)
-    assert list(figures) == ["kdd_min", "deltadd_max", "kcm_min", "deltacm_max"]
+    assert list(figures) == ["kdd_min", "deltadd_max", "kcm_min", "deltacm_max", "cm_gain_30ghz_db",
+                             "cm_gain_60ghz_db", "cm_gain_140ghz_db", "cm_gain_max_db", "cm_gain_max_ghz"]
     assert figures["kdd_min"] == pytest.approx(1.65625, rel=1e-5)
     assert figures["deltacm_max"] == pytest.approx(0.045, rel=1e-5)
 

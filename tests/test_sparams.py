@@ -250,6 +250,28 @@ def test_cm_figures_keep_the_modes_apart(first, second):
     assert (figures["kcm_min"], figures["deltacm_max"]) == pytest.approx(expected[second[1][0]], rel=1e-9)
 
 
+def test_cm_gain_reads_the_common_mode_s21():
+    # common-mode S21 falls from 4 at 10 GHz to 0.5 at 290 GHz, linear in frequency, and the
+    # differential S21 is larger everywhere, so a swapped mode reads high
+    common_s21 = 4 - 3.5 * (SWEEP - 10e9) / 280e9
+    common = [[0.2, 0.05], [common_s21, 0.6]]
+    differential = [[0.5, 0.1], [20, 0.3]]
+    figures = cm_figures(network(SWEEP, four_port(differential, common)))
+    for at in (30e9, 60e9, 140e9):
+        expected = 20 * np.log10(4 - 3.5 * (at - 10e9) / 280e9)
+        assert figures[f"cm_gain_{at / 1e9:g}ghz_db"] == pytest.approx(expected, abs=0.02)
+    assert figures["cm_gain_max_db"] == pytest.approx(20 * np.log10(4 - 3.5 * (SWEEP[0] - 10e9) / 280e9), abs=1e-9)
+    assert figures["cm_gain_max_ghz"] == pytest.approx(SWEEP[0] / 1e9)
+
+
+def test_cm_gain_peak_in_either_half():
+    for peak_hz in (40e9, 250e9):
+        common_s21 = 0.5 + np.exp(-((SWEEP - peak_hz) / 20e9) ** 2)
+        figures = cm_figures(network(SWEEP, four_port(DIFFERENTIAL, [[0.2, 0.05], [common_s21, 0.6]])))
+        assert abs(figures["cm_gain_max_ghz"] - peak_hz / 1e9) <= (SWEEP[1] - SWEEP[0]) / 1e9
+        assert figures["cm_gain_max_db"] == pytest.approx(20 * np.log10(1.5), abs=0.01)
+
+
 def test_cm_reader_refuses_a_three_port(tmp_path):
     write_wrdata(tmp_path / "cm.dat", SWEEP, balun_three_port(0, 1, 1, 0))
     with pytest.raises(MeasurementError, match="columns"):

@@ -197,25 +197,25 @@ def test_deck_connects_every_port_of_every_cell(kit):
 def test_stages_1_and_2_lose_boost_and_damping():
     text = (tune.ROOT / "cells" / "pa_cascode.sp").read_text()
     opened = tune.open_stage(text, "pa_cascode7")
-    assert opened.startswith(".subckt pa_cascode7_open inp inn outp outn vcc vcb ib gnd cbbp cbbn\n")
+    assert opened.startswith(".subckt pa_cascode7_open inp inn outp outn vcc vcb ib vss cbbp cbbn\n")
     assert "lchokep cbbp cbdp 1u" in opened and "lchoken cbbn cbdn 1u" in opened
     assert not re.search(r"^x(lb|rb)[pn] ", opened, re.M)
-    assert "xcdp cbdp gnd cap_cmim" in opened
+    assert "xcdp cbdp vss cap_cmim" in opened
 
 
 def test_output_stage_carries_the_core_wiring():
     core = (tune.ROOT / "cells" / "pa_core.sp").read_text()
     stage = (tune.ROOT / "cells" / "pa_stage3.sp").read_text()
     wired = tune.wired_stage(core, stage)
-    assert wired.startswith(".subckt pa_stage3_wired inp inn outp outn vcc vcb ib bias irep gnd cbbp cbbn cbdp cbdn\n")
+    assert wired.startswith(".subckt pa_stage3_wired inp inn outp outn vcc vcb ib bias irep vss cbbp cbbn cbdp cbdn\n")
     assert "xw3ip inp s3ip ind_q10 l=7.01p" in wired
     assert "xw3op s3op outp ind_q10 l=10.01p" in wired
-    assert "xr3on s3on outn gnd rppd" in wired
-    assert "xw3ep s3ep gnd ind_q10 l=0.88p" in wired
+    assert "xr3on s3on outn vss rppd" in wired
+    assert "xw3ep s3ep vss ind_q10 l=0.88p" in wired
     assert "xw3bp s3bp cbbp ind_q10 l=1.77p" in wired
     assert "lchoke3p cbbp cbdp 1u" in wired and "lchoke3n cbbn cbdn 1u" in wired
     assert "xlb3" not in wired
-    assert "xstage3 s3ip s3in s3op s3on vcc vcb ib bias irep gnd s3bp s3bn cbdp cbdn s3ep s3en pa_stage3" in wired
+    assert "xstage3 s3ip s3in s3op s3on vcc vcb ib bias irep vss s3bp s3bn cbdp cbdn s3ep s3en pa_stage3" in wired
 
 
 def test_output_stage_wiring_that_is_missing_or_strays_fails():
@@ -224,7 +224,7 @@ def test_output_stage_wiring_that_is_missing_or_strays_fails():
     with pytest.raises(SystemExit, match="boost inductor lines"):
         tune.wired_stage(re.sub(r"^xlb3n .*\n", "", core, flags=re.M), stage)
     with pytest.raises(SystemExit, match="outside the output stage"):
-        tune.wired_stage(core.replace(".ends pa_core", "xstray c1p gnd ind_q10 l=1p\n.ends pa_core"), stage)
+        tune.wired_stage(core.replace(".ends pa_core", "xstray c1p vss ind_q10 l=1p\n.ends pa_core"), stage)
     with pytest.raises(SystemExit, match="leads from s3ip"):
         tune.wired_stage(re.sub(r"^x[wr]3ip .*\n", "", core, flags=re.M), stage)
 
@@ -260,8 +260,8 @@ def test_stage_cell_with_a_port_changed_fails(tmp_path, monkeypatch, kit):
     with pytest.raises(SystemExit, match="xstage3 connects 16 nodes to pa_stage3, which has 15 ports"):
         tune.characterisation_deck(8, "tt")
     edit(stage, "cbdn ep\n", "cbdn ep en\n")
-    edit(root / "cells" / "pa_cascode.sp", ".subckt pa_cascode4 inp inn outp outn vcc vcb ib gnd",
-         ".subckt pa_cascode4 inp inn outp outn vcc ib gnd")
+    edit(root / "cells" / "pa_cascode.sp", ".subckt pa_cascode4 inp inn outp outn vcc vcb ib vss",
+         ".subckt pa_cascode4 inp inn outp outn vcc ib vss")
     with pytest.raises(SystemExit, match="pa_cascode4_open .* connects vcb that it lacks"):
         tune.characterisation_deck(8, "tt")
 
@@ -323,10 +323,10 @@ def test_deck_takes_the_output_stage_from_an_extracted_netlist(kit):
     case = tune.ROOT / "tests" / "cases" / "pa_stage3_extracted.spice"
     deck = tune.characterisation_deck(8, "tt", case)
     assert deck.count(".subckt pa_stage3 ") == 1
-    assert "\nC0 inp gnd 1.5e-15\nC1 inn gnd 2.5e-15\n" in deck
-    assert "xcep1 midp inp ep gnd npn13G2" not in deck
+    assert "\nC0 inp vss 1.5e-15\nC1 inn vss 2.5e-15\n" in deck
+    assert "xcep1 midp inp ep vss npn13G2" not in deck
     schematic = tune.characterisation_deck(8, "tt")
-    assert "C0 inp gnd 1.5e-15" not in schematic
+    assert "C0 inp vss 1.5e-15" not in schematic
     assert "pa_stage3_wired" in deck and "xw3bp s3bp cbbp ind_q10 l=1.77p" in deck
     assert tune.store_name("tt", 8, case) != tune.store_name("tt", 8)
 
