@@ -22,16 +22,16 @@ rln rfoutn 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save vcc vsup#branch l.xdut.xcore.xismn1.xlcp.l1#branch l.xdut.xcore.xismn1.xlcn.l1#branch
-+ l.xdut.xcore.xismn2.xlcp.l1#branch l.xdut.xcore.xismn2.xlcn.l1#branch
-+ l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
+save vcc vsup#branch l.xdut.xcore.xismn1.xlc.l1a#branch l.xdut.xcore.xismn1.xlc.l1b#branch
++ l.xdut.xcore.xismn2.xlc.l1a#branch l.xdut.xcore.xismn2.xlc.l1b#branch
++ l.xdut.xcore.xomn.xlc.l1a#branch l.xdut.xcore.xomn.xlc.l1b#branch
 + xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.s3ep xdut.xcore.vcb
 + xdut.xcore.c1p xdut.xcore.c2p xdut.xcore.s3op
 tran 10p 40n
 let psup = -v(vcc)*i(vsup)
-let istage1 = -i(l.xdut.xcore.xismn1.xlcp.l1)-i(l.xdut.xcore.xismn1.xlcn.l1)
-let istage2 = -i(l.xdut.xcore.xismn2.xlcp.l1)-i(l.xdut.xcore.xismn2.xlcn.l1)
-let istage3 = -i(l.xdut.xcore.xomn.xlcp.l1)-i(l.xdut.xcore.xomn.xlcn.l1)
+let istage1 = -i(l.xdut.xcore.xismn1.xlc.l1a)-i(l.xdut.xcore.xismn1.xlc.l1b)
+let istage2 = -i(l.xdut.xcore.xismn2.xlc.l1a)-i(l.xdut.xcore.xismn2.xlc.l1b)
+let istage3 = -i(l.xdut.xcore.xomn.xlc.l1a)-i(l.xdut.xcore.xomn.xlc.l1b)
 let vcerepcb = v(vcc)-v(xdut.xcore.xstage3.rmid)
 meas tran pdc_w avg psup from=36n to=40n
 meas tran i1 avg istage1 from=36n to=40n

@@ -255,7 +255,7 @@ def dc_lines(current_nodes, voltages):
 
 
 def feed_branches(path, cell):
-    return [f"l.{path}.{FEEDS[cell]}.xlc{side}.l1" for side in "pn"]
+    return [f"l.{path}.{FEEDS[cell]}.xlc.l1{half}" for half in "ab"]
 
 
 def whole_dc():

@@ -39,12 +39,14 @@ rlp rfoutp 0 50
 rln rfoutn 0 50
 
 * kicks
-gk1 0 xdut.inp drive 0 0.3m
-gk2 0 xdut.xcore.c1p drive 0 -0.25m
-gk3 0 xdut.xcore.b2p drive 0 0.2m
-gk4 0 xdut.xcore.c2p drive 0 -0.3m
-gk5 0 xdut.xcore.b3p drive 0 0.25m
-gk6 0 xdut.xcore.c3p drive 0 -0.2m
+* They return to the macro's own ground, so that the ground wiring carries only what the
+* circuit sends through it.
+gk1 vss xdut.inp drive 0 0.3m
+gk2 vss xdut.xcore.c1p drive 0 -0.25m
+gk3 vss xdut.xcore.b2p drive 0 0.2m
+gk4 vss xdut.xcore.c2p drive 0 -0.3m
+gk5 vss xdut.xcore.b3p drive 0 0.25m
+gk6 vss xdut.xcore.c3p drive 0 -0.2m
 
 * Keep trapezoidal integration. Gear damps a lossless 100 GHz tank by about 5 dB/ns at this step.
 .options method=trap reltol=1e-4
@@ -53,20 +55,23 @@ set num_threads=1
 set filetype=binary
 save xdut.inp xdut.inn xdut.xcore.c1p xdut.xcore.c1n xdut.xcore.b2p xdut.xcore.b2n
 + xdut.xcore.c2p xdut.xcore.c2n xdut.xcore.b3p xdut.xcore.b3n xdut.xcore.c3p xdut.xcore.c3n
-+ drive
++ vss drive
 tran 0.25p 1.5n 0 0.25p
+* Common modes are read against the macro's own ground. With supply and ground wiring the
+* whole macro also moves against the bench ground, a first-order mode far faster than the
+* step, which the trapezoidal rule turns into a ring at its sampling limit.
 let response1 = v(xdut.inp)-v(xdut.inn)
-let response2 = (v(xdut.inp)+v(xdut.inn))/2
+let response2 = (v(xdut.inp)+v(xdut.inn))/2-v(vss)
 let response3 = v(xdut.xcore.c1p)-v(xdut.xcore.c1n)
-let response4 = (v(xdut.xcore.c1p)+v(xdut.xcore.c1n))/2
+let response4 = (v(xdut.xcore.c1p)+v(xdut.xcore.c1n))/2-v(vss)
 let response5 = v(xdut.xcore.b2p)-v(xdut.xcore.b2n)
-let response6 = (v(xdut.xcore.b2p)+v(xdut.xcore.b2n))/2
+let response6 = (v(xdut.xcore.b2p)+v(xdut.xcore.b2n))/2-v(vss)
 let response7 = v(xdut.xcore.c2p)-v(xdut.xcore.c2n)
-let response8 = (v(xdut.xcore.c2p)+v(xdut.xcore.c2n))/2
+let response8 = (v(xdut.xcore.c2p)+v(xdut.xcore.c2n))/2-v(vss)
 let response9 = v(xdut.xcore.b3p)-v(xdut.xcore.b3n)
-let response10 = (v(xdut.xcore.b3p)+v(xdut.xcore.b3n))/2
+let response10 = (v(xdut.xcore.b3p)+v(xdut.xcore.b3n))/2-v(vss)
 let response11 = v(xdut.xcore.c3p)-v(xdut.xcore.c3n)
-let response12 = (v(xdut.xcore.c3p)+v(xdut.xcore.c3n))/2
+let response12 = (v(xdut.xcore.c3p)+v(xdut.xcore.c3n))/2-v(vss)
 write modes.raw response1 response2 response3 response4 response5 response6
 + response7 response8 response9 response10 response11 response12 drive
 .endc

@@ -115,9 +115,9 @@ virep irep vcc 0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save vcc vsup#branch virep#branch l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
+save vcc vsup#branch virep#branch l.xdut.xcore.xomn.xlc.l1a#branch l.xdut.xcore.xomn.xlc.l1b#branch
 tran 20p {settle}n
-let iq = -(i(l.xdut.xcore.xomn.xlcp.l1)+i(l.xdut.xcore.xomn.xlcn.l1))*1000
+let iq = -(i(l.xdut.xcore.xomn.xlc.l1a)+i(l.xdut.xcore.xomn.xlc.l1b))*1000
 let irep = -i(virep)*1000
 meas tran iq_ma avg iq from={late}n to={settle}n
 meas tran irep_ma avg irep from={late}n to={settle}n

@@ -2,10 +2,9 @@
 * Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt ismn1 inp inn outp outn vcc vss
 
-* collector feeds
-xlcp inp vccf ind_q10 l=156p  $ feed, tunes out the stage 1 output capacitance
+* collector feed
+xlc inp inn vccf ind_ct_q10 l=156p k=0.6  $ tunes out the stage 1 output capacitance; a third of it is left in common mode
 xrlp inp vccf vss rppd w=1u l=2.54u  $ about 696 ohm across the feed, lowers the tank's Q
-xlcn inn vccf ind_q10 l=156p
 xrln inn vccf vss rppd w=1u l=2.54u
 
 * series match and DC blocks

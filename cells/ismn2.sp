@@ -2,10 +2,9 @@
 * Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt ismn2 inp inn outp outn vcc vss
 
-* collector feeds
-xlcp inp vccf ind_q10 l=587p  $ feed, mostly a choke
+* collector feed
+xlc inp inn vccf ind_ct_q10 l=587p k=0.6  $ mostly a choke; a third of it is left in common mode
 xrlp inp vccf vss rppd w=1u l=3.55u  $ about 957 ohm across the feed, lowers the tank's Q
-xlcn inn vccf ind_q10 l=587p
 xrln inn vccf vss rppd w=1u l=3.55u
 
 * series match and DC blocks

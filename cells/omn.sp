@@ -2,10 +2,9 @@
 * Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt omn inp inn outp outn vcc vss
 
-* collector feeds
-xlcp inp vccf ind_q10 l=20.4p  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
+* collector feed
+xlc inp inn vccf ind_ct_q10 l=20.4p k=0.6  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
 xrlp inp vccf vss rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the tank's Q
-xlcn inn vccf ind_q10 l=20.4p
 xrln inn vccf vss rppd w=1u l=2.56u
 
 * series match and DC blocks
@@ -15,6 +14,13 @@ xcsp midp padp cap_cmim w=8.41u l=8.41u  $ 107 fF DC block, part of the match
 xcsn midn padn cap_cmim w=8.41u l=8.41u
 xtlp padp outp vss line_q10 z0=50 len=20u  $ route to the pad
 xtln padn outn vss line_q10 z0=50 len=20u
+
+* common-mode termination
+* A differential load leaves the output common mode to the integrator, and with ground wiring
+* an unterminated common mode turns the core's common-mode K below 1, so the output carries its
+* own. The halves aid in differential drive, where 600 pH across 50 ohm costs little.
+xlcm outp outn cmo ind_ct_q10 l=600p k=0.6
+xrcm cmo vss vss rppd w=8u l=0.5u  $ about 25 ohm, matches the common mode of two 50 ohm loads
 
 * own damped feed of the output stage
 * The stage-3 common-mode current must return here and not through the supply wiring, where it

@@ -3,6 +3,7 @@
 import re
 
 import numpy as np
+from scipy.signal import savgol_filter
 
 from mudflat_pa.readers import MeasurementError
 
@@ -16,6 +17,9 @@ DROP_DB = 20.0
 SMALLEST_V = 1e-7
 MIN_FIT_WINDOWS = 3
 PULSE_GAP_S = 10e-12
+SMOOTH_S = 150e-12
+SMOOTH_ORDER = 3
+SLOW_MARGIN_DB = 3.0
 DB_PER_NEPER = 20 / np.log(10)
 
 
@@ -60,6 +64,21 @@ def window_envelope(time, values, start, stop, window=WINDOW_S, step=STEP_S):
     return centres, rms, crossings, spread
 
 
+def slow_part(time, values, start, stop, step=STEP_S, span=SMOOTH_S, order=SMOOTH_ORDER):
+    """Uniform grid from start to stop and what a cubic Savitzky-Golay smoother over 150 ps keeps.
+
+    That is the part slower than about 8 GHz: the supply wiring's ring against the on-chip
+    decoupling (near 1 GHz with 500 pH) and the relaxation of the bias. The smoother is a
+    symmetric FIR filter, so it adds no ringing of its own.
+    """
+    grid = start + np.arange(int(np.ceil((stop - start) / step - 1e-9)) + 1) * step
+    points = int(round(span / step)) | 1
+    if len(grid) <= points:
+        raise MeasurementError(f"ring-down of {(stop - start) * 1e12:.1f} ps is shorter than "
+                               f"the {span * 1e12:g} ps smoother")
+    return grid, savgol_filter(np.interp(grid, time, values), points, order, mode="interp")
+
+
 def ringing_frequency(crossings, spread, window):
     """Frequency from the crossings of a run of windows.
 
@@ -85,9 +104,9 @@ def damping_ratio(decay_db_per_s, frequency_hz):
     return float(alpha / np.hypot(alpha, omega))
 
 
-def ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB, drop_db=DROP_DB,
-              smallest=SMALLEST_V, floor=FLOOR_V):
-    """Decay rate (dB/ns), damping ratio and ringing frequency (Hz) of one kick's response.
+def fit_ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB, drop_db=DROP_DB,
+                  smallest=SMALLEST_V, floor=FLOOR_V):
+    """Decay rate (dB/ns), damping ratio, ringing frequency (Hz) and the fitted window centres.
 
     The slope is fitted to the log envelope of the tail, from where it has fallen drop_db below
     its peak to the last window above the floor, because the least damped mode is what is left
@@ -135,7 +154,40 @@ def ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB, dro
 
     frequency = ringing_frequency(crossings[span], spread[span], window)
     decay = -float(slope)
-    return decay * 1e-9, damping_ratio(decay, frequency), frequency
+    return decay * 1e-9, damping_ratio(decay, frequency), frequency, centres[span]
+
+
+def slow_explains(time, values, start, stop, fitted, window=WINDOW_S, margin_db=SLOW_MARGIN_DB,
+                  span=SMOOTH_S):
+    """Whether the curvature of the slow part reaches within margin_db of the fitted tail.
+
+    Only windows two smoother spans after the start count, because before that the slow part
+    also holds what the smoother takes from the ringing right after the kick.
+    """
+    grid, slow = slow_part(time, values, start, stop)
+    centres, slow_rms, _, _ = window_envelope(grid, slow, start, grid[-1], window)
+    _, rms, _, _ = window_envelope(time, values, start, stop, window)
+    count = min(len(rms), len(slow_rms))
+    late = np.isin(np.round(centres[:count] / window), np.round(np.asarray(fitted) / window))
+    late &= centres[:count] > start + 2 * span
+    reach = 20 * np.log10(np.maximum(slow_rms[:count], 1e-300)) + margin_db
+    return bool(np.any(reach[late] > 20 * np.log10(np.maximum(rms[:count], 1e-300))[late]))
+
+
+def ring_down(time, values, start, stop, window=WINDOW_S, **options):
+    """Decay rate (dB/ns), damping ratio and ringing frequency (Hz) of one kick's response.
+
+    Where the slow part's curvature comes within 3 dB of the fitted tail, the tail is the slow
+    part and not a mode, so the response is read again with the slow part taken out. Elsewhere
+    the smoother is kept out, because after a fast, strongly damped mode it leaves a small slow
+    pulse of its own.
+    """
+    decay, damping, frequency, fitted = fit_ring_down(time, values, start, stop, window, **options)
+    if slow_explains(time, values, start, stop, fitted, window):
+        grid, slow = slow_part(time, values, start, stop)
+        decay, damping, frequency, _ = fit_ring_down(grid, np.interp(grid, time, values) - slow, start,
+                                                     grid[-1], window, **options)
+    return decay, damping, frequency
 
 
 def kick_span(time, drive, name="drive", gap=PULSE_GAP_S):

@@ -1,4 +1,4 @@
-"""Post script of the sp, cm and power benches: python3 -m mudflat_pa.post BENCH."""
+"""Post script of the sp, cm, ground, power and modes benches: python3 -m mudflat_pa.post BENCH."""
 
 import argparse
 import math
@@ -9,11 +9,12 @@ from pathlib import Path
 from mudflat_pa.modes import modes_figures
 from mudflat_pa.power import power_figures
 from mudflat_pa.readers import MeasurementError, read_raw
-from mudflat_pa.sparams import cm_figures, read_network, sp_figures
+from mudflat_pa.sparams import cm_figures, ground_figures, read_network, sp_figures
 
 BENCHES = {
     "sp": lambda folder: sp_figures(read_network(folder / "sp.dat", 3)),
     "cm": lambda folder: cm_figures(read_network(folder / "cm.dat", 4)),
+    "ground": lambda folder: ground_figures(read_network(folder / "sp.dat", 3), read_network(folder / "sp_lifted.dat", 3)),
     "power": lambda folder: power_figures(read_raw(folder / "power.raw")),
     "modes": lambda folder: modes_figures(read_raw(folder / "modes.raw")),
 }

@@ -152,3 +152,20 @@ def cm_figures(network):
     figures["cm_gain_max_db"] = float(gain_db[peak])
     figures["cm_gain_max_ghz"] = float(frequency[peak] / 1e9)
     return figures
+
+
+def ground_figures(tied, lifted):
+    """S21 with the ground pin tied and lifted behind a large inductance, and how far it moves."""
+    figures = {}
+    gains = []
+    for label, network in (("tied", tied), ("lifted", lifted)):
+        two_port = balun_two_port(network)
+        _sweep_mask(two_port.f)
+        gains.append(magnitude_db(two_port.s[:, 1, 0]))
+        figures[f"s21_{label}_db"] = value_at(two_port.f, gains[-1])
+    if gains[0].shape != gains[1].shape or not np.allclose(tied.f, lifted.f):
+        raise MeasurementError("the two sweeps have different frequencies")
+    mask = _sweep_mask(tied.f)
+    figures["s21_shift_db"] = figures["s21_lifted_db"] - figures["s21_tied_db"]
+    figures["s21_shift_max_db"] = float(np.abs(gains[1] - gains[0])[mask].max())
+    return figures

@@ -346,6 +346,10 @@ def passive_areas(subcircuits, top=TOP):
                 elif model == "ind_q10":
                     default = spice_number(subcircuits["ind_q10"][1]["l"], {})
                     add(block, "ind", inductor_footprint_um2(settings.get("l", default)))
+                elif model == "ind_ct_q10":
+                    # one spiral, whose halves in series give twice a half's differential inductance
+                    default = spice_number(subcircuits["ind_ct_q10"][1]["l"], {})
+                    add(block, "ind", inductor_footprint_um2(2 * settings.get("l", default)))
                 elif model.startswith("npn13g2"):
                     add(block, "units", 1)
                 elif model in UNCOUNTED or model.startswith("sg13_"):

@@ -28,9 +28,9 @@ rln outn 0 50
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save virep#branch l.xdut.xomn.xlcp.l1#branch l.xdut.xomn.xlcn.l1#branch xdut.bias3 xdut.ib3
+save virep#branch l.xdut.xomn.xlc.l1a#branch l.xdut.xomn.xlc.l1b#branch xdut.bias3 xdut.ib3
 tran 0.1n 40n
-let iq = -(i(l.xdut.xomn.xlcp.l1)+i(l.xdut.xomn.xlcn.l1))*1000
+let iq = -(i(l.xdut.xomn.xlc.l1a)+i(l.xdut.xomn.xlc.l1b))*1000
 let irep = i(virep)*1000
 let ratio = irep/iq
 meas tran iq_ma avg iq from=36n to=40n

@@ -187,6 +187,14 @@ def test_inductor_footprints():
     assert 20 ** 2 < small < large < 100 ** 2
 
 
+def test_centre_tapped_inductor_is_one_spiral_of_both_halves(tmp_path):
+    (tmp_path / "top.sp").write_text(".subckt pa_top a b\nx1 a b c ind_ct_q10 l=100p k=0.6\n.ends pa_top\n")
+    areas = datasheet.passive_areas(datasheet.read_subcircuits([tmp_path / "top.sp",
+                                                               ROOT / "passives" / "ind_ct_q10.sp"]))
+    assert areas["pa_top"]["ind"] == pytest.approx(datasheet.inductor_footprint_um2(200e-12))
+    assert areas["pa_top"]["count"] == 1
+
+
 def test_passive_areas_over_the_hierarchy():
     areas = datasheet.passive_areas(datasheet.read_subcircuits([CASES / "area_netlist.sp",
                                                                ROOT / "passives" / "ind_q10.sp"]))

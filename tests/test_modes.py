@@ -77,17 +77,32 @@ def test_damped_sine_gives_its_decay(frequency, q):
     assert figures["damping_worst_ghz"] == pytest.approx(frequency / 1e9, rel=0.03)
 
 
-# A listed miss: 120 dB under a 10 mV ring, the curvature that a 5 mV drift leaves in each window
-# after the line is taken out stands above the floor, and the tail reads as a slow decay. The
-# error is towards less damping, so it can fail the bench but never pass it. The doublet kick
-# leaves no drift of this size in the amplifier (none shows above 1 nV in its records).
-@pytest.mark.xfail(strict=True, reason="drift curvature above the 120 dB floor reads as a slow decay")
+# 120 dB under a 10 mV ring, the curvature that a 5 mV drift leaves in each window after the
+# line is taken out stands above the floor, so the tail is read again without the slow part.
 def test_slow_drift_is_not_ringing():
     frequency, q = 140e9, 20
     vectors = record([(frequency, decay_of(frequency, q), 0.01)], drift=0.005)
     figures = modes_figures(vectors)
     assert figures["decay_min_db_per_ns"] == pytest.approx(decay_of(frequency, q), rel=0.03)
     assert figures["damping_min"] == pytest.approx(damping_of(q), rel=0.03)
+
+
+def test_supply_ring_under_a_slow_mode_is_not_ringing():
+    # a 1 GHz ring of the supply wiring, 5 mV and barely damped, under a 60 GHz mode of Q = 20
+    vectors = record([(60e9, decay_of(60e9, 20), 0.01)])
+    since = np.clip(vectors["time"] - FIRST - 4.5e-12, 0, None)
+    vectors["response1"] += 5e-3 * np.exp(-since / 3e-9) * np.sin(2 * np.pi * 1e9 * since)
+    figures = modes_figures(vectors)
+    assert figures["damping_min"] == pytest.approx(damping_of(20), rel=0.05)
+    assert figures["damping_worst_ghz"] == pytest.approx(60, rel=0.05)
+
+
+def test_supply_ring_leaves_a_growing_mode_growing():
+    vectors = record([(60e9, -20.0, 1e-4)])
+    since = np.clip(vectors["time"] - FIRST - 4.5e-12, 0, None)
+    vectors["response1"] += 5e-3 * np.exp(-since / 3e-9) * np.sin(2 * np.pi * 1e9 * since)
+    figures = modes_figures(vectors)
+    assert figures["damping_min"] < 0
 
 
 def test_steady_sine_fails():

@@ -93,6 +93,22 @@ def test_cm_prints_every_figure(monkeypatch, capsys, tmp_path):
     assert figures["deltacm_max"] == pytest.approx(0.045, rel=1e-5)
 
 
+def test_ground_prints_every_figure(monkeypatch, capsys, tmp_path):
+    write_wrdata(tmp_path / "sp.dat", SWEEP, balun_three_port(0.1, 0.01, 10.0, 0.2))
+    write_wrdata(tmp_path / "sp_lifted.dat", SWEEP, balun_three_port(0.1, 0.01, 5.0, 0.2))
+    code, out, err = run_post(monkeypatch, capsys, "ground", tmp_path)
+    assert code == 0, err
+    figures = parse(out)
+    assert list(figures) == ["s21_tied_db", "s21_lifted_db", "s21_shift_db", "s21_shift_max_db"]
+    assert figures["s21_shift_max_db"] == pytest.approx(20 * np.log10(2), rel=1e-6)
+
+
+def test_ground_without_the_lifted_sweep_fails(monkeypatch, capsys, tmp_path):
+    write_wrdata(tmp_path / "sp.dat", SWEEP, balun_three_port(0.1, 0.01, 10.0, 0.2))
+    code, out, err = run_post(monkeypatch, capsys, "ground", tmp_path)
+    assert code != 0 and out == "" and "sp_lifted.dat" in err
+
+
 def test_cm_with_a_short_row_fails(monkeypatch, capsys, tmp_path):
     write_wrdata(tmp_path / "cm.dat", SWEEP, four_port(DIFFERENTIAL, COMMON))
     lines = (tmp_path / "cm.dat").read_text().splitlines()

@@ -8,7 +8,7 @@ import pytest
 import skrf
 
 from mudflat_pa.readers import MeasurementError, read_wrdata
-from mudflat_pa.sparams import (balun_two_port, band, cm_figures, mixed_mode_two_ports, read_network,
+from mudflat_pa.sparams import (balun_two_port, band, cm_figures, ground_figures, mixed_mode_two_ports, read_network,
                                 sp_figures, stability)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -270,6 +270,36 @@ def test_cm_gain_peak_in_either_half():
         figures = cm_figures(network(SWEEP, four_port(DIFFERENTIAL, [[0.2, 0.05], [common_s21, 0.6]])))
         assert abs(figures["cm_gain_max_ghz"] - peak_hz / 1e9) <= (SWEEP[1] - SWEEP[0]) / 1e9
         assert figures["cm_gain_max_db"] == pytest.approx(20 * np.log10(1.5), abs=0.01)
+
+
+# ground pin
+
+def test_ground_shift_reads_both_sweeps():
+    # S21 of 10 tied; lifted, 12 below 100 GHz and 9 above, so 140 GHz moves by -1
+    tied = network(SWEEP, balun_three_port(0.1, 0.01, 10.0, 0.2))
+    lifted_s21 = np.where(SWEEP < 100e9, 12.0, 9.0)
+    lifted = network(SWEEP, balun_three_port(0.1, 0.01, lifted_s21, 0.2))
+    figures = ground_figures(tied, lifted)
+    assert figures["s21_tied_db"] == pytest.approx(20.0, abs=1e-9)
+    assert figures["s21_shift_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-9)
+    assert figures["s21_shift_max_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-9)
+    # in the other order the signed shift turns and the largest one stays
+    figures = ground_figures(lifted, tied)
+    assert figures["s21_shift_db"] == pytest.approx(-20 * np.log10(0.9), abs=1e-9)
+    assert figures["s21_shift_max_db"] == pytest.approx(20 * np.log10(1.2), abs=1e-9)
+
+
+def test_ground_shift_of_a_tied_pin_is_zero():
+    tied = network(SWEEP, balun_three_port(0.1, 0.01, 10.0, 0.2))
+    assert ground_figures(tied, tied)["s21_shift_max_db"] == 0
+
+
+def test_ground_sweeps_on_other_frequencies_fail():
+    tied = network(SWEEP, balun_three_port(0.1, 0.01, 10.0, 0.2))
+    other = np.linspace(1e9, 300e9, 599)
+    lifted = network(other, balun_three_port(0.1, 0.01, 10.0, 0.2, count=len(other)))
+    with pytest.raises(MeasurementError, match="different frequencies"):
+        ground_figures(tied, lifted)
 
 
 def test_cm_reader_refuses_a_three_port(tmp_path):
