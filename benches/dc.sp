@@ -26,7 +26,8 @@ save vcc vsup#branch l.xdut.xcore.xismn1.xlcp.l1#branch l.xdut.xcore.xismn1.xlcn
 + l.xdut.xcore.xismn2.xlcp.l1#branch l.xdut.xcore.xismn2.xlcn.l1#branch
 + l.xdut.xcore.xomn.xlcp.l1#branch l.xdut.xcore.xomn.xlcn.l1#branch
 + xdut.xcore.xstage3.rmid xdut.xcore.xstage3.midp xdut.xcore.s3ep xdut.xcore.vcb
-+ xdut.xcore.c1p xdut.xcore.c2p xdut.xcore.s3op
++ xdut.xcore.c1p xdut.xcore.c2p xdut.xcore.s3op xdut.xcore.ib3
++ xdut.xcore.xstage1.bias xdut.xcore.xstage2.bias xdut.xcore.bias3
 tran 10p 40n
 let psup = -v(vcc)*i(vsup)
 let istage1 = -i(l.xdut.xcore.xismn1.xlcp.l1)-i(l.xdut.xcore.xismn1.xlcn.l1)
@@ -42,6 +43,22 @@ let vceoutce = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
 meas tran vce_out avg vceoutce from=36n to=40n
 meas tran vce_repcb avg vcerepcb from=36n to=40n
 meas tran vcb avg v(xdut.xcore.vcb) from=36n to=40n
+meas tran vib3 avg v(xdut.xcore.ib3) from=36n to=40n
+
+* beta helpers, collector on the supply
+let vcehelp1 = v(vcc)-v(xdut.xcore.xstage1.bias)
+let vcehelp2 = v(vcc)-v(xdut.xcore.xstage2.bias)
+let vcehelp3 = v(vcc)-v(xdut.xcore.bias3)
+meas tran helper1_vce max vcehelp1 from=36n to=40n
+meas tran helper2_vce max vcehelp2 from=36n to=40n
+meas tran helper3_vce max vcehelp3 from=36n to=40n
+let helper_vce_max = helper1_vce
+if helper2_vce > helper_vce_max
+  let helper_vce_max = helper2_vce
+end
+if helper3_vce > helper_vce_max
+  let helper_vce_max = helper3_vce
+end
 
 * collector-base headroom of each stage's common-base devices
 meas tran vc1 avg v(xdut.xcore.c1p) from=36n to=40n
@@ -62,8 +79,13 @@ echo "vce_replica_v = $&vce_rep"
 echo "vce_output_ce_v = $&vce_out"
 echo "vce_replica_cb_v = $&vce_repcb"
 echo "vcb_v = $&vcb"
+echo "ib3_node_v = $&vib3"
 echo "cb_headroom_stage1_v = $&headroom1"
 echo "cb_headroom_stage2_v = $&headroom2"
 echo "cb_headroom_stage3_v = $&headroom3"
+echo "helper1_vce_v = $&helper1_vce"
+echo "helper2_vce_v = $&helper2_vce"
+echo "helper3_vce_v = $&helper3_vce"
+echo "helper_vce_max_v = $&helper_vce_max"
 .endc
 .end
