@@ -37,7 +37,7 @@ rlink1 link1 x1 {sweep > 0.5 ? 1e12 : 1m}
 ikeep1 0 x1 pwl(0 {sweep*1.5m/50} 1u {sweep*1.5m})
 xqarray1 x1 base1 0 0 npn13G2 Nx=1
 xrbase1 y1 base1 0 rppd w=0.5u l=57u
-xqhelp1 aux x1 y1 0 npn13G2 Nx=1
+xqhelp1 aux x1 y1 0 npn13G2v Nx=1 le=2.5u
 xrpull1 y1 0 0 rppd w=1u l=37u
 
 vmeter2 ib2 link2 0
@@ -45,7 +45,7 @@ rlink2 link2 x2 {sweep > 0.5 ? 1e12 : 1m}
 ikeep2 0 x2 pwl(0 {sweep*1.43m/50} 1u {sweep*1.43m})
 xqarray2 x2 base2 0 0 npn13G2 Nx=1
 xrbase2 y2 base2 0 rppd w=0.5u l=57u
-xqhelp2 aux x2 y2 0 npn13G2 Nx=1
+xqhelp2 aux x2 y2 0 npn13G2v Nx=1 le=2.5u
 xrpull2 y2 0 0 rppd w=1u l=37u
 
 vmeter3 ib3 link3 0
@@ -54,7 +54,7 @@ ikeep3 0 x3 pwl(0 {sweep*3m/50} 1u {sweep*3m})
 xqarray3a x3 base3 0 0 npn13G2 Nx=1
 xqarray3b x3 base3 0 0 npn13G2 Nx=1
 xrbase3 y3 base3 0 rppd w=1u l=57u
-xqhelp3 aux x3 y3 0 npn13G2 Nx=1
+xqhelp3 aux x3 y3 0 npn13G2v Nx=1 le=2.5u
 xrpull3 y3 0 0 rppd w=1u l=37u
 
 * Compliance steps

@@ -2,7 +2,7 @@
 xdut inp inn outp outn vcc vcb ib bias irep 0 cbbp cbbn cbdp cbdn 0 0 pa_stage3
 
 * beta helper as in pa_bias: IB sets the reference array's base bias through it
-xhelp vcc ib bias 0 npn13G2 Nx=1
+xhelp vcc ib bias 0 npn13G2v Nx=1 le=2.5u
 
 * supply and reference ramp up from a small value
 vsup vcc 0 pwl(0 0.2 2n {vdd})

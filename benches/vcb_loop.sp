@@ -30,12 +30,12 @@ xbias vcc 0 iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias
 * gain does not converge at ff_cold.
 xqarray1 ib1 base1 0 0 npn13G2 Nx=1 selft=0
 xrbase1 y1 base1 0 rppd w=0.5u l=57u
-xqhelp1 aux ib1 y1 0 npn13G2 Nx=1 selft=0
+xqhelp1 aux ib1 y1 0 npn13G2v Nx=1 le=2.5u selft=0
 xrpull1 y1 0 0 rppd w=1u l=37u
 
 xqarray2 ib2 base2 0 0 npn13G2 Nx=1 selft=0
 xrbase2 y2 base2 0 rppd w=0.5u l=57u
-xqhelp2 aux ib2 y2 0 npn13G2 Nx=1 selft=0
+xqhelp2 aux ib2 y2 0 npn13G2v Nx=1 le=2.5u selft=0
 xrpull2 y2 0 0 rppd w=1u l=37u
 
 xqarray3a ib3 base3 0 0 npn13G2 Nx=1 selft=0

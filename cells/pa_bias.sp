@@ -131,7 +131,7 @@ xcwire3 IB3 VSS cparasitic c=5f $ route to the stage
 
 * stage 3 base drive
 * Stage 3's beta helper sits here and drives the array's bias node through its own port.
-xqhelp3 VCC IB3 BIAS3 VSS npn13G2 Nx=1 $ beta helper, emitter on stage 3's bias node
+xqhelp3 VCC IB3 BIAS3 VSS npn13G2v Nx=1 le=2.5u $ beta helper, emitter on stage 3's bias node. High-voltage HBT, because it sits near 1.8 V of VCE at 2.7 V with its base on a high-impedance node
 xcwirebias3 BIAS3 VSS cparasitic c=5f $ route to the stage
 
 * VCB reference

@@ -34,7 +34,7 @@ xrdn cbdn vcb vss rppd w=4u l=0.5u
 xqref refc refb vss vss npn13G2 Nx=1  $ one unit at the CE unit's current density
 xqrefcb ib ib refc vss npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xrref refb bias vss rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
-xqhelp vcc ib bias vss npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
+xqhelp vcc ib bias vss npn13G2v Nx=1 le=2.5u  $ beta helper, keeps the base currents out of IB. High-voltage HBT, because it sits near 1.8 V of VCE at 2.7 V with its base on a high-impedance node
 xrhelp bias vss vss rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
 xcbias bias vss cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
 xcref ib vss cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
@@ -103,7 +103,7 @@ xrdn cbdn vcb vss rppd w=4u l=0.5u
 xqref refc refb vss vss npn13G2 Nx=1  $ one unit at the CE unit's current density
 xqrefcb ib ib refc vss npn13G2 Nx=1  $ diode-connected cascode keeps the reference CE near the output CE's VCE and heating
 xrref refb bias vss rppd w=0.5u l=54u  $ 28 kohm, Ic R / (beta VT) = 3 at tt for one unit
-xqhelp vcc ib bias vss npn13G2 Nx=1  $ beta helper, keeps the base currents out of IB
+xqhelp vcc ib bias vss npn13G2v Nx=1 le=2.5u  $ beta helper, keeps the base currents out of IB. High-voltage HBT, because it sits near 1.8 V of VCE at 2.7 V with its base on a high-impedance node
 xrhelp bias vss vss rppd w=0.5u l=12u  $ about 6 kohm, 150 uA through the helper
 xcbias bias vss cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
 xcref ib vss cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
