@@ -196,7 +196,7 @@ Device sizes
      - cap_cmim 26 um x 26 um, 1.0 pF
      - dominant pole of the VCB loop
    * - xqhelp3
-     - one npn13G2 unit
+     - one npn13G2v, 0.12 um x 2.5 um emitter
      - stage 3's beta helper, emitter on BIAS3
    * - xrbreak1 to 3
      - rppd 2 um x 1 um, 164 ohm
@@ -210,7 +210,7 @@ Testbenches
 -----------
 
 ``bias_dc.sp`` and ``vcb_loop.sp`` load each output with a stage reference array: one
-npn13G2 unit for IB1 and IB2 and two for IB3, with a beta-helper follower, an rppd base
+npn13G2 unit for IB1 and IB2 and two for IB3, with an npn13G2v beta-helper follower, an rppd base
 resistor of about 80 mV drop at typical and a 100 uA pull-down. In ``vcb_loop.sp`` the IB3
 array is fed from BIAS3. In ``bias_dc.sp`` it keeps a helper of its own, and BIAS3 drives a
 6 kohm pull-down, so that the compliance sweep can cut the array off. VCB carries three 2.4 pF cap_cmim and a DC

@@ -505,18 +505,73 @@ Replica tracking under mismatch
   in its emitter rescued the failing samples of one netlist but not those of the next.
 
 Stage 3 helper beyond BVceo
-  The helper in pa_bias has its collector on VCC and its emitter on stage 3's bias node, so at
-  2.7 V it sits at 1.75 V of VCE, beyond the card's 1.6 V. In mismatch sample 1 at ff_cold
-  (schematic, code 8) it carries 201 uA with its base current reversed by avalanche (-138 nA),
-  and every failed operating point of attempt 4 ended on it. A collector resistor that takes
-  it below 1.6 V at ff_cold drops about 0.6 V at ss_hot, where the helper carries about 0.5 mA
-  and its base sits near 2 V on a 2.3 V supply, and brings it close to saturation. A 1.1 kohm
-  one also lost the operating point in all 20 ff_hot samples of attempt 4. With the collector
-  on VCB instead, about 0.85 V of VCE at ff_cold, the dc bench held at ss_hot (stage 3 at
-  36.2 mA, code 8), the tester's operating point failed at one code at ff_cold instead of two,
-  and the vcb_loop and ib_loop rows held at ss_hot and ff_cold, but the bias_dc bench lost its
-  operating point at ff_cold at codes 0 and 8 (signoff sim, 2026-12-21). The helper stays on
-  VCC, and its VCE is still open (signoff/pending).
+  Every stage has a beta helper, a follower with its collector on the supply, its base on the
+  IB node and its emitter on the stage's bias node, so that the reference and CE base currents
+  stay out of IB (xqhelp in both pa_cascode cells, xqhelp3 in pa_bias for stage 3). The IB
+  node is a PMOS output, so the helper's base sees a high impedance and the open-base limit
+  applies: the process's BVceo is 1.4 V at least, and the npn13G2 card allows 1.6 V. All three
+  helpers were npn13G2 units and sat at 1.55 to 1.82 V at 2.7 V. In a mismatch sample at
+  ff_cold stage 3's helper carried 201 uA with its base current reversed by avalanche
+  (-138 nA), and every failed operating point of tracking attempt 4 ended on it.
+
+  Two earlier remedies for stage 3 failed. A collector resistor that takes the helper below
+  1.6 V at ff_cold drops about 0.6 V at ss_hot, where the helper carries about 0.5 mA with its
+  base near 2 V on a 2.3 V supply, and brings it close to saturation (a 1.1 kohm one also lost
+  the operating point in all 20 ff_hot samples of attempt 4). With the collector on VCB, about
+  0.85 V of VCE at ff_cold, the bias_dc bench lost its operating point at ff_cold at codes 0
+  and 8 (signoff sim, 2026-12-21).
+
+  All three helpers are now the kit's high-voltage HBT, npn13G2v with Nx = 1 and a 0.12 x
+  2.5 um emitter, whose card allows 2.2 V of VCE. The helpers' VCE is set by the bias node
+  below them, so it does not move with the device. What moves is the helper's VBE. A
+  one-device ngspice run of both cards (forced emitter current, base at 1.9 V, not kept in the
+  project) gives npn13G2v 25 to 41 mV less VBE than npn13G2 at 150 uA and 500 uA, and a beta
+  within 15 % of it at 0.2 to 0.4 V of collector-base voltage (235 against 258 at 500 uA,
+  0.3 V, wcs, 105 C). At 0.8 V of collector-base voltage the npn13G2's base current
+  reverses by avalanche at bcs and -40 C, and the npn13G2v's does not. The IB3 node therefore
+  sits lower by the VBE difference, which leaves the IB3 output more headroom.
+
+  The dc bench prints each helper's VCE and the IB3 node, and the row helper_vce holds the
+  largest VCE to 2.2 V at 2.7 V at every corner. The figures below are from the dc bench at
+  2.7 V, idle, code 8 (signoff sim, schematic with the extracted stage 3, 2026-12-22), with
+  npn13G2 helpers before the change and npn13G2v after it. The IB3 node is at the corner's
+  own supply.
+
+  ======== =============== =============== =============== ==================
+  Corner   helper 1 VCE    helper 2 VCE    helper 3 VCE    IB3 node
+           before, after   before, after   before, after   before, after
+  ======== =============== =============== =============== ==================
+  tt       1.719, 1.719 V  1.727, 1.727 V  1.705, 1.705 V  1.815, 1.785 V
+  ss_hot   1.590, 1.591 V  1.611, 1.611 V  1.548, 1.548 V  1.939, 1.899 V
+  ss_cold  1.649, 1.649 V  1.658, 1.658 V  1.635, 1.635 V  1.950, 1.920 V
+  ff_cold  1.746, 1.746 V  1.750, 1.750 V  1.742, 1.742 V  1.821, 1.795 V
+  ff_hot   1.814, 1.814 V  1.821, 1.821 V  1.804, 1.804 V  1.631, 1.599 V
+  ======== =============== =============== =============== ==================
+
+  A copy of the stress bench that also saved the helpers' nodes read their peak under 0 dBm
+  drive within 5 mV of these idle figures at tt, ss_cold, ff_cold and ff_hot (1.729, 1.660,
+  1.753 and 1.825 V for helper 2 after the change), so the idle run is enough for the row. It
+  gave nothing at ss_hot (section Stress operating point at ss_hot), which is why the row is
+  read from the dc bench. The benches' stand-in helpers (bias_dc, vcb_loop, ib_loop and
+  stage3_dc) were changed to npn13G2v with the cells. Every bias_dc row stays met at every
+  corner at codes 0 and 15, and no compliance figure moved by more than 0.015 % (the largest
+  is 0.055 % for IB1 at ss_hot, code 0, before and after).
+
+Stress operating point at ss_hot
+  On the circuit of commit c5d52f4, the stress bench's operating point fails at ss_hot and
+  2.7 V with the old helpers and with the new ones alike, so vce_cb_peak and vce_ce_peak give
+  no figure there (signoff sim, schematic with the extracted stage 3, 2026-12-22). ngspice meets a NaN junction temperature, dynamic and true gmin stepping and
+  source stepping fail, and the transient start stops with too small a timestep at stage 3's
+  helper. The dc bench has the same DC circuit and converges at the same corner and supply by
+  dynamic gmin stepping. Short copies of the stress bench (0.05 ns, signoff sim, ss_hot,
+  2.7 V) with gear instead of trap, or with a grounded source in place of the behavioural RF
+  source, failed in the same way, and one with the self-heating of stage 3's helper switched
+  off (selft = 0) converged by dynamic gmin stepping. The search therefore breaks on that
+  helper's thermal node, as it did in the tracking samples (section Replica tracking under
+  mismatch), and passes or fails with small changes to the netlist. The helper dissipates
+  about 1 mW, so the cell keeps its self-heating, and the stress bench needs a start that does
+  not rest on the search (a .nodeset from a converged run, or a ramp) before its ss_hot rows
+  can be met.
 
 Loop gain read across an inner loop
   The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
@@ -817,12 +872,17 @@ the rows ask).
   ss_hot's 14.34 dB, and there is no 3-dB band around 140 GHz, because fast capacitors raise
   the tanks less than slow HBTs lower the gain. Every bias row holds there.
 - hbt_fast_rc_slow has 40.2 dB of S21 at code 8 and the band starts at 136.6 GHz, as at
-  ff_cold, with K above 20. The operating points of the dc and vcb_loop benches fail there
-  (gmin and source stepping fail, and the transient start names stage 3's beta helper), so
-  pdc and the VCB rows give no figure at that crossing. The helper runs beyond the card's VCE
-  at 2.7 V (section Stage 3 helper beyond BVceo), which is the likeliest cause.
+  ff_cold, with K above 20. With npn13G2 helpers the operating points of the dc and vcb_loop
+  benches failed there (gmin and source stepping fail, and the transient start names stage
+  3's beta helper), so pdc and the VCB rows gave no figure, and the circuit of commit c5d52f4
+  still fails so. With the npn13G2v helpers (section Stage 3 helper beyond BVceo) the dc,
+  vcb_loop and bias_dc benches meet every row there (signoff sim of the crossings
+  configuration, hbt_fast_rc_slow only, schematic with the extracted stage 3, 2026-12-22):
+  279.7 mW of DC power, helper VCE at most 1.746 V, compliance at most 0.016 %, VCB shifts of
+  0.44 and 0.37 mV, 73.5 degrees of VCB phase margin and 282 ns of start-up. The sp, cm and
+  ib_loop benches were not rerun.
 
-The gain, band and operating-point misses stand in signoff/pending. A row of the project's own
+The gain and band misses stand in signoff/pending. A row of the project's own
 configuration cannot reach the passives-against-transistors crossings without a new corner,
 which every row would run, so they are not kept as rows.
 
