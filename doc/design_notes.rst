@@ -1184,3 +1184,74 @@ Model bench CPU
   loaded machine. The three ramps take two thirds of it, the largest being stage 2's with stage 3 as
   its load. The ramps were cut from 76 to 58 periods, which took ff_cold from 165 s to 156 s
   before the antiphase drive.
+
+Common mode and the ground pin
+------------------------------
+
+Every cell used to call its ground port gnd, which ngspice takes as its global ground, so an
+inductor at the macro's ground pin was shorted inside every subcircuit (1 uH there left S21 at
+tt at 28.329 dB). The ports are now called vss, and the sp, cm, modes and ground benches put
+their ground wiring between the macro's vss pin and the bench ground that the ports, the
+source and the supply return to. The ground bench shows that the pin acts: with 1 uH in series
+with it, S21 moves by up to 0.39 dB over 1 to 300 GHz at tt (0.11 dB at 140 GHz), where the
+old netlist moved by 8e-11 dB (the planted fault ground_port_global).
+
+With the pin acting, the first circuit failed at once. The cm bench at ff_cold, code 15
+(schematic with the extracted stage 3, signoff sim, 2026-12-22) read a common-mode K of 11.3
+without wiring, -0.95 with 3 pH of ground wiring, -0.92 with 20 pH and -0.91 with 100 pH, and
+-0.91 at tt with 3 or 20 pH. The core's common-mode gain was as large as its differential gain:
+38.5 dB at 30 GHz, 30.1 dB at 60 GHz and 35.9 dB at 140 GHz at ff_cold, 42.3 dB at its peak
+near 34 GHz. Nothing in a pseudo-differential stage tells the two modes apart, so every node
+that a stage shares between its halves has to.
+
+What we tried, each on the cm bench at tt, ss_hot and ff_cold, code 15, with 500 pH of supply
+wiring (same runs):
+
+1. Centre-tapped collector feeds (ind_ct_q10, k = 0.6). A half keeps its inductance in
+   differential drive and about a third of it in common mode, so the differential figures did
+   not move at all. The common-mode gain at ff_cold fell to 16 to 18 dB, but 20 pH of ground
+   still gave K of -0.97 at ff_cold, -0.93 at tt and -0.82 at ss_hot.
+2. Common-mode tails on all three stages (the emitters of both halves on one node, 100, 60
+   and 30 pH to ground). The common-mode gain fell to -23, -12 and -7 dB at 30, 60 and
+   140 GHz, but without any wiring K became -47 at ff_cold and -199 at tt. Stage 3's tail
+   lifts its emitters in common mode, and the boosted CB units then show a negative resistance
+   at the output (common-mode reflection 1.51 at 140 GHz at tt). With 10 ohm across the tail
+   it stayed negative, so stage 3 has no tail.
+3. Tails on stages 1 and 2 only, and the CB decoupling of stages 1 and 2 across the halves
+   instead of to ground, which leaves the CB bases without their boost in common mode. The
+   common-mode gain stayed below -8 dB everywhere at tt, yet 20 pH of ground wiring gave K of
+   0.02 at tt (62 GHz) and -0.66 at ff_cold (71 GHz). Both common-mode ports were then almost
+   lossless reflections (0.97 at the input, 1.0 at the output, through the DC blocks), and
+   with those even a small gain through the shared ground gives K below 1.
+4. Common-mode terminations at the core's input and output: a centre-tapped shunt whose
+   centre tap goes to ground through 25 ohm (through 2 pF at the input, which carries the
+   stage 1 bias). K with 20 pH of ground wiring went to 1.2 or more at every corner and both
+   codes, and to 1.09 or more with 100 pH. Taking any one part out again failed: without the tails K was
+   -0.90 at ff_cold, with the CB decoupling to ground -0.29, and with uncoupled feeds -0.79.
+
+The input termination cost the natural modes. Its differential shunt (200 pH a half) meets
+the balun near 38 GHz, and the modes bench read a least damping of 0.023 at tt, code 15, where
+the circuit before had 0.042 (modes bench, schematic, 2026-12-22). A 20 ohm resistor in series
+with each half brought it back to 0.043, and kept K at 1.14 at ff_cold with 20 pH of ground.
+40 ohm let K fall to 0.99 there, so the resistors are 20 ohm.
+
+The output termination's inductance was chosen for the band. 300 pH a half narrowed the band
+at tt from 44.1 to 38.1 GHz, and 600 pH to 39.8 GHz, with K still 1.21 at ff_cold with 20 pH.
+At 1 nH K fell to 0.25 there.
+
+Natural modes with supply wiring
+  With 500 pH of supply wiring the modes bench first read damping ratios of 0.001 to 0.003
+  near 35 GHz at ff_cold, on the circuit before these changes too (0.0096 there). The ring was
+  the supply wiring against the on-chip decoupling near 0.8 GHz, which the 1.2 ns ring-down
+  can't resolve and whose curvature in each 25 ps window read as a slow 35 GHz decay. The
+  measurement now reads a response again with its slow part taken out (a cubic Savitzky-Golay
+  smoother over 150 ps) wherever that part explains the tail (Stability, section Ring-down
+  measurement). An AC analysis of the bench at ff_cold, code 15, with 500 pH (before the 20 ohm
+  resistors above) showed resonances at 33 to 35 GHz with a Q of 9 to 16 and none sharper.
+
+Floating macro in the modes bench
+  With both supply and ground wiring the macro is held to the bench ground only through the two
+  inductances and the 50 ohm ports, a first-order mode about a femtosecond fast. The
+  trapezoidal rule turned it into a steady ring near 1.2 THz at the 0.25 ps step (half the
+  step moved it away), which the bench read as a mode with a damping of 0.001. The kicks now
+  return to the macro's own ground, and the common-mode responses are read against it.

@@ -141,3 +141,39 @@ from the second. Where a row is still unmet, it stands in signoff/pending with i
             its DC resistance, so stage 2's          resistance (8 ohm per nH) and keeps Q = 10   cb_headroom_stage1_v to _stage3_v;
             collectors sit at VCB at ss_cold.        at 140 GHz with a lossy branch.              tests/test_ind_q10.py
 == ======== ======================================== ============================================ ============================================
+
+Review of the drawn and extracted design
+----------------------------------------
+
+The committed design, with the output stage drawn and extracted and the model and datasheet
+built, was read and run by a reviewer outside the project, with the ground named as a port in a
+copy of the cells. Findings 26 to 39 come from that reading. The rows below are the ones that
+the ground pin and the helpers' limits answer. The rest (output power, the band, the tuner's
+passives, the redrawn stage and the model's compression) are still open and are not in this
+table yet.
+
+== ======== ======================================== ============================================ ============================================
+#  Severity Failing case                             Fix                                          Covered by
+== ======== ======================================== ============================================ ============================================
+26 high     Every cell named its ground port gnd,    Every cell names its ground port vss (VSS    ground bench at tt (row ground_pin_acts,
+            which ngspice takes as its global        in pa_bias), and the drawn stage labels it   S21 moves by 0.39 dB or more with 1 uH at
+            ground, so wiring at the macro's ground  alike. Centre-tapped collector feeds,         the pin) and the planted fault
+            pin was shorted out. With the ground     common-mode tails on stages 1 and 2, CB      ground_port_global, caught by it; cm bench
+            renamed, 3 pH of ground wiring took the  decoupling across the halves, and            with 500 pH of supply and 20 pH of ground
+            common-mode K to -0.95 at ff_cold.       common-mode terminations at the core's       wiring at every corner, codes 0 and 15
+                                                     input and output (design notes, Common       (rows kdd_min_wiring, deltadd_max_wiring,
+                                                     mode and the ground pin).                    kcm_min_wiring, deltacm_max_wiring), with
+                                                                                                  100 pH of ground wiring (row
+                                                                                                  kcm_min_supply_wiring), and the modes
+                                                                                                  bench with 500 pH and 20 pH (row
+                                                                                                  modes_damping_wiring)
+30 medium   The beta helpers of all three stages     The three helpers are npn13G2v, whose card   dc bench at 2.7 V at every corner, printing
+            sit at 1.73 to 1.82 V of VCE at 2.7 V,   allows 2.2 V of VCE.                         helper1_vce_v to helper3_vce_v (row
+            beyond the npn13G2 card's 1.6 V, with                                                 helper_vce, largest 1.82 V at ff_hot)
+            their bases on high-impedance nodes.
+39 medium   The limit quoted for open-base units     A unit whose base sits on a high-impedance   as 30, and the bias_dc bench at every
+            was the typical BVceo, and two of three  node is npn13G2v; units whose base is held   corner, codes 0 and 15 (rows
+            remedies for stage 3's helper had        by VCB are bounded by the stress rows. The   ib3_compliance and dac_ratio); the crossing
+            failed.                                  IB3 node sits 26 to 40 mV lower with the     hbt_fast_rc_slow rerun with make crossings
+                                                     new helper and keeps its compliance.         (design notes, Corner crossings)
+== ======== ======================================== ============================================ ============================================

@@ -58,14 +58,38 @@ the pairing that ``se2gmm`` expects, and the four-port is converted as it stands
 differential two-port is referred to 100 ohm and the common-mode two-port to 25 ohm, and the
 mode-conversion terms are not used.
 
-=========== ==== ===========================================================
-Figure      Unit Definition
-=========== ==== ===========================================================
-kdd_min          least Rollett K of the differential two-port, 1 to 300 GHz
-deltadd_max      greatest abs(Delta) of the differential two-port
-kcm_min          least Rollett K of the common-mode two-port, 1 to 300 GHz
-deltacm_max      greatest abs(Delta) of the common-mode two-port
-=========== ==== ===========================================================
+================ ==== ===========================================================
+Figure           Unit Definition
+================ ==== ===========================================================
+kdd_min               least Rollett K of the differential two-port, 1 to 300 GHz
+deltadd_max           greatest abs(Delta) of the differential two-port
+kcm_min               least Rollett K of the common-mode two-port, 1 to 300 GHz
+deltacm_max           greatest abs(Delta) of the common-mode two-port
+cm_gain_30ghz_db dB   magnitude of the common-mode S21 at 30 GHz, likewise at 60 and 140 GHz
+cm_gain_max_db   dB   largest common-mode S21 from 1 to 300 GHz
+cm_gain_max_ghz  GHz  where it lies
+================ ==== ===========================================================
+
+Ground pin
+----------
+
+The ground bench runs the sp bench's three-port twice in one deck: with the macro's VSS pin on
+the bench ground (``sp.dat``), and then with 1 uH between the two (``sp_lifted.dat``, after
+``alter``). Both files have the sp bench's format, and each is read as the sp bench reads its
+own. A cell that named its ground port gnd would tie the whole circuit to ngspice's global
+ground, and the two sweeps would then be equal.
+
+================ ==== ==============================================================
+Figure           Unit Definition
+================ ==== ==============================================================
+s21_tied_db      dB   S21 at 140 GHz with the pin tied
+s21_lifted_db    dB   S21 at 140 GHz with 1 uH at the pin
+s21_shift_db     dB   lifted less tied, at 140 GHz
+s21_shift_max_db dB   largest magnitude of that difference from 1 to 300 GHz
+================ ==== ==============================================================
+
+The post fails when either file is missing or garbled, or when the two sweeps are at other
+frequencies.
 
 Power sweep
 -----------

@@ -108,11 +108,17 @@ tail spans six windows or more, its later half is also fitted on its own and the
 two rates is kept, so that a weak growing mode under a large decaying one is not averaged away.
 With one kick at every interface, a response often holds a fast mode excited next to it and the
 slow mode of the whole chain far below it. The 120 dB range reaches the slow mode's tail, where
-80 dB ended the fit at the knee between the two (Design notes, section Failures met). The
-deeper floor has one known weakness, kept as a failing test: a bias drift of half the ringing's
-size, relaxing over 2 ns, leaves enough curvature in each window to read as a slow decay. That
-error can only fail a run, and the doublet kick leaves no drift of that size in the amplifier's
-records.
+80 dB ended the fit at the knee between the two (Design notes, section Failures met).
+
+The deeper floor lets slow content through, though. A bias drift, or the ring of 500 pH of
+supply wiring against the on-chip decoupling near 0.8 GHz, leaves curvature in each window
+that reads as a slow decay near 35 GHz. So the response is also smoothed with a cubic
+Savitzky-Golay filter over 150 ps, which keeps what is slower than about 8 GHz, and where the
+curvature of that slow part comes within 3 dB of any fitted window (from 300 ps after the start
+on, because before that the smoother also holds a little of the fast ringing), the response is
+read again with the slow part taken out. Otherwise the plain reading stands, because after a
+fast, strongly damped mode the smoother leaves a small slow pulse of its own.
+
 Three cases are handled differently:
 
 - An envelope that falls neither 20 dB nor to the floor (a steady or growing oscillation) is
@@ -153,9 +159,10 @@ swing that no window removes (the 38 GHz supply oscillation below is an example)
 factors of the cm bench cover the range down to 1 GHz.
 
 The measurement is tested on damped sines of known decay from 60 to 250 GHz, on steady and
-growing sines, on a weak growing sine under a large decaying one, on pairs of kicks in both
-orders and on three RLC tanks simulated in ngspice with the bench's own kick (140 GHz with
-Q = 20, 60 GHz with Q = 5, and a lossless one).
+growing sines, on a weak growing sine under a large decaying one, on a drift and on a 1 GHz
+ring under a mode (decaying and growing), on pairs of kicks in both orders and on three RLC
+tanks simulated in ngspice with the bench's own kick (140 GHz with Q = 20, 60 GHz with Q = 5,
+and a lossless one).
 
 Limit
 ~~~~~
@@ -203,10 +210,11 @@ Supply wiring
 All three stages return their collector feeds to the one VCC pin, and on the chip the wiring to
 the pad adds inductance in series. About 20 pH is already 18 ohm at 140 GHz, and the common-mode
 currents of both halves add in it. Both benches take the parameters ``lsup`` (an inductance
-between the supply source and VCC) and ``lgnd`` (one between the source and ground), both 0 by
-default. The source floats apart from these two paths, so ``lgnd`` simply adds to ``lsup`` in
-the supply loop, and the ports keep ground as their reference. Runs with ``lgnd`` gave the same
-figures as runs with the same ``lsup``.
+between the supply source and VCC) and ``lgnd`` (one between the macro's VSS pin and the bench
+ground), both 0 by default. The ports, the source and the supply all return to the bench
+ground, so the ground wiring carries every current that leaves the macro. The table below was
+made before the ground ports were renamed, when ``lgnd`` was shorted inside every cell (design
+notes, section Common mode and the ground pin), and shows the supply wiring alone.
 
 At ff_cold and code 15 (schematic, stand-in bias), the differential figures do not move (kdd_min
 stays 37.4), but the common mode fails from 4 pH on:

@@ -162,16 +162,21 @@ def slow_explains(time, values, start, stop, fitted, window=WINDOW_S, margin_db=
     """Whether the curvature of the slow part reaches within margin_db of the fitted tail.
 
     Only windows two smoother spans after the start count, because before that the slow part
-    also holds what the smoother takes from the ringing right after the kick.
+    also holds what the smoother takes from the ringing right after the kick. A slow part that
+    does not decay over them is never taken for a mere tail.
     """
     grid, slow = slow_part(time, values, start, stop)
     centres, slow_rms, _, _ = window_envelope(grid, slow, start, grid[-1], window)
     _, rms, _, _ = window_envelope(time, values, start, stop, window)
     count = min(len(rms), len(slow_rms))
-    late = np.isin(np.round(centres[:count] / window), np.round(np.asarray(fitted) / window))
-    late &= centres[:count] > start + 2 * span
-    reach = 20 * np.log10(np.maximum(slow_rms[:count], 1e-300)) + margin_db
-    return bool(np.any(reach[late] > 20 * np.log10(np.maximum(rms[:count], 1e-300))[late]))
+    centres, slow_db = centres[:count], 20 * np.log10(np.maximum(slow_rms[:count], 1e-300))
+    after = centres > start + 2 * span
+
+    # a slow part that does not die away is an oscillation of its own and stays in the reading
+    if after.sum() < MIN_FIT_WINDOWS or np.polyfit(centres[after], slow_db[after], 1)[0] >= 0:
+        return False
+    late = np.isin(np.round(centres / window), np.round(np.asarray(fitted) / window)) & after
+    return bool(np.any(slow_db[late] + margin_db > 20 * np.log10(np.maximum(rms[:count], 1e-300))[late]))
 
 
 def ring_down(time, values, start, stop, window=WINDOW_S, **options):

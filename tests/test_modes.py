@@ -105,6 +105,17 @@ def test_supply_ring_leaves_a_growing_mode_growing():
     assert figures["damping_min"] < 0
 
 
+def test_slow_growing_oscillation_stays_in_the_reading():
+    # a 2 GHz oscillation growing by 10 dB/ns under a decaying 140 GHz mode is no tail to take out
+    vectors = record([(140e9, decay_of(140e9, 10), 0.01)])
+    since = np.clip(vectors["time"] - FIRST - 4.5e-12, 0, None)
+    growth = 10 * 1e9 / DB_PER_NEPER
+    vectors["response1"] += 1e-4 * np.exp(growth * since) * np.sin(2 * np.pi * 2e9 * since)
+    figures = modes_figures(vectors)
+    assert figures["decay_min_db_per_ns"] < 0
+    assert figures["damping_min"] < 0
+
+
 def test_steady_sine_fails():
     figures = modes_figures(record([(140e9, 0.0, 0.01)]))
     assert abs(figures["decay_min_db_per_ns"]) < 0.5

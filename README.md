@@ -232,7 +232,7 @@ The networks and passives stay lumped models outside the drawn core.
 | RFIN | in | single-ended RF input, 50 ohm |
 | RFOUTP, RFOUTN | out | differential RF output into 100 ohm |
 | VCC | supply | 2.3 to 2.7 V |
-| GND | supply | ground |
+| VSS | supply | ground of every block; named vss so that ngspice does not take it for its own ground |
 | IREF | in | 100 uA reference current, sunk by the bias block |
 | T3, T2, T1, T0 | in | static trim code, logic 1 at VCC, mid-scale 8 = 1000 |
 | IREP | out | collector of the replica slice (2/3 of the output stage's current, about 24 mA), tied to VCC in use and held at VCC by the tester |
