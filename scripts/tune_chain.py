@@ -155,6 +155,35 @@ def inductor(l, frequency, rdc_per_henry=8e9):
     return rdc + 1j * w * (l - lshunt / 2) + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
 
 
+def centre_tapped(l, k, frequency, mode, rdc_per_henry=8e9):
+    """Impedance of one half of passives/ind_ct_q10.sp, end to centre tap, with both halves driven.
+
+    In differential drive the halves aid, so a half is ind_q10 of the same l. In common mode they
+    oppose, and the coupled part keeps only 1 - k of its inductance.
+    """
+    if mode not in ("differential", "common"):
+        raise ValueError(f"no drive mode {mode!r}")
+    w = 2 * np.pi * frequency
+    if l == 0:
+        return np.zeros_like(w, dtype=complex)
+    rdc = l * rdc_per_henry
+    lshunt = l / 5 - 2 * rdc / W0
+    rshunt = W0 * lshunt
+    coupled = (l - lshunt / 2) / (1 + k) * (1 + k if mode == "differential" else 1 - k)
+    return rdc + 1j * w * coupled + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
+
+
+def rppd_ohm(width_um, length_um, sheet=260.0):
+    """Resistance of an rppd at typ, with the kit's 35 ohm um at each end.
+
+    rppd() and the ohm reader in read_cells still count one end, so the feed, damping and
+    supply resistors that they handle read about 35 ohm um / w low.
+    """
+    if width_um <= 0 or length_um <= 0:
+        raise ValueError(f"rppd of w={width_um}u l={length_um}u")
+    return (sheet * length_um + 2 * 35.0) / width_um
+
+
 def mim(side_um, frequency, scale):
     """Impedance of a square cap_cmim of the given side at the corner's cap section."""
     c = 1.5e-15 * scale * side_um ** 2 + 40e-18 * 4 * side_um
