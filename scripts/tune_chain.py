@@ -421,9 +421,10 @@ def characterisation_deck(code, corner, stage3=None):
              f".lib {models}/cornerDIO.lib dio_{process}",
              f".param code={code}"]
     texts = {path: (ROOT / path).read_text() for path in
-             ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp",
-              "cells/pa_core.sp", "cells/pa_top.sp"] + [path for _, _, path in STAGES]}
-    for path in ["passives/ind_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp", "cells/pa_bias.sp"]:
+             ["passives/ind_q10.sp", "passives/ind_ct_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp",
+              "cells/pa_bias.sp", "cells/pa_core.sp", "cells/pa_top.sp"] + [path for _, _, path in STAGES]}
+    for path in ["passives/ind_q10.sp", "passives/ind_ct_q10.sp", "passives/line_q10.sp", "cells/balun_in.sp",
+                 "cells/pa_bias.sp"]:
         lines.append(texts[path])
     if stage3:
         texts["cells/pa_stage3.sp"] = extracted_stage(stage3, texts["cells/pa_stage3.sp"])
@@ -620,19 +621,59 @@ class Chain:
     supply1: tuple = (50.0, 20.0, 75.0, 10.3)  # feed node: MIM side, damping ohm and MIM side, ohm to VCC
     supply2: tuple = (50.0, 20.0, 75.0, 5.0)
     supply3: tuple = (150.0, 4.1, 75.0, 3.0)  # four 75 um squares
+    coupling: tuple = (0.6, 0.6, 0.6)  # k of each network's centre-tapped feed
+    decoupling1: tuple = (21.2, 50.0)  # CB base of stage 1: MIM side across the halves, ohm a half to VCB
+    decoupling2: tuple = (21.2, 50.0)
+    termination: tuple = (600e-12, 0.6, 25.0)  # output common mode: centre-tapped l and k, ohm to ground
 
 
-def boost_gamma(chain_value, damp, corner, frequency, decoupled=False):
+# Read from the cells and never searched, so the attempt tables leave them out.
+CELL_ONLY = ("supply1", "supply2", "supply3", "coupling", "decoupling1", "decoupling2", "termination")
+
+
+def cb_decoupling(decoupling, corner, frequency, mode):
+    """Impedance from a half's CB decoupling node to ground, VCB taken as AC ground.
+
+    The capacitor lies across the halves, so differential drive sees twice it to the virtual
+    ground and common mode sees only the resistor to VCB.
+    """
+    side, resistor = decoupling
+    if mode == "differential":
+        return 1 / (2 / mim(side, frequency, corner.cap) + 1 / (resistor * corner.res))
+    if mode == "common":
+        return resistor * corner.res + 0j * frequency
+    raise ValueError(f"no drive mode {mode!r}")
+
+
+def boost_gamma(chain_value, damp, corner, frequency, decoupled=False, decoupling=(21.2, 50.0),
+                mode="differential"):
     """Reflection at a stage's boost port pair. The output stage's deck keeps its own decoupling."""
-    decoupling = 0 if decoupled else 1 / (1 / mim(30, frequency, corner.cap) + 1 / (50 * corner.res))
+    behind = 0 if decoupled else cb_decoupling(decoupling, corner, frequency, mode)
     coil = inductor(chain_value, frequency) if chain_value > 0 else 1e-6 + 0j * frequency
     if damp > 0:
         coil = 1 / (1 / coil + 1 / (damp * corner.res))
-    z = coil + decoupling
+    z = coil + behind
     return (2 * z - DIFF) / (2 * z + DIFF)
 
 
+def stage_gamma(chain, index, corner, frequency, mode="differential"):
+    decoupling = getattr(chain, f"decoupling{index}") if index < 3 else None
+    return boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency,
+                       decoupled=decoupling is None, decoupling=decoupling, mode=mode)
+
+
+def output_termination(chain, corner, frequency, mode):
+    """Impedance from each output to ground through the output's common-mode termination.
+
+    In common mode both halves' currents meet in the resistor, so a half sees it twice.
+    """
+    l, k, resistor = chain.termination
+    z = centre_tapped(l, k, frequency, mode)
+    return z + 2 * resistor * corner.res if mode == "common" else z
+
+
 def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
+    """Half of a network in differential drive, where a centre-tapped feed's half is ind_q10 of the same l."""
     w = 2 * np.pi * frequency
     feed_y = 1 / inductor(feed, frequency) + 1j * w * entry * corner.cap
     if load > 0:
@@ -647,8 +688,7 @@ def chain_s(chain, corner, frequency=FREQUENCY):
     """Two-port from the 50 ohm single-ended input to the 100 ohm differential load."""
     stages = []
     for index, stage in enumerate(corner.stages, start=1):
-        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency,
-                            decoupled=index == 3)
+        gamma = stage_gamma(chain, index, corner, frequency)
         stages.append(abcd_from_s(terminate(stage, gamma), DIFF, DIFF))
     networks = [differential(interstage(chain.feed1, chain.series1, chain.block1, chain.tank1, chain.load1,
                                         corner, frequency)),
@@ -656,7 +696,8 @@ def chain_s(chain, corner, frequency=FREQUENCY):
                                         corner, frequency)),
                 differential(cascade(interstage(chain.feed3, chain.series3, chain.block3, chain.tank3, chain.load3,
                                                 corner, frequency, OMN_ENTRY),
-                                     line(50, chain.pad_line, frequency)))]
+                                     line(50, chain.pad_line, frequency),
+                                     shunt(1 / output_termination(chain, corner, frequency, "differential"))))]
     total = cascade(abcd_from_s(corner.balun, PORT, DIFF), stages[0], networks[0], stages[1], networks[1],
                     stages[2], networks[2])
     return s_from_abcd(total, PORT, DIFF)
@@ -682,12 +723,11 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
     measured = corner.stages if mode == "differential" else corner.commons
     parts = [series(mim(19, frequency, corner.cap))]
     for index, stage in enumerate(measured, start=1):
-        gamma = boost_gamma(getattr(chain, f"boost{index}"), getattr(chain, f"damp{index}"), corner, frequency,
-                            decoupled=index == 3)
+        gamma = stage_gamma(chain, index, corner, frequency, mode)
         parts.append(abcd_from_s(terminate(stage, gamma), PORT, PORT))
         supply = getattr(chain, f"supply{index}")
         shared = 0 if mode == "differential" else 2 * feed_node(supply, corner, frequency, wiring)
-        feed = inductor(getattr(chain, f"feed{index}"), frequency) + shared
+        feed = centre_tapped(getattr(chain, f"feed{index}"), chain.coupling[index - 1], frequency, mode) + shared
         feed_y = 1 / feed + (1j * w * OMN_ENTRY * corner.cap if index == 3 else 0)
         load = getattr(chain, f"load{index}")
         if load > 0:
@@ -697,7 +737,7 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
             feed_y = feed_y + 1 / (mim(tank, frequency, corner.cap) + shared)
         parts += [shunt(feed_y), series(inductor(getattr(chain, f"series{index}"), frequency)),
                   shunt(1j * w * 3e-15 * corner.cap), series(mim(getattr(chain, f"block{index}"), frequency, corner.cap))]
-    parts.append(line(50, chain.pad_line, frequency))
+    parts += [line(50, chain.pad_line, frequency), shunt(1 / output_termination(chain, corner, frequency, mode))]
     return s_from_abcd(cascade(*parts), PORT, PORT)
 
 
@@ -798,7 +838,7 @@ def read_chain(path):
                 value *= 1e-6
             setattr(chain, name, value)
             found += 1
-    expected = len([name for name in vars(chain) if not name.startswith("supply")])
+    expected = len([name for name in vars(chain) if name not in CELL_ONLY])
     if found != expected:
         raise SystemExit(f"tune_chain: {path} holds {found} of {expected} element values")
     return chain
@@ -839,7 +879,7 @@ def table(chain, corners, title):
                     f"{v['kcm']:8.2f} {v['deltacm']:12.3f} {v['lf']:15.1f}")
     rows.append("element values, half circuit:")
     for name, value in vars(chain).items():
-        if name.startswith("supply"):
+        if name in CELL_ONLY:
             continue
         unit = " um" if name.startswith(("block", "tank")) else " ohm" if name.startswith(("damp", "load")) else ""
         if name == "pad_line":
@@ -854,6 +894,38 @@ def rppd(ohm):
     if ohm > 150:
         return 1.0, round((ohm - 35) / 260, 2)
     return round(165 / ohm, 2), 0.5
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_value(token, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", token)
+    if not match:
+        raise SystemExit(f"tune_chain: {token!r} in {where} is not a number")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def centre_tapped_line(text, name, where):
+    """Nodes, l and k of the one ind_ct_q10 line of this name."""
+    lines = re.findall(rf"^{name} .*$", text, re.M)
+    if not lines:
+        raise SystemExit(f"tune_chain: no {name} line in {where}")
+    if len(lines) > 1:
+        raise SystemExit(f"tune_chain: {len(lines)} {name} lines in {where}, expected 1")
+    _, nodes, model = device(lines[0])
+    if model != "ind_ct_q10":
+        raise SystemExit(f"tune_chain: {name} in {where} is {model}, not ind_ct_q10")
+    if len(nodes) != 3:
+        raise SystemExit(f"tune_chain: {name} in {where} connects {len(nodes)} nodes, ind_ct_q10 has 3")
+    parameters = dict(token.split("=", 1) for token in lines[0].split("$")[0].split() if "=" in token)
+    missing = [key for key in ("l", "k") if key not in parameters]
+    if missing:
+        raise SystemExit(f"tune_chain: {name} in {where} gives no {' or '.join(missing)}")
+    l, k = spice_value(parameters["l"], where), spice_value(parameters["k"], where)
+    if l <= 0 or not 0 <= k < 1:
+        raise SystemExit(f"tune_chain: {name} in {where} has l={l:g} and k={k:g}")
+    return nodes, l, k
 
 
 def apply(chain):
@@ -882,25 +954,34 @@ def apply(chain):
             raise SystemExit(f"tune_chain: no {after} line")
         return text[:anchor.end()] + line + "\n" + text[anchor.end():]
 
+    def feed_line(text, value, where):
+        """The centre-tapped feed's l, its k as the cell has it."""
+        centre_tapped_line(text, "xlc", where)
+        return re.sub(r"^(xlc \S+ \S+ \S+ ind_ct_q10 l=)\S+", rf"\g<1>{value * 1e12:.3g}p", text, flags=re.M)
+
     for number, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
         path = ROOT / "cells" / f"{cell}.sp"
-        text = path.read_text()
+        text = feed_line(path.read_text(), getattr(chain, f"feed{number}"), f"cells/{cell}.sp")
         for side in "pn":
-            node = "inp" if side == "p" else "inn"
-            text = inductor_line(text, f"xlc{side}", getattr(chain, f"feed{number}"))
             text = inductor_line(text, f"xls{side}", getattr(chain, f"series{number}"))
             text = cap_line(text, f"xcs{side}", getattr(chain, f"block{number}"))
+
+        # optional elements, each line put in right under the feed, so n goes in first
+        for side in "np":
+            node = "inp" if side == "p" else "inn"
             load = getattr(chain, f"load{number}")
             width, length = rppd(load) if load else (0, 0)
             line = f"xrl{side} {node} vccf vss rppd w={width:g}u l={length:g}u" if load else ""
             if load and side == "p":
                 line += f"  $ about {load:.0f} ohm across the feed, lowers the tank's Q"
-            text = optional_line(text, f"xrl{side}", f"xlc{side}", line)
+            text = optional_line(text, f"xrl{side}", "xlc", line)
+        for side in "np":
+            node = "inp" if side == "p" else "inn"
             tank = getattr(chain, f"tank{number}")
             line = f"xct{side} {node} vccf cap_cmim w={tank:.3g}u l={tank:.3g}u" if tank else ""
             if tank and side == "p":
                 line += "  $ fixed tank capacitance, so the device's share of the tuning is smaller"
-            text = optional_line(text, f"xct{side}", f"xlc{side}", line)
+            text = optional_line(text, f"xct{side}", "xlc", line)
         path.write_text(text)
     for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
         text = (ROOT / path).read_text()
@@ -954,11 +1035,26 @@ def read_cells():
     def halves(name):
         return [name + "p", name + "n"]
 
+    def kit_ohm(text, names, where):
+        """An rppd line's resistance at typ, both ends counted."""
+        return rppd_ohm(required(text, names, "w", where) * 1e6, required(text, names, "l", where) * 1e6)
+
+    def nodes_of(text, name, where):
+        match = re.search(rf"^{name} .*$", text, re.M)
+        if not match:
+            raise SystemExit(f"tune_chain: no {name} line in {where}")
+        return device(match.group(0))[1]
+
     chain = Chain()
+    coupling = []
     for index, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
         where = f"cells/{cell}.sp"
         text = (ROOT / where).read_text()
-        setattr(chain, f"feed{index}", required(text, halves("xlc"), "l", where))
+        nodes, feed, k = centre_tapped_line(text, "xlc", where)
+        if nodes != ["inp", "inn", "vccf"]:
+            raise SystemExit(f"tune_chain: xlc in {where} connects {' '.join(nodes)}, expected inp inn vccf")
+        setattr(chain, f"feed{index}", feed)
+        coupling.append(k)
         setattr(chain, f"series{index}", required(text, halves("xls"), "l", where))
         setattr(chain, f"block{index}", required(text, halves("xcs"), "w", where) * 1e6)
         setattr(chain, f"load{index}", ohm(text, halves("xrl"), where))
@@ -974,11 +1070,26 @@ def read_cells():
         if not damping or not supply:
             raise SystemExit(f"tune_chain: no xrdamp or xrsup line in {where}")
         setattr(chain, f"supply{index}", (side, damping, required(text, ["xcdamp"], "w", where) * 1e6, supply))
-    chain.pad_line = required((ROOT / "cells" / "omn.sp").read_text(), halves("xtl"), "len", "cells/omn.sp")
+    chain.coupling = tuple(coupling)
+    omn = (ROOT / "cells" / "omn.sp").read_text()
+    chain.pad_line = required(omn, halves("xtl"), "len", "cells/omn.sp")
+
+    # output common-mode termination
+    nodes, l, k = centre_tapped_line(omn, "xlcm", "cells/omn.sp")
+    if nodes[:2] != ["outp", "outn"] or sorted(nodes_of(omn, "xrcm", "cells/omn.sp")[:2]) != sorted([nodes[2], "vss"]):
+        raise SystemExit("tune_chain: xlcm and xrcm in cells/omn.sp do not run from the outputs through one resistor to vss")
+    chain.termination = (l, k, kit_ohm(omn, ["xrcm"], "cells/omn.sp"))
+
     for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
         text = body((ROOT / path).read_text(), cell)
         setattr(chain, f"boost{index}", required(text, halves("xlb"), "l", cell))
         setattr(chain, f"damp{index}", ohm(text, halves("xrb"), cell))
+
+        # CB decoupling across the halves
+        if nodes_of(text, "xcd", cell) != ["cbdp", "cbdn"]:
+            raise SystemExit(f"tune_chain: xcd in {cell} does not lie across cbdp and cbdn")
+        side = float(np.sqrt(required(text, ["xcd"], "w", cell) * required(text, ["xcd"], "l", cell))) * 1e6
+        setattr(chain, f"decoupling{index}", (side, kit_ohm(text, halves("xrd"), cell)))
     core = body((ROOT / "cells" / "pa_core.sp").read_text(), "pa_core")
     chain.boost3 = required(core, halves("xlb3"), "l", "pa_core")
     chain.damp3 = ohm(core, halves("xrb3"), "pa_core")

@@ -82,6 +82,83 @@ def test_inductor_model_has_q_of_ten_at_140_ghz():
     assert tune.inductor(338e-12, np.array([1.0]))[0].real == pytest.approx(338e-12 * 8e9, rel=1e-3)
 
 
+def test_centre_tapped_half_in_each_mode():
+    differential = tune.centre_tapped(156e-12, 0.6, F, "differential")
+    assert np.allclose(differential, tune.inductor(156e-12, F))
+    common = tune.centre_tapped(156e-12, 0.6, F, "common")
+    assert common[1] == pytest.approx(13.722 + 43.662j, rel=1e-4)
+    assert np.allclose(common.real, differential.real)
+    # uncoupled halves are two ind_q10
+    assert np.allclose(tune.centre_tapped(156e-12, 0.0, F, "common"), differential)
+    assert np.allclose(tune.centre_tapped(0.0, 0.6, F, "common"), 0)
+    with pytest.raises(ValueError):
+        tune.centre_tapped(156e-12, 0.6, F, "odd")
+
+
+def test_rppd_ohm_counts_both_ends():
+    assert tune.rppd_ohm(2.6, 0.5) == pytest.approx(76.9, rel=1e-3)
+    assert tune.rppd_ohm(8, 0.5) == pytest.approx(25.0)
+    assert tune.rppd_ohm(4, 0.5) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        tune.rppd_ohm(0, 0.5)
+
+
+def test_cb_decoupling_across_the_halves():
+    corner = tune.CornerData("tt", 1.0, 1.0, None)
+    # the 21.2 um capacitor across the halves gives each half what 30 um to ground gave
+    across = tune.cb_decoupling((21.2, 50.0), corner, F, "differential")
+    to_ground = 1 / (1 / tune.mim(30, F, 1.0) + 1 / 50)
+    assert np.allclose(across.imag, to_ground.imag, rtol=0.01)
+    assert np.allclose(tune.cb_decoupling((21.2, 50.0), corner, F, "common"), 50)
+    slow = tune.CornerData("ss_hot", 1.1, 1.1, None)
+    assert np.allclose(tune.cb_decoupling((21.2, 50.0), slow, F, "common"), 55)
+    # no boost: common mode sees 50 ohm, a match, and differential drive almost a short
+    assert np.allclose(tune.boost_gamma(0.0, 0, corner, F, mode="common"), 0, atol=1e-6)
+    assert np.all(tune.boost_gamma(0.0, 0, corner, F, mode="differential").real < -0.9)
+    with pytest.raises(ValueError):
+        tune.cb_decoupling((21.2, 50.0), corner, F, "odd")
+
+
+def test_output_termination_in_each_mode():
+    corner = tune.CornerData("tt", 1.0, 1.0, None)
+    chain = tune.Chain(termination=(600e-12, 0.6, 25.0))
+    low = np.array([1e9, 140e9])
+    differential = tune.output_termination(chain, corner, low, "differential")
+    common = tune.output_termination(chain, corner, low, "common")
+    assert differential[0].real == pytest.approx(4.805, rel=1e-3)
+    assert differential[1].imag == pytest.approx(2 * np.pi * 140e9 * 600e-12, rel=1e-6)
+    assert common[0].real == pytest.approx(54.805, rel=1e-4)
+    assert common[1] - 50 == pytest.approx(tune.centre_tapped(600e-12, 0.6, low, "common")[1])
+
+
+def thru_corner(count=len(F)):
+    """Corner whose balun and stages are ideal thrus, the CB ports cut off."""
+    three = np.zeros((count, 3, 3), dtype=complex)
+    three[:, 0, 1] = three[:, 1, 0] = 1
+    two = three[:, :2, :2].copy()
+    return tune.CornerData("tt", 1.0, 1.0, two, [three] * 3, [three] * 3)
+
+
+def test_output_termination_acts_in_its_own_mode():
+    corner = thru_corner()
+    chain = tune.Chain()
+    heavy = tune.Chain(termination=(600e-12, 0.6, 250.0))
+    assert np.allclose(tune.chain_s(chain, corner, F), tune.chain_s(heavy, corner, F))
+    assert np.allclose(tune.core_s(chain, corner, "differential", F), tune.core_s(heavy, corner, "differential", F))
+    assert not np.allclose(tune.core_s(chain, corner, "common", F), tune.core_s(heavy, corner, "common", F))
+    shorter = tune.Chain(termination=(300e-12, 0.6, 25.0))
+    assert not np.allclose(tune.chain_s(chain, corner, F), tune.chain_s(shorter, corner, F))
+
+
+def test_feed_coupling_acts_in_common_mode_only():
+    corner = thru_corner()
+    chain = tune.Chain()
+    loose = tune.Chain(coupling=(0.0, 0.6, 0.6))
+    assert np.allclose(tune.chain_s(chain, corner, F), tune.chain_s(loose, corner, F))
+    assert np.allclose(tune.core_s(chain, corner, "differential", F), tune.core_s(loose, corner, "differential", F))
+    assert not np.allclose(tune.core_s(chain, corner, "common", F), tune.core_s(loose, corner, "common", F))
+
+
 def test_mim_side_inverts_the_capacitance():
     assert tune.mim_farad(tune.mim_side(500e-15)) == pytest.approx(500e-15)
     assert tune.mim_farad(30) == pytest.approx(1.35e-12 + 4.8e-15)
@@ -200,7 +277,8 @@ def test_stages_1_and_2_lose_boost_and_damping():
     assert opened.startswith(".subckt pa_cascode7_open inp inn outp outn vcc vcb ib vss cbbp cbbn\n")
     assert "lchokep cbbp cbdp 1u" in opened and "lchoken cbbn cbdn 1u" in opened
     assert not re.search(r"^x(lb|rb)[pn] ", opened, re.M)
-    assert "xcdp cbdp vss cap_cmim" in opened
+    assert "xcd cbdp cbdn cap_cmim" in opened
+    assert "xrdp cbdp vcb vss rppd" in opened and "xrdn cbdn vcb vss rppd" in opened
 
 
 def test_output_stage_carries_the_core_wiring():
@@ -285,6 +363,10 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert chain.load1 == pytest.approx(260 * 2.54 + 35)
     assert chain.pad_line == pytest.approx(20e-6)
     assert chain.supply3 == pytest.approx((150.0, 165 / 40, 75.0, 165 / 55))
+    assert chain.coupling == pytest.approx((0.6, 0.6, 0.6))
+    assert chain.decoupling1 == pytest.approx((21.2, 50.0))
+    assert chain.decoupling2 == pytest.approx((21.2, 50.0))
+    assert chain.termination == pytest.approx((600e-12, 0.6, 25.0))
     stage3 = (root / "cells" / "pa_stage3.sp").read_text()
     changed = tune.Chain(**dict(vars(chain), feed1=200e-12, damp1=0.0, load2=0.0, boost3=0.5e-12, boost2=4e-12))
     tune.apply(changed)
@@ -294,16 +376,17 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert back.boost2 == pytest.approx(4e-12)
     assert back.boost3 == pytest.approx(0.5e-12)
     assert "xlb3n s3ln s3dn ind_q10 l=0.5p" in (root / "cells" / "pa_core.sp").read_text()
+    assert "\nxlc inp inn vccf ind_ct_q10 l=200p k=0.6  $" in (root / "cells" / "ismn1.sp").read_text()
     assert (root / "cells" / "pa_stage3.sp").read_text() == stage3
 
 
 def test_cells_with_unequal_halves_or_no_boost_fail(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
-    edit(root / "cells" / "ismn2.sp", "xlcn inn vccf ind_q10 l=587p", "xlcn inn vccf ind_q10 l=500p")
-    with pytest.raises(SystemExit, match="xlcp and xlcn differ"):
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=34.4p", "xlsn inn midn ind_q10 l=30p")
+    with pytest.raises(SystemExit, match="xlsp and xlsn differ"):
         tune.read_cells()
-    edit(root / "cells" / "ismn2.sp", "xlcn inn vccf ind_q10 l=500p", "xlcn inn vccf ind_q10 l=587p")
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=30p", "xlsn inn midn ind_q10 l=34.4p")
     core = root / "cells" / "pa_core.sp"
     core.write_text(re.sub(r"^xlb3[pn] .*\n", "", core.read_text(), flags=re.M))
     with pytest.raises(SystemExit, match="no xlb3p line"):
@@ -316,6 +399,91 @@ def test_cells_with_one_half_missing_fail(tmp_path, monkeypatch):
     omn = root / "cells" / "omn.sp"
     omn.write_text(re.sub(r"^xrln .*\n", "", omn.read_text(), flags=re.M))
     with pytest.raises(SystemExit, match="xrlp and xrln differ"):
+        tune.read_cells()
+
+
+def test_feed_keeps_its_own_coupling(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    edit(root / "cells" / "ismn2.sp", "ind_ct_q10 l=587p k=0.6", "ind_ct_q10 l=587p k=0.45")
+    chain = tune.read_cells()
+    assert chain.coupling == pytest.approx((0.6, 0.45, 0.6))
+    tune.apply(tune.Chain(**dict(vars(chain), feed2=500e-12)))
+    assert "\nxlc inp inn vccf ind_ct_q10 l=500p k=0.45  $" in (root / "cells" / "ismn2.sp").read_text()
+
+
+FEED = "xlc inp inn vccf ind_ct_q10 l=587p k=0.6"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xlcp inp vccf ind_q10 l=587p\nxlcn inn vccf ind_q10 l=587p", "no xlc line in cells/ismn2.sp"),
+    ("xlc inp vccf ind_q10 l=587p", "xlc in cells/ismn2.sp is ind_q10, not ind_ct_q10"),
+    (FEED + "\n" + FEED, "2 xlc lines"),
+    ("xlc inp inn vccf ind_ct_q10 l=58x7p k=0.6", "'58x7p' in cells/ismn2.sp is not a number"),
+    ("xlc inp inn vccf ind_ct_q10 l=587p", "gives no k"),
+    ("xlc inp inn vccf ind_ct_q10 l=587p k=1.2", "has l=5.87e-10 and k=1.2"),
+    ("xlc inp inn ind_ct_q10 l=587p k=0.6", "connects 2 nodes"),
+    ("xlc inn inp vccf ind_ct_q10 l=587p k=0.6", "connects inn inp vccf, expected inp inn vccf"),
+])
+def test_feed_missing_garbled_or_of_another_model_fails(tmp_path, monkeypatch, line, message):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    edit(root / "cells" / "ismn2.sp", FEED, line)
+    with pytest.raises(SystemExit, match=re.escape(message)):
+        tune.read_cells()
+
+
+def test_apply_without_the_feed_line_fails(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    chain = tune.read_cells()
+    edit(root / "cells" / "omn.sp", "xlc inp inn vccf ind_ct_q10", "xlc inp inn vccf ind_q10")
+    with pytest.raises(SystemExit, match="xlc in cells/omn.sp is ind_q10"):
+        tune.apply(chain)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_unequal_cb_decoupling_resistors_fail(tmp_path, monkeypatch, side):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    cascode = root / "cells" / "pa_cascode.sp"
+    line = f"xrd{side} cbd{side} vcb vss rppd w=4u l=0.5u"
+    text = cascode.read_text()
+    assert text.count(line) == 2
+    cascode.write_text(text.replace(line, line.replace("w=4u", "w=5u"), 1))
+    with pytest.raises(SystemExit, match="xrdp and xrdn differ in pa_cascode4"):
+        tune.read_cells()
+
+
+def test_cb_decoupling_to_ground_fails(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    cascode = root / "cells" / "pa_cascode.sp"
+    text = cascode.read_text()
+    assert text.count("xcd cbdp cbdn cap_cmim w=21.2u l=21.2u") == 2
+    cascode.write_text(text.replace("xcd cbdp cbdn cap_cmim w=21.2u l=21.2u",
+                                    "xcdp cbdp vss cap_cmim w=30u l=30u\nxcdn cbdn vss cap_cmim w=30u l=30u", 1))
+    with pytest.raises(SystemExit, match="no xcd line in pa_cascode4"):
+        tune.read_cells()
+    cascode.write_text(text.replace("xcd cbdp cbdn cap_cmim", "xcd cbdp vss cap_cmim"))
+    with pytest.raises(SystemExit, match="xcd in pa_cascode4 does not lie across cbdp and cbdn"):
+        tune.read_cells()
+
+
+def test_output_termination_reads_back_and_must_be_whole(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    omn = root / "cells" / "omn.sp"
+    edit(omn, "xrcm cmo vss vss rppd w=8u l=0.5u", "xrcm cmo vss vss rppd w=4u l=1u")
+    assert tune.read_cells().termination == pytest.approx((600e-12, 0.6, (260 + 70) / 4))
+    edit(omn, "xrcm cmo vss vss rppd w=4u l=1u", "xrcm cmo outp vss rppd w=4u l=1u")
+    with pytest.raises(SystemExit, match="xlcm and xrcm"):
+        tune.read_cells()
+    omn.write_text(re.sub(r"^xrcm .*\n", "", omn.read_text(), flags=re.M))
+    with pytest.raises(SystemExit, match="no xrcm line"):
+        tune.read_cells()
+    omn.write_text(re.sub(r"^xlcm .*\n", "", omn.read_text(), flags=re.M))
+    with pytest.raises(SystemExit, match="no xlcm line"):
         tune.read_cells()
 
 
