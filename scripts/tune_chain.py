@@ -761,6 +761,19 @@ def figures(chain, corner, common=True):
             "kcm": float(np.nanmin(kcm)), "deltacm": float(deltacm.max())}
 
 
+# The wiring rows add ground wiring too, which the tuner does not model.
+SUPPLY_WIRING = 500e-12
+CM_GAIN_AT = (30e9, 60e9, 140e9)
+
+
+def common_figures(chain, corner):
+    """The core's common-mode K with the wiring rows' supply wiring, and its common-mode gain in dB."""
+    kcm, _ = rollett(core_s(chain, corner, "common", wiring=SUPPLY_WIRING))
+    gain = 20 * np.log10(np.abs(core_s(chain, corner, "common")[:, 1, 0]))
+    return {"kcm_wired": float(np.nanmin(kcm)),
+            **{f"cm{at / 1e9:.0f}": float(np.interp(at, FREQUENCY, gain)) for at in CM_GAIN_AT}}
+
+
 # Search
 
 GOAL_S21 = 17.5
@@ -871,12 +884,14 @@ def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stabili
 
 def table(chain, corners, title):
     rows = [f"# {title}; written by scripts/tune_chain.py",
-            "corner   s21_140_db  f3db_low_ghz  f3db_high_ghz  peak_db  peak_ghz  k_min  delta_max  kdd_min  kcm_min  deltacm_max  below_80ghz_db"]
+            "corner   s21_140_db  f3db_low_ghz  f3db_high_ghz  peak_db  peak_ghz  k_min  delta_max  kdd_min  kcm_min  "
+            "deltacm_max  below_80ghz_db  kcm_min_500p_supply  cm_30ghz_db  cm_60ghz_db  cm_140ghz_db"]
     for corner in corners:
-        v = figures(chain, corner)
+        v = dict(figures(chain, corner), **common_figures(chain, corner))
         rows.append(f"{corner.name:8s} {v['s21']:10.2f} {v['low']:13.1f} {v['high']:14.1f} "
                     f"{v['peak']:8.2f} {v['peak_f']:9.0f} {v['k']:6.2f} {v['delta']:10.3f} {v['kdd']:8.2f} "
-                    f"{v['kcm']:8.2f} {v['deltacm']:12.3f} {v['lf']:15.1f}")
+                    f"{v['kcm']:8.2f} {v['deltacm']:12.3f} {v['lf']:15.1f} {v['kcm_wired']:20.2f} "
+                    f"{v['cm30']:12.2f} {v['cm60']:12.2f} {v['cm140']:13.2f}")
     rows.append("element values, half circuit:")
     for name, value in vars(chain).items():
         if name in CELL_ONLY:

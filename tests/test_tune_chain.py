@@ -159,6 +159,18 @@ def test_feed_coupling_acts_in_common_mode_only():
     assert not np.allclose(tune.core_s(chain, corner, "common", F), tune.core_s(loose, corner, "common", F))
 
 
+def test_common_figures_read_the_common_mode_core():
+    corner = thru_corner(len(tune.FREQUENCY))
+    chain = tune.Chain()
+    values = tune.common_figures(chain, corner)
+    s = tune.core_s(chain, corner, "common")
+    for ghz in (30, 60, 140):
+        assert values[f"cm{ghz}"] == pytest.approx(20 * np.log10(abs(s[ghz - 1, 1, 0])))
+    wired, _ = tune.rollett(tune.core_s(chain, corner, "common", wiring=500e-12))
+    assert values["kcm_wired"] == pytest.approx(np.nanmin(wired))
+    assert values["cm140"] != pytest.approx(values["cm30"])
+
+
 def test_mim_side_inverts_the_capacitance():
     assert tune.mim_farad(tune.mim_side(500e-15)) == pytest.approx(500e-15)
     assert tune.mim_farad(30) == pytest.approx(1.35e-12 + 4.8e-15)
