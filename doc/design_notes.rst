@@ -237,6 +237,57 @@ below the peak (near 160 GHz in the tuner). Even so, ss_hot stays 1.9 dB short a
 by 2 dB from code 8 to code 0. A further attempt needs a bound on stage 2's boost (or the
 stress row in the objective) and codes 0 and 15 among the judged corners.
 
+The cells now hold down the chain's common-mode gain with centre-tapped collector feeds,
+common-mode tails on stages 1 and 2, CB decoupling across the halves and common-mode
+terminations at the core's input and output. The tuner models them this way:
+
+* The tails and stage 1's input termination are inside the stage cells, so the stage decks
+  already contain them.
+* A centre-tapped feed (ind_ct_q10) is ind_q10 of its l in differential drive. In common mode
+  each half keeps 1 - k of the coupled inductance and the whole lossy part, in series with
+  twice the feed node's impedance.
+* The CB decoupling of stages 1 and 2 is twice the capacitor across the halves, in parallel
+  with 50 ohm to VCB, in differential drive. In common mode it is the 50 ohm alone. VCB is
+  taken as AC ground.
+* The output termination is a 600 pH shunt a half in differential drive (in the chain and in
+  the differential core). In common mode it is the common-mode half plus twice its 25 ohm.
+
+The feeds' k, the decoupling and the termination are read from the cells, and ``--apply``
+writes a feed's l and keeps its k. The tables also give the common-mode K with 500 pH of supply
+wiring and the common-mode gain at 30, 60 and 140 GHz. The tuner puts that wiring behind each
+network's own supply resistor, and it has no ground wiring.
+
+``--cells --corners tt,ff_cold`` with the extracted stage 3 (the netlist that the bench run
+wrote) and the sp and cm benches (signoff sim, extracted stage 3) read at code 8 on 2026-12-22:
+
+============================================ ======================= =======================
+Figure                                       tt, tuner and bench     ff_cold, tuner and bench
+============================================ ======================= =======================
+S21 at 140 GHz, dB                           27.98, 28.42            36.62, 37.17
+3-dB band, GHz                               112.8 to 154.5,         130.5 to 168.6,
+                                             113.2 to 153.2          132.2 to 167.3
+least K                                      420, 397                61.9, 54.8
+least K of the core, differential            302, 287                34.4, 30.1
+least K of the core, common mode             2383, 2016              519, 469
+the same with 500 pH of supply wiring        2385, 2202              519, 504
+greatest abs(Delta), common mode             0.430, 0.433            0.417, 0.423
+common-mode gain at 30, 60, 140 GHz, dB      -18.8, -12.4, -13.2,    -15.8, -9.2, -7.9,
+                                             -19.2, -13.0, -14.4     -16.3, -9.6, -9.1
+============================================ ======================= =======================
+
+At ff_cold, code 15 the common-mode K is 464 in the tuner and 424 on the bench (465 and 455
+with the supply wiring). The other corners were not run. The tuner reads S21 about 0.5 dB low,
+as before the change, the common-mode gain 0.4 to 0.6 dB high at 30 and 60 GHz and 1.1 to 1.2
+dB high at 140 GHz, and the common-mode K 10 to 18 % high. With the schematic stage 3 (same
+date, ``--cells`` and signoff sim ``--schematic``) S21 is 27.74 against 28.35 dB at tt and
+34.64 against 35.24 dB at ff_cold, and the common-mode K 7696 against 6774 and 1717 against
+1620. The wiring rows are out of the tuner's reach. With 100 pH of ground wiring beside the 500
+pH of supply wiring, the cm bench reads a common-mode K of 1.19 at tt and 1.10 at ff_cold (code
+8, extracted stage 3), while the supply wiring alone moves it by less than 10 %. These rows are
+therefore judged on the cm bench alone. The tuner's tables are ``runs/tuning/cells.txt`` and
+``cells_extracted.txt``, and the bench figures are beside them in ``cells.sp.txt`` and
+``cells_extracted.sp.txt``.
+
 What limits the rows
   S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed, both with the
   schematic stage 3. With the extracted stage it is 14.34 dB as committed and 15.08 dB in
