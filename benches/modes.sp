@@ -17,9 +17,13 @@ vshape drive 0 pwl(0 0 {first} 0 {first+0.5p} 1 {first+2p} 1 {first+2.5p} -1 {fi
 xdut rfin rfoutp rfoutn vcc vss iref t3 t2 t1 t0 vcc pa_top
 
 * supply and ground pins with their wiring
+* The ground pin also has a pad's 20 fF to the bench ground. Held by the two inductances alone,
+* the macro would move against the bench ground in a mode far faster than the step, which the
+* trapezoidal rule rings at its sampling limit.
 vsup vsrc 0 {vdd}
 lsupply vsrc vcc {lsup}
 lground vss 0 {lgnd}
+cpad vss 0 20f
 
 * reference and code pins
 iref vcc iref 100u

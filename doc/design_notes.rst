@@ -611,18 +611,20 @@ Stage 3 helper beyond BVceo
 Stress operating point at ss_hot
   On the circuit of commit c5d52f4, the stress bench's operating point fails at ss_hot and
   2.7 V with the old helpers and with the new ones alike, so vce_cb_peak and vce_ce_peak give
-  no figure there (signoff sim, schematic with the extracted stage 3, 2026-12-22). ngspice meets a NaN junction temperature, dynamic and true gmin stepping and
-  source stepping fail, and the transient start stops with too small a timestep at stage 3's
-  helper. The dc bench has the same DC circuit and converges at the same corner and supply by
+  no figure there (signoff sim, schematic with the extracted stage 3, 2026-12-22). ngspice
+  meets a NaN junction temperature, dynamic and true gmin stepping and source stepping fail,
+  and the transient start stops with too small a timestep at stage 3's helper. The dc bench has the same DC circuit and converges at the same corner and supply by
   dynamic gmin stepping. Short copies of the stress bench (0.05 ns, signoff sim, ss_hot,
   2.7 V) with gear instead of trap, or with a grounded source in place of the behavioural RF
   source, failed in the same way, and one with the self-heating of stage 3's helper switched
   off (selft = 0) converged by dynamic gmin stepping. The search therefore breaks on that
   helper's thermal node, as it did in the tracking samples (section Replica tracking under
   mismatch), and passes or fails with small changes to the netlist. The helper dissipates
-  about 1 mW, so the cell keeps its self-heating, and the stress bench needs a start that does
-  not rest on the search (a .nodeset from a converged run, or a ramp) before its ss_hot rows
-  can be met.
+  about 1 mW, so the cell keeps its self-heating. On the circuit with the common-mode changes
+  of section Common mode and the ground pin the same bench converges at ss_hot (vce_cb_peak
+  2.425 V, vce_ce_peak 1.208 V, signoff sim, 2026-12-22), but the start still rests on the
+  search, and a start that does not (a .nodeset from a converged run, or a ramp) would make it
+  safe.
 
 Loop gain read across an inner loop
   The first cut of the loop bench broke each regulated mirror at its amplifier's replica-side
