@@ -287,7 +287,7 @@ simulates. The MOS and resistor models are the kit's OpenVAF-compiled files.
 |---|---|
 | cells | one block a file: balun_in, pa_cascode (stages 1 and 2), pa_stage3, pa_bias, ismn1, ismn2, omn, and the levels pa_core and pa_top |
 | layout | the drawing of pa_stage3 and its plot |
-| passives | lumped inductor and line models, Q = 10 at 140 GHz |
+| passives | lumped inductor, centre-tapped inductor and line models, Q = 10 at 140 GHz |
 | benches | ngspice decks, the trim bench and the model bench |
 | mudflat_pa | measurements, the tester's trim procedure, the behavioural model, the drawn buses' inductance |
 | signoff | the sign-off configuration, the locked limits and the pending list |
