@@ -145,14 +145,8 @@ def band(frequency, gain_db, centre=CENTRE, drop=3.0):
 # Lumped elements, as the cells and the kit model them
 
 def inductor(l, frequency, rdc_per_henry=8e9):
-    """Impedance of passives/ind_q10.sp."""
-    w = 2 * np.pi * frequency
-    if l == 0:
-        return np.zeros_like(w, dtype=complex)
-    rdc = l * rdc_per_henry
-    lshunt = l / 5 - 2 * rdc / W0
-    rshunt = W0 * lshunt
-    return rdc + 1j * w * (l - lshunt / 2) + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
+    """Impedance of passives/ind_q10.sp, which is a half of ind_ct_q10 without a partner."""
+    return centre_tapped(l, 0.0, frequency, "differential", rdc_per_henry)
 
 
 def centre_tapped(l, k, frequency, mode, rdc_per_henry=8e9):

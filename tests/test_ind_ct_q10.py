@@ -1,32 +1,20 @@
 """Halves of the centre-tapped inductor in each drive mode, ngspice (tests/cases/ind_ct_q10_modes.cir) against the tuner."""
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from ngspice_deck import printed_columns, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import tune_chain as tune  # noqa: E402
 
-ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)$")
 NAMES = ("r_differential", "x_differential", "r_common", "x_common")
 
 
 def parse(log):
-    values = {}
-    column = None
-    for line in log.splitlines():
-        if line.startswith("Index"):
-            column = line.split()[-1]
-            continue
-        match = ROW.match(line.strip())
-        if column and match:
-            frequency, value = (float(field) for field in match.groups())
-            values.setdefault(column, {})[round(frequency / 1e9)] = value
+    values = printed_columns(log)
     for name in NAMES:
         assert name in values and sorted(values[name]) == [70, 140, 210], f"{name} missing from the ngspice log"
     return values
@@ -34,13 +22,9 @@ def parse(log):
 
 @pytest.fixture(scope="module")
 def halves(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    folder = tmp_path_factory.mktemp("ind_ct_q10")
-    shutil.copy(ROOT / "tests" / "cases" / "ind_ct_q10_modes.cir", folder / "deck.cir")
-    shutil.copy(ROOT / "passives" / "ind_ct_q10.sp", folder / "ind_ct_q10.sp")
-    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                         check=True, timeout=120)
-    return parse(run.stdout)
+    folder = run_deck(tmp_path_factory, ROOT / "tests" / "cases" / "ind_ct_q10_modes.cir", "ind_ct_q10",
+                      beside=[ROOT / "passives" / "ind_ct_q10.sp"])
+    return parse((folder / "deck.log").read_text())
 
 
 @pytest.mark.parametrize("mode", ["differential", "common"])

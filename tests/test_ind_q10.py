@@ -1,13 +1,11 @@
 """Q and DC resistance of the lumped inductor model, from an ngspice run of tests/cases/ind_q10_q.cir."""
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from ngspice_deck import printed_columns, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
-ROW = re.compile(r"^\d+\s+(\S+)\s+(\S+)$")
 
 
 def parse(log):
@@ -16,15 +14,7 @@ def parse(log):
         match = re.search(rf"^{name} = (\S+)", log, re.M)
         assert match, f"{name} missing from the ngspice log"
         values[name] = float(match.group(1))
-    column = None
-    for line in log.splitlines():
-        if line.startswith("Index"):
-            column = line.split()[-1]
-            continue
-        match = ROW.match(line.strip())
-        if column and match:
-            frequency, value = (float(field) for field in match.groups())
-            values.setdefault(column, {})[round(frequency / 1e9)] = value
+    values.update(printed_columns(log))
     for name in ("q_large", "q_small", "l_large", "l_small"):
         assert name in values and len(values[name]) == 3, f"{name} missing from the ngspice log"
     return values
@@ -32,13 +22,9 @@ def parse(log):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    assert shutil.which("ngspice"), "ngspice is needed for this test"
-    folder = tmp_path_factory.mktemp("ind_q10")
-    shutil.copy(ROOT / "tests" / "cases" / "ind_q10_q.cir", folder / "deck.cir")
-    shutil.copy(ROOT / "passives" / "ind_q10.sp", folder / "ind_q10.sp")
-    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                         check=True, timeout=120)
-    return parse(run.stdout)
+    folder = run_deck(tmp_path_factory, ROOT / "tests" / "cases" / "ind_q10_q.cir", "ind_q10",
+                      beside=[ROOT / "passives" / "ind_q10.sp"])
+    return parse((folder / "deck.log").read_text())
 
 
 def test_q_is_ten_at_140_ghz(figures):
