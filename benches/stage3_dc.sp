@@ -4,10 +4,10 @@ xdut inp inn outp outn vcc vcb ib bias irep 0 cbbp cbbn cbdp cbdn 0 0 pa_stage3
 * beta helper as in pa_bias: IB sets the reference array's base bias through it
 xhelp vcc ib bias 0 npn13G2v Nx=1 le=2.5u
 
-* supply and reference ramp up from a small value
-vsup vcc 0 pwl(0 0.2 2n {vdd})
-vvcb vcb 0 pwl(0 0.2 2n 1.75)
-iib vcc ib pwl(0 30u 2n 3m)
+* supply and reference from the operating point
+vsup vcc 0 {vdd}
+vvcb vcb 0 1.75
+iib vcc ib 3m
 rib vcc ib 1meg
 
 * collectors from the supply through ammeters; CB bases straight to their decoupling

@@ -1304,7 +1304,15 @@ Natural modes with supply wiring
 
 Floating macro in the modes bench
   With both supply and ground wiring the macro is held to the bench ground only through the two
-  inductances and the 50 ohm ports, a first-order mode about a femtosecond fast. The
-  trapezoidal rule turned it into a steady ring near 1.2 THz at the 0.25 ps step (half the
-  step moved it away), which the bench read as a mode with a damping of 0.001. The kicks now
-  return to the macro's own ground, and the common-mode responses are read against it.
+  inductances and the 50 ohm ports, a mode far faster than the step. The trapezoidal rule
+  turned it into a steady ring near 1.2 THz at the 0.25 ps step (half the step moved it away),
+  which the bench read as a mode with a damping of 0.001, and through the balun's single-ended
+  primary it also showed in the differential input response as rings of 0.009 to 0.02 at 200
+  to 370 GHz, where an AC analysis of the same bench showed no resonance. Two runs (ss_cold and
+  ss_hot, code 15) stopped at the start with too small a timestep. The kicks now return to the
+  macro's own ground, the common-mode responses are read against it, and the ground pin has a
+  pad's 20 fF to the bench ground, which makes the mode a well damped one near 250 GHz. Every
+  run with 500 pH of supply and 20 or 100 pH of ground wiring then converged, with a least
+  damping of 0.028 at tt, code 15, in a common mode at stage 2's input near 45 GHz (modes
+  bench, signoff sim, 2026-12-22). The cm bench keeps its wiring without the pad capacitance,
+  which would only lower the ground's impedance above 100 GHz.
