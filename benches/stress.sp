@@ -30,29 +30,30 @@ save xdut.inn xdut.inp xdut.xcore.b2n xdut.xcore.b2p xdut.xcore.b3n xdut.xcore.b
 + xdut.xcore.vcb xdut.xcore.xstage1.cbbn xdut.xcore.xstage1.cbbp xdut.xcore.xstage1.midn xdut.xcore.xstage1.midp xdut.xcore.xstage1.xcbn1.t
 + xdut.xcore.xstage1.xcbp1.t xdut.xcore.xstage1.xcen1.t xdut.xcore.xstage1.xcep1.t xdut.xcore.s2bn xdut.xcore.s2bp xdut.xcore.xstage2.midn
 + xdut.xcore.xstage2.midp xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcen1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.s3bn
-+ xdut.xcore.s3bp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp
++ xdut.xcore.s3bp xdut.xcore.xstage3.midn xdut.xcore.xstage3.midp xdut.xcore.xstage1.tail xdut.xcore.xstage2.tail
++ vcc xdut.xcore.xstage1.bias xdut.xcore.xstage2.bias xdut.xcore.bias3
 
 tran 0.7p 2n 0 0.7p
 let vcecb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.midp)
-let vcece1p = v(xdut.xcore.xstage1.midp)
+let vcece1p = v(xdut.xcore.xstage1.midp)-v(xdut.xcore.xstage1.tail)
 let vcbcb1p = v(xdut.xcore.c1p)-v(xdut.xcore.xstage1.cbbp)
 let vebcb1p = v(xdut.xcore.xstage1.midp)-v(xdut.xcore.xstage1.cbbp)
-let vebce1p = -v(xdut.inp)
+let vebce1p = v(xdut.xcore.xstage1.tail)-v(xdut.inp)
 let vcecb1n = v(xdut.xcore.c1n)-v(xdut.xcore.xstage1.midn)
-let vcece1n = v(xdut.xcore.xstage1.midn)
+let vcece1n = v(xdut.xcore.xstage1.midn)-v(xdut.xcore.xstage1.tail)
 let vcbcb1n = v(xdut.xcore.c1n)-v(xdut.xcore.xstage1.cbbn)
 let vebcb1n = v(xdut.xcore.xstage1.midn)-v(xdut.xcore.xstage1.cbbn)
-let vebce1n = -v(xdut.inn)
+let vebce1n = v(xdut.xcore.xstage1.tail)-v(xdut.inn)
 let vcecb2p = v(xdut.xcore.c2p)-v(xdut.xcore.xstage2.midp)
-let vcece2p = v(xdut.xcore.xstage2.midp)
+let vcece2p = v(xdut.xcore.xstage2.midp)-v(xdut.xcore.xstage2.tail)
 let vcbcb2p = v(xdut.xcore.c2p)-v(xdut.xcore.s2bp)
 let vebcb2p = v(xdut.xcore.xstage2.midp)-v(xdut.xcore.s2bp)
-let vebce2p = -v(xdut.xcore.b2p)
+let vebce2p = v(xdut.xcore.xstage2.tail)-v(xdut.xcore.b2p)
 let vcecb2n = v(xdut.xcore.c2n)-v(xdut.xcore.xstage2.midn)
-let vcece2n = v(xdut.xcore.xstage2.midn)
+let vcece2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.xstage2.tail)
 let vcbcb2n = v(xdut.xcore.c2n)-v(xdut.xcore.s2bn)
 let vebcb2n = v(xdut.xcore.xstage2.midn)-v(xdut.xcore.s2bn)
-let vebce2n = -v(xdut.xcore.b2n)
+let vebce2n = v(xdut.xcore.xstage2.tail)-v(xdut.xcore.b2n)
 let vcecb3p = v(xdut.xcore.s3op)-v(xdut.xcore.xstage3.midp)
 let vcece3p = v(xdut.xcore.xstage3.midp)-v(xdut.xcore.s3ep)
 let vcbcb3p = v(xdut.xcore.s3op)-v(xdut.xcore.s3bp)
@@ -208,6 +209,25 @@ end
 meas tran vcb_idle avg v(xdut.xcore.vcb) from=0.2n to=0.5n
 meas tran vcb_drive avg v(xdut.xcore.vcb) from=1.6n to=2n
 let vcb_shift = abs(vcb_drive-vcb_idle)*1000
+
+* beta helpers, collector on the supply
+let vcehelp1 = v(vcc)-v(xdut.xcore.xstage1.bias)
+let vcehelp2 = v(vcc)-v(xdut.xcore.xstage2.bias)
+let vcehelp3 = v(vcc)-v(xdut.xcore.bias3)
+meas tran helper1_vce max vcehelp1 from=1.2n to=2n
+meas tran helper2_vce max vcehelp2 from=1.2n to=2n
+meas tran helper3_vce max vcehelp3 from=1.2n to=2n
+let helper_vce_max = helper1_vce
+if helper2_vce > helper_vce_max
+  let helper_vce_max = helper2_vce
+end
+if helper3_vce > helper_vce_max
+  let helper_vce_max = helper3_vce
+end
+echo "helper1_vce_v = $&helper1_vce"
+echo "helper2_vce_v = $&helper2_vce"
+echo "helper3_vce_v = $&helper3_vce"
+echo "helper_vce_max_v = $&helper_vce_max"
 echo "vce_cb_max_v = $&vce_cb_max"
 echo "vce_ce_max_v = $&vce_ce_max"
 echo "vcb_max_v = $&vcb_max"

@@ -10,13 +10,6 @@ xcen2 midn inn tail vss npn13G2 Nx=1
 xcen3 midn inn tail vss npn13G2 Nx=1
 xcen4 midn inn tail vss npn13G2 Nx=1
 
-* common-mode tail
-* The emitters of both halves meet here, a virtual ground in differential drive, so the tail
-* degenerates only the common mode.
-xlt tail vss ind_q10 l=100p rdc=0.2  $ 38 ohm at 30 GHz against the stage's 11 ohm of emitter resistance; a wide winding, 2 mV at 12 mA
-xrt tail vss vss rppd w=4u l=0.5u  $ about 50 ohm, damps the tail's resonance
-xwt tail vss cparasitic c=6f
-
 * common-base units
 xcbp1 outp cbbp midp vss npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
 xcbp2 outp cbbp midp vss npn13G2 Nx=1
@@ -69,8 +62,14 @@ xwop outp vss cparasitic c=6f
 xwon outn vss cparasitic c=6f
 xwbp cbbp vss cparasitic c=4f
 xwbn cbbn vss cparasitic c=4f
-.ends pa_cascode4
 
+* common-mode tail
+* The emitters of both halves meet here, a virtual ground in differential drive, so the tail
+* degenerates only the common mode.
+xlt tail vss ind_q10 l=100p rdc=0.2  $ 38 ohm at 30 GHz against the stage's 11 ohm of emitter resistance; a wide winding, 2 mV at 12 mA
+xrt tail vss vss rppd w=4u l=0.5u  $ about 50 ohm, damps the tail's resonance
+xwt tail vss cparasitic c=6f
+.ends pa_cascode4
 
 .subckt pa_cascode7 inp inn outp outn vcc vcb ib vss cbbp cbbn
 
@@ -89,11 +88,6 @@ xcen4 midn inn tail vss npn13G2 Nx=1
 xcen5 midn inn tail vss npn13G2 Nx=1
 xcen6 midn inn tail vss npn13G2 Nx=1
 xcen7 midn inn tail vss npn13G2 Nx=1
-
-* common-mode tail
-xlt tail vss ind_q10 l=60p rdc=0.2  $ 23 ohm at 30 GHz against the stage's 6 ohm of emitter resistance; 4 mV at 20 mA
-xrt tail vss vss rppd w=4u l=0.5u  $ about 50 ohm, damps the tail's resonance
-xwt tail vss cparasitic c=10f
 
 * common-base units
 xcbp1 outp cbbp midp vss npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
@@ -142,4 +136,9 @@ xwop outp vss cparasitic c=10.5f
 xwon outn vss cparasitic c=10.5f
 xwbp cbbp vss cparasitic c=7f
 xwbn cbbn vss cparasitic c=7f
+
+* common-mode tail
+xlt tail vss ind_q10 l=60p rdc=0.2  $ 23 ohm at 30 GHz against the stage's 6 ohm of emitter resistance; 4 mV at 20 mA
+xrt tail vss vss rppd w=4u l=0.5u  $ about 50 ohm, damps the tail's resonance
+xwt tail vss cparasitic c=10f
 .ends pa_cascode7

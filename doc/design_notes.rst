@@ -582,8 +582,9 @@ Stage 3 helper beyond BVceo
   reverses by avalanche at bcs and -40 C, and the npn13G2v's does not. The IB3 node therefore
   sits lower by the VBE difference, which leaves the IB3 output more headroom.
 
-  The dc bench prints each helper's VCE and the IB3 node, and the row helper_vce holds the
-  largest VCE to 2.2 V at 2.7 V at every corner. The figures below are from the dc bench at
+  The dc bench prints each helper's VCE and the IB3 node at idle, and the stress bench prints
+  each helper's VCE under full drive at 2.7 V at every corner, where the row helper_vce holds
+  the largest to 2.2 V. The figures below are from the dc bench at
   2.7 V, idle, code 8 (signoff sim, schematic with the extracted stage 3, 2026-12-22), with
   npn13G2 helpers before the change and npn13G2v after it. The IB3 node is at the corner's
   own supply.
@@ -601,10 +602,14 @@ Stage 3 helper beyond BVceo
 
   A copy of the stress bench that also saved the helpers' nodes read their peak under 0 dBm
   drive within 5 mV of these idle figures at tt, ss_cold, ff_cold and ff_hot (1.729, 1.660,
-  1.753 and 1.825 V for helper 2 after the change), so the idle run is enough for the row. It
-  gave nothing at ss_hot (section Stress operating point at ss_hot), which is why the row is
-  read from the dc bench. The benches' stand-in helpers (bias_dc, vcb_loop, ib_loop and
-  stage3_dc) were changed to npn13G2v with the cells. Every bias_dc row stays met at every
+  1.753 and 1.825 V for helper 2 after the change). It gave nothing at ss_hot then (section
+  Stress operating point at ss_hot), so the row first read the dc bench with five runs of its
+  own at 2.7 V. Since the common-mode changes the stress bench converges at every corner, and
+  the row reads it there, which saves those runs (1.612 V at ss_hot and 1.822 V at ff_hot
+  under drive, signoff sim, 2026-12-22). The benches' stand-in helpers (bias_dc, vcb_loop, ib_loop and
+  stage3_dc) were changed to npn13G2v with the cells, and the stage3_dc bench now starts from
+  its operating point, because with that helper the ramp's first timepoint failed at tt and
+  ff_cold. Every bias_dc row stays met at every
   corner at codes 0 and 15, and no compliance figure moved by more than 0.015 % (the largest
   is 0.055 % for IB1 at ss_hot, code 0, before and after).
 

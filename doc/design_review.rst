@@ -167,10 +167,10 @@ table yet.
                                                                                                   kcm_min_supply_wiring), and the modes
                                                                                                   bench with 500 pH and 20 pH (row
                                                                                                   modes_damping_wiring)
-30 medium   The beta helpers of all three stages     The three helpers are npn13G2v, whose card   dc bench at 2.7 V at every corner, printing
-            sit at 1.73 to 1.82 V of VCE at 2.7 V,   allows 2.2 V of VCE.                         helper1_vce_v to helper3_vce_v (row
-            beyond the npn13G2 card's 1.6 V, with                                                 helper_vce, largest 1.82 V at ff_hot)
-            their bases on high-impedance nodes.
+30 medium   The beta helpers of all three stages     The three helpers are npn13G2v, whose card   stress bench at 2.7 V at every corner,
+            sit at 1.73 to 1.82 V of VCE at 2.7 V,   allows 2.2 V of VCE.                         printing helper1_vce_v to helper3_vce_v
+            beyond the npn13G2 card's 1.6 V, with                                                 (row helper_vce, largest 1.82 V at ff_hot);
+            their bases on high-impedance nodes.                                                  the dc bench prints them at idle
 39 medium   The limit quoted for open-base units     A unit whose base sits on a high-impedance   as 30, and the bias_dc bench at every
             was the typical BVceo, and two of three  node is npn13G2v; units whose base is held   corner, codes 0 and 15 (rows
             remedies for stage 3's helper had        by VCB are bounded by the stress rows. The   ib3_compliance and dac_ratio); the crossing
