@@ -1321,3 +1321,17 @@ Floating macro in the modes bench
   damping of 0.028 at tt, code 15, in a common mode at stage 2's input near 45 GHz (modes
   bench, signoff sim, 2026-12-22). The cm bench keeps its wiring without the pad capacitance,
   which would only lower the ground's impedance above 100 GHz.
+
+Power bench CPU and the matrix's fill-in
+  The first CI rehearsal with the common-mode changes took 247 CPU-minutes, 99 of them in the
+  power bench, whose run at ss_cold took 31 minutes against 15 before. It took as many time
+  points as before, but each cost about twice as much. ngspice's sparse solver orders the
+  matrix by threshold pivoting on the values it meets first, and the ordering it found for
+  the new netlist left 36630 non-zeroes of fill-in at ss_cold against 7428 for the earlier
+  circuit (rusage of a 0.05 ns run of the power bench, signoff sim, 2026-12-22). Taking any
+  one of the input termination, the output termination, the tails or the CB decoupling across
+  the halves out brought it back near 6000, so it is the solver's ordering and not a part.
+  Writing the tails after the CB units in the cells, an order that means the same circuit,
+  gives 3595 to 11413 non-zeroes over the five corners (5569 to 13578 for the earlier
+  circuit). The relative pivot threshold (pivrel 1e-2 or 1e-4) moved the fill-in up at some
+  corners and down at others, and KLU lost the operating point, so neither is used.
