@@ -1297,6 +1297,41 @@ The output termination's inductance was chosen for the band. 300 pH a half narro
 at tt from 44.1 to 38.1 GHz, and 600 pH to 39.8 GHz, with K still 1.21 at ff_cold with 20 pH.
 At 1 nH K fell to 0.25 there.
 
+What the common mode gained, at ff_cold, code 15, without wiring (cm bench, schematic with the
+extracted stage 3; before: signoff sim of commit c5d52f4, after: CI rehearsal of commit
+9864bda):
+
+========== ============ ============ ============= ==============================
+           30 GHz       60 GHz       140 GHz       peak
+========== ============ ============ ============= ==============================
+before     38.5 dB      30.1 dB      35.9 dB       42.3 dB at 34 GHz
+after      -16.0 dB     -9.2 dB      -8.6 dB       -4.6 dB at 168 GHz
+========== ============ ============ ============= ==============================
+
+With the wiring the least common-mode K is 1.14 with 20 pH and 1.08 with 100 pH of ground
+wiring (ff_cold, code 15), and 1.40 or more elsewhere with 20 pH.
+
+What it cost the differential rows, code 8, extracted stage 3 (before: CI rehearsal of commit
+6a88ac9, after: CI rehearsal of commit 9864bda):
+
+======== ================= ================= ===================== =====================
+Corner   S21 before        S21 after         band before           band after
+======== ================= ================= ===================== =====================
+tt       28.33 dB          28.42 dB          109.2 to 153.3 GHz    113.2 to 153.2 GHz
+ss_hot   14.34 dB          14.23 dB          none                  none
+ss_cold  25.71 dB          25.76 dB          105.0 to 145.4 GHz    109.0 to 145.5 GHz
+ff_cold  37.13 dB          37.17 dB          130.0 to 167.3 GHz    132.2 to 167.2 GHz
+ff_hot   28.81 dB          28.90 dB          112.6 to 162.6 GHz    116.7 to 162.4 GHz
+======== ================= ================= ===================== =====================
+
+The input termination's differential shunt raises the lower edge by 2 to 4 GHz, so the band is
+4 to 5 GHz narrower, and ss_hot loses 0.11 dB. A larger secondary in the balun (ls of 35 pH
+instead of 27.5 pH) brings the lower edge back to 127.4 GHz at ff_cold, 2.6 GHz below where it
+was, for 0.5 to 0.7 dB of S21 (sp bench at tt, ss_cold and ff_cold, signoff sim, 2026-12-22),
+which is left to the band's own tuning. The gain change at the power bench's driven level moved
+from 0.82 to 0.89 dB at tt, from 0.48 to 0.39 dB at ff_cold and stayed 0.64 dB at ff_hot (same
+rehearsals).
+
 Natural modes with supply wiring
   With 500 pH of supply wiring the modes bench first read damping ratios of 0.001 to 0.003
   near 35 GHz at ff_cold, on the circuit before these changes too (0.0096 there). The ring was

@@ -253,3 +253,30 @@ not enough at 30 to 40 GHz, where the common-mode gain is highest. The wiring fr
 stages is likely to be well above 3 pH, so the design needs a change here, for example a
 separate supply pad for the output stage, more damping on its feed, or less gain below the
 band.
+
+Ground wiring
+-------------
+
+Once the ground port was a real pin, 3 pH of ground wiring alone took the core's common-mode K
+to -0.95 at ff_cold, code 15, because the chain amplified common mode as much as differential
+signals (design notes, section Common mode and the ground pin). The networks now keep the
+common-mode gain low, and the modes bench's kicks return to the macro's ground, which has a
+pad's 20 fF to the bench ground. The rows hold both benches with 500 pH of supply and 20 pH of
+ground wiring, and the cm bench with 100 pH of ground wiring too. The figures below are the
+least over codes 0 and 15 (CI rehearsal of commit 9864bda, schematic with the extracted stage
+3):
+
+======== ================== =================== ===================
+Corner   kcm_min, 20 pH     kcm_min, 100 pH     damping_min, 20 pH
+======== ================== =================== ===================
+tt       1.405              1.191               0.0281
+ss_hot   1.417              1.190               0.0448
+ss_cold  1.397              1.184               0.0335
+ff_cold  1.138              1.082               0.0392
+ff_hot   1.411              1.179               0.0422
+======== ================== =================== ===================
+
+All with 500 pH of supply wiring. deltacm_max stays at or below 0.32 with 20 pH, and kdd_min
+at or above 24.8. The least damped mode with wiring is a common mode at stage 2's input near
+45 GHz at tt, code 15. The ground bench moves S21 by up to 0.38 dB with 1 uH at the pin (row
+ground_pin_acts), and by 8e-11 dB with the planted fault that names pa_top's ground gnd.

@@ -6,7 +6,12 @@ a differential pair, and three pseudo-differential npn13G2 cascode stages drive 
 differential load. Every common-base base reaches its decoupling capacitor through a small
 series inductor (inductive gm-boosting), which lifts each stage's available gain by about 5 dB
 at 140 GHz. The interstage networks are stagger-tuned, and a current-mirror bias block with a
-4-bit trim DAC and a cascode replica of the output stage sets the currents.
+4-bit trim DAC and a cascode replica of the output stage sets the currents. Nothing in a
+pseudo-differential stage rejects common mode, so the networks do: centre-tapped collector
+feeds, common-mode tails on stages 1 and 2, CB decoupling across the halves and common-mode
+terminations at the core's input and output keep the core's common-mode gain below -4 dB
+(it was as large as the differential gain), and the macro stays stable with the inductance of
+a bonded supply and ground.
 
 ```
           balun_in        stage 1        ismn1         stage 2        ismn2        stage 3          omn
@@ -23,105 +28,114 @@ The figures below come from transistor simulations in ngspice 45 with the kit's 
 the drawn output stage extracted (capacitance only) and every other block a schematic (the
 sign-off's values file names every run's netlist "schematic" for that reason). The table was
 made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal: `bash .ci/run` on
-a clean clone of commit 6a88ac9 with an empty HOME, 2026-12-21, whose cells are those of this
+a clean clone of commit 9864bda with an empty HOME, 2026-12-22, whose cells are those of this
 release. It ended in SIGNOFF OPEN for mudflat_pa, with every failure on the pending list, and
 SIGNOFF PASS for pa_stage3. The row model_gain_error comes from the behavioural model against
-the transistors (section Behavioural model).
+the transistors, and psat from the model alone (section Behavioural model).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| gain_typical_tran | >= 17 | 28.1 |  |  |  |  | schematic |
-| s21 | >= 17 | 28.33 | 14.34 | 25.71 | 37.13 | 28.81 | schematic |
-| s21_typical_aim | >= 20 (stretch) | 28.33 |  |  |  |  | schematic |
-| bw3db | >= 30 | 44.1 | 0 | 40.4 | 37.32 | 50.01 | schematic |
-| f3db_low | <= 125 | 109.2 | 140 | 105 | 130 | 112.6 | schematic |
-| f3db_high | >= 155 | 153.3 | 140 | 145.4 | 167.3 | 162.6 | schematic |
-| k_min | >= 1 | 345.7 to 497.7 | 2065 to 2994 | 487.2 to 638.2 | 47.33 to 70.21 | 287.3 to 454.2 | schematic |
-| delta_max | <= 1 | 0.8532 to 0.8532 | 0.8532 to 0.8532 | 0.8532 to 0.8532 | 0.8533 to 0.8533 | 0.8533 to 0.8533 | schematic |
-| kcm_min | >= 1 | 55.03 to 74.83 | 228.9 to 301.1 | 78.49 to 101.2 | 11.27 to 16.44 | 37.45 to 54.34 | schematic |
-| deltacm_max | <= 1 | 0.9708 to 0.9762 | 0.9494 to 0.9617 | 0.974 to 0.9783 | 0.9804 to 0.9823 | 0.9718 to 0.977 | schematic |
-| iq_trimmed | >= 33.12 and <= 38.88 | 36.28 | 36.22 | 36.19 | 35.99 | 36.5 | schematic |
-| iq_trimmed_mismatch | >= 33.12 and <= 38.88 | 35.04 to 37.12 (20) |  |  |  |  | schematic |
-| iq_untrimmed | >= 33.12 and <= 38.88 (stretch) | 36.28 | 36.22 | 36.19 | 35.99 | 36.5 | schematic |
+| gain_typical_tran | >= 17 | 28.24 |  |  |  |  | schematic |
+| s21 | >= 17 | 28.42 | 14.23 | 25.76 | 37.17 | 28.9 | schematic |
+| s21_typical_aim | >= 20 (stretch) | 28.42 |  |  |  |  | schematic |
+| bw3db | >= 30 | 40 | 0 | 36.51 | 35.05 | 45.64 | schematic |
+| f3db_low | <= 125 | 113.2 | 140 | 109 | 132.2 | 116.7 | schematic |
+| f3db_high | >= 155 | 153.2 | 140 | 145.5 | 167.2 | 162.4 | schematic |
+| k_min | >= 1 | 348.6 to 507.4 | 2120 to 3097 | 495.8 to 654.9 | 47.17 to 70.98 | 288.9 to 461.6 | schematic |
+| delta_max | <= 1 | 0.7603 to 0.7609 | 0.7583 to 0.7593 | 0.7607 to 0.7611 | 0.7619 to 0.7623 | 0.7607 to 0.7616 | schematic |
+| kcm_min | >= 1 | 1786 to 2502 | 8894 to 1.33e+04 | 2663 to 3419 | 424 to 558.8 | 1255 to 1917 | schematic |
+| deltacm_max | <= 1 | 0.4323 to 0.4337 | 0.4355 to 0.4365 | 0.4573 to 0.4591 | 0.4224 to 0.4236 | 0.4053 to 0.4053 | schematic |
+| iq_trimmed | >= 33.12 and <= 38.88 | 36.29 | 36.18 | 36.18 | 36.09 | 36.53 | schematic |
+| iq_trimmed_mismatch | >= 33.12 and <= 38.88 | 34.11 to 37.7 (20) |  |  |  |  | schematic |
+| iq_untrimmed | >= 33.12 and <= 38.88 (stretch) | 36.29 | 36.18 | 36.18 | 36.09 | 36.53 | schematic |
 | iq_untrimmed_spread | <= 0.0267 (stretch) |  |  |  |  |  | schematic |
-| pdc | <= 300 | 256.4 |  |  |  |  | schematic |
-| vce_cb_peak | <= 3.5 | 2.91 | 2.405 | 2.728 | 3.303 | 3.127 | schematic |
-| vce_ce_peak | <= 1.6 | 1.264 | 1.219 | 1.292 | 1.31 | 1.256 | schematic |
-| model_gain_error | <= 0.5 | 0.0001127 | 0.0007123 | 0.0001582 | 0.0006018 | 0.0004895 | schematic |
-| iq_trimmed_mismatch_corners | >= 33.12 and <= 38.88 |  | 35.56 to 36.61 | 35.23 to 37.18 | 34.84 to 36.7 | 35.67 to 36.52 | schematic |
+| pdc | <= 300 | 254.9 |  |  |  |  | schematic |
+| psat | >= 9 (stretch) | 11.53 |  |  |  |  | schematic |
+| vce_cb_peak | <= 3.5 | 2.912 | 2.425 | 2.738 | 3.3 | 3.06 | schematic |
+| vce_ce_peak | <= 1.6 | 1.251 | 1.208 | 1.282 | 1.304 | 1.242 | schematic |
+| model_gain_error | <= 0.5 | 0.000141 | 0.0006975 | 0.0001781 | 0.0006234 | 0.000505 | schematic |
+| helper_vce | <= 2.2 | 1.728 | 1.612 | 1.659 | 1.75 | 1.822 | schematic |
+| iq_trimmed_mismatch_corners | >= 33.12 and <= 38.88 |  | 36.2 to 36.95 | 36.31 to 37.03 | 36.24 to 36.37 | 36.59 to 36.68 | schematic |
 | ib1_compliance | <= 1 | 0.01551 to 0.0196 | 0.03389 to 0.05502 | 0.0199 to 0.03082 | 0.01447 to 0.01577 | 0.01162 to 0.01375 | schematic |
 | ib2_compliance | <= 1 | 0.01557 to 0.01957 | 0.03396 to 0.05499 | 0.01988 to 0.03074 | 0.01457 to 0.01579 | 0.01158 to 0.01379 | schematic |
-| ib3_compliance | <= 1 | 0.01126 to 0.01676 | 0.02876 to 0.04936 | 0.01884 to 0.02873 | 0.006487 to 0.00997 | 0.009401 to 0.02258 | schematic |
-| dac_ratio | <= 1 | 0.06142 to 0.09137 | 0.05093 to 0.08104 | 0.04697 to 0.07055 | 0.06883 to 0.1028 | 0.08627 to 0.1325 | schematic |
-| ib3_vdd_drift | <= 1 (stretch) | 0.4513 | 0.4503 | 0.4471 | 0.4507 | 0.4749 | schematic |
-| ib3_temp_drift | <= 1 (stretch) | 0.07165 | 0.06313 | 0.06313 | 0.09376 | 0.09376 | schematic |
+| ib3_compliance | <= 1 | 0.01339 to 0.01819 | 0.02859 to 0.04902 | 0.01909 to 0.02919 | 0.01352 to 0.01514 | 0.009425 to 0.01237 | schematic |
+| dac_ratio | <= 1 | 0.06138 to 0.09127 | 0.05206 to 0.08109 | 0.0474 to 0.07039 | 0.06754 to 0.1014 | 0.0807 to 0.1225 | schematic |
+| ib3_vdd_drift | <= 1 (stretch) | 0.4432 | 0.4434 | 0.4444 | 0.4446 | 0.4499 | schematic |
+| ib3_temp_drift | <= 1 (stretch) | 0.0678 | 0.06121 | 0.06121 | 0.07808 | 0.07808 | schematic |
 | vcb_shift_source | <= 30 | 0.589 | 0.747 | 0.492 | 0.484 | 0.76 | schematic |
 | vcb_shift_sink | <= 30 | 0.52 | 0.673 | 0.424 | 0.421 | 0.704 | schematic |
 | vcb_pm | >= 45 | 73.98 | 75.92 | 74.69 | 72.18 | 73.57 | schematic |
 | vcb_vdd_shift | <= 20 | 4.233 | 4.771 | 4.73 | 3.71 | 3.829 | schematic |
-| vcb_start | <= 2000 | 286.2 | 276.5 | 321 | 266.9 | 257.2 | schematic |
+| vcb_start | <= 2000 | 286.6 | 276.4 | 323.9 | 267.4 | 257.9 | schematic |
 | vcb_settle | <= 200 (stretch) | 52.41 | 76.55 | 53.66 | 37.32 | 53.69 | schematic |
-| modes_damping | >= 0.025 | 0.04152 to 0.04483 | 0.0475 to 0.04755 | 0.03595 to 0.03996 | 0.04007 to 0.04159 | 0.03812 to 0.04236 | schematic |
-| kcm_min_supply_wiring | >= 1 | 5.036 to 6.306 | 14.79 to 20.53 | 5.524 to 6.756 | 1.818 to 2.633 | 4.085 to 5.812 | schematic |
-| s21_trim_ends | >= 17 | 26.33 to 29.5 | 12.42 to 15.26 | 24.17 to 26.55 | 35.39 to 38.19 | 26.52 to 30.15 | schematic |
-| bw3db_trim_ends | >= 30 | 43.34 to 45.17 | 0 | 40 to 40.94 | 35.5 to 40.29 | 48.51 to 52.03 | schematic |
-| f3db_low_trim_ends | <= 125 | 108.4 to 109.7 | 140 | 104.7 to 105.1 | 127.5 to 131.4 | 110.9 to 113.6 | schematic |
-| f3db_high_trim_ends | >= 155 | 153 to 153.5 | 140 | 145.1 to 145.6 | 166.9 to 167.7 | 162.2 to 162.9 | schematic |
-| ib1_pm | >= 45 | 57.5 to 59.64 | 62.07 to 67.58 | 56.16 to 61.5 | 56.11 to 58.73 | 62.16 to 64.72 | schematic |
-| ib2_pm | >= 45 | 56.5 to 58.69 | 61.03 to 65.19 | 55.05 to 59.51 | 55.16 to 57.8 | 61.29 to 63.88 | schematic |
-| ib3_pm | >= 45 | 70.65 to 72.15 | 74.95 to 87.58 | 70.52 to 79.53 | 69.16 to 71.34 | 73.58 to 75.47 | schematic |
+| modes_damping | >= 0.025 | 0.03905 to 0.04332 | 0.04414 to 0.04768 | 0.03915 to 0.04084 | 0.04088 to 0.04162 | 0.04632 to 0.0465 | schematic |
+| kcm_min_supply_wiring | >= 1 | 1.191 to 1.191 | 1.19 to 1.19 | 1.184 to 1.184 | 1.082 to 1.119 | 1.179 to 1.196 | schematic |
+| s21_trim_ends | >= 17 | 26.36 to 29.62 | 12.26 to 15.17 | 24.16 to 26.63 | 35.38 to 38.27 | 26.56 to 30.28 | schematic |
+| bw3db_trim_ends | >= 30 | 39.32 to 40.97 | 0 | 36.1 to 37.1 | 33.52 to 37.55 | 44.46 to 47.26 | schematic |
+| f3db_low_trim_ends | <= 125 | 112.5 to 113.6 | 140 | 108.7 to 109.1 | 130.1 to 133.4 | 115.5 to 117.5 | schematic |
+| f3db_high_trim_ends | >= 155 | 152.9 to 153.4 | 140 | 145.2 to 145.8 | 166.9 to 167.7 | 161.9 to 162.7 | schematic |
+| ib1_pm | >= 45 | 57.4 to 59.61 | 61.89 to 65.91 | 55.83 to 59.4 | 56.09 to 58.73 | 62.15 to 64.72 | schematic |
+| ib2_pm | >= 45 | 56.41 to 58.66 | 60.86 to 63.77 | 54.74 to 57.63 | 55.14 to 57.79 | 61.28 to 63.89 | schematic |
+| ib3_pm | >= 45 | 70.48 to 72.1 | 74.49 to 84.97 | 70.01 to 76.27 | 69.14 to 71.34 | 73.55 to 75.46 | schematic |
+| ground_pin_acts | >= 0.1 | 0.3844 |  |  |  |  | schematic |
+| kdd_min_wiring | >= 1 | 248.2 to 373.9 | 1653 to 2463 | 369.8 to 501.4 | 24.79 to 41.56 | 194.9 to 327.6 | schematic |
+| deltadd_max_wiring | <= 1 | 0.8048 to 0.8049 | 0.7998 to 0.7999 | 0.799 to 0.7991 | 0.8093 to 0.8093 | 0.8098 to 0.8098 | schematic |
+| kcm_min_wiring | >= 1 | 1.405 to 1.408 | 1.417 to 1.42 | 1.397 to 1.399 | 1.138 to 1.4 | 1.411 to 1.415 | schematic |
+| deltacm_max_wiring | <= 1 | 0.2845 to 0.2886 | 0.2962 to 0.3007 | 0.3122 to 0.3159 | 0.2864 to 0.3244 | 0.2565 to 0.2611 | schematic |
+| modes_damping_wiring | >= 0.025 | 0.02814 to 0.02933 | 0.04477 to 0.04768 | 0.03352 to 0.04085 | 0.03924 to 0.04088 | 0.04216 to 0.04658 | schematic |
 
 Rows that a run could not give a value stay out of the values file:
 
-- gain_change_5dbm: the power bench read 0.82 dB at tt (5.36 dBm out), 0.48 dB at ff_cold and
+- gain_change_5dbm: the power bench read 0.89 dB at tt (5.34 dBm out), 0.39 dB at ff_cold and
   0.64 dB at ff_hot in that rehearsal, but the row failed as a whole, so the values file holds
-  none of them. At ss_hot and ss_cold the driven level's junctions still moved by 0.126 K and
-  0.060 K between the last two windows (limit 0.05 K), and at ss_hot the output saturates near
+  none of them. At ss_hot and ss_cold the driven level's junctions still moved by 0.123 K and
+  0.057 K between the last two windows (limit 0.05 K), and at ss_hot the output saturates near
   5 dBm, so those corners have no figure (design notes, sections Slow settling under drive and
   Compression at ss_hot).
-- psat and pae_op1db (stretch, tt) come only from a sweep that compresses by 1 dB, and the
-  bench's driven level at tt compresses by 0.82 dB, so they have no figure. The model gives
-  11.23 dBm of Psat at tt (section Behavioural model).
-- iq_untrimmed_spread (stretch) is 4.0 % of the mean over the 20 tt samples, against 2.67 %.
+- pae_op1db (stretch, tt) is to come from the model bench, which does not print it yet.
+- iq_untrimmed_spread (stretch) is 4.1 % of the mean over the 20 tt samples, against 2.67 %.
 
 Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
 figures are in the bias document and the stability benches' in the stability document.
 
 ## CPU budget
 
-The CI rehearsal of commit e5d4f45 took 25 minutes on 8 cores and 176 CPU-minutes in all (user
-and system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault
-reruns, and the tests), inside the 200 CPU-minutes that a 2-core machine can finish within
-CI's 120 minutes. `scripts/cpu_budget.py` sums the minutes below from each run folder's first to
-last file. Up to ten single-threaded runs shared the eight cores, so the folders' minutes add up
-to more than the CPU time. The longest run, the power bench at ff_hot, took 15.0 minutes. The
-earlier rehearsal of commit 6a88ac9, whose figures fill the results table, took 190 CPU-minutes
-while another sign-off shared the machine.
+The CI rehearsal of commit 9864bda took 41.8 minutes on 8 cores and 242 CPU-minutes (user and
+system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault reruns,
+and the tests). That is over the 200 CPU-minutes that a 2-core machine can finish within CI's
+120 minutes, and it stands in `signoff/pending` as cpu_budget. `scripts/cpu_budget.py` sums the
+minutes below from each run folder's first to last file. The longest run, the power bench at
+ss_hot, took 18.7 minutes.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
 |---|---|---|---|---|---|---|---|---|
-| mudflat_pa | bias_dc | 2.5 | 2.4 | 2.5 | 2.6 | 2.4 | 15 | 12.5 |
-| mudflat_pa | cm | 0.4 | 1.0 | 0.6 | 1.0 | 0.8 | 20 | 3.8 |
+| mudflat_pa | bias_dc | 4.0 | 4.1 | 4.0 | 4.4 | 4.2 | 15 | 20.6 |
+| mudflat_pa | cm | 1.7 | 2.6 | 1.6 | 2.6 | 1.6 | 30 | 10.2 |
 | mudflat_pa | dc | 0.5 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.5 |
-| mudflat_pa | ib_loop | 0.9 | 0.8 | 0.8 | 1.1 | 0.8 | 10 | 4.5 |
-| mudflat_pa | model | 1.1 | 1.0 | 1.1 | 1.9 | 1.6 | 5 | 6.7 |
-| mudflat_pa | modes | 1.3 | 1.6 | 1.5 | 2.0 | 1.4 | 10 | 7.7 |
-| mudflat_pa | power | 11.8 | 14.1 | 14.5 | 12.1 | 15.0 | 5 | 67.6 |
-| mudflat_pa | sp | 0.5 | 1.1 | 0.6 | 0.8 | 0.6 | 15 | 3.6 |
-| mudflat_pa | stress | 2.6 | 1.4 | 4.1 | 6.1 | 5.7 | 5 | 19.9 |
-| mudflat_pa | trim | 18.4 | 3.2 | 3.0 | 5.7 | 4.9 | 33 | 35.1 |
-| mudflat_pa | vcb_loop | 0.6 | 0.6 | 0.5 | 0.5 | 0.6 | 5 | 2.8 |
-| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.0 | 1.0 | 1.3 | 1.1 | 5 | 5.5 |
-| mudflat_pa fault stage2_gm_boost_bypass | model | 1.0 | 1.1 | 1.2 | 1.7 | 1.1 | 5 | 6.0 |
-| pa_stage3 | stage3_dc | 0.1 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
-| all | | 42.7 | 29.3 | 31.3 | 37.1 | 35.9 | 137 | 176.3 |
+| mudflat_pa | ground | 0.4 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.4 |
+| mudflat_pa | ib_loop | 1.3 | 1.4 | 1.3 | 2.0 | 1.8 | 10 | 7.8 |
+| mudflat_pa | model | 1.3 | 1.7 | 2.1 | 2.5 | 2.4 | 5 | 10.0 |
+| mudflat_pa | modes | 4.9 | 7.4 | 5.7 | 12.1 | 5.5 | 20 | 35.7 |
+| mudflat_pa | power | 14.4 | 18.7 | 17.1 | 18.0 | 18.3 | 5 | 86.5 |
+| mudflat_pa | sp | 0.8 | 0.9 | 1.0 | 1.0 | 1.1 | 15 | 4.8 |
+| mudflat_pa | stress | 4.1 | 2.8 | 6.6 | 12.9 | 6.3 | 5 | 32.7 |
+| mudflat_pa | trim | 29.8 | 5.0 | 3.6 | 7.3 | 6.7 | 33 | 52.5 |
+| mudflat_pa | vcb_loop | 1.0 | 1.0 | 0.9 | 1.0 | 0.9 | 5 | 4.7 |
+| mudflat_pa fault ground_port_global | ground | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.2 |
+| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.2 | 1.0 | 1.1 | 1.3 | 5 | 5.7 |
+| mudflat_pa fault stage2_gm_boost_bypass | model | 1.2 | 1.2 | 1.1 | 1.4 | 1.4 | 5 | 6.3 |
+| pa_stage3 | stage3_dc | 0.0 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
+| all | | 66.8 | 48.1 | 46.1 | 66.3 | 51.6 | 159 | 278.8 |
 
-The power bench holds its driven level 15 ns, because the CB units' junctions settle with their
-own thermal time constant of 9 to 12 ns in ngspice, and at full drive each nanosecond costs 35
-to 54 s of CPU (design notes, sections Slow settling under drive and Power bench step control).
-The trim bench reads a code whose tester operating point fails by a sweep from a converged
-neighbour, with ngspice's transient operating point switched off, which took its nominal run at
-ff_cold from 509 s to 113 s (design notes, section Trim bench time).
+The machine ran slower than in the rehearsal of commit e5d4f45 (176 CPU-minutes): the benches
+whose circuit did not change took 1.3 to 1.7 times as long (bias_dc 20.6 against 12.5 minutes,
+vcb_loop 4.7 against 2.8, ib_loop 7.8 against 4.5, trim 52.5 against 35.1). What the
+common-mode work added is ten modes runs with supply and ground wiring, ten cm runs and the
+ground bench with its fault, while the helpers' VCE moved into the stress bench's runs. The
+power bench holds its driven level 15 ns, because the CB units' junctions settle with their
+own thermal time constant of 9 to 12 ns in ngspice (design notes, sections Slow settling under
+drive and Power bench step control), and the solver's fill-in sets much of its cost (design
+notes, section Power bench CPU and the matrix's fill-in).
 
 ## Junction temperature
 
@@ -237,9 +251,16 @@ The networks and passives stay lumped models outside the drawn core.
 | T3, T2, T1, T0 | in | static trim code, logic 1 at VCC, mid-scale 8 = 1000 |
 | IREP | out | collector of the replica slice (2/3 of the output stage's current, about 24 mA), tied to VCC in use and held at VCC by the tester |
 
-The macro tolerates up to 500 pH in series with VCC and 100 pH in series with GND. The row
-kcm_min_supply_wiring holds the common-mode stability factor above 1 with that wiring at every
-corner, codes 0 and 15.
+The macro tolerates 500 pH in series with VCC and 100 pH in series with VSS. Every block
+returns to VSS, and the benches put the ground wiring between that pin and the ground of the
+source, the load and the supply. With 500 pH and 20 pH the core's K and abs(Delta) stay
+within 1 in both modes at every corner, codes 0 and 15 (least common-mode K 1.14 at ff_cold),
+and the natural modes ring down with a damping ratio of at least 0.028 (rows kdd_min_wiring,
+deltadd_max_wiring, kcm_min_wiring, deltacm_max_wiring and modes_damping_wiring). With
+100 pH at VSS the common-mode K stays at 1.08 or more (row kcm_min_supply_wiring). These
+figures come from the CI rehearsal of commit 9864bda. A modes run with 500 pH and 100 pH
+outside CI read a least damping of 0.029 (signoff sim, 2026-12-22). The ground bench shows
+that the pin acts: 1 uH in series with it moves S21 by up to 0.38 dB (row ground_pin_acts).
 
 ## Getting started
 
