@@ -82,7 +82,7 @@ EVM ?= runs/model_evm.csv
 datasheet: setup
 	@test -n "$(RUN)" -a -n "$(LABEL)" || { echo "make datasheet needs RUN=... and LABEL=..."; exit 1; }
 	$(PYTHON) scripts/plots.py $(RUN) --label "$(LABEL)" --evm $(EVM) $(if $(MODEL),--model $(MODEL))
-	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)"
+	$(PYTHON) scripts/datasheet.py $(RUN) --label "$(LABEL)" --evm $(EVM)
 
 clean:
 	rm -rf build $(VENV)

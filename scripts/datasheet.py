@@ -27,7 +27,7 @@ PLOTS = [
     ("power_tt.png", "Gain and phase against output power at 140 GHz and tt, from the behavioural model "
                      "that the model bench fitted at tt."),
     ("evm_tt.png", "EVM of a 16-QAM signal at 10 GBd (0.35 roll-off) against output power, from the "
-                   "behavioural model (make model-sweeps)."),
+                   "behavioural model, as make model-sweeps recorded it."),
 ]
 
 # inductor footprints
@@ -541,18 +541,28 @@ def area_section(stage_um2, stage_source, areas):
     return "\n".join(text)
 
 
-def plots_section(label, image_dir):
+def recorded_run(path):
+    """The run that a recorded table names in its first line, after the "): " of its generator."""
+    first = Path(path).read_text().splitlines()[:1]
+    if not first or not first[0].startswith("# written by") or "): " not in first[0]:
+        raise DatasheetError(f"{path} does not name its run in its first line")
+    return first[0].split("): ", 1)[1].strip()
+
+
+def plots_section(label, image_dir, evm=None):
     text = [heading("Plots"), ""]
+    runs = {"pa_stage3_layout.png": None, "evm_tt.png": recorded_run(evm or ROOT / "runs" / "model_evm.csv")}
     for name, caption in PLOTS + [("pa_stage3_layout.png", "The drawn output stage pa_stage3 (make layout-plot).")]:
         if not (image_dir / name).is_file():
             raise DatasheetError(f"{image_dir / name} is missing; make datasheet draws the plots first")
-        suffix = "" if name == "pa_stage3_layout.png" else f" Run: {inline(label)}."
+        run = runs.get(name, label)
+        suffix = f" Run: {inline(run)}." if run else ""
         text += [f".. figure:: {name}", "   :width: 600px", "", "   " + caption + suffix, ""]
     return "\n".join(text).rstrip()
 
 
 def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, readme=None,
-              stage_run=None, layout_python=None, image_dir=None, junction=None):
+              stage_run=None, layout_python=None, image_dir=None, junction=None, evm=None):
     run = Path(run)
     config_name = Path(config).name.split(".")[0]
     loaded = load_config(config)
@@ -640,7 +650,7 @@ def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, r
         "",
         area_section(stage_um2, stage_source, areas),
         "",
-        plots_section(label, Path(image_dir or ROOT / "doc")),
+        plots_section(label, Path(image_dir or ROOT / "doc"), evm),
         "",
     ]
     return "\n".join(parts)
@@ -654,10 +664,11 @@ def main(argv=None):
     parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"))
     parser.add_argument("--stage-run", help="folder of the pa_stage3 sign-off run, beside the run by default")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"), help="the plots must be beside it")
+    parser.add_argument("--evm", default=str(ROOT / "runs" / "model_evm.csv"), help="EVM file of make model-sweeps")
     arguments = parser.parse_args(argv)
     try:
         text = datasheet(arguments.run, arguments.label, arguments.config, arguments.pending,
-                         stage_run=arguments.stage_run, image_dir=Path(arguments.out).parent)
+                         stage_run=arguments.stage_run, image_dir=Path(arguments.out).parent, evm=arguments.evm)
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -229,6 +229,21 @@ def test_junction_caveat_in_the_sheet(sheet):
 
 # plots
 
+def test_recorded_run_is_the_tables_own(tmp_path):
+    table = tmp_path / "evm.csv"
+    table.write_text("# written by scripts/model_sweeps.py sweeps (EVM table): model bench at tt, commit 1234567\n"
+                     "pout_dbm,evm_pct\n1.0,4.0\n")
+    assert datasheet.recorded_run(table) == "model bench at tt, commit 1234567"
+
+
+@pytest.mark.parametrize("first", ["pout_dbm,evm_pct", "# made-up EVM file in the form of make model-sweeps", ""])
+def test_table_that_names_no_run_fails(tmp_path, first):
+    table = tmp_path / "evm.csv"
+    table.write_text(first + "\n1.0,4.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not name its run"):
+        datasheet.recorded_run(table)
+
+
 def test_evm_reader_sorts_by_power():
     pout, evm = plots.read_evm(CASES / "evm_small.csv")
     assert list(pout) == [-2.0, 1.0, 4.0]
