@@ -1251,7 +1251,7 @@ inductor at the macro's ground pin was shorted inside every subcircuit (1 uH the
 tt at 28.329 dB). The ports are now called vss, and the sp, cm, modes and ground benches put
 their ground wiring between the macro's vss pin and the bench ground that the ports, the
 source and the supply return to. The ground bench shows that the pin acts: with 1 uH in series
-with it, S21 moves by up to 0.39 dB over 1 to 300 GHz at tt (0.11 dB at 140 GHz), where the
+with it, S21 moves by up to 0.38 dB over 1 to 300 GHz at tt (0.11 dB at 140 GHz), where the
 old netlist moved by 8e-11 dB (the planted fault ground_port_global).
 
 With the pin acting, the first circuit failed at once. The cm bench at ff_cold, code 15

@@ -156,7 +156,7 @@ table yet.
 #  Severity Failing case                             Fix                                          Covered by
 == ======== ======================================== ============================================ ============================================
 26 high     Every cell named its ground port gnd,    Every cell names its ground port vss (VSS    ground bench at tt (row ground_pin_acts,
-            which ngspice takes as its global        in pa_bias), and the drawn stage labels it   S21 moves by 0.39 dB or more with 1 uH at
+            which ngspice takes as its global        in pa_bias), and the drawn stage labels it   S21 moves by 0.38 dB with 1 uH at
             ground, so wiring at the macro's ground  alike. Centre-tapped collector feeds,         the pin) and the planted fault
             pin was shorted out. With the ground     common-mode tails on stages 1 and 2, CB      ground_port_global, caught by it; cm bench
             renamed, 3 pH of ground wiring took the  decoupling across the halves, and            with 500 pH of supply and 20 pH of ground
