@@ -100,39 +100,39 @@ figures are in the bias document and the stability benches' in the stability doc
 
 ## CPU budget
 
-The CI rehearsal of commit 9864bda took 41.8 minutes on 8 cores and 242 CPU-minutes (user and
-system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault reruns,
-and the tests). That is over the 200 CPU-minutes that a 2-core machine can finish within CI's
-120 minutes, and it stands in `signoff/pending` as cpu_budget. `scripts/cpu_budget.py` sums the
-minutes below from each run folder's first to last file. The longest run, the power bench at
-ss_hot, took 18.7 minutes.
+The CI rehearsal of commit cb6b574 (the same circuit and benches as 9864bda, whose figures fill
+the results table) took 32.2 minutes on 8 cores and 209 CPU-minutes (user and system time of
+`bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault reruns, and the tests).
+That is over the 200 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, and
+it stands in `signoff/pending` as cpu_budget. The rehearsal of 9864bda took 242 CPU-minutes on a
+slower machine, where the benches whose circuit did not change took 1.3 to 1.7 times as long.
+`scripts/cpu_budget.py` sums the minutes below from each run folder's first to last file. The
+longest run, the power bench at ss_hot, took 14.1 minutes.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
 |---|---|---|---|---|---|---|---|---|
-| mudflat_pa | bias_dc | 4.0 | 4.1 | 4.0 | 4.4 | 4.2 | 15 | 20.6 |
-| mudflat_pa | cm | 1.7 | 2.6 | 1.6 | 2.6 | 1.6 | 30 | 10.2 |
-| mudflat_pa | dc | 0.5 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.5 |
-| mudflat_pa | ground | 0.4 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.4 |
-| mudflat_pa | ib_loop | 1.3 | 1.4 | 1.3 | 2.0 | 1.8 | 10 | 7.8 |
-| mudflat_pa | model | 1.3 | 1.7 | 2.1 | 2.5 | 2.4 | 5 | 10.0 |
-| mudflat_pa | modes | 4.9 | 7.4 | 5.7 | 12.1 | 5.5 | 20 | 35.7 |
-| mudflat_pa | power | 14.4 | 18.7 | 17.1 | 18.0 | 18.3 | 5 | 86.5 |
-| mudflat_pa | sp | 0.8 | 0.9 | 1.0 | 1.0 | 1.1 | 15 | 4.8 |
-| mudflat_pa | stress | 4.1 | 2.8 | 6.6 | 12.9 | 6.3 | 5 | 32.7 |
-| mudflat_pa | trim | 29.8 | 5.0 | 3.6 | 7.3 | 6.7 | 33 | 52.5 |
-| mudflat_pa | vcb_loop | 1.0 | 1.0 | 0.9 | 1.0 | 0.9 | 5 | 4.7 |
+| mudflat_pa | bias_dc | 3.2 | 3.1 | 3.4 | 3.5 | 3.3 | 15 | 16.5 |
+| mudflat_pa | cm | 1.0 | 1.5 | 0.9 | 1.8 | 1.1 | 30 | 6.2 |
+| mudflat_pa | dc | 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.6 |
+| mudflat_pa | ground | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.2 |
+| mudflat_pa | ib_loop | 0.9 | 1.0 | 0.9 | 1.1 | 1.1 | 10 | 4.9 |
+| mudflat_pa | model | 1.2 | 1.2 | 1.3 | 1.7 | 1.6 | 5 | 7.0 |
+| mudflat_pa | modes | 3.1 | 5.1 | 4.0 | 8.7 | 4.0 | 20 | 25.0 |
+| mudflat_pa | power | 11.0 | 14.1 | 13.0 | 13.7 | 13.2 | 5 | 65.1 |
+| mudflat_pa | sp | 0.7 | 0.8 | 0.7 | 0.7 | 0.8 | 15 | 3.7 |
+| mudflat_pa | stress | 3.4 | 2.0 | 4.7 | 9.4 | 4.6 | 5 | 24.0 |
+| mudflat_pa | trim | 21.7 | 3.5 | 3.3 | 5.0 | 5.2 | 33 | 38.7 |
+| mudflat_pa | vcb_loop | 0.8 | 0.7 | 0.7 | 0.7 | 0.6 | 5 | 3.4 |
 | mudflat_pa fault ground_port_global | ground | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.2 |
-| mudflat_pa fault replica_feed_unscaled | trim | 1.1 | 1.2 | 1.0 | 1.1 | 1.3 | 5 | 5.7 |
-| mudflat_pa fault stage2_gm_boost_bypass | model | 1.2 | 1.2 | 1.1 | 1.4 | 1.4 | 5 | 6.3 |
-| pa_stage3 | stage3_dc | 0.0 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
-| all | | 66.8 | 48.1 | 46.1 | 66.3 | 51.6 | 159 | 278.8 |
+| mudflat_pa fault replica_feed_unscaled | trim | 1.0 | 1.1 | 1.0 | 1.1 | 1.2 | 5 | 5.3 |
+| mudflat_pa fault stage2_gm_boost_bypass | model | 1.0 | 1.1 | 1.1 | 1.4 | 1.3 | 5 | 6.0 |
+| pa_stage3 | stage3_dc | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 3 | 0.1 |
+| all | | 49.8 | 35.2 | 35.0 | 48.8 | 38.0 | 159 | 206.8 |
 
-The machine ran slower than in the rehearsal of commit e5d4f45 (176 CPU-minutes): the benches
-whose circuit did not change took 1.3 to 1.7 times as long (bias_dc 20.6 against 12.5 minutes,
-vcb_loop 4.7 against 2.8, ib_loop 7.8 against 4.5, trim 52.5 against 35.1). What the
-common-mode work added is ten modes runs with supply and ground wiring, ten cm runs and the
-ground bench with its fault, while the helpers' VCE moved into the stress bench's runs. The
-power bench holds its driven level 15 ns, because the CB units' junctions settle with their
+Against the rehearsal of commit e5d4f45 (176 CPU-minutes), the common-mode work added ten modes
+runs with supply and ground wiring (the modes bench went from 7.7 to 25.0 minutes), ten cm runs
+and the ground bench with its fault, while the helpers' VCE moved into the stress bench's runs.
+The power bench holds its driven level 15 ns, because the CB units' junctions settle with their
 own thermal time constant of 9 to 12 ns in ngspice (design notes, sections Slow settling under
 drive and Power bench step control), and the solver's fill-in sets much of its cost (design
 notes, section Power bench CPU and the matrix's fill-in).
