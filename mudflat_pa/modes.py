@@ -157,17 +157,14 @@ def fit_ring_down(time, values, start, stop, window=WINDOW_S, range_db=RANGE_DB,
     return decay * 1e-9, damping_ratio(decay, frequency), frequency, centres[span]
 
 
-def slow_explains(time, values, start, stop, fitted, window=WINDOW_S, margin_db=SLOW_MARGIN_DB,
-                  span=SMOOTH_S):
-    """Whether the curvature of the slow part reaches within margin_db of the fitted tail.
+def slow_explains(grid, slow, rms, start, fitted, window=WINDOW_S, margin_db=SLOW_MARGIN_DB, span=SMOOTH_S):
+    """Whether the curvature of the slow part on grid reaches within margin_db of the fitted tail's rms.
 
     Only windows two smoother spans after the start count, because before that the slow part
     also holds what the smoother takes from the ringing right after the kick. A slow part that
     does not decay over them is never taken for a mere tail.
     """
-    grid, slow = slow_part(time, values, start, stop)
     centres, slow_rms, _, _ = window_envelope(grid, slow, start, grid[-1], window)
-    _, rms, _, _ = window_envelope(time, values, start, stop, window)
     count = min(len(rms), len(slow_rms))
     centres, slow_db = centres[:count], 20 * np.log10(np.maximum(slow_rms[:count], 1e-300))
     after = centres > start + 2 * span
@@ -188,8 +185,9 @@ def ring_down(time, values, start, stop, window=WINDOW_S, **options):
     pulse of its own.
     """
     decay, damping, frequency, fitted = fit_ring_down(time, values, start, stop, window, **options)
-    if slow_explains(time, values, start, stop, fitted, window):
-        grid, slow = slow_part(time, values, start, stop)
+    grid, slow = slow_part(time, values, start, stop)
+    rms = window_envelope(time, values, start, stop, window)[1]
+    if slow_explains(grid, slow, rms, start, fitted, window):
         decay, damping, frequency, _ = fit_ring_down(grid, np.interp(grid, time, values) - slow, start,
                                                      grid[-1], window, **options)
     return decay, damping, frequency
