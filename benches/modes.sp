@@ -61,9 +61,8 @@ save xdut.inp xdut.inn xdut.xcore.c1p xdut.xcore.c1n xdut.xcore.b2p xdut.xcore.b
 + xdut.xcore.c2p xdut.xcore.c2n xdut.xcore.b3p xdut.xcore.b3n xdut.xcore.c3p xdut.xcore.c3n
 + vss drive
 tran 0.25p 1.5n 0 0.25p
-* Common modes are read against the macro's own ground. With supply and ground wiring the
-* whole macro also moves against the bench ground, a first-order mode far faster than the
-* step, which the trapezoidal rule turns into a ring at its sampling limit.
+* Common modes are read against the macro's own ground, because with ground wiring the whole
+* macro also moves against the bench ground.
 let response1 = v(xdut.inp)-v(xdut.inn)
 let response2 = (v(xdut.inp)+v(xdut.inn))/2-v(vss)
 let response3 = v(xdut.xcore.c1p)-v(xdut.xcore.c1n)
