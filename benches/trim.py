@@ -267,8 +267,13 @@ def main():
     code = trim.pick_code(sorted(found))
 
     # idle current at the corner, untrimmed and trimmed
-    iq_untrimmed, _ = idle(run(IDLE.format(header=header, top=top, code=8, **timing), "idle_code8", workdir))
-    iq, irep = idle(run(IDLE.format(header=header, top=top, code=code, **timing), "idle_trimmed", workdir))
+    # a part trimmed to code 8 reads the run it already has
+    untrimmed = idle(run(IDLE.format(header=header, top=top, code=8, **timing), "idle_code8", workdir))
+    iq_untrimmed = untrimmed[0]
+    if code == 8:
+        iq, irep = untrimmed
+    else:
+        iq, irep = idle(run(IDLE.format(header=header, top=top, code=code, **timing), "idle_trimmed", workdir))
 
     print(f"code = {code}")
     print(f"iq_ma = {iq:.6g}")

@@ -465,7 +465,9 @@ within 0.035 % of DAC error and 0.2 degrees of VCB margin. The
 corners are tt (2.5 V, 27 C), ss_hot (2.3 V, 105 C), ss_cold (2.3 V, -40 C), ff_cold
 (2.7 V, -40 C) and ff_hot (2.7 V, 105 C), with resistors, capacitors and HBTs at typ, wcs
 and bcs to match. Where a row gives one value per corner, it is the worst over the three
-codes.
+codes. The sign-off itself runs ``bias_dc`` at codes 0 and 15 only, where the compliance and
+DAC rows ask for it, and reads the two drift rows there too, so the code-8 figures below come
+from the design runs alone.
 
 Currents and VCB at code 8, from ``bias_dc``:
 

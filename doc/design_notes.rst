@@ -880,6 +880,13 @@ Trim bench time
   two mismatch samples there 80 s and 151 s (signoff sim, extracted stage 3, code 8,
   2026-12-21).
 
+  A part that trims to code 8 now reads its trimmed idle current from the code-8 run that it
+  already made for the untrimmed figure, which saves one idle transient (4 to 10 s) a part.
+  Starting each code's operating point from the last one's solution does not help. An ``op``
+  after ``alter`` of the code pins took 436 iterations against 438 for the first, and a DC
+  sweep of one source that drives all four pins took about 790 a code, against about 550 for
+  each fresh operating point with gmin stepping (tester deck at tt, nominal part, 2026-12-22).
+
 Power bench step control
   The power bench's steps are not set by its 0.7 ps largest step. A 3.6 ns cut of its deck at
   tt (1.2 ns of the small level, 2.2 ns of the driven level aimed at 6.5 dBm, extracted stage 3
