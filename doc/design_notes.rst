@@ -931,21 +931,22 @@ capacitors at 2.7 V and -40 C (hbt_fast_rc_slow). The run is recorded in
 ``runs/crossings.txt`` (extracted stage 3, the circuit of this release, codes 0, 8 and 15 as
 the rows ask).
 
-- ss_cold_hi and ff_hot_lo hold every row that the five corners hold. S21 at 140 GHz is 26.1
-  and 29.1 dB (code 8), and the band ends at 147.1 GHz at ss_cold_hi, as at ss_cold.
-- hbt_slow_rc_fast is the gain floor. S21 is 12.48 dB at code 8 (10.75 dB at code 0), below
-  ss_hot's 14.34 dB, and there is no 3-dB band around 140 GHz, because fast capacitors raise
+- ss_cold_hi and ff_hot_lo hold every row that the five corners hold. S21 at 140 GHz is 26.2
+  and 29.2 dB (code 8), and the band ends at 147.2 GHz at ss_cold_hi, as at ss_cold.
+- hbt_slow_rc_fast is the gain floor. S21 is 12.38 dB at code 8 (10.62 dB at code 0), below
+  ss_hot's 14.23 dB, and there is no 3-dB band around 140 GHz, because fast capacitors raise
   the tanks less than slow HBTs lower the gain. Every bias row holds there.
-- hbt_fast_rc_slow has 40.2 dB of S21 at code 8 and the band starts at 136.6 GHz, as at
+- hbt_fast_rc_slow has 40.3 dB of S21 at code 8 and the band starts at 137.5 GHz, as at
   ff_cold, with K above 20. With npn13G2 helpers the operating points of the dc and vcb_loop
   benches failed there (gmin and source stepping fail, and the transient start names stage
-  3's beta helper), so pdc and the VCB rows gave no figure, and the circuit of commit c5d52f4
-  still fails so. With the npn13G2v helpers (section Stage 3 helper beyond BVceo) the dc,
-  vcb_loop and bias_dc benches meet every row there (signoff sim of the crossings
-  configuration, hbt_fast_rc_slow only, schematic with the extracted stage 3, 2026-12-22):
-  279.7 mW of DC power, helper VCE at most 1.746 V, compliance at most 0.016 %, VCB shifts of
-  0.44 and 0.37 mV, 73.5 degrees of VCB phase margin and 282 ns of start-up. The sp, cm and
-  ib_loop benches were not rerun.
+  3's beta helper), so pdc and the VCB rows gave no figure. With the npn13G2v helpers
+  (section Stage 3 helper beyond BVceo) the dc, vcb_loop, bias_dc, cm and ib_loop benches
+  meet every row there, the cm bench with 20 and 100 pH of ground wiring included (least
+  common-mode K 1.05 at code 15 with 20 pH). The sp bench's operating point now fails at
+  code 0 instead, where gmin stepping, source stepping and the transient start all stop at
+  stage 3's helper (xqhelp3), so the trim-end rows give no figure there.
+
+The record is that of ``make crossings`` on commit 51bec57 (extracted stage 3, 2026-12-22).
 
 The gain and band misses stand in signoff/pending. A row of the project's own
 configuration cannot reach the passives-against-transistors crossings without a new corner,
