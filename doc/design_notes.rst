@@ -1378,3 +1378,12 @@ Power bench CPU and the matrix's fill-in
   gives 3595 to 11413 non-zeroes over the five corners (5569 to 13578 for the earlier
   circuit). The relative pivot threshold (pivrel 1e-2 or 1e-4) moved the fill-in up at some
   corners and down at others, and KLU lost the operating point, so neither is used.
+
+  The modes bench shows the same ordering cost. Its fill-in is 19554 non-zeroes at ff_cold
+  (code 15) against 6121 at tt, and a time point costs 12.2 ms against 8.5 ms (rusage of a
+  0.02 ns cut of the deck, 2026-12-22). The KLU solver took half the CPU there (46 to 53 s a
+  run at ff_cold against 88 to 122 s, and 37 to 42 s at ss_hot against 63 to 119 s) and read
+  the same damping to four digits, but its operating point failed at tt (code 0), at ss_cold
+  and at ff_hot, where gmin stepping, source stepping and the transient start all stop at
+  stage 3's beta helper (xqhelp3, npn13G2v), so the benches keep the default solver (signoff
+  sim of the modes bench with ``.options klu``, every corner, 2026-12-22).
