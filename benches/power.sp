@@ -15,9 +15,10 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 
 * 140 GHz source behind 50 ohm
-* env is the open-circuit amplitude. The small-signal level leaves the bias where it is, so it
-* needs only its two windows, and the driven level is held for three thermal time constants.
-.param tw=0.5n t1=5n th=15n tr=0.1n
+* env is the open-circuit amplitude. The small-signal level leaves the bias where it is. The
+* driven level is held for about half a junction's thermal time constant, and the post reads the
+* settled values from an exponential fit over the hold.
+.param tw=0.5n t1=3n th=6.5n tr=0.1n
 .param a1=1m a2=10m
 .param tb={tw+t1}
 venv env 0 pwl(0 0 {tw} 0 {tw+tr} {a1} {tb} {a1} {tb+tr} {a2} {tb+th} {a2})
@@ -37,29 +38,46 @@ set num_threads=1
 set filetype=binary
 
 * levels from the small-signal gain
-* The small-signal level gives -21 dBm out, 26 dB under 5 dBm. The driven level aims at 6.5 dBm
+* The small-signal level gives -25 dBm out, so that it lies 25 dB below the 1-dB point even at
+* ss_hot, where the output compresses by 1 dB near 3 dBm. The driven level aims at 6.5 dBm
 * uncompressed, so it lands just above 5 dBm while the gain change there stays under 1.5 dB.
 op
 ac lin 1 140G 140G
 let gain_db = db(v(rfoutp)-v(rfoutn)) + 10*log10(2)
-let a1 = sqrt(8*50*1e-3*10^((-21-gain_db)/10))
+let a1 = sqrt(8*50*1e-3*10^((-25-gain_db)/10))
 let a2 = sqrt(8*50*1e-3*10^((6.5-gain_db)/10))
 echo "ac_gain_db = $&gain_db"
 alterparam a1 = $&a1
 alterparam a2 = $&a2
 reset
 
-* The drawn stage 3 comes extracted, and its units lose their names, so the thermal settling is
-* judged on stage 2's units, which run at the same current density and VCE.
-save env rfoutp rfoutn vcc vsup#branch xdut.xcore.xstage2.xcbp1.t xdut.xcore.xstage2.xcbn1.t xdut.xcore.xstage2.xcep1.t xdut.xcore.xstage2.xcen1.t
-tran 0.7p 20.5n 0 0.7p
+* thermal nodes of every unit
+* The extracted stage 3 numbers its units (x0, x1 and so on) instead of naming them, so every
+* name that a stage can hold is asked for, and ngspice drops those that do not exist. The post
+* takes the units' roles from the netlist and fails if one of them is missing.
+save env rfoutp rfoutn vcc vsup#branch
+foreach stage 1 2 3
+  foreach unit cep cen cbp cbn
+    let n = 1
+    while n <= 24
+      set index = "$&n"
+      save xdut.xcore.xstage{$stage}.x{$unit}{$index}.t
+      let n = n + 1
+    end
+  end
+  let n = 0
+  while n < 400
+    set index = "$&n"
+    save xdut.xcore.xstage{$stage}.x{$index}.t
+    let n = n + 1
+  end
+end
+
+tran 0.7p 10n 0 0.7p
 let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)
-let tj1 = v(xdut.xcore.xstage2.xcbp1.t)
-let tj2 = v(xdut.xcore.xstage2.xcbn1.t)
-let tj3 = v(xdut.xcore.xstage2.xcep1.t)
-let tj4 = v(xdut.xcore.xstage2.xcen1.t)
-write power.raw env vout ivcc vsup tj1 tj2 tj3 tj4
+unlet vsup#branch rfoutp rfoutn vcc
+write power.raw
 .endc
 .end

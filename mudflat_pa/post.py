@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from mudflat_pa.modes import modes_figures
-from mudflat_pa.power import power_figures
+from mudflat_pa.power import power_figures, rf_junctions
 from mudflat_pa.readers import MeasurementError, read_raw
 from mudflat_pa.sparams import cm_figures, ground_figures, read_network, sp_figures
 
@@ -15,9 +15,20 @@ BENCHES = {
     "sp": lambda folder: sp_figures(read_network(folder / "sp.dat", 3)),
     "cm": lambda folder: cm_figures(read_network(folder / "cm.dat", 4)),
     "ground": lambda folder: ground_figures(read_network(folder / "sp.dat", 3), read_network(folder / "sp_lifted.dat", 3)),
-    "power": lambda folder: power_figures(read_raw(folder / "power.raw")),
+    "power": lambda folder: power_figures(read_raw(folder / "power.raw"), rf_junctions(netlist(folder))),
     "modes": lambda folder: modes_figures(read_raw(folder / "modes.raw")),
 }
+
+
+def netlist(folder):
+    """The bench's deck and its cells, as signoff wrote them into the run folder."""
+    texts = []
+    for name in ("run.sp", "cells.spice"):
+        path = folder / name
+        if not path.is_file():
+            raise MeasurementError(f"{path}: file not found")
+        texts.append(path.read_text())
+    return "\n".join(texts)
 
 
 def figures(bench, folder):

@@ -1,7 +1,10 @@
 """Figures of the 140 GHz transient power sweep."""
 
+from dataclasses import dataclass
+
 import numpy as np
 from scipy.interpolate import CubicSpline
+from scipy.optimize import minimize_scalar
 
 from mudflat_pa.readers import MeasurementError
 
@@ -10,14 +13,23 @@ FREQUENCY_HZ = 140e9
 LOAD_OHM = 100.0
 SOURCE_OHM = 50.0
 WINDOW_S = 2e-9
-CURRENT_SETTLE = 0.002
-TEMPERATURE_SETTLE = 0.002
-TEMPERATURE_FLOOR_K = 0.05
 BACKOFF_DB = 25.0
 COMPRESSION_DB = 1.0
 GAIN_CHANGE_POUT_DBM = 5.0
 MIN_SAMPLES_PER_PERIOD = 10
 RESAMPLE_PER_PERIOD = 64
+
+# settling by an exponential fit over the hold
+SAMPLE_S = 0.25e-9
+RING_UP_S = 0.5e-9
+MIN_SAMPLES = 8
+TAUS_S = np.geomspace(0.1e-9, 100e-9, 241)
+JUNCTION_RMS_K = 0.02
+JUNCTION_REMAINING_K = 5.0
+POUT_RMS_DB = 0.01
+POUT_REMAINING_DB = 0.1
+CURRENT_RMS = 0.001
+CURRENT_REMAINING = 0.01
 
 
 def dbm(watts):
@@ -68,30 +80,6 @@ def window_mean(time, values, start, stop):
     return float(np.trapezoid(v, t) / (stop - start))
 
 
-def check_settled(time, current, temperatures, stop, label="level", window=WINDOW_S,
-                  current_settle=CURRENT_SETTLE, temperature_settle=TEMPERATURE_SETTLE,
-                  temperature_floor=TEMPERATURE_FLOOR_K):
-    """Compare the last two windows before stop and raise if current or temperature still moves."""
-    if time[0] > stop - 2 * window:
-        raise MeasurementError(f"{label}: fewer than two {window * 1e9:g} ns windows of data")
-    windows = [(stop - 2 * window, stop - window), (stop - window, stop)]
-
-    earlier, later = (window_mean(time, current, *span) for span in windows)
-    if later == 0:
-        raise MeasurementError(f"{label}: supply current is zero")
-    current_change = abs(later - earlier) / abs(later)
-    if current_change >= current_settle:
-        raise MeasurementError(f"{label}: supply current still moves by {100 * current_change:.3f} % "
-                               f"between the last two windows")
-
-    # the hottest device, judged on each window's mean
-    earlier, later = (max(window_mean(time, tj, *span) for tj in temperatures) for span in windows)
-    limit = max(temperature_settle * abs(later), temperature_floor)
-    if abs(later - earlier) >= limit:
-        raise MeasurementError(f"{label}: largest junction rise still moves by {later - earlier:.3f} K "
-                               f"(limit {limit:.3f} K) between the last two windows")
-
-
 def fundamental(time, values, stop, frequency=FREQUENCY_HZ, window=WINDOW_S,
                 min_samples_per_period=MIN_SAMPLES_PER_PERIOD, resample_per_period=RESAMPLE_PER_PERIOD):
     """Complex peak amplitude at frequency over the window that ends at stop."""
@@ -120,37 +108,165 @@ def fundamental(time, values, stop, frequency=FREQUENCY_HZ, window=WINDOW_S,
     return complex(2 * np.dot(uniform, phase) / count)
 
 
-def measure_levels(vectors, frequency=FREQUENCY_HZ, load_ohm=LOAD_OHM, window=WINDOW_S):
-    """Available input, output and DC power of every settled level, as arrays in watts."""
+def hold_samples(time, values, start, stop, sample=SAMPLE_S):
+    """Window means over the hold, skipping the networks' ring-up, as (window centres, means)."""
+    count = int((stop - start - RING_UP_S) / sample + 1e-9)
+    if count < MIN_SAMPLES:
+        raise MeasurementError(f"hold of {(stop - start) * 1e9:.3f} ns gives {count} windows of "
+                               f"{sample * 1e9:g} ns, at least {MIN_SAMPLES} are needed")
+    ends = stop - sample * np.arange(count)[::-1]
+    means = np.array([window_mean(time, values, end - sample, end) for end in ends])
+    return ends - sample / 2, means
+
+
+@dataclass
+class Settled:
+    final: float
+    remaining: float
+    tau: float
+    rms: float
+
+
+def fit_settling(t, y, slow_tau=None, end=None, taus=TAUS_S):
+    """Least-squares fit of y = final + a exp(-t / tau), tau searched over taus and then refined.
+
+    With slow_tau a second term b exp(-t / slow_tau) is fitted as well, and tau is kept under a
+    third of it. remaining is the settled value less the fitted value at end, the last sample
+    unless given.
+    """
+    end = (t[-1] if end is None else end) - t[0]
+    t = np.asarray(t, dtype=float) - t[0]
+    y = np.asarray(y, dtype=float)
+    if slow_tau is not None:
+        taus = taus[taus < slow_tau / 3]
+
+    def solve(tau):
+        columns = [np.ones_like(t), np.exp(-t / tau)]
+        if slow_tau is not None:
+            columns.append(np.exp(-t / slow_tau))
+        basis = np.column_stack(columns)
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        residual = y - basis @ coefficients
+        return float(residual @ residual), coefficients, basis
+
+    squares = [solve(tau)[0] for tau in taus]
+    best = int(np.argmin(squares))
+    tau = taus[best]
+    if 0 < best < len(taus) - 1:
+        bounds = np.log([taus[best - 1], taus[best + 1]])
+        tau = float(np.exp(minimize_scalar(lambda x: solve(np.exp(x))[0], bounds=bounds, method="bounded",
+                                           options={"xatol": 1e-6}).x))
+    total, coefficients, _ = solve(tau)
+    final = float(coefficients[0])
+    at_end = final + coefficients[1] * np.exp(-end / tau)
+    if slow_tau is not None:
+        at_end += coefficients[2] * np.exp(-end / slow_tau)
+    return Settled(final, float(final - at_end), float(tau), float(np.sqrt(total / len(t))))
+
+
+def settle(t, y, what, unit, rms_limit, remaining_limit, slow_tau=None, end=None):
+    """Settled value of a record over the hold, or MeasurementError.
+
+    A record that moves by less than rms_limit is settled as it stands. Any other must fit an
+    exponential within rms_limit and settle within remaining_limit of its fitted value at the
+    end of the hold. A ramp fits the longest time constant, 100 ns, so its slope times 100 ns
+    must stay within remaining_limit.
+    """
+    if not np.all(np.isfinite(y)):
+        raise MeasurementError(f"{what}: NaN or inf over the hold")
+    if np.ptp(y) <= rms_limit:
+        return Settled(float(y[-1]), 0.0, 0.0, 0.0)
+    fit = fit_settling(t, y, slow_tau, end)
+    if fit.rms > rms_limit:
+        raise MeasurementError(f"{what}: exponential fit leaves {fit.rms:.3g} {unit} rms "
+                               f"(limit {rms_limit:g} {unit})")
+    if abs(fit.remaining) > remaining_limit:
+        raise MeasurementError(f"{what}: settled value lies {fit.remaining:+.3g} {unit} from the end "
+                               f"of the hold (limit {remaining_limit:g} {unit})")
+    return fit
+
+
+def source_phase(phasor, start, frequency=FREQUENCY_HZ):
+    """Phase in degrees of a window's phasor against the source's sin(2 pi f t)."""
+    reference = -1j * np.exp(2j * np.pi * frequency * start)
+    return float(np.degrees(np.angle(phasor / reference)))
+
+
+def junction_names(vectors):
+    return {name: name for name in vectors if name.startswith("tj") or name.endswith(".t")}
+
+
+def check_vectors(vectors, junctions):
     needed = ["time", "env", "vout", "ivcc", "vsup"]
     missing = [name for name in needed if name not in vectors]
-    temperature_names = sorted(name for name in vectors if name.startswith("tj"))
-    if not temperature_names:
-        missing.append("tj*")
+    if not junctions:
+        missing.append("junction temperatures")
+    missing += sorted(name for name in junctions if name not in vectors)
     if missing:
-        raise MeasurementError(f"missing vectors: {', '.join(missing)}")
-    for name in needed + temperature_names:
+        shown = ", ".join(missing[:6]) + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")
+        raise MeasurementError(f"missing vectors: {shown}")
+    for name in needed + sorted(junctions):
         if not np.all(np.isfinite(vectors[name])):
             raise MeasurementError(f"NaN or inf in vector {name}")
-
-    time = vectors["time"]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(vectors["time"]) < 0):
         raise MeasurementError("time runs backwards")
-    temperatures = [vectors[name] for name in temperature_names]
-    supply_power = vectors["vsup"] * vectors["ivcc"]
 
-    pavs, pout, pdc = [], [], []
-    for number, (start, stop, amplitude) in enumerate(find_levels(time, vectors["env"], window), start=1):
+
+def measure_level(vectors, junctions, start, stop, amplitude, label, frequency=FREQUENCY_HZ, load_ohm=LOAD_OHM):
+    """Settled figures of the level held from start to stop, as a dict."""
+    time = vectors["time"]
+
+    # junctions, the one with the largest remaining change sets the slow time constant
+    worst = None
+    for name in sorted(junctions):
+        t, rise = hold_samples(time, vectors[name], start, stop)
+        fit = settle(t, rise, f"{label}: junction {junctions[name]}", "K", JUNCTION_RMS_K, JUNCTION_REMAINING_K,
+                     end=stop)
+        if worst is None or abs(fit.remaining) > abs(worst[1].remaining):
+            worst = (junctions[name], fit)
+    slow_tau = worst[1].tau if abs(worst[1].remaining) > JUNCTION_RMS_K else None
+
+    t, current = hold_samples(time, vectors["ivcc"], start, stop)
+    scale = abs(np.mean(current))
+    if scale == 0:
+        raise MeasurementError(f"{label}: supply current is zero")
+    current_fit = settle(t, current / scale, f"{label}: supply current", "of the mean", CURRENT_RMS,
+                         CURRENT_REMAINING, slow_tau, stop)
+
+    ends = t + SAMPLE_S / 2
+    phasors = [fundamental(time, vectors["vout"], end, frequency=frequency, window=SAMPLE_S) for end in ends]
+    pout_samples = dbm(np.abs(phasors) ** 2 / (2 * load_ohm))
+    pout_fit = settle(t, pout_samples, f"{label}: output power", "dB", POUT_RMS_DB, POUT_REMAINING_DB, slow_tau,
+                      stop)
+
+    supply = window_mean(time, vectors["vsup"], stop - SAMPLE_S, stop)
+    return {
+        "pavs": available_power(amplitude),
+        "pout": 1e-3 * 10 ** (pout_fit.final / 10),
+        "pdc": supply * scale * current_fit.final,
+        "phase_deg": source_phase(phasors[-1], ends[-1] - SAMPLE_S, frequency),
+        "pout_remaining_db": pout_fit.remaining,
+        "tj_remaining_k": worst[1].remaining,
+        "tj_tau_ns": worst[1].tau * 1e9,
+        "tj_unit": worst[0],
+    }
+
+
+def measure_levels(vectors, junctions=None, frequency=FREQUENCY_HZ, load_ohm=LOAD_OHM):
+    """Settled figures of every level, lowest first, as a list of dicts.
+
+    junctions maps each thermal-node vector to a label. Without it every vector named tj* or
+    *.t is taken.
+    """
+    if junctions is None:
+        junctions = junction_names(vectors)
+    check_vectors(vectors, junctions)
+    levels = []
+    for number, (start, stop, amplitude) in enumerate(find_levels(vectors["time"], vectors["env"], 2 * SAMPLE_S),
+                                                      start=1):
         label = f"level {number} (env {amplitude:.4g} V)"
-        if stop - start < 2 * window:
-            raise MeasurementError(f"{label}: held {(stop - start) * 1e9:.3f} ns, "
-                                   f"needs two {window * 1e9:g} ns windows")
-        check_settled(time, vectors["ivcc"], temperatures, stop, label=label, window=window)
-        phasor = fundamental(time, vectors["vout"], stop, frequency=frequency, window=window)
-        pavs.append(available_power(amplitude))
-        pout.append(abs(phasor) ** 2 / (2 * load_ohm))
-        pdc.append(window_mean(time, supply_power, stop - window, stop))
-    return np.array(pavs), np.array(pout), np.array(pdc)
+        levels.append(measure_level(vectors, junctions, start, stop, amplitude, label, frequency, load_ohm))
+    return levels
 
 
 def gain_between(pavs, gain_db, k, pin_w):
@@ -226,11 +342,135 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
     return figures
 
 
-def power_figures(vectors):
-    pavs, pout, pdc = measure_levels(vectors)
+def power_figures(vectors, junctions=None):
+    levels = measure_levels(vectors, junctions)
+    pavs, pout, pdc = (np.array([level[key] for level in levels]) for key in ("pavs", "pout", "pdc"))
     figures = sweep_figures(pavs, pout, pdc)
-    for number, (pin, out) in enumerate(zip(dbm(pavs), dbm(pout)), start=1):
-        figures[f"level_{number}_pin_dbm"] = float(pin)
-        figures[f"level_{number}_pout_dbm"] = float(out)
-        figures[f"level_{number}_gain_db"] = float(out - pin)
+    for number, level in enumerate(levels, start=1):
+        pin, out = float(dbm(level["pavs"])), float(dbm(level["pout"]))
+        figures[f"level_{number}_pin_dbm"] = pin
+        figures[f"level_{number}_pout_dbm"] = out
+        figures[f"level_{number}_gain_db"] = out - pin
+        figures[f"level_{number}_pout_remaining_db"] = level["pout_remaining_db"]
+        figures[f"level_{number}_tj_remaining_k"] = level["tj_remaining_k"]
     return figures
+
+
+# units of the cascode stages, from the netlist
+
+def netlist_lines(text):
+    """Logical lines of a SPICE netlist in lower case, continuations joined, comments dropped."""
+    lines = []
+    in_control = False
+    for raw in text.lower().splitlines():
+        line = raw.split(" $ ")[0].split(";")[0].rstrip()
+        if line.startswith("$"):
+            continue
+        stripped = line.strip()
+        if stripped.startswith(".control"):
+            in_control = True
+        if in_control:
+            if stripped.startswith(".endc"):
+                in_control = False
+            continue
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse_netlist(text):
+    """Subcircuit definitions as {name: (ports, instances)} and the top-level instances.
+
+    An instance is (name, nodes, subcircuit). A repeated definition keeps the first, as ngspice does.
+    """
+    subcircuits = {}
+    top = []
+    current = None
+    for line in netlist_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasurementError(".ends without .subckt in the netlist")
+            subcircuits.setdefault(current[0], (current[1], current[2]))
+            current = None
+        elif words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise MeasurementError(f"instance without nodes in the netlist: {line[:60]}")
+            instance = (words[0], positional[:-1], positional[-1])
+            (current[2] if current else top).append(instance)
+    if current is not None:
+        raise MeasurementError(f".subckt {current[0]} has no .ends")
+    return subcircuits, top
+
+
+def cascode_units(ports, instances):
+    """{instance: (role, side)} of the CE and CB units of one subcircuit.
+
+    A CB unit has its collector on an output port (the third and fourth) and its emitter on
+    the collector of a CE unit, whose base is on an input port (the first and second).
+    """
+    if len(ports) < 4:
+        return {}
+    devices = [(name, nodes) for name, nodes, model in instances if model == "npn13g2" and len(nodes) >= 3]
+    ce = {name: nodes for name, nodes in devices if nodes[1] in ports[:2]}
+    cb = {name: nodes for name, nodes in devices if nodes[0] in ports[2:4]}
+    ce_collectors = {nodes[0] for nodes in ce.values()}
+    cb_emitters = {nodes[2] for nodes in cb.values() if nodes[2] in ce_collectors}
+    units = {}
+    for name, nodes in ce.items():
+        if nodes[0] in cb_emitters:
+            units[name] = ("CE", "pn"[ports.index(nodes[1])])
+    for name, nodes in cb.items():
+        if nodes[2] in cb_emitters:
+            units[name] = ("CB", "pn"[ports.index(nodes[0]) - 2])
+    return units
+
+
+def rf_units(text):
+    """{unit path: (stage, role, side, nodes)} of every CE and CB unit of every cascode stage.
+
+    nodes are the unit's collector, base and emitter as ngspice names them in the whole circuit.
+    """
+    subcircuits, top = parse_netlist(text)
+    units = {}
+
+    def walk(path, subcircuit, connections, depth):
+        if depth > 20:
+            raise MeasurementError(f"subcircuits nest deeper than 20 levels at {path}")
+        ports, instances = subcircuits[subcircuit]
+        if len(connections) != len(ports):
+            raise MeasurementError(f"{path} connects {len(connections)} nodes to the {len(ports)} ports "
+                                   f"of {subcircuit}")
+        outside = dict(zip(ports, connections))
+
+        def node(net):
+            return outside.get(net, "0" if net in ("0", "gnd") else f"{path}.{net}")
+
+        cascode = cascode_units(ports, instances)
+        for name, nodes, child in instances:
+            if name in cascode:
+                role, side = cascode[name]
+                units[f"{path}.{name}"] = (path.split(".")[-1], role, side, tuple(node(net) for net in nodes[:3]))
+            elif child in subcircuits:
+                walk(f"{path}.{name}", child, [node(net) for net in nodes], depth + 1)
+
+    for name, nodes, child in top:
+        if child in subcircuits:
+            walk(name, child, list(nodes), 1)
+    if not units:
+        raise MeasurementError("no cascode stage found in the netlist")
+    return units
+
+
+def rf_junctions(text):
+    """{thermal-node vector: label} of every CE and CB unit of every cascode stage in a netlist."""
+    return {f"{path}.t": f"{stage} {role} {side} ({path.split('.')[-1]})"
+            for path, (stage, role, side, _) in rf_units(text).items()}

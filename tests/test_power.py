@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from mudflat_pa.power import (check_settled, dbm, find_levels, fundamental, measure_levels, power_figures,
-                              sweep_figures, window_mean)
+from mudflat_pa.power import (dbm, find_levels, fundamental, hold_samples, measure_levels, power_figures,
+                              rf_junctions, settle, source_phase, sweep_figures, window_mean)
 from mudflat_pa.readers import MeasurementError
 
 FREQUENCY = 140e9
@@ -95,59 +97,72 @@ def test_env_without_plateaus_is_refused():
 
 # settling
 
-TIME = np.linspace(0, 10e-9, 2001)
-FLAT = np.full_like(TIME, 0.1)
+HOLD = np.arange(0.625e-9, 6.5e-9, 0.25e-9)
 
 
-def drift(start, change_per_window):
-    return start + change_per_window * TIME / 2e-9
+def known_exponential(final=20.0, step=0.8, tau=12e-9):
+    return final + step * np.exp(-HOLD / tau)
 
 
-def test_settled_level_passes():
-    check_settled(TIME, FLAT, [np.full_like(TIME, 40.0)], 10e-9)
+def test_fit_reads_a_known_exponential():
+    fit = settle(HOLD, known_exponential(), "junction", "K", 0.02, 2.0)
+    assert fit.final == pytest.approx(20.0, abs=0.005)
+    assert fit.tau == pytest.approx(12e-9, rel=0.03)
+    # the record still falls, so the settled value lies below its end
+    assert fit.remaining == pytest.approx(-0.8 * np.exp(-HOLD[-1] / 12e-9), abs=0.005)
 
 
-def test_drifting_current_fails():
-    current = 0.1 * (1 + 0.05 * np.exp(-TIME / 5e-9))
-    with pytest.raises(MeasurementError, match="level 3: supply current"):
-        check_settled(TIME, current, [np.full_like(TIME, 40.0)], 10e-9, label="level 3")
+def test_fit_of_a_rising_exponential():
+    fit = settle(HOLD, known_exponential(step=-0.4), "junction", "K", 0.02, 2.0)
+    assert fit.final == pytest.approx(20.0, abs=0.005)
+    assert fit.remaining == pytest.approx(0.4 * np.exp(-HOLD[-1] / 12e-9), abs=0.005)
 
 
-def test_current_limit_is_relative():
-    check_settled(TIME, drift(0.1, 0.00019), [np.full_like(TIME, 40.0)], 10e-9)
-    with pytest.raises(MeasurementError, match="supply current"):
-        check_settled(TIME, drift(0.1, 0.00021), [np.full_like(TIME, 40.0)], 10e-9)
+def test_fast_and_slow_parts_with_the_slow_time_constant_given():
+    record = 5 + 0.3 * np.exp(-HOLD / 1.3e-9) - 0.05 * np.exp(-HOLD / 12e-9)
+    fit = settle(HOLD, record, "output power", "dB", 0.01, 0.1, slow_tau=12e-9)
+    assert fit.final == pytest.approx(5.0, abs=0.002)
+    assert fit.tau == pytest.approx(1.3e-9, rel=0.05)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_drifting_hottest_device_fails_in_either_order(reverse):
-    temperatures = [drift(40.0, 0.3), np.full_like(TIME, 2.0)]
-    with pytest.raises(MeasurementError, match="junction"):
-        check_settled(TIME, FLAT, temperatures[::-1] if reverse else temperatures, 10e-9)
+def test_flat_record_is_settled_as_it_stands():
+    fit = settle(HOLD, np.full_like(HOLD, 3.0) + 1e-4 * np.sin(HOLD / 1e-10), "junction", "K", 0.02, 2.0)
+    assert fit.final == pytest.approx(3.0, abs=1e-3)
+    assert fit.remaining == 0
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_only_the_hottest_device_is_judged(reverse):
-    temperatures = [np.full_like(TIME, 40.0), drift(2.0, 0.2)]
-    check_settled(TIME, FLAT, temperatures[::-1] if reverse else temperatures, 10e-9)
-
-
-@pytest.mark.parametrize("start, change, settled", [
-    (1.0, 0.03, True), (1.0, 0.07, False),       # the 0.05 K floor
-    (40.0, 0.07, True), (40.0, 0.09, False),     # 0.2 % of 40 K
+@pytest.mark.parametrize("record, message", [
+    (20 + 0.01 * np.exp(HOLD / 1.5e-9), "fit leaves"),           # grows
+    (20 + 0.1e9 * HOLD, "settled value lies"),                    # a ramp of 0.1 K/ns
+    (20 + 0.2 * np.sin(2 * np.pi * HOLD / 2e-9), "fit leaves"),   # rings
 ])
-def test_temperature_limit(start, change, settled):
-    temperatures = [drift(start, change)]
+def test_record_that_does_not_decay_is_refused(record, message):
+    with pytest.raises(MeasurementError, match=message):
+        settle(HOLD, record, "junction", "K", 0.02, 5.0)
+
+
+@pytest.mark.parametrize("step, settled", [(2.5, True), (4.0, False)])
+def test_settled_value_too_far_away_is_refused(step, settled):
+    # 2.5 K leaves 1.45 K to go after the hold, 4 K leaves 2.3 K
+    record = known_exponential(step=step)
     if settled:
-        check_settled(TIME, FLAT, temperatures, 10e-9)
+        settle(HOLD, record, "junction", "K", 0.02, 2.0)
     else:
-        with pytest.raises(MeasurementError, match="junction"):
-            check_settled(TIME, FLAT, temperatures, 10e-9)
+        with pytest.raises(MeasurementError, match="settled value lies -2.3"):
+            settle(HOLD, record, "junction", "K", 0.02, 2.0)
 
 
-def test_level_without_two_windows_is_refused():
-    with pytest.raises(MeasurementError, match="two 2 ns windows"):
-        check_settled(TIME, FLAT, [FLAT], 3e-9)
+def test_record_with_nan_is_refused():
+    record = known_exponential()
+    record[3] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        settle(HOLD, record, "junction", "K", 0.02, 5.0)
+
+
+def test_hold_too_short_for_the_fit_is_refused():
+    time = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(MeasurementError, match="windows"):
+        hold_samples(time, np.ones_like(time), 1e-9, 2.5e-9)
 
 
 # sweep figures
@@ -295,6 +310,16 @@ def test_sweep_short_of_5dbm_is_refused():
 
 # whole waveform
 
+def lag(time, target, tau):
+    # first-order response to a target that holds between samples
+    out = np.empty_like(target)
+    out[0] = target[0]
+    decay = np.exp(-np.diff(time) / tau)
+    for index in range(1, len(time)):
+        out[index] = target[index] + (out[index - 1] - target[index]) * decay[index - 1]
+    return out
+
+
 def waveform(pins, gain, drifting_level=None, seed=4):
     pins = np.asarray(pins, dtype=float)
     amplitudes = np.sqrt(400 * 1e-3 * 10 ** (pins / 10))
@@ -305,13 +330,13 @@ def waveform(pins, gain, drifting_level=None, seed=4):
     amplitude = np.sqrt(200 * 1e-3 * 10 ** ((pin + gain(pin)) / 10)) * (env > 0)
     omega = 2 * np.pi * FREQUENCY
     vout = amplitude * (np.sin(omega * time + 1) + 0.3 * np.sin(2 * omega * time))
-    ivcc = 0.1 + 0.001 * (pin + 50)
+    ivcc = lag(time, 0.1 + 0.001 * (pin + 50), 1.3e-9)
     if drifting_level is not None:
         begin, end = corners[2 * drifting_level], corners[2 * drifting_level + 1]
         inside = (time >= begin) & (time <= end)
-        ivcc = ivcc + inside * 0.01 * np.exp(-(time - begin) / 5e-9)
+        ivcc = ivcc + inside * 0.002 * (time - begin) / 1e-9
     return {"time": time, "env": env, "vout": vout, "ivcc": ivcc, "vsup": np.full_like(time, 2.5),
-            "tj1": 20 + 10 * env, "tj2": np.full_like(time, 25.0)}
+            "tj1": lag(time, 20 + 10 * env, 12e-9), "tj2": np.full_like(time, 25.0)}
 
 
 PINS = np.arange(-44, -4, 3)
@@ -334,9 +359,41 @@ def test_figures_from_a_waveform():
         assert figures[f"level_{number}_gain_db"] == pytest.approx(third_order(pin), abs=0.01)
 
 
-def test_levels_give_dc_power():
-    _, _, pdc = measure_levels(waveform(PINS, gain_compressing))
-    assert pdc == pytest.approx(2.5 * (0.1 + 0.001 * (PINS + 50)), rel=1e-6)
+def test_levels_give_the_settled_dc_power():
+    # the current is still 0.01 to 0.04 % off its final value at the end of each hold
+    levels = measure_levels(waveform(PINS, gain_compressing))
+    pdc = np.array([level["pdc"] for level in levels])
+    assert pdc == pytest.approx(2.5 * (0.1 + 0.001 * (PINS + 50)), rel=2e-5)
+
+
+def test_junction_remaining_after_each_hold():
+    # 100 K/V of env, each step followed with 12 ns, so every level ends short of its rise
+    vectors = waveform(PINS[:4], gain_compressing)
+    time = vectors["time"]
+    vectors["tj1"] = tj = lag(time, 20 + 100 * vectors["env"], 12e-9)
+    levels = measure_levels(vectors)
+    for level, (start, stop, amplitude) in zip(levels, find_levels(time, vectors["env"], 0.5e-9)):
+        expected = 20 + 100 * amplitude - np.interp(stop, time, tj)
+        assert level["tj_remaining_k"] == pytest.approx(expected, abs=2e-4)
+        assert level["tj_remaining_k"] > 0
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_junction_farthest_from_settled_is_reported(reverse):
+    vectors = waveform(PINS[:3], gain_compressing)
+    near = lag(vectors["time"], 30 + 50 * vectors["env"], 12e-9)
+    far = lag(vectors["time"], 20 + 100 * vectors["env"], 12e-9)
+    vectors["tj1"], vectors["tj2"] = (far, near) if reverse else (near, far)
+    farthest = "tj1" if reverse else "tj2"
+    levels = measure_levels(vectors, {"tj1": "tj1", "tj2": "tj2"})
+    assert [level["tj_unit"] for level in levels[1:]] == [farthest, farthest]
+
+
+def test_phase_against_the_source():
+    time = uneven_time(3e-9, seed=5)
+    vout = 0.5 * np.sin(2 * np.pi * FREQUENCY * time + np.radians(40))
+    phasor = fundamental(time, vout, 2.9e-9, window=0.25e-9)
+    assert source_phase(phasor, 2.65e-9) == pytest.approx(40, abs=0.05)
 
 
 def test_drifting_level_is_named():
@@ -354,8 +411,49 @@ def test_missing_vector_is_refused(name):
         measure_levels(vectors)
 
 
+def test_unit_of_the_netlist_without_its_vector_is_refused():
+    vectors = waveform(PINS[:3], gain_compressing)
+    with pytest.raises(MeasurementError, match="missing vectors: xdut.xs2.x3.t"):
+        measure_levels(vectors, {"tj1": "tj1", "xdut.xs2.x3.t": "xs2 CB n (x3)"})
+
+
 def test_nan_in_a_vector_is_refused():
     vectors = waveform(PINS[:3], gain_compressing)
     vectors["vout"][100] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
         measure_levels(vectors)
+
+
+def test_time_running_backwards_is_refused():
+    vectors = waveform(PINS[:3], gain_compressing)
+    vectors["time"][200], vectors["time"][201] = vectors["time"][201], vectors["time"][200]
+    with pytest.raises(MeasurementError, match="backwards"):
+        measure_levels(vectors)
+
+
+# units from the netlist
+
+STAGES = Path(__file__).resolve().parent / "cases" / "power_stages.sp"
+
+
+def test_units_of_every_stage_are_found():
+    junctions = rf_junctions(STAGES.read_text())
+    assert junctions == {
+        "xdut.xs1.xcep1.t": "xs1 CE p (xcep1)", "xdut.xs1.xcen1.t": "xs1 CE n (xcen1)",
+        "xdut.xs1.xcbp1.t": "xs1 CB p (xcbp1)", "xdut.xs1.xcbn1.t": "xs1 CB n (xcbn1)",
+        "xdut.xs2.x0.t": "xs2 CE p (x0)", "xdut.xs2.x1.t": "xs2 CE n (x1)", "xdut.xs2.x6.t": "xs2 CE p (x6)",
+        "xdut.xs2.x2.t": "xs2 CB p (x2)", "xdut.xs2.x3.t": "xs2 CB n (x3)",
+    }
+
+
+def test_netlist_without_a_cascode_is_refused():
+    text = STAGES.read_text().replace("xdut in1 in2 o1 o2 vcc 0 amp", "")
+    with pytest.raises(MeasurementError, match="no cascode stage"):
+        rf_junctions(text)
+
+
+def test_netlist_with_an_open_subcircuit_is_refused():
+    text = STAGES.read_text()
+    cut = text.rindex(".ends")
+    with pytest.raises(MeasurementError, match="has no .ends"):
+        rf_junctions(text[:cut] + text[cut + 5:])
