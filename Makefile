@@ -7,7 +7,7 @@ VENV = .venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup signoff test sweeps junction tracking crossings stress-long model-sweeps model-check clean gds layout-plot datasheet
+.PHONY: setup signoff test sweeps junction tracking crossings stress-long power-sweep model-sweeps model-check clean gds layout-plot datasheet
 
 setup: $(VENV)/.installed
 
@@ -43,6 +43,11 @@ stress-long: setup gds
 	  { echo "# written by make stress-long: signoff sim of sweeps/stress_long.toml at ff_cold, 2.7 V, on commit $$commit, exit status $$status"; \
 	    echo "# window_ns: end of each 2 ns window; cb and ce: peak VCE of stages 1 to 3 (p side); vcb: mean VCB; tj2: stage 2 CE and CB rise, K"; \
 	    grep -h "^window_ns" build/stress_long/spec/stress_long/*/run.log; cat build/stress_long.log; } > runs/stress_long.txt; cat runs/stress_long.txt
+
+# settled transistor power sweep at tt and ss_hot, code 8, extracted stage 3, on two cores,
+# recorded under runs
+power-sweep: setup gds
+	$(PYTHON) scripts/power_sweep.py
 
 # replica tracking under mismatch at every corner, recorded under runs
 tracking: setup gds

@@ -38,13 +38,12 @@ set num_threads=1
 set filetype=binary
 
 * levels from the small-signal gain
-* The small-signal level gives -25 dBm out, so that it lies 25 dB below the 1-dB point even at
-* ss_hot, where the output compresses by 1 dB near 3 dBm. The driven level aims at 6.5 dBm
+* The small-signal level gives -21 dBm out, 26 dB under 5 dBm. The driven level aims at 6.5 dBm
 * uncompressed, so it lands just above 5 dBm while the gain change there stays under 1.5 dB.
 op
 ac lin 1 140G 140G
 let gain_db = db(v(rfoutp)-v(rfoutn)) + 10*log10(2)
-let a1 = sqrt(8*50*1e-3*10^((-25-gain_db)/10))
+let a1 = sqrt(8*50*1e-3*10^((-21-gain_db)/10))
 let a2 = sqrt(8*50*1e-3*10^((6.5-gain_db)/10))
 echo "ac_gain_db = $&gain_db"
 alterparam a1 = $&a1

@@ -1370,3 +1370,69 @@ Power bench CPU and the matrix's fill-in
   gives 3595 to 11413 non-zeroes over the five corners (5569 to 13578 for the earlier
   circuit). The relative pivot threshold (pivrel 1e-2 or 1e-4) moved the fill-in up at some
   corners and down at others, and KLU lost the operating point, so neither is used.
+
+Power bench settling
+--------------------
+
+The power bench now judges the junctions of every CE and CB unit of the three stages, the
+extracted output stage's included, and it reads each level's settled values from an
+exponential fit over the level instead of holding the drive until the last two windows agree
+(Measurements, section Power sweep). The driven level is held 6.5 ns instead of 15 ns, and the
+five runs take about 30 CPU-minutes instead of 65.
+
+Units of the extracted stage 3
+  The extracted netlist names its units x0, x1 and so on, and the numbers change whenever the
+  layout does, so no list in the deck can name them. The deck's control script asks for the
+  thermal node of every name that a stage can hold, and ngspice keeps the ones that exist. The
+  post then finds the CE and CB units of each stage in the run folder's netlist by the way they
+  are connected, and it fails if the raw file lacks any of them. The circuit of commit b768988
+  gives it 16 units in stage 1, 28 in stage 2 and 48 in stage 3.
+
+  Stage 3's CB units are the farthest from settled at every corner that settles, because they
+  hand the most RF power to the load. At tt the driven level (5.34 dBm out) cools them from a
+  rise of 25.8 K to 24.8 K over its 6.4 ns, towards 21.2 K with a time constant of 22 ns, while
+  stage 2's CB units go from 23.7 to 23.4 K towards 22.9 K and the CE units of every stage move
+  by less than 0.15 K. At ff_cold and ff_hot stage 3's CB units still have 2.6 and 3.5 K to go
+  at the end of the level, with 15 and 18 ns (power bench, signoff sim, code 8, extracted
+  stage 3, 2026-12-22). Judged on stage 2 alone, as before, the bench saw at most 0.5 K of it.
+
+Power bench settled by a fit
+  A unit's junction follows its own thermal response, 9 ns alone and 13 to 30 ns in the
+  amplifier, so the 15 ns hold was about one time constant and cost 11 to 18 CPU-minutes a run.
+  The output power settles mostly with the bias network's 1 to 3 ns and then follows the
+  junctions by a few hundredths of a dB, so a fit over a shorter level reads it well. Cut at
+  6.5 ns of drive, the records of the CI rehearsal of commit cb6b574 (stage 2's junctions only)
+  read the gain change at 5 dBm out within 0.02 dB of their full 15 ns:
+
+  ======== =================== =============== ================
+  Corner   last window, 15 ns  fit over 15 ns  fit over 6.5 ns
+  ======== =================== =============== ================
+  tt       0.89 dB             0.891 dB        0.891 dB
+  ff_cold  0.39 dB             0.393 dB        0.394 dB
+  ff_hot   0.64 dB             0.632 dB        0.613 dB
+  ======== =================== =============== ================
+
+  The fit reads ff_hot lowest, because the output still falls by 0.03 dB after 6.5 ns there
+  with a time constant longer than the fit can resolve. A second, slow term with the time
+  constant of the junction farthest from settled was tried for the output and the supply
+  current. On so short a record it traded off against the fast term, and at ff_hot it read the
+  output's slow part rising by 0.05 dB where the full 15 ns showed it falling, so each record
+  gets one exponential.
+
+  The small-signal level holds 3 ns, since the output is flat within 0.002 dB from 0.5 ns after
+  its step. A level at -25 dBm out instead of -21 dBm read 37.61 dB at ff_cold against 37.53 dB
+  (AC analysis 37.17 dB), a difference that no compression explains 26 dB below 5 dBm, so the
+  transient's small-signal reading moves with the level by about 0.1 dB at reltol 1e-4 and the
+  bench keeps -21 dBm.
+
+Power bench at ss_hot
+  At ss_hot the driven level (3.0 dBm out, 2.5 dB below the small-signal gain) does not settle
+  in the bench's sense. At the end of the level every stage's CB units still cool by 0.08 to
+  0.11 K/ns and the supply current falls by 0.08 %/ns, both close to a ramp, so the fit reads
+  stage 1's CB units 8.2 K from settled with a time constant near 90 ns, beyond the 5 K limit,
+  and the corner has no figure (power bench, signoff sim, ss_hot, code 8, extracted stage 3,
+  2026-12-22). This is not the units' own thermal response. In the CI rehearsal of commit
+  cb6b574, which held the same level 15 ns, the supply current still fell from 100.22 to
+  99.77 mA over the last 10 ns. Which part of the bias drifts this slowly under drive at ss_hot
+  was not found. Even settled, the level lies short of a figure that meets the row, since the
+  output saturates near 5 dBm there (section Compression at ss_hot).

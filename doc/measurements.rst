@@ -101,53 +101,90 @@ file, a complex plot and a file shorter than its header promises. ngspice writes
 voltage type as ``v(name)`` and one of current type as ``i(name)``, and both are found under
 their bare names.
 
-======== ==== =================================================================
-Vector   Unit Meaning
-======== ==== =================================================================
-time     s    simulation time, not uniformly stepped
-env      V    open-circuit amplitude of the source, piecewise constant
-vout     V    v(RFOUTP) - v(RFOUTN) across the 100 ohm differential load
-ivcc     A    supply current drawn, positive
-vsup     V    supply voltage
-tj*      K    junction temperature rise of selected transistors, one or more
-======== ==== =================================================================
+=========== ==== ==============================================================
+Vector      Unit Meaning
+=========== ==== ==============================================================
+time        s    simulation time, not uniformly stepped
+env         V    open-circuit amplitude of the source, piecewise constant
+vout        V    v(RFOUTP) - v(RFOUTN) across the 100 ohm differential load
+ivcc        A    supply current drawn, positive
+vsup        V    supply voltage
+PATH.t      K    temperature rise of a unit's thermal node, one for every unit
+=========== ==== ==============================================================
 
-Levels are the plateaus of env that last at least 2 ns, and the zero plateau of the bias
-start-up is not a level. The levels must step up, and each must hold for at least 4 ns.
-Every level is judged on the last two 2 ns windows of its plateau. It counts as settled when the mean supply current changes by less
-than 0.2 % between the two windows and the largest junction rise (the greatest window mean
-over the tj vectors) changes by less than 0.2 % of its value or 0.05 K, whichever is larger.
-An unsettled level is an error that names the level.
+The units whose junctions are judged are the CE and CB units of every cascode stage, and the
+post finds them in the deck and cells that signoff writes into the run folder (``run.sp`` and
+``cells.spice``), so it reads the extracted stage 3 as well as the schematic. A CB unit has its
+collector on the third or fourth port of its subcircuit (the outputs) and its emitter on the
+collector of a CE unit, whose base is on the first or second port (the inputs). Reference,
+replica, helper and dummy units are not judged. The extracted stage 3 numbers its units (x0,
+x1 and so on) instead of naming them, so the deck asks for every name that a stage can hold
+(x0 to x399, and xcep1 to xcbn24 as the schematic names them), and ngspice drops the names that
+do not exist. A unit of the netlist whose thermal node is not in the raw file is an error that
+names it. Without the netlist, as in the tests, every vector named ``tj*`` or ``*.t`` is a
+junction.
 
-The fundamental is read over the last window, which holds exactly 280 periods. vout is
-resampled onto a uniform grid of 64 points a period with a cubic spline, and the 140 GHz
-component V1 is taken from it. A linear resampling would lose about 0.1 dB at 20 samples a
-period. The window must hold at least 10 simulator points a period on average. The
-available input power is env^2 / (8 x 50 ohm), the output power is abs(V1)^2 / (2 x 100 ohm)
-and the DC power is the time mean of vsup x ivcc over the same window.
+Levels are the plateaus of env that last at least 0.5 ns, and the zero plateau of the bias
+start-up is not a level. The levels must step up. Over each level, from 0.5 ns after its step
+(the networks ring up within 0.3 ns) to its end, every junction rise, the supply current and
+the output power are taken as means over windows of 0.25 ns, 35 periods, and at least 8 windows
+are needed. Each record is fitted by least squares to a settled value plus one exponential,
+whose time constant is searched from 0.1 to 100 ns, and the remaining change is the settled
+value less the fitted value at the end of the level. A
+level counts as settled when every record meets the limits below. A record that moves by less
+than its residual limit over the level is settled as it stands. An unsettled level is an error
+that names the level, the record and the figure that failed.
 
-=================== ==== ========================================================================
-Figure              Unit Definition
-=================== ==== ========================================================================
-gain_ss_db          dB   transducer gain Pout / Pavs of the lowest level
-gain_change_5dbm_db dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated as below
-op1db_dbm           dBm  output power where the gain is 1 dB below gain_ss_db, where reached
-psat_dbm            dBm  largest Pout of all levels, where the 1-dB point is reached
-pae_op1db_pct       %    (Pout - Pavs) / PDC x 100 at the 1-dB point
-level_k_pin_dbm     dBm  available input power of level k, counted from 1 at the lowest
-level_k_pout_dbm    dBm  output power of level k
-level_k_gain_db     dB   gain of level k
-=================== ==== ========================================================================
+================= ========= ================
+Record            Residual  Remaining change
+================= ========= ================
+every unit's rise 0.02 K    5 K
+supply current    0.1 %     1 %
+output power, dBm 0.01 dB   0.1 dB
+================= ========= ================
 
-The bench runs two levels, because every nanosecond at full drive costs 35 to 54 s of CPU.
+The supply current is taken relative to its mean over the level. Under drive the CB units
+cool, because they hand part of their power to the load as RF power, and they follow their own
+thermal response of 9 to 30 ns (Design notes, sections Slow settling under drive and Power
+bench settled by a fit). The output power and the supply current settle mostly with the bias
+network's electrical response of 1 to 3 ns, and then follow the junctions by a few hundredths
+of a dB and a few tenths of a percent. A record that ramps fits the longest time constant,
+100 ns, so a junction that still drifts by more than 0.05 K/ns at the end of the level reads
+more than 5 K from settled and is refused, as is a record that grows or rings, which one
+exponential can't follow within the residual limit.
+
+The output power of a level is its settled value, and the DC power is vsup x ivcc with the
+supply current's settled value. The fundamental of each window comes from vout resampled onto
+a uniform grid of 64 points a period with a cubic spline. A linear resampling would lose about
+0.1 dB at 20 samples a period. Each window must hold at least 10 simulator points a period on
+average. The available input power is env^2 / (8 x 50 ohm) and the output power
+abs(V1)^2 / (2 x 100 ohm). The phase of the last window is read against the source's
+sin(2 pi f t) for the AM-PM of the sweep below.
+
+========================== ==== =================================================================
+Figure                     Unit Definition
+========================== ==== =================================================================
+gain_ss_db                 dB   transducer gain Pout / Pavs of the lowest level
+gain_change_5dbm_db        dB   abs(G at 5 dBm output minus gain_ss_db), G interpolated as below
+op1db_dbm                  dBm  output power where the gain is 1 dB below gain_ss_db, where reached
+psat_dbm                   dBm  largest Pout of all levels, where the 1-dB point is reached
+pae_op1db_pct              %    (Pout - Pavs) / PDC x 100 at the 1-dB point
+level_k_pin_dbm            dBm  available input power of level k, counted from 1 at the lowest
+level_k_pout_dbm           dBm  settled output power of level k
+level_k_gain_db            dB   gain of level k
+level_k_pout_remaining_db  dB   settled output power less the fitted value at the end of level k
+level_k_tj_remaining_k     K    the same for the junction with the largest remaining change
+========================== ==== =================================================================
+
+The bench runs two levels, because every nanosecond at full drive costs 27 to 54 s of CPU.
 Its control script first finds the small-signal gain G at 140 GHz with an AC analysis at
 the operating point. The small-signal level is then set for -21 dBm out (input -21 dBm - G),
 26 dB below 5 dBm, and the driven level for 6.5 dBm out before compression (input
 6.5 dBm - G). The small-signal level stays clear of the simulator's tolerance at every corner,
 because the signals inside the chain are the same whatever the gain, and it is the lower
-bracket of 5 dBm output. The transient reads the gain up to 1.2 dB below the AC analysis at
-the slow corners, so the driven level can land under 5 dBm there, and then the corner has no
-figure. The small-signal level holds 5 ns and the driven level 15 ns.
+bracket of 5 dBm output. The transient reads the gain up to 1.2 dB below the AC analysis at the slow corners, so
+the driven level can land under 5 dBm there, and then the corner has no figure. The
+small-signal level holds 3 ns and the driven level 6.5 ns.
 
 Between two levels the gain in dB is taken as linear in the available input power in watts,
 and so is the DC power. This is exact for third-order compression, where the gain falls in
@@ -167,8 +204,37 @@ the three. The lowest level's input must be at least 25 dB below the input 1-dB 
 gain_ss_db to count as a small-signal gain, and where the sweep does not reach the 1-dB point,
 25 dB below the highest level's input, which then bounds the 1-dB point from below.
 
-The frequency, the load, the window and the thresholds are named once at the top of
+The frequency, the load, the windows and the limits are named once at the top of
 ``mudflat_pa.power``.
+
+The transistor sweep (``make power-sweep``, outside CI) runs the same measurement over eleven
+levels at tt and ss_hot, code 8, with the extracted stage 3, one corner a core. Its levels aim
+at -25, 0, 3, 5, 6.5, 8, 9.5, 11, 13, 15 and 17 dBm of uncompressed output, from the corner's
+AC gain, and the driven ones are held 4 ns each. The small-signal level sits at -25 dBm out so
+that it lies 25 dB below the input 1-dB point at ss_hot too. A level that does not settle is
+kept in the table, read from its last 0.25 ns and marked with the reason, and the figures are
+read from every level. Besides the figures of the table above the sweep gives the peak PAE and
+the output where it peaks, and the AM-PM, the phase of each level's output against the
+small-signal level's, unwrapped along the sweep and interpolated to the input 1-dB point.
+
+For every stage it reads, over the last 1 ns of each level and over both halves, the stage's
+own 140 GHz gain from the CE bases to the CB collectors and how much it has fallen since the
+small-signal level, and these swings against the headroom:
+
+=============== ==================================================================
+Column          Meaning
+=============== ==================================================================
+vc              CB collector, lowest and highest
+vmid            CE collector (the CB emitter), lowest and highest
+cb_vcb_min      least collector-base voltage of the CB unit, below 0 V forward biased
+cb_vbe          CB base less CE collector, lowest and highest (the CB unit's VBE)
+ce_vbc_max      largest base-collector voltage of the CE unit
+ice, icb        collector current of one CE and one CB unit, lowest and highest
+=============== ==================================================================
+
+The units and their nodes come from the netlist as for the junctions, so the table names the
+extracted stage 3's nodes as ngspice does. The sweep writes ``runs/power_sweep_tt.txt`` and
+``runs/power_sweep_ss_hot.txt``, each naming its command, commit and date.
 
 Trim procedure
 --------------

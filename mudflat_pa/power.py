@@ -127,27 +127,20 @@ class Settled:
     rms: float
 
 
-def fit_settling(t, y, slow_tau=None, end=None, taus=TAUS_S):
+def fit_settling(t, y, end=None, taus=TAUS_S):
     """Least-squares fit of y = final + a exp(-t / tau), tau searched over taus and then refined.
 
-    With slow_tau a second term b exp(-t / slow_tau) is fitted as well, and tau is kept under a
-    third of it. remaining is the settled value less the fitted value at end, the last sample
-    unless given.
+    remaining is the settled value less the fitted value at end, the last sample unless given.
     """
     end = (t[-1] if end is None else end) - t[0]
     t = np.asarray(t, dtype=float) - t[0]
     y = np.asarray(y, dtype=float)
-    if slow_tau is not None:
-        taus = taus[taus < slow_tau / 3]
 
     def solve(tau):
-        columns = [np.ones_like(t), np.exp(-t / tau)]
-        if slow_tau is not None:
-            columns.append(np.exp(-t / slow_tau))
-        basis = np.column_stack(columns)
+        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
         coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
         residual = y - basis @ coefficients
-        return float(residual @ residual), coefficients, basis
+        return float(residual @ residual), coefficients
 
     squares = [solve(tau)[0] for tau in taus]
     best = int(np.argmin(squares))
@@ -156,15 +149,11 @@ def fit_settling(t, y, slow_tau=None, end=None, taus=TAUS_S):
         bounds = np.log([taus[best - 1], taus[best + 1]])
         tau = float(np.exp(minimize_scalar(lambda x: solve(np.exp(x))[0], bounds=bounds, method="bounded",
                                            options={"xatol": 1e-6}).x))
-    total, coefficients, _ = solve(tau)
-    final = float(coefficients[0])
-    at_end = final + coefficients[1] * np.exp(-end / tau)
-    if slow_tau is not None:
-        at_end += coefficients[2] * np.exp(-end / slow_tau)
-    return Settled(final, float(final - at_end), float(tau), float(np.sqrt(total / len(t))))
+    total, (final, step) = solve(tau)
+    return Settled(float(final), float(-step * np.exp(-end / tau)), float(tau), float(np.sqrt(total / len(t))))
 
 
-def settle(t, y, what, unit, rms_limit, remaining_limit, slow_tau=None, end=None):
+def settle(t, y, what, unit, rms_limit, remaining_limit, end=None):
     """Settled value of a record over the hold, or MeasurementError.
 
     A record that moves by less than rms_limit is settled as it stands. Any other must fit an
@@ -176,7 +165,7 @@ def settle(t, y, what, unit, rms_limit, remaining_limit, slow_tau=None, end=None
         raise MeasurementError(f"{what}: NaN or inf over the hold")
     if np.ptp(y) <= rms_limit:
         return Settled(float(y[-1]), 0.0, 0.0, 0.0)
-    fit = fit_settling(t, y, slow_tau, end)
+    fit = fit_settling(t, y, end)
     if fit.rms > rms_limit:
         raise MeasurementError(f"{what}: exponential fit leaves {fit.rms:.3g} {unit} rms "
                                f"(limit {rms_limit:g} {unit})")
@@ -216,7 +205,7 @@ def measure_level(vectors, junctions, start, stop, amplitude, label, frequency=F
     """Settled figures of the level held from start to stop, as a dict."""
     time = vectors["time"]
 
-    # junctions, the one with the largest remaining change sets the slow time constant
+    # every junction, reporting the one farthest from settled
     worst = None
     for name in sorted(junctions):
         t, rise = hold_samples(time, vectors[name], start, stop)
@@ -224,20 +213,18 @@ def measure_level(vectors, junctions, start, stop, amplitude, label, frequency=F
                      end=stop)
         if worst is None or abs(fit.remaining) > abs(worst[1].remaining):
             worst = (junctions[name], fit)
-    slow_tau = worst[1].tau if abs(worst[1].remaining) > JUNCTION_RMS_K else None
 
     t, current = hold_samples(time, vectors["ivcc"], start, stop)
     scale = abs(np.mean(current))
     if scale == 0:
         raise MeasurementError(f"{label}: supply current is zero")
     current_fit = settle(t, current / scale, f"{label}: supply current", "of the mean", CURRENT_RMS,
-                         CURRENT_REMAINING, slow_tau, stop)
+                         CURRENT_REMAINING, stop)
 
     ends = t + SAMPLE_S / 2
     phasors = [fundamental(time, vectors["vout"], end, frequency=frequency, window=SAMPLE_S) for end in ends]
     pout_samples = dbm(np.abs(phasors) ** 2 / (2 * load_ohm))
-    pout_fit = settle(t, pout_samples, f"{label}: output power", "dB", POUT_RMS_DB, POUT_REMAINING_DB, slow_tau,
-                      stop)
+    pout_fit = settle(t, pout_samples, f"{label}: output power", "dB", POUT_RMS_DB, POUT_REMAINING_DB, stop)
 
     supply = window_mean(time, vectors["vsup"], stop - SAMPLE_S, stop)
     return {
@@ -295,7 +282,8 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
                   gain_change_pout_dbm=GAIN_CHANGE_POUT_DBM):
     """Summary figures from the levels, lowest level first.
 
-    OP1dB, Psat and the PAE come only from a sweep that compresses by compression_db.
+    OP1dB, Psat and the PAE come only from a sweep that compresses by compression_db. The gain
+    change is read at gain_change_pout_dbm output unless that is None.
     """
     pavs, pout, pdc = (np.asarray(values, dtype=float) for values in (pavs, pout, pdc))
     if len(pavs) < 2:
@@ -329,6 +317,8 @@ def sweep_figures(pavs, pout, pdc, backoff_db=BACKOFF_DB, compression_db=COMPRES
                                f"below the {where} {pin_1db:.2f} dBm")
 
     # gain at the given output power
+    if gain_change_pout_dbm is None:
+        return figures
     target_w = 1e-3 * 10 ** (gain_change_pout_dbm / 10)
     reached = np.nonzero(pout >= target_w)[0]
     if len(reached) == 0:

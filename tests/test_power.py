@@ -1,10 +1,11 @@
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mudflat_pa.power import (dbm, find_levels, fundamental, hold_samples, measure_levels, power_figures,
-                              rf_junctions, settle, source_phase, sweep_figures, window_mean)
+                              rf_junctions, rf_units, settle, source_phase, sweep_figures, window_mean)
 from mudflat_pa.readers import MeasurementError
 
 FREQUENCY = 140e9
@@ -118,11 +119,9 @@ def test_fit_of_a_rising_exponential():
     assert fit.remaining == pytest.approx(0.4 * np.exp(-HOLD[-1] / 12e-9), abs=0.005)
 
 
-def test_fast_and_slow_parts_with_the_slow_time_constant_given():
-    record = 5 + 0.3 * np.exp(-HOLD / 1.3e-9) - 0.05 * np.exp(-HOLD / 12e-9)
-    fit = settle(HOLD, record, "output power", "dB", 0.01, 0.1, slow_tau=12e-9)
-    assert fit.final == pytest.approx(5.0, abs=0.002)
-    assert fit.tau == pytest.approx(1.3e-9, rel=0.05)
+def test_remaining_change_is_read_at_the_end_of_the_level():
+    fit = settle(HOLD, known_exponential(), "junction", "K", 0.02, 2.0, end=HOLD[-1] + 0.125e-9)
+    assert fit.remaining == pytest.approx(-0.8 * np.exp(-(HOLD[-1] + 0.125e-9) / 12e-9), abs=0.005)
 
 
 def test_flat_record_is_settled_as_it_stands():
@@ -457,3 +456,78 @@ def test_netlist_with_an_open_subcircuit_is_refused():
     cut = text.rindex(".ends")
     with pytest.raises(MeasurementError, match="has no .ends"):
         rf_junctions(text[:cut] + text[cut + 5:])
+
+
+def test_units_carry_their_nodes_in_the_whole_circuit():
+    units = rf_units(STAGES.read_text())
+    assert units["xdut.xs1.xcbp1"] == ("xs1", "CB", "p", ("xdut.m1p", "xdut.xs1.vcb", "xdut.xs1.midp"))
+    assert units["xdut.xs2.x1"] == ("xs2", "CE", "n", ("xdut.xs2.b", "xdut.m1n", "xdut.xs2.e"))
+    assert units["xdut.xs2.x3"][3][0] == "o2"
+
+
+# the sweep's own readings
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import power_sweep  # noqa: E402
+
+
+def stage_vectors():
+    time = np.linspace(0, 2e-9, 5601)
+    wave = np.sin(2 * np.pi * FREQUENCY * time)
+    return {
+        "time": time,
+        "in1": 0.9 + 0.01 * wave, "in2": 0.9 - 0.01 * wave,
+        "xdut.xs1.midp": 1.0 - 0.05 * wave, "xdut.xs1.midn": 1.0 + 0.05 * wave,
+        "xdut.xs1.vcb": np.full_like(time, 1.8),
+        "xdut.m1p": 2.2 - 0.3 * wave, "xdut.m1n": 2.2 + 0.3 * wave,
+        "xdut.xs2.a": 1.2 - 0.1 * wave, "xdut.xs2.b": 1.2 + 0.1 * wave,
+        "xdut.xs2.vb": np.full_like(time, 2.0),
+        "o1": 2.5 + 0.9 * wave, "o2": 2.5 - 0.9 * wave,
+        "@q.xdut.xs2.x0.qnpn13g2[ic]": 3e-3 + 2e-3 * wave,
+    }
+
+
+def test_stage_swings_of_known_waves():
+    rows = power_sweep.stage_swings(stage_vectors(), rf_units(STAGES.read_text()), 0, 2e-9)
+    first, second = rows["xs1"], rows["xs2"]
+    assert first["gain_db"] == pytest.approx(20 * np.log10(30), abs=0.01)
+    assert second["gain_db"] == pytest.approx(20 * np.log10(3), abs=0.01)
+    assert first["cb_vcb_min_v"] == pytest.approx(0.1, abs=1e-3)
+    assert first["collector_v"] == pytest.approx((1.9, 2.5), abs=1e-3)
+    assert first["ce_collector_v"] == pytest.approx((0.95, 1.05), abs=1e-3)
+    assert first["cb_vbe_v"] == pytest.approx((0.75, 0.85), abs=1e-3)
+    # the second stage's CE base (2.2 - 0.3 s) against its collector (1.2 - 0.1 s)
+    assert second["ce_vbc_max_v"] == pytest.approx(1.2, abs=1e-3)
+    assert second["current_ma"] == {"CE": pytest.approx((1.0, 5.0), abs=1e-3)}
+
+
+def test_stage_node_that_was_not_saved_is_named():
+    vectors = stage_vectors()
+    vectors.pop("xdut.xs2.a")
+    with pytest.raises(MeasurementError, match="xs2: nodes not saved: xdut.xs2.a"):
+        power_sweep.stage_swings(vectors, rf_units(STAGES.read_text()), 0, 2e-9)
+
+
+def sweep_levels(pins, gain, phases, pdc):
+    levels = []
+    for pin, phase, dc in zip(pins, phases, pdc):
+        pavs = 1e-3 * 10 ** (pin / 10)
+        levels.append({"pavs": pavs, "pout": pavs * 10 ** (gain(pin) / 10), "pdc": dc, "phase_deg": phase,
+                       "settled": ""})
+    return levels
+
+
+def test_sweep_figures_with_peak_pae_and_am_pm():
+    pins = np.arange(-45.0, -4.0, 2.0)
+    # phase falls 1 degree a dB above -25 dBm in, across the +-180 degree cut
+    phases = 178 - np.clip(pins + 25, 0, None)
+    phases = (phases + 180) % 360 - 180
+    pdc = np.full_like(pins, 0.25)
+    result, ampm = power_sweep.figures(sweep_levels(pins, third_order, phases, pdc))
+    pin_1db = -15 + 10 * np.log10(1 + 10 ** -3)
+    assert result["ampm_op1db_deg"] == pytest.approx(-(pin_1db + 25), abs=0.3)
+    assert ampm[-1] == pytest.approx(-(pins[-1] + 25), abs=1e-9)
+    assert result["ampm_max_deg"] == pytest.approx(-(pins[-1] + 25), abs=1e-9)
+    pae = [100 * (10 ** ((pin + third_order(pin)) / 10) - 10 ** (pin / 10)) * 1e-3 / 0.25 for pin in pins]
+    assert result["pae_peak_pct"] == pytest.approx(max(pae), rel=1e-9)
+    assert result["pae_peak_pout_dbm"] == pytest.approx(pins[np.argmax(pae)] + third_order(pins[np.argmax(pae)]))
