@@ -118,8 +118,9 @@ def analyse(folder):
 
 
 def figures(levels):
-    settled = levels
-    pavs, pout, pdc = (np.array([level[key] for level in settled]) for key in ("pavs", "pout", "pdc"))
+    if len(levels) < 3:
+        raise MeasurementError(f"{len(levels)} levels, the sweep needs at least three")
+    pavs, pout, pdc = (np.array([level[key] for level in levels]) for key in ("pavs", "pout", "pdc"))
     try:
         result = power.sweep_figures(pavs, pout, pdc)
     except MeasurementError as error:
@@ -131,13 +132,18 @@ def figures(levels):
     result["pae_peak_pct"] = float(pae[peak])
     result["pae_peak_pout_dbm"] = float(pout_dbm[peak])
 
-    # AM-PM against the small-signal level, unwrapped along the sweep
-    phase = np.degrees(np.unwrap(np.radians([level["phase_deg"] for level in settled])))
+    # AM-PM against the small-signal level and against the first driven one, unwrapped along
+    # the sweep. The small-signal level takes longer steps, and the trapezoidal rule's phase
+    # error grows with the step, so only the second is free of that offset.
+    phase = np.degrees(np.unwrap(np.radians([level["phase_deg"] for level in levels])))
     ampm = phase - phase[0]
+    driven = phase[1:] - phase[1]
     result["ampm_max_deg"] = float(ampm[np.argmax(np.abs(ampm))])
+    result["ampm_driven_max_deg"] = float(driven[np.argmax(np.abs(driven))])
     if "op1db_dbm" in result:
         pin_1db = result["op1db_dbm"] - (result["gain_ss_db"] - power.COMPRESSION_DB)
         result["ampm_op1db_deg"] = float(np.interp(pin_1db, pin_dbm, ampm))
+        result["ampm_driven_op1db_deg"] = float(np.interp(pin_1db, pin_dbm[1:], np.concatenate(([0.0], driven[1:]))))
     return result, ampm
 
 
@@ -150,11 +156,12 @@ def report(corner, levels, command, status, revision, date):
              ""]
     try:
         result, ampm = figures(levels)
-        settled = levels
         names = {"gain_ss_db": "small-signal gain, dB", "op1db_dbm": "OP1dB, dBm", "psat_dbm": "Psat, dBm",
                  "pae_op1db_pct": "PAE at OP1dB, %", "pae_peak_pct": "peak PAE, %",
-                 "pae_peak_pout_dbm": "output at peak PAE, dBm", "ampm_op1db_deg": "AM-PM at OP1dB, degrees",
-                 "ampm_max_deg": "largest AM-PM, degrees", "gain_change_5dbm_db": "gain change at 5 dBm out, dB"}
+                 "pae_peak_pout_dbm": "output at peak PAE, dBm", "gain_change_5dbm_db": "gain change at 5 dBm out, dB",
+                 "ampm_op1db_deg": "AM-PM at OP1dB from level 1, deg", "ampm_max_deg": "largest AM-PM from level 1, deg",
+                 "ampm_driven_op1db_deg": "AM-PM at OP1dB from level 2, deg",
+                 "ampm_driven_max_deg": "largest AM-PM from level 2, deg"}
         for key, name in names.items():
             if key in result:
                 lines.append(f"{name:32s} {result[key]:8.2f}")
@@ -162,17 +169,15 @@ def report(corner, levels, command, status, revision, date):
             lines.append(f"no gain change at 5 dBm out: {result['note']}")
     except MeasurementError as error:
         lines.append(f"no figures: {error}")
-        settled, ampm = [], []
+        ampm = [float("nan")] * len(levels)
     lines.append("")
 
     lines.append("level  pin_dbm  pout_dbm  gain_db  pdc_mw  pae_pct  ampm_deg  settled")
-    phase_of = {id(level): value for level, value in zip(settled, ampm)}
-    for number, level in enumerate(levels, start=1):
+    for number, (level, phase) in enumerate(zip(levels, ampm), start=1):
         pin, out = float(power.dbm(level["pavs"])), float(power.dbm(level["pout"]))
         pae = 100 * (level["pout"] - level["pavs"]) / level["pdc"]
-        ampm_text = f"{phase_of[id(level)]:8.2f}" if id(level) in phase_of else "       -"
         lines.append(f"{number:5d} {pin:8.2f} {out:9.2f} {out - pin:8.2f} {1e3 * level['pdc']:7.1f} {pae:8.2f} "
-                     f"{ampm_text}  {level['settled'] or 'yes'}")
+                     f"{phase:8.2f}  {level['settled'] or 'yes'}")
     lines.append("")
 
     lines.append("# Each stage over the last 1 ns of each level, both halves: the stage's own gain (CE bases to")
@@ -206,12 +211,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = args.corner or CORNERS
 
-    revision = commit()
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    # the run's own command, commit and date, kept beside it for a later --reuse
+    info = OUT / "run_info.txt"
     if args.reuse:
-        command, status = "(runs reused from build/power_sweep)", "not run"
+        if not info.is_file():
+            print(f"power_sweep: {info} not found, nothing to reuse", file=sys.stderr)
+            return 1
+        command, status, revision, date = info.read_text().splitlines()[:4]
     else:
+        revision = commit()
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
         command, status = run_sweep(corners)
+        info.write_text(f"{command}\n{status}\n{revision}\n{date}\n")
 
     failed = False
     for corner in corners:

@@ -86,19 +86,14 @@ foreach stage 1 2 3
 end
 
 * unit currents
-* Only units that exist can be asked for a current, so each name is tried at the operating
-* point first. The failed tries print errors to the log.
-op
+* As with the thermal nodes, every name is asked for. A name that does not exist leaves an
+* empty vector, which remzerovec drops before the write.
 foreach stage 1 2 3
   foreach unit cep cen cbp cbn
     let n = 1
     while n <= 24
       set index = "$&n"
-      let found = 0
-      let found = length(@q.xdut.xcore.xstage{$stage}.x{$unit}{$index}.qnpn13g2[ic])
-      if found > 0
-        save @q.xdut.xcore.xstage{$stage}.x{$unit}{$index}.qnpn13g2[ic]
-      end
+      save @q.xdut.xcore.xstage{$stage}.x{$unit}{$index}.qnpn13g2[ic]
       let n = n + 1
     end
   end
@@ -106,11 +101,7 @@ end
 let n = 0
 while n < 400
   set index = "$&n"
-  let found = 0
-  let found = length(@q.xdut.xcore.xstage3.x{$index}.qnpn13g2[ic])
-  if found > 0
-    save @q.xdut.xcore.xstage3.x{$index}.qnpn13g2[ic]
-  end
+  save @q.xdut.xcore.xstage3.x{$index}.qnpn13g2[ic]
   let n = n + 1
 end
 
@@ -119,6 +110,7 @@ let vout = v(rfoutp)-v(rfoutn)
 let ivcc = -i(vsup)
 let vsup = v(vcc)
 unlet vsup#branch rfoutp rfoutn vcc
+remzerovec
 write power_sweep.raw
 rusage
 .endc

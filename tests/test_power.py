@@ -528,6 +528,22 @@ def test_sweep_figures_with_peak_pae_and_am_pm():
     assert result["ampm_op1db_deg"] == pytest.approx(-(pin_1db + 25), abs=0.3)
     assert ampm[-1] == pytest.approx(-(pins[-1] + 25), abs=1e-9)
     assert result["ampm_max_deg"] == pytest.approx(-(pins[-1] + 25), abs=1e-9)
+    assert result["ampm_driven_op1db_deg"] == pytest.approx(-(pin_1db + 25), abs=0.3)
     pae = [100 * (10 ** ((pin + third_order(pin)) / 10) - 10 ** (pin / 10)) * 1e-3 / 0.25 for pin in pins]
     assert result["pae_peak_pct"] == pytest.approx(max(pae), rel=1e-9)
     assert result["pae_peak_pout_dbm"] == pytest.approx(pins[np.argmax(pae)] + third_order(pins[np.argmax(pae)]))
+
+
+def test_am_pm_from_the_first_driven_level_drops_the_small_signal_offset():
+    pins = np.array([-45.0, -30.0, -25.0, -20.0, -15.0, -10.0, -5.0])
+    # the small-signal level reads 10 degrees off, the driven ones fall 2 degrees a level
+    phases = np.array([30.0, 20.0, 18.0, 16.0, 14.0, 12.0, 10.0])
+    result, ampm = power_sweep.figures(sweep_levels(pins, third_order, phases, np.full_like(pins, 0.25)))
+    assert ampm[1] == pytest.approx(-10)
+    assert result["ampm_driven_max_deg"] == pytest.approx(-10)
+    assert result["ampm_max_deg"] == pytest.approx(-20)
+
+
+def test_sweep_of_two_levels_is_refused():
+    with pytest.raises(MeasurementError, match="at least three"):
+        power_sweep.figures(sweep_levels([-45.0, -10.0], third_order, [0.0, 0.0], [0.25, 0.25]))
