@@ -181,22 +181,24 @@ def report(corner, levels, command, status, revision, date):
     lines.append("")
 
     lines.append("# Each stage over the last 1 ns of each level, both halves: the stage's own gain (CE bases to")
-    lines.append("# CB collectors, 140 GHz) and its change from level 1, CB collector and CE collector extremes,")
+    lines.append("# CB collectors, 140 GHz) and its change from levels 1 and 2, CB and CE collector extremes,")
     lines.append("# least VCB of the CB unit (collector less CB base), the CB unit's VBE extremes (CB base less")
     lines.append("# CE collector), largest VBC of the CE unit (base less collector), and the unit currents")
     stages = sorted(levels[0]["swings"])
     for stage in stages:
         lines.append("")
-        lines.append(f"{stage}: level  gain_db  change_db  vc_min  vc_max  vmid_min  vmid_max  cb_vcb_min  "
+        lines.append(f"{stage}: level  gain_db  from_1_db  from_2_db  vc_min  vc_max  vmid_min  vmid_max  cb_vcb_min  "
                      f"cb_vbe_min  cb_vbe_max  ce_vbc_max  ice_ma_min  ice_ma_max  icb_ma_min  icb_ma_max")
         first = levels[0]["swings"][stage]["gain_db"]
+        second = levels[1]["swings"][stage]["gain_db"]
         for number, level in enumerate(levels, start=1):
             row = level["swings"][stage]
             currents = []
             for role in ("CE", "CB"):
                 low, high = row["current_ma"].get(role, (float("nan"), float("nan")))
                 currents += [low, high]
-            lines.append(f"{stage}: {number:5d} {row['gain_db']:8.2f} {row['gain_db'] - first:10.2f} "
+            lines.append(f"{stage}: {number:5d} {row['gain_db']:8.2f} {row['gain_db'] - first:9.2f} "
+                         f"{row['gain_db'] - second:10.2f} "
                          f"{row['collector_v'][0]:7.3f} {row['collector_v'][1]:7.3f} "
                          f"{row['ce_collector_v'][0]:9.3f} {row['ce_collector_v'][1]:9.3f} "
                          f"{row['cb_vcb_min_v']:11.3f} {row['cb_vbe_v'][0]:11.3f} {row['cb_vbe_v'][1]:11.3f} "
