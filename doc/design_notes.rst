@@ -1377,8 +1377,24 @@ Power bench settling
 The power bench now judges the junctions of every CE and CB unit of the three stages, the
 extracted output stage's included, and it reads each level's settled values from an
 exponential fit over the level instead of holding the drive until the last two windows agree
-(Measurements, section Power sweep). The driven level is held 6.5 ns instead of 15 ns, and the
-five runs take about 30 CPU-minutes instead of 65.
+(Measurements, section Power sweep). The driven level is held 6.5 ns instead of 15 ns.
+
+======== ========= ======================== ===============================================
+Corner   CPU, s    Gain change at 5 dBm out Settled
+======== ========= ======================== ===============================================
+tt       279       0.891 dB                 yes, stage 3's CB units 3.6 K from settled
+ss_hot   358       none                     no, stage 1's CB units 8.2 K from settled
+ss_cold  332       none                     no, stage 3's CB units 5.06 K from settled, and
+                                            the output (4.73 dBm) short of 5 dBm
+ff_cold  339       0.394 dB                 yes, stage 3's CB units 2.6 K from settled
+ff_hot   285       0.614 dB                 yes, stage 3's CB units 3.5 K from settled
+======== ========= ======================== ===============================================
+
+The figures come from signoff sim of the power bench, one corner a core, code 8, extracted
+stage 3, 2026-12-22, with the circuit of commit b768988, and the CPU is the user time of each
+run. The five runs took 26.6 CPU-minutes, against 73.9 for the 19.6 ns runs of section Power
+bench CPU. gain_change_5dbm keeps its figures at tt, ff_cold and ff_hot, and ss_hot and
+ss_cold still have none.
 
 Units of the extracted stage 3
   The extracted netlist names its units x0, x1 and so on, and the numbers change whenever the
@@ -1394,10 +1410,11 @@ Units of the extracted stage 3
   stage 2's CB units go from 23.7 to 23.4 K towards 22.9 K and the CE units of every stage move
   by less than 0.15 K. At ff_cold and ff_hot stage 3's CB units still have 2.6 and 3.5 K to go
   at the end of the level, with 15 and 18 ns (power bench, signoff sim, code 8, extracted
-  stage 3, 2026-12-22). Judged on stage 2 alone, as before, the bench saw at most 0.5 K of it.
+  stage 3, 2026-12-22). Stage 2's units, on which the bench judged before, have at most 0.5 K
+  to go at these corners.
 
 Power bench settled by a fit
-  A unit's junction follows its own thermal response, 9 ns alone and 13 to 30 ns in the
+  A unit's junction follows its own thermal response, 9 ns alone and 13 to 45 ns in the
   amplifier, so the 15 ns hold was about one time constant and cost 11 to 18 CPU-minutes a run.
   The output power settles mostly with the bias network's 1 to 3 ns and then follows the
   junctions by a few hundredths of a dB, so a fit over a shorter level reads it well. Cut at
@@ -1426,7 +1443,7 @@ Power bench settled by a fit
   bench keeps -21 dBm.
 
 Power bench at ss_hot
-  At ss_hot the driven level (3.0 dBm out, 2.5 dB below the small-signal gain) does not settle
+  At ss_hot the driven level (3.0 dBm out, 2.3 dB below the small-signal gain) does not settle
   in the bench's sense. At the end of the level every stage's CB units still cool by 0.08 to
   0.11 K/ns and the supply current falls by 0.08 %/ns, both close to a ramp, so the fit reads
   stage 1's CB units 8.2 K from settled with a time constant near 90 ns, beyond the 5 K limit,
@@ -1436,3 +1453,60 @@ Power bench at ss_hot
   99.77 mA over the last 10 ns. Which part of the bias drifts this slowly under drive at ss_hot
   was not found. Even settled, the level lies short of a figure that meets the row, since the
   output saturates near 5 dBm there (section Compression at ss_hot).
+
+Transistor power sweep at tt and ss_hot
+  ``make power-sweep`` steps eleven levels from -25 dBm out up to 17 dBm aimed uncompressed, 4 ns
+  each, at tt and ss_hot, and records them in ``runs/power_sweep_tt.txt`` and
+  ``runs/power_sweep_ss_hot.txt`` (code 8, extracted stage 3, commit a516b5f, 2026-12-22). The
+  two corners took 62.8 CPU-minutes, 34 minutes on two cores.
+
+  ========================================= ================== ==================
+  Figure                                    tt                 ss_hot
+  ========================================= ================== ==================
+  small-signal gain                         28.18 dB           12.85 dB
+  OP1dB                                     5.55 dBm           1.71 dBm
+  Psat, the largest level's output          9.29 dBm           4.58 dBm
+  PAE at OP1dB                              1.41 %             0.60 %
+  peak PAE, at the output given             3.16 % at 9.29 dBm 0.95 % at 4.21 dBm
+  AM-PM at OP1dB, from the first driven one -0.2 degrees       -0.9 degrees
+  largest AM-PM, from the first driven one  -4.7 degrees       -22.3 degrees
+  gain change at 5 dBm out                  0.81 dB            none, 4.58 dBm at most
+  ========================================= ================== ==================
+
+  At tt the output still rises by 0.31 dB over the last 2 dB of drive, so Psat lies a little
+  above 9.29 dBm. At ss_hot it rises by 0.07 dB and is saturated. With levels 1.2 dB apart
+  around 5 dBm the sweep reads the gain change at tt 0.08 dB below the bench's two levels, which
+  interpolate over 27 dB. Eight of the eleven levels meet the bench's settling limits at tt and
+  two at ss_hot, where the bias drifts as in the bench (section Power bench at ss_hot), so the
+  others are read from their last 0.25 ns. The small-signal level's phase reads 11 degrees
+  from the first driven level's at tt while the gain has moved by 0.1 dB, and the bench's level
+  at -21 dBm out reads 5.5 degrees from its driven level. The offset follows the small-signal
+  level's longer steps, as the trapezoidal rule's phase error does (section Transient gain at
+  these steps), so the AM-PM is counted from the first driven level.
+
+Which stage compresses first
+  The sweep reads each stage's own 140 GHz gain, from its CE bases to its CB collectors, and
+  its swing against its headroom. Counted from the first driven level, which shares the
+  others' step size, the output stage compresses first at both corners.
+
+  ===================================== ======= ======= ======= ===========================
+  Level, output                         Stage 1 Stage 2 Stage 3 Least CB VCB, stages 1 to 3
+  ===================================== ======= ======= ======= ===========================
+  tt, 4.17 dBm                          -0.08   -0.21   -0.47   0.33, 0.34, -0.01 V
+  tt, 5.34 dBm (near OP1dB)             -0.12   -0.33   -0.78   0.30, 0.30, -0.10 V
+  tt, 7.18 dBm                          -0.21   -0.72   -1.92   0.23, 0.19, -0.28 V
+  ss_hot, 0.97 dBm                      -0.15   -0.25   -0.39   -0.13, 0.00, -0.07 V
+  ss_hot, 2.26 dBm (near OP1dB)         -0.34   -0.53   -0.87   -0.21, -0.07, -0.14 V
+  ss_hot, 3.97 dBm                      -1.34   -1.57   -2.35   -0.42, -0.21, -0.24 V
+  ===================================== ======= ======= ======= ===========================
+
+  The gain changes are in dB (make power-sweep, code 8, extracted stage 3, commit a516b5f). At
+  tt stage 3's CB collectors reach their CB base from 4.2 dBm out, while stages 1 and 2 keep
+  0.3 V there and reach it only near 9 dBm. Stage 3's CE units swing from 0.48 to 2.55 mA about
+  their 1.5 mA at OP1dB, against 0.88 to 1.92 mA in stage 2. At ss_hot stage 3 still loses the
+  most gain up to OP1dB, but stage 1's CB is the first to be forward biased at the collector
+  trough (from -1.5 dBm out), because its collectors idle only 0.22 V above its CB base there
+  (0.33 V in stages 2 and 3). Past OP1dB stage 1 collapses fastest at ss_hot (-7.3 dB at the
+  last level against -3.1 and -3.4 dB), and the output saturates near 4.6 dBm with the first
+  stage as the limit. Both stage 3's swing and stage 1's headroom at ss_hot have to grow before
+  the row can be met there.

@@ -145,7 +145,7 @@ output power, dBm 0.01 dB   0.1 dB
 
 The supply current is taken relative to its mean over the level. Under drive the CB units
 cool, because they hand part of their power to the load as RF power, and they follow their own
-thermal response of 9 to 30 ns (Design notes, sections Slow settling under drive and Power
+thermal response of 9 to 45 ns (Design notes, sections Slow settling under drive and Power
 bench settled by a fit). The output power and the supply current settle mostly with the bias
 network's electrical response of 1 to 3 ns, and then follow the junctions by a few hundredths
 of a dB and a few tenths of a percent. A record that ramps fits the longest time constant,
@@ -214,12 +214,14 @@ AC gain, and the driven ones are held 4 ns each. The small-signal level sits at 
 that it lies 25 dB below the input 1-dB point at ss_hot too. A level that does not settle is
 kept in the table, read from its last 0.25 ns and marked with the reason, and the figures are
 read from every level. Besides the figures of the table above the sweep gives the peak PAE and
-the output where it peaks, and the AM-PM, the phase of each level's output against the
-small-signal level's, unwrapped along the sweep and interpolated to the input 1-dB point.
+the output where it peaks, and the AM-PM, the phase of each level's output unwrapped along the
+sweep and interpolated to the input 1-dB point. The AM-PM is given from the small-signal level
+and from the first driven level. The small-signal level takes longer steps, and the phase
+error of the trapezoidal rule grows with the step, so only the second is free of that offset.
 
 For every stage it reads, over the last 1 ns of each level and over both halves, the stage's
 own 140 GHz gain from the CE bases to the CB collectors and how much it has fallen since the
-small-signal level, and these swings against the headroom:
+small-signal level and since the first driven level, and these swings against the headroom:
 
 =============== ==================================================================
 Column          Meaning

@@ -15,7 +15,7 @@ BENCHES = {
     "sp": lambda folder: sp_figures(read_network(folder / "sp.dat", 3)),
     "cm": lambda folder: cm_figures(read_network(folder / "cm.dat", 4)),
     "ground": lambda folder: ground_figures(read_network(folder / "sp.dat", 3), read_network(folder / "sp_lifted.dat", 3)),
-    "power": lambda folder: power_figures(read_raw(folder / "power.raw"), rf_junctions(netlist(folder))),
+    "power": lambda folder: power(folder),
     "modes": lambda folder: modes_figures(read_raw(folder / "modes.raw")),
 }
 
@@ -29,6 +29,15 @@ def netlist(folder):
             raise MeasurementError(f"{path}: file not found")
         texts.append(path.read_text())
     return "\n".join(texts)
+
+
+def power(folder):
+    # A raw file that holds units' thermal nodes (PATH.t) is judged on every unit that the
+    # netlist has, and the test decks, which name their junctions tj*, on those.
+    vectors = read_raw(folder / "power.raw")
+    if any(name.endswith(".t") for name in vectors):
+        return power_figures(vectors, rf_junctions(netlist(folder)))
+    return power_figures(vectors)
 
 
 def figures(bench, folder):

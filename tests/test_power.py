@@ -6,6 +6,7 @@ import pytest
 
 from mudflat_pa.power import (dbm, find_levels, fundamental, hold_samples, measure_levels, power_figures,
                               rf_junctions, rf_units, settle, source_phase, sweep_figures, window_mean)
+from mudflat_pa import post
 from mudflat_pa.readers import MeasurementError
 
 FREQUENCY = 140e9
@@ -547,3 +548,26 @@ def test_am_pm_from_the_first_driven_level_drops_the_small_signal_offset():
 def test_sweep_of_two_levels_is_refused():
     with pytest.raises(MeasurementError, match="at least three"):
         power_sweep.figures(sweep_levels([-45.0, -10.0], third_order, [0.0, 0.0], [0.25, 0.25]))
+
+
+def test_post_needs_the_netlist_for_unit_thermal_nodes(tmp_path, monkeypatch):
+    vectors = waveform(PINS[:3], gain_compressing)
+    vectors["xdut.xs1.xcep1.t"] = vectors.pop("tj1")
+    monkeypatch.setattr(post, "read_raw", lambda path: vectors)
+    with pytest.raises(MeasurementError, match="run.sp: file not found"):
+        post.figures("power", tmp_path)
+
+
+def test_post_judges_every_unit_of_the_netlist(tmp_path, monkeypatch):
+    vectors = waveform(np.array([-45.0, -25.0, -19.0, -13.0, -7.0]), third_order)
+    rise = vectors.pop("tj1")
+    vectors.pop("tj2")
+    for name in rf_junctions(STAGES.read_text()):
+        vectors[name] = rise
+    (tmp_path / "run.sp").write_text(STAGES.read_text())
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    monkeypatch.setattr(post, "read_raw", lambda path: vectors)
+    assert post.figures("power", tmp_path)["gain_ss_db"] == pytest.approx(20, abs=0.01)
+    vectors.pop("xdut.xs2.x6.t")
+    with pytest.raises(MeasurementError, match="missing vectors: xdut.xs2.x6.t"):
+        post.figures("power", tmp_path)
