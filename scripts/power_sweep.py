@@ -147,9 +147,10 @@ def figures(levels):
     return result, ampm
 
 
-def report(corner, levels, command, status, revision, date):
+def report(corner, levels, command, status, revision, date, reread=""):
     lines = [f"# written by make power-sweep (scripts/power_sweep.py): {command}",
              f"# corner {corner}, code 8, extracted stage 3, commit {revision}, {date}, signoff sim exit status {status}",
+             *([f"# {reread}"] if reread else []),
              "# Settled levels are read from an exponential fit over each 4 ns hold as the power bench does;",
              "# a level that is not settled is read from its last 0.25 ns and marked with the reason, and",
              "# the figures are read from every level.",
@@ -220,9 +221,11 @@ def main(argv=None):
             print(f"power_sweep: {info} not found, nothing to reuse", file=sys.stderr)
             return 1
         command, status, revision, date = info.read_text().splitlines()[:4]
+        reread = f"read again from the run's raw files by scripts/power_sweep.py --reuse at commit {commit()}"
     else:
         revision = commit()
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+        reread = ""
         command, status = run_sweep(corners)
         info.write_text(f"{command}\n{status}\n{revision}\n{date}\n")
 
@@ -230,7 +233,7 @@ def main(argv=None):
     for corner in corners:
         folder = OUT / "spec" / "power_sweep" / corner
         try:
-            text = report(corner, analyse(folder), command, status, revision, date)
+            text = report(corner, analyse(folder), command, status, revision, date, reread)
         except (MeasurementError, OSError) as error:
             text = f"# written by make power-sweep: {command}, exit status {status}\nno sweep at {corner}: {error}\n"
             failed = True
