@@ -466,12 +466,14 @@ Power sweep refused at tt
   output (signoff sim, schematic, 47 minutes on a shared machine).
 
 Hold length of the power sweep
-  Each level of the power bench is held 15 ns. The 25 ns hold comparison (scripts/hold_check.py,
+  Each level of the power bench is held 15 ns. The 25 ns hold comparison (a script of that time,
   recorded under runs) reruns the sweep with 25 ns holds and reads the gain at 5 dBm output
   after 15 and after 25 ns of every level. At ff_hot the two agree within 0.018 dB (26.962 and
   26.944 dB), and at ss_cold within 0.003 dB (22.937 and 22.940 dB), so 15 ns holds are long
   enough. The ff_hot run was made before the IB output resistors went in, the ss_cold run with
-  them.
+  them. The bench now reads its levels from a fit over a 6.5 ns hold instead (section Power
+  bench settling), which was checked against the 15 ns records of a CI rehearsal, so the
+  comparison script and its record were removed with the 15 ns hold.
 
 Replica tracking under mismatch
   With every mismatch sample converging, the trim bench showed the replica slice tracking the
