@@ -467,7 +467,7 @@ Power sweep refused at tt
 
 Hold length of the power sweep
   Each level of the power bench is held 15 ns. The 25 ns hold comparison (a script of that time,
-  recorded under runs) reruns the sweep with 25 ns holds and reads the gain at 5 dBm output
+  since removed) reran the sweep with 25 ns holds and reads the gain at 5 dBm output
   after 15 and after 25 ns of every level. At ff_hot the two agree within 0.018 dB (26.962 and
   26.944 dB), and at ss_cold within 0.003 dB (22.937 and 22.940 dB), so 15 ns holds are long
   enough. The ff_hot run was made before the IB output resistors went in, the ss_cold run with
