@@ -1126,6 +1126,153 @@ Power bench CPU
   time constant is near 11 ns (section Slow settling under drive), and the larger steps cost
   1.1 dB of small-signal gain at ss_hot.
 
+Output stage compression
+------------------------
+
+The output stage compresses at 140 GHz before either device of its cascode runs out of
+headroom, and the levers that give it headroom move its 1-dB point little. What moves it is a
+base bias stiff enough that the average current can rise with drive, and the replica's tracking
+forbids that with the base feed as it is. The committed circuit is unchanged by these runs.
+
+Swing and headroom in the chain
+  Short copies of the power bench (0.5 ns at rest, 2 ns of small signal, 3 ns at the level
+  aimed at 6.5 dBm, code 8, extracted stage 3, each stage's nodes saved, the gain read over the
+  last nanosecond of each level, decks made by hand from the bench and not kept, 2026-12-22)
+  give each block's change in gain from the small-signal level to the driven one. "Pad shunt"
+  is the output network with the load line of the next note.
+
+  ============================ ============= ============= ============= =============
+  Block                        tt, as        tt, pad       ss_hot, as    ss_hot, pad
+                               committed     shunt         committed     shunt
+  ============================ ============= ============= ============= =============
+  balun and stage 1            -0.19 dB      -0.24 dB      -0.54 dB      -0.55 dB
+  ismn1                        +0.23 dB      +0.29 dB      +0.31 dB      +0.27 dB
+  stage 2                      -0.56 dB      -0.68 dB      -1.01 dB      -0.93 dB
+  ismn2 and the input wire     +0.40 dB      +0.41 dB      +0.66 dB      +0.52 dB
+  stage 3                      -0.78 dB      -0.76 dB      -1.64 dB      -1.40 dB
+  output network               +0.00 dB      -0.05 dB      +0.01 dB      -0.03 dB
+  whole amplifier              -0.90 dB      -1.03 dB      -2.21 dB      -2.12 dB
+  output at the driven level   5.27 dBm      5.50 dBm      2.94 dBm      3.47 dBm
+  ============================ ============= ============= ============= =============
+
+  The swings at the driven level, against the headroom that each stage has:
+
+  ========================== ============================ ============================
+  Node, p side               tt, pad shunt                ss_hot, pad shunt
+  ========================== ============================ ============================
+  stage 1 collector          2.035 to 2.476 V             1.551 to 2.556 V
+  stage 1 CB base            1.737 to 1.763 V             1.755 to 1.832 V
+  stage 2 collector          2.032 to 2.682 V             1.698 to 2.611 V
+  stage 2 CB base            1.738 to 1.759 V             1.773 to 1.815 V
+  stage 3 collector          1.876 to 2.814 V             1.794 to 2.506 V
+  stage 3 CB base            1.728 to 1.771 V             1.764 to 1.817 V
+  stage 3 CE collector       0.744 to 0.975 V             0.792 to 1.090 V
+  stage 3 CE base            0.811 to 0.972 V             0.728 to 0.968 V
+  ========================== ============================ ============================
+
+  As committed, stage 3's collectors swing from 1.677 to 3.031 V at tt and from 1.643 to
+  2.675 V at ss_hot, so they reach their CB base at both corners. With the pad shunt they stop
+  0.15 V and 0.03 V above it, yet stage 3 compresses as much at tt and only 0.24 dB less at
+  ss_hot. At ss_hot stage 1's CB is forward biased by 0.28 V at the trough and stage 2's by
+  0.08 V, and the driver takes as much of the compression as the output stage.
+
+Output stage alone at ss_hot
+  To separate the output stage from its driver, a scratch deck drove ismn2 from a differential
+  current source (40 fF and 2 kohm standing in for stage 2's output), with pa_bias, the
+  extracted stage 3, its wires and the output network (levels of 1.2 ns, the fundamental read
+  over the last 0.5 ns of each, ss_hot, 2026-12-22, not kept). The 1-dB point is the output at
+  which the gain from the drive current to the load has fallen by 1 dB. A level of 1.2 ns lets
+  the base feed settle only in part, so these figures compare the variants with each other
+  rather than give the settled OP1dB.
+
+  ================================================================== =========
+  Variant                                                            OP1dB
+  ================================================================== =========
+  as committed (1.04 dB down at 3.03 dBm)                            3.0 dBm
+  no supply resistor (xrsup)                                         3.1 dBm
+  no supply resistor, VCB 0.1 V lower                                3.1 dBm
+  no supply resistor, base feed a quarter                            3.3 dBm
+  the same with 16 pH or 26 pH of feed inductance instead of 20.4 pH 3.6, 3.1 dBm
+  no supply resistor, base feed a twentieth                          4.1 dBm
+  no supply resistor, 18 units a half, networks as they are          1.7 dBm
+  pad shunt (next note)                                              3.3 dBm
+  pad shunt, stage 3's own CB base 0.1 V higher                      3.2 dBm
+  pad shunt, no supply resistor                                      3.6 dBm
+  pad shunt, no supply resistor, base feed a half                    3.7 dBm
+  pad shunt, no supply resistor, base feed a quarter                 4.1 dBm
+  pad shunt, no supply resistor, base feed a twentieth               4.8 dBm
+  ================================================================== =========
+
+  Lowering VCB gives the CB room and raising stage 3's own CB base gives the CE room, and
+  neither moves the 1-dB point, so neither junction's headroom is what limits. The average
+  current of the stage stays at 36 mA up to the 1-dB point with the committed feed (36.1 mA at
+  0.7 dB down, pad shunt), and rises to 38.4 mA near that point with a twentieth of it. At the
+  peak of the swing a unit carries about 2.4 mA, past the 2.2 mA of its peak fT at ss_hot, and
+  with the average current pinned the peak can't grow. At 140 GHz a unit's current gain is near fT / f,
+  about 1.7 at ss_hot, so the fall of fT at the peak compresses the stage as directly as the
+  clipping of a class-A stage would. The 18-unit variant detuned both networks (its input and
+  output capacitance are half as large again), so it says nothing yet about a lower density.
+
+Load line twice the plan
+  The plan puts about 40 ohm a half on the collectors. An AC run of the output network with its
+  wires (ss_hot, 2026-12-22) gives 72 ohm a half in parallel with the collector capacitance, and
+  2.65 dB of loss from the collectors to the load. The feed inductor resonates the collector
+  capacitance with 20.4 pH, whose Q of 10 puts about 180 ohm across each collector, and the
+  series arm can only raise the 50 ohm load, because a series element followed by a shunt one
+  never transforms a resistance down. So the stage swung its full 0.5 V at 7 mA of its 18 mA,
+  and the feed's loss took nearly half the power. A 25 fF cap_cmim from each pad to ground with
+  a 30 pH series arm (26.1 pH before) makes the match a low-pass step down: 36 ohm a half and
+  1.90 dB of loss at ss_hot. S21 at 140 GHz goes from 14.23 to 14.40 dB at ss_hot and from 28.42
+  to 27.06 dB at tt, and the 3-dB band at tt widens from 113.2 to 153.2 GHz to 102.5 to
+  157.9 GHz (sp bench, signoff sim, code 8, extracted stage 3, 2026-12-22), because the
+  feed's tank is loaded harder. At ss_hot the response now peaks low enough that the band
+  reads 86.4 to 141.8 GHz.
+
+  The power bench with the pad shunt (signoff sim, code 8, extracted stage 3, 2026-12-22) gives
+  these figures:
+
+  ========= =========== ============== ============== ================ =============
+  Corner    small-signal driven level     driven level   gain change at   CPU of the run
+            gain        in             out            5 dBm
+  ========= =========== ============== ============== ================ =============
+  tt        27.25 dB    -20.56 dBm     5.53 dBm       0.98 dB          12.6 min
+  ss_hot    13.63 dB    -7.90 dBm      3.53 dBm       none reached
+  ss_cold   24.88 dB    -18.75 dBm     5.19 dBm       0.88 dB
+  ========= =========== ============== ============== ================ =============
+
+  At tt the bench gives an OP1dB of 5.06 dBm, against 0.89 dB at 5 dBm and 5.43 dBm of OP1dB for
+  the committed circuit (pending list and section Compression at ss_hot). At ss_hot and ss_cold
+  the run gave no figure of its own, because stage 2's junctions still moved by 0.118 K and
+  0.061 K between the last two windows (limit 0.05 K). Their figures were read from the same
+  waveforms with that check left out, in a scratch script, so they are indications only. At
+  ss_hot the driven level is 2.20 dB below the small-signal level, where the committed circuit
+  gave 3.49 dBm out at 2.81 dB down with a 7.5 dBm aim. At ss_cold the committed circuit gave
+  5.10 dBm out at 0.97 dB down with a 7 dBm aim. At tt the lower gain makes stages 1 and 2 work harder for the
+  same output, so the gain change at 5 dBm rises by 0.09 dB.
+
+  The pad shunt was not kept. It costs the band at ff_cold, where the response now peaks at
+  39.0 dB at 161 GHz against 35.27 dB at 140 GHz, so the 3-dB band around 140 GHz that reached
+  132.2 to 167.2 GHz is gone (sp bench, signoff sim, ff_cold, code 8, extracted stage 3,
+  2026-12-22; least K over codes 0 and 15 at ff_cold and tt 49.7, greatest abs(Delta) 0.770).
+  By itself it also leaves the 1-dB point well short of 6 dBm at every corner. The lower load
+  line belongs with the output stage that can use it, one whose average current rises with
+  drive, and it has to be tuned with the chain.
+
+Replica tracking with a stiff feed
+  The base feed is also the ballast that makes the replica track the output stage (section
+  Replica tracking under mismatch). With every feed segment at 1 um instead of 5 um, about a
+  quarter of the resistance, the tracking sweep gives 2.67 % (one sigma of IREP / Iq) at tt
+  against 1.65 % in the recorded sweep of the committed feed, and the mean ratio moves from
+  0.666 to 0.678
+  (signoff sim of sweeps/tracking.toml, tt, 20 samples, schematic stage 3, 2026-12-22). The
+  trim budget allows 1.6 %. A feed that lets the average current rise is therefore open only
+  with the ballast moved to the emitters. An emitter ballast of the same strength at tt weighs
+  the same against the average current as the base feed does, but it does not grow as beta
+  falls, and at ss_hot, where beta is near 190, the base feed drops 0.29 V against the 75 mV of
+  the emitter ballast of tracking attempt 4. The next step is that ballast with the CB
+  decoupling returned to ground, and more units at a lower density with networks tuned for
+  them.
+
 Behavioural model
 -----------------
 
