@@ -1273,6 +1273,28 @@ Replica tracking with a stiff feed
   decoupling returned to ground, and more units at a lower density with networks tuned for
   them.
 
+Emitter ballast with a quarter feed
+  With the feed segments at 1 um, one 8 um x 0.5 um rppd (25 ohm) for every two CE units from
+  a node that both emitter plates share (twelve in all, 75 mV at 36 mA), eight under the replica
+  and one under the reference pair, as in tracking attempt 4, the tracking sweep gives 1.55 % at
+  tt and 1.46 % at ff_cold (signoff sim of sweeps/tracking.toml, 20 samples a corner, every
+  sample converged, schematic stage 3, 2026-12-22), against 1.65 % and 2.17 % in the recorded
+  sweep of the committed circuit. The ballast then tracks within the budget at those two
+  corners. In the scratch deck of the output stage alone, with the schematic stage 3 on both
+  sides, the 1-dB point at ss_hot moves only from 5.27 to 5.43 dBm, because the shared emitter
+  ballast holds the average current as the feed did (36.3 mA at 0.8 dB down). The CB
+  decoupling still sat on the emitter plates in these runs, which made the common mode unstable
+  in attempt 4, so the circuit was not kept.
+
+Schematic and extracted output stage
+  The same scratch deck gives the output stage an OP1dB of 5.27 dBm at ss_hot with the
+  schematic stage 3 and 3.0 dBm with the extracted one (feed, VCB and networks as committed).
+  A feed inductance of 12 or 14 pH instead of 20.4 pH, which would tune out more of the
+  extracted collector capacitance, gives 2.3 and 2.5 dBm, so the loss is not the output tank's
+  tuning. The extracted nets carry 27 fF at the outputs, 45 fF at the CE collectors and 44 fF
+  on the CB-base bus against 18, 18 and 12 fF in the schematic estimates (section Layout).
+  Where that capacitance costs the 2.3 dB is the first question for the redrawn stage.
+
 Behavioural model
 -----------------
 
