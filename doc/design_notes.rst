@@ -1131,8 +1131,10 @@ Output stage compression
 
 The output stage compresses at 140 GHz before either device of its cascode runs out of
 headroom, and the levers that give it headroom move its 1-dB point little. What moves it is a
-base bias stiff enough that the average current can rise with drive, and the replica's tracking
-forbids that with the base feed as it is. The committed circuit is unchanged by these runs.
+base bias stiff enough that the average current can rise with drive, which the replica's
+tracking forbids with the base feed as it is, and the drawn stage's own capacitance, which
+takes about 2.3 dB of the 1-dB point at ss_hot. The committed circuit is unchanged by these
+runs.
 
 Swing and headroom in the chain
   Short copies of the power bench (0.5 ns at rest, 2 ns of small signal, 3 ns at the level
