@@ -1133,8 +1133,8 @@ The output stage compresses at 140 GHz before either device of its cascode runs 
 headroom, and the levers that give it headroom move its 1-dB point little. What moves it is a
 base bias stiff enough that the average current can rise with drive, which the replica's
 tracking forbids with the base feed as it is, and the drawn stage's own capacitance, which
-takes about 2.3 dB of the 1-dB point at ss_hot. The committed circuit is unchanged by these
-runs.
+takes about 2.3 dB of the 1-dB point at ss_hot, most of it through an output network that was
+matched to the schematic stage. The committed circuit is unchanged by these runs.
 
 Swing and headroom in the chain
   Short copies of the power bench (0.5 ns at rest, 2 ns of small signal, 3 ns at the level
@@ -1293,9 +1293,25 @@ Schematic and extracted output stage
   schematic stage 3 and 3.0 dBm with the extracted one (feed, VCB and networks as committed).
   A feed inductance of 12 or 14 pH instead of 20.4 pH, which would tune out more of the
   extracted collector capacitance, gives 2.3 and 2.5 dBm, so the loss is not the output tank's
-  tuning. The extracted nets carry 27 fF at the outputs, 45 fF at the CE collectors and 44 fF
-  on the CB-base bus against 18, 18 and 12 fF in the schematic estimates (section Layout).
-  Where that capacitance costs the 2.3 dB is the first question for the redrawn stage.
+  tuning by the feed alone. The extracted loads put on the schematic stage one pair at a time
+  (same deck, 2026-12-22) show where the 2.3 dB go:
+
+  ============================================================= =========
+  Schematic stage 3 with                                        OP1dB
+  ============================================================= =========
+  nothing added                                                 5.27 dBm
+  33 fF on each input and 44 fF on each CB-base bus             5.46 dBm
+  45 fF on each CE collector                                    4.72 dBm
+  27 fF on each output                                          3.18 dBm
+  27 fF on each output and 45 fF on each CE collector           2.66 dBm
+  ============================================================= =========
+
+  The output's capacitance costs most of it. The output network was tuned with the schematic
+  stage, so with the drawn stage the collectors see a load that is no longer real at 140 GHz,
+  and the stage reaches its peak current for less power in the load. The output network has to
+  be matched to the extracted stage's output (with its feed, series arm and pad side together)
+  before the stage's own levers are weighed again, and the drawn output lines should carry less
+  capacitance.
 
 Behavioural model
 -----------------
