@@ -1308,10 +1308,27 @@ Schematic and extracted output stage
 
   The output's capacitance costs most of it. The output network was tuned with the schematic
   stage, so with the drawn stage the collectors see a load that is no longer real at 140 GHz,
-  and the stage reaches its peak current for less power in the load. The output network has to
-  be matched to the extracted stage's output (with its feed, series arm and pad side together)
-  before the stage's own levers are weighed again, and the drawn output lines should carry less
-  capacitance.
+  and the stage reaches its peak current for less power in the load. A few output networks
+  retuned for the extracted stage in the same deck (feed inductance, series arm and pad shunt
+  together, committed feed and VCB) gave these 1-dB points at ss_hot. Their S21 and band were
+  not run.
+
+  ============================================================ =========
+  Feed, series arm, pad shunt to ground                        OP1dB
+  ============================================================ =========
+  20.4 pH, 26.1 pH, none (committed)                           3.0 dBm
+  17 pH, 20 pH, none                                           2.8 dBm
+  20.4 pH, 30 pH, 25 fF                                        3.3 dBm
+  16 pH, 30 pH, 35 fF                                          3.7 dBm
+  16 pH, 30 pH, 25 fF                                          3.8 dBm
+  12 pH, 38 pH, 25 fF                                          3.9 dBm
+  14 pH, 38 pH, 15 fF                                          3.5 dBm
+  14 pH, 34 pH, 25 fF                                          4.0 dBm
+  ============================================================ =========
+
+  Retuning wins back about 1 dB of the 2.1 dB. The rest has to come from less capacitance on
+  the drawn output lines and from the bias, and the retuned network has to hold the band at
+  every corner, which the pad shunt alone did not do at ff_cold.
 
 Behavioural model
 -----------------
