@@ -1326,7 +1326,7 @@ Schematic and extracted output stage
   14 pH, 34 pH, 25 fF                                          4.0 dBm
   ============================================================ =========
 
-  Retuning wins back about 1 dB of the 2.1 dB. The rest has to come from less capacitance on
+  Retuning wins back about 1 dB of the 2.3 dB. The rest has to come from less capacitance on
   the drawn output lines and from the bias, and the retuned network has to hold the band at
   every corner, which the pad shunt alone did not do at ff_cold.
 
