@@ -15,7 +15,7 @@ kss lsecp lsecn {k}
 * centre tap
 * The tap carries only common-mode current, so its resistor damps the input's common-mode
 * ring near 40 GHz and leaves the differential path alone.
-xrct ct vss vss rppd w=6.6u l=0.5u  $ about 25 ohm
+xrct ct vss vss rppd w=6.6u l=0.5u  $ about 30 ohm
 
 * DC blocks
 xcbp tapp outp cap_cmim w={cblock} l={cblock}

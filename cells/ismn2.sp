@@ -4,7 +4,7 @@
 
 * collector feed
 xlc inp inn vccf ind_ct_q10 l=587p k=0.6  $ mostly a choke; a third of it is left in common mode
-xrlp inp vccf vss rppd w=1u l=3.55u  $ about 957 ohm across the feed, lowers the tank's Q
+xrlp inp vccf vss rppd w=1u l=3.55u  $ about 982 ohm across the feed, lowers the tank's Q
 xrln inn vccf vss rppd w=1u l=3.55u
 
 * series match and DC blocks

@@ -22,7 +22,7 @@ xcbn4 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
 xlbp cbbp cbdp ind_q10 l=8.03p  $ 32 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp vss rppd w=1u l=0.77u  $ about 236 ohm, damps the boost's peaking at the fast corners
+xrbp cbbp cbdp vss rppd w=1u l=0.77u  $ 268 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=8.03p
 xrbn cbbn cbdn vss rppd w=1u l=0.77u
 xcd cbdp cbdn cap_cmim w=21.2u l=21.2u  $ 0.67 pF across the halves: the CB base's AC ground in differential drive only
@@ -107,7 +107,7 @@ xcbn7 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
 xlbp cbbp cbdp ind_q10 l=3.17p  $ 22 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp vss rppd w=7.03u l=0.5u  $ about 23 ohm, damps the boost's peaking at the fast corners
+xrbp cbbp cbdp vss rppd w=7.03u l=0.5u  $ 28 ohm, damps the boost's peaking at the fast corners
 xlbn cbbn cbdn ind_q10 l=3.17p
 xrbn cbbn cbdn vss rppd w=7.03u l=0.5u
 xcd cbdp cbdn cap_cmim w=21.2u l=21.2u  $ 0.67 pF across the halves: the CB base's AC ground in differential drive only

@@ -28,7 +28,7 @@ W0 = 2 * np.pi * CENTRE
 PORT = 50.0
 DIFF = 100.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}  # rppd sheet, 234 and 286 ohm at bcs and wcs
 OMN_ENTRY = 3e-15   # wire load where the stage-3 wire meets the output network, added after attempt 6
 STAGES = [("stage1", "pa_cascode4", "cells/pa_cascode.sp"),
           ("stage2", "pa_cascode7", "cells/pa_cascode.sp"),
@@ -167,15 +167,47 @@ def centre_tapped(l, k, frequency, mode, rdc_per_henry=8e9):
     return rdc + 1j * w * coupled + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
 
 
-def rppd_ohm(width_um, length_um, sheet=260.0):
-    """Resistance of an rppd at typ, with the kit's 35 ohm um at each end.
+# rppd as resistors_mod.lib and cornerRES.lib have it: the sheet over a width 12 nm wider than
+# drawn, and 35 ohm um / w at each end, whose own temperature coefficient is negative.
+RPPD_SHEET = 260.0
+RPPD_END = 35.0
+RPPD_WIDEN = 0.012
+RPPD_TC = (170e-6, 0.4e-6)
+RPPD_END_TC = -9.5e-4
+TNOM = 27.0
 
-    rppd() and the ohm reader in read_cells still count one end, so the feed, damping and
-    supply resistors that they handle read about 35 ohm um / w low.
-    """
+
+def rppd_ohm(width_um, length_um, sheet=RPPD_SHEET, temperature=TNOM):
+    """Resistance of an rppd of the drawn w and l in um, both ends counted."""
     if width_um <= 0 or length_um <= 0:
         raise ValueError(f"rppd of w={width_um}u l={length_um}u")
-    return (sheet * length_um + 2 * 35.0) / width_um
+    rise = temperature - TNOM
+    body = sheet * length_um / (width_um + RPPD_WIDEN) * (1 + RPPD_TC[0] * rise + RPPD_TC[1] * rise ** 2)
+    return body + 2 * RPPD_END / width_um * (1 + RPPD_END_TC * rise)
+
+
+def rppd_size(ohm):
+    """w and l in um of an rppd of this many ohms at typ and 27 C, unrounded.
+
+    Below 200 ohm the length stays at 0.5 um and the width sets the value, above it the width
+    stays at 1 um, which is how every rppd in the networks is drawn.
+    """
+    if ohm <= 0:
+        raise ValueError(f"rppd of {ohm} ohm")
+    if ohm > 200:
+        return 1.0, (ohm - 2 * RPPD_END) * (1 + RPPD_WIDEN) / RPPD_SHEET
+    body = RPPD_SHEET * 0.5
+    # ohm w (w + widen) = body w + 2 end (w + widen)
+    b = ohm * RPPD_WIDEN - body - 2 * RPPD_END
+    width = (-b + np.sqrt(b * b + 4 * ohm * 2 * RPPD_END * RPPD_WIDEN)) / (2 * ohm)
+    return float(width), 0.5
+
+
+def resistor(ohm, corner):
+    """A resistor of this many ohms at typ as the corner's sheet and temperature leave it."""
+    if ohm == 0:
+        return 0.0
+    return rppd_ohm(*rppd_size(ohm), sheet=RPPD_SHEET * corner.res, temperature=corner.temperature)
 
 
 def mim(side_um, frequency, scale):
@@ -540,6 +572,7 @@ class CornerData:
     balun: np.ndarray
     stages: list = field(default_factory=list)
     commons: list = field(default_factory=list)
+    temperature: float = TNOM
 
 
 def split(voltages, corner):
@@ -582,7 +615,8 @@ def split(voltages, corner):
                 s[:, row, column] = common(column + 4, f"{name}_{pair}")
         commons.append(s)
     entry = corner_process(corner)
-    return CornerData(corner, CAP_SCALE[entry["cap"]], RES_SCALE[entry["res"]], balun, stages, commons)
+    return CornerData(corner, CAP_SCALE[entry["cap"]], RES_SCALE[entry["res"]], balun, stages, commons,
+                      float(entry["temp"]))
 
 
 # The chain
@@ -631,11 +665,11 @@ def cb_decoupling(decoupling, corner, frequency, mode):
     The capacitor lies across the halves, so differential drive sees twice it to the virtual
     ground and common mode sees only the resistor to VCB.
     """
-    side, resistor = decoupling
+    side, ohm = decoupling
     if mode == "differential":
-        return 1 / (2 / mim(side, frequency, corner.cap) + 1 / (resistor * corner.res))
+        return 1 / (2 / mim(side, frequency, corner.cap) + 1 / resistor(ohm, corner))
     if mode == "common":
-        return resistor * corner.res + 0j * frequency
+        return resistor(ohm, corner) + 0j * frequency
     raise ValueError(f"no drive mode {mode!r}")
 
 
@@ -645,7 +679,7 @@ def boost_gamma(chain_value, damp, corner, frequency, decoupled=False, decouplin
     behind = 0 if decoupled else cb_decoupling(decoupling, corner, frequency, mode)
     coil = inductor(chain_value, frequency) if chain_value > 0 else 1e-6 + 0j * frequency
     if damp > 0:
-        coil = 1 / (1 / coil + 1 / (damp * corner.res))
+        coil = 1 / (1 / coil + 1 / resistor(damp, corner))
     z = coil + behind
     return (2 * z - DIFF) / (2 * z + DIFF)
 
@@ -661,9 +695,9 @@ def output_termination(chain, corner, frequency, mode):
 
     In common mode both halves' currents meet in the resistor, so a half sees it twice.
     """
-    l, k, resistor = chain.termination
+    l, k, ohm = chain.termination
     z = centre_tapped(l, k, frequency, mode)
-    return z + 2 * resistor * corner.res if mode == "common" else z
+    return z + 2 * resistor(ohm, corner) if mode == "common" else z
 
 
 def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
@@ -671,7 +705,7 @@ def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
     w = 2 * np.pi * frequency
     feed_y = 1 / inductor(feed, frequency) + 1j * w * entry * corner.cap
     if load > 0:
-        feed_y = feed_y + 1 / (load * corner.res)
+        feed_y = feed_y + 1 / resistor(load, corner)
     if tank > 0:
         feed_y = feed_y + 1 / mim(tank, frequency, corner.cap)
     return cascade(shunt(feed_y), series(inductor(series_l, frequency)),
@@ -702,8 +736,8 @@ def feed_node(supply, corner, frequency, wiring=0.0):
     side, damping, damping_side, to_supply = supply
     w = 2 * np.pi * frequency
     y = 1 / mim(side, frequency, corner.cap)
-    y = y + 1 / (damping * corner.res + mim(damping_side, frequency, corner.cap))
-    y = y + 1 / (to_supply * corner.res + 1j * w * wiring)
+    y = y + 1 / (resistor(damping, corner) + mim(damping_side, frequency, corner.cap))
+    y = y + 1 / (resistor(to_supply, corner) + 1j * w * wiring)
     return 1 / y
 
 
@@ -725,7 +759,7 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
         feed_y = 1 / feed + (1j * w * OMN_ENTRY * corner.cap if index == 3 else 0)
         load = getattr(chain, f"load{index}")
         if load > 0:
-            feed_y = feed_y + 1 / (load * corner.res + shared)
+            feed_y = feed_y + 1 / (resistor(load, corner) + shared)
         tank = getattr(chain, f"tank{index}")
         if tank > 0:
             feed_y = feed_y + 1 / (mim(tank, frequency, corner.cap) + shared)
@@ -808,10 +842,12 @@ SEARCH = {
     "feed3": (20e-12, 200e-12), "series3": (5e-12, 150e-12), "block3": (8.0, 40.0),
     "boost1": (1e-12, 10e-12), "boost2": (1e-12, 8e-12),
 }
-# Optional elements search from zero, and a value below the threshold stands for no element,
-# because the smallest cap_cmim is a 7 um square and a resistor above 1 kohm damps nothing.
+# Optional elements search from zero, and a value below the threshold stands for no element.
+# The smallest cap_cmim is a 1.145 um square (about 2 fF), the kit's DRC floor of 1.14 um sides
+# and 1.3 um2.
+MIM_SMALLEST = 1.145
 OPTIONAL = {"damp1": 5.0, "damp2": 5.0, "load1": 20.0, "load2": 20.0, "load3": 20.0,
-            "tank1": 7.0, "tank2": 7.0, "tank3": 7.0}
+            "tank1": MIM_SMALLEST, "tank2": MIM_SMALLEST, "tank3": MIM_SMALLEST}
 DAMPING = {"damp1": (0.0, 400.0), "damp2": (0.0, 400.0),
            "load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0)}
 ATTEMPT_SEARCH = {
@@ -899,10 +935,9 @@ def table(chain, corners, title):
 
 
 def rppd(ohm):
-    """w and l in um of an rppd of about this many ohms at typ (260 ohm a square and 35 ohm um of ends)."""
-    if ohm > 150:
-        return 1.0, round((ohm - 35) / 260, 2)
-    return round(165 / ohm, 2), 0.5
+    """w and l in um of an rppd of about this many ohms at typ, on the kit's 5 nm grid."""
+    width, length = rppd_size(ohm)
+    return round(width * 200) / 200, round(length * 200) / 200
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -1036,17 +1071,13 @@ def read_cells():
             raise SystemExit(f"tune_chain: no {names[0]} line with {key}= in {where}")
         return value
 
-    def ohm(text, names, where):
-        """An rppd line's resistance at typ, 0 where there is none."""
-        width = values(text, names, "w", where)
-        return 0.0 if width is None else (260 * required(text, names, "l", where) + 35e-6) / width
+    def ohm(text, names, where, needed=False):
+        """An rppd line's resistance at typ, both ends counted, 0 where there is none."""
+        width = (required if needed else values)(text, names, "w", where)
+        return 0.0 if width is None else rppd_ohm(width * 1e6, required(text, names, "l", where) * 1e6)
 
     def halves(name):
         return [name + "p", name + "n"]
-
-    def kit_ohm(text, names, where):
-        """An rppd line's resistance at typ, both ends counted."""
-        return rppd_ohm(required(text, names, "w", where) * 1e6, required(text, names, "l", where) * 1e6)
 
     def nodes_of(text, name, where):
         match = re.search(rf"^{name} .*$", text, re.M)
@@ -1087,7 +1118,7 @@ def read_cells():
     nodes, l, k = centre_tapped_line(omn, "xlcm", "cells/omn.sp")
     if nodes[:2] != ["outp", "outn"] or sorted(nodes_of(omn, "xrcm", "cells/omn.sp")[:2]) != sorted([nodes[2], "vss"]):
         raise SystemExit("tune_chain: xlcm and xrcm in cells/omn.sp do not run from the outputs through one resistor to vss")
-    chain.termination = (l, k, kit_ohm(omn, ["xrcm"], "cells/omn.sp"))
+    chain.termination = (l, k, ohm(omn, ["xrcm"], "cells/omn.sp", needed=True))
 
     for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
         text = body((ROOT / path).read_text(), cell)
@@ -1098,7 +1129,7 @@ def read_cells():
         if nodes_of(text, "xcd", cell) != ["cbdp", "cbdn"]:
             raise SystemExit(f"tune_chain: xcd in {cell} does not lie across cbdp and cbdn")
         side = float(np.sqrt(required(text, ["xcd"], "w", cell) * required(text, ["xcd"], "l", cell))) * 1e6
-        setattr(chain, f"decoupling{index}", (side, kit_ohm(text, halves("xrd"), cell)))
+        setattr(chain, f"decoupling{index}", (side, ohm(text, halves("xrd"), cell, needed=True)))
     core = body((ROOT / "cells" / "pa_core.sp").read_text(), "pa_core")
     chain.boost3 = required(core, halves("xlb3"), "l", "pa_core")
     chain.damp3 = ohm(core, halves("xrb3"), "pa_core")

@@ -96,11 +96,74 @@ def test_centre_tapped_half_in_each_mode():
 
 
 def test_rppd_ohm_counts_both_ends():
-    assert tune.rppd_ohm(2.6, 0.5) == pytest.approx(76.9, rel=1e-3)
-    assert tune.rppd_ohm(8, 0.5) == pytest.approx(25.0)
-    assert tune.rppd_ohm(4, 0.5) == pytest.approx(50.0)
+    # figures of the kit's rppd in ngspice at typ and 27 C
+    assert tune.rppd_ohm(2.6, 0.5) == pytest.approx(76.69, rel=1e-3)
+    assert tune.rppd_ohm(1, 0.77) == pytest.approx(267.83, rel=1e-3)
+    assert tune.rppd_ohm(7.03, 0.5) == pytest.approx(28.42, rel=1e-3)
+    assert tune.rppd_ohm(4, 0.5) == pytest.approx(49.90, rel=1e-3)
+    # one end counted would read 235 and 23.5 ohm
+    assert tune.rppd_ohm(1, 0.77) > 260
+    assert tune.rppd_ohm(7.03, 0.5) > 28
     with pytest.raises(ValueError):
         tune.rppd_ohm(0, 0.5)
+    with pytest.raises(ValueError):
+        tune.rppd_ohm(1, -0.5)
+
+
+def test_rppd_sheet_and_ends_move_apart_over_the_corners():
+    # the ends keep 35 ohm um at every corner, and only the sheet follows cornerRES
+    assert tune.rppd_ohm(4, 0.5, sheet=286) == pytest.approx(53.14, rel=1e-3)
+    assert tune.rppd_ohm(4, 0.5, sheet=234) == pytest.approx(46.66, rel=1e-3)
+    assert tune.rppd_ohm(10, 20, temperature=-40) == pytest.approx(521.84, rel=1e-3)
+    assert tune.rppd_ohm(10, 20, temperature=105) == pytest.approx(534.01, rel=1e-3)
+    # the ends fall with temperature while the sheet rises
+    assert tune.rppd_ohm(10, 0.5, temperature=105) < tune.rppd_ohm(10, 0.5) < tune.rppd_ohm(10, 0.5, temperature=-40)
+
+
+@pytest.mark.parametrize("ohm", [3.0, 23.0, 50.0, 199.0, 201.0, 268.0, 957.0])
+def test_rppd_size_gives_back_its_value(ohm):
+    width, length = tune.rppd_size(ohm)
+    assert tune.rppd_ohm(width, length) == pytest.approx(ohm, rel=1e-9)
+    assert length == 0.5 if ohm <= 200 else width == 1.0
+    rounded = tune.rppd(ohm)
+    assert tune.rppd_ohm(*rounded) == pytest.approx(ohm, rel=0.02)
+    with pytest.raises(ValueError):
+        tune.rppd_size(0)
+
+
+def test_resistor_at_the_corner():
+    slow = tune.CornerData("ss_hot", 1.1, 1.1, None, temperature=105.0)
+    width, length = tune.rppd_size(50.0)
+    assert tune.resistor(50.0, slow) == pytest.approx(tune.rppd_ohm(width, length, 286, 105))
+    assert tune.resistor(50.0, tune.CornerData("tt", 1.0, 1.0, None)) == pytest.approx(50.0)
+    assert tune.resistor(0.0, slow) == 0
+
+
+SIZES = {"a": (1, 0.77), "b": (7.03, 0.5), "c": (0.5, 54), "d": (4, 0.5), "e": (10, 20)}
+
+
+@pytest.mark.parametrize("section, sheet, temperature", [("res_typ", 260, 27), ("res_wcs", 286, 105),
+                                                         ("res_bcs", 234, -40)])
+def test_rppd_ohm_against_the_kit_in_ngspice(tmp_path, section, sheet, temperature):
+    import os
+    import shutil
+    import subprocess
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's rppd cannot be found"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {kit / 'osdi' / 'r3_cmc.osdi'}\n")
+    (tmp_path / "deck.cir").write_text(f"* rppd at {section}\n.lib {kit / 'models' / 'cornerRES.lib'} {section}\n"
+                                       f".temp {temperature}\n.include {tune.ROOT / 'tests' / 'cases' / 'rppd_sizes.cir'}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    simulated = {name: float(value) * 1e6 for name, value in re.findall(r"^ohm_(\w) = (\S+)", run.stdout, re.M)}
+    assert sorted(simulated) == sorted(SIZES), run.stdout + run.stderr
+    for name, (width, length) in SIZES.items():
+        assert tune.rppd_ohm(width, length, sheet, temperature) == pytest.approx(simulated[name], rel=3e-3), name
+
+
+def test_smallest_tank_is_the_smallest_cap_cmim():
+    assert tune.OPTIONAL["tank1"] == pytest.approx(1.145)
+    assert tune.mim_farad(tune.MIM_SMALLEST) == pytest.approx(2.2e-15, rel=0.05)
 
 
 def test_cb_decoupling_across_the_halves():
@@ -110,8 +173,8 @@ def test_cb_decoupling_across_the_halves():
     to_ground = 1 / (1 / tune.mim(30, F, 1.0) + 1 / 50)
     assert np.allclose(across.imag, to_ground.imag, rtol=0.01)
     assert np.allclose(tune.cb_decoupling((21.2, 50.0), corner, F, "common"), 50)
-    slow = tune.CornerData("ss_hot", 1.1, 1.1, None)
-    assert np.allclose(tune.cb_decoupling((21.2, 50.0), slow, F, "common"), 55)
+    slow = tune.CornerData("ss_hot", 1.1, 1.1, None, temperature=105.0)
+    assert np.allclose(tune.cb_decoupling((21.2, 50.0), slow, F, "common"), 52.5, rtol=2e-3)
     # no boost: common mode sees 50 ohm, a match, and differential drive almost a short
     assert np.allclose(tune.boost_gamma(0.0, 0, corner, F, mode="common"), 0, atol=1e-6)
     assert np.all(tune.boost_gamma(0.0, 0, corner, F, mode="differential").real < -0.9)
@@ -371,14 +434,14 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert chain.feed2 == pytest.approx(587e-12)
     assert chain.block3 == pytest.approx(8.41)
     assert chain.boost3 == pytest.approx(0.23e-12)
-    assert chain.damp2 == pytest.approx((260 * 0.5 + 35) / 7.03)
-    assert chain.load1 == pytest.approx(260 * 2.54 + 35)
+    assert chain.damp2 == pytest.approx(28.42, rel=1e-3)
+    assert chain.load1 == pytest.approx(722.6, rel=1e-3)
     assert chain.pad_line == pytest.approx(20e-6)
-    assert chain.supply3 == pytest.approx((150.0, 165 / 40, 75.0, 165 / 55))
+    assert chain.supply3 == pytest.approx((150.0, tune.rppd_ohm(40, 0.5), 75.0, tune.rppd_ohm(55, 0.5)))
     assert chain.coupling == pytest.approx((0.6, 0.6, 0.6))
-    assert chain.decoupling1 == pytest.approx((21.2, 50.0))
-    assert chain.decoupling2 == pytest.approx((21.2, 50.0))
-    assert chain.termination == pytest.approx((600e-12, 0.6, 25.0))
+    assert chain.decoupling1 == pytest.approx((21.2, 49.90), rel=1e-3)
+    assert chain.decoupling2 == pytest.approx((21.2, 49.90), rel=1e-3)
+    assert chain.termination == pytest.approx((600e-12, 0.6, 24.97), rel=1e-3)
     stage3 = (root / "cells" / "pa_stage3.sp").read_text()
     changed = tune.Chain(**dict(vars(chain), feed1=200e-12, damp1=0.0, load2=0.0, boost3=0.5e-12, boost2=4e-12))
     tune.apply(changed)
@@ -487,7 +550,7 @@ def test_output_termination_reads_back_and_must_be_whole(tmp_path, monkeypatch):
     monkeypatch.setattr(tune, "ROOT", root)
     omn = root / "cells" / "omn.sp"
     edit(omn, "xrcm cmo vss vss rppd w=8u l=0.5u", "xrcm cmo vss vss rppd w=4u l=1u")
-    assert tune.read_cells().termination == pytest.approx((600e-12, 0.6, (260 + 70) / 4))
+    assert tune.read_cells().termination == pytest.approx((600e-12, 0.6, 260 / 4.012 + 70 / 4))
     edit(omn, "xrcm cmo vss vss rppd w=4u l=1u", "xrcm cmo outp vss rppd w=4u l=1u")
     with pytest.raises(SystemExit, match="xlcm and xrcm"):
         tune.read_cells()
