@@ -96,7 +96,9 @@ holds the core's common-mode K and the gain below 80 GHz (10 dB under the 140 GH
 5, 3 dB in attempt 6) at the code 15 corners.
 ``python3 scripts/tune_chain.py N`` writes ``runs/tuning/attempt_N.txt``, ``--apply`` writes
 the attempt's values into the cells, and ``runs/tuning/attempt_N.sp.txt`` keeps what the
-benches read on the whole amplifier. ``--cells`` reads the values that the cells hold and
+benches read on the whole amplifier. ``--apply`` leaves the output stage's collector feed in omn
+and its lumped boost in pa_core as they are, because both are drawn with the output stage, and
+``--codes 0,8,15`` makes the search judge the trim ends as well as code 8. ``--cells`` reads the values that the cells hold and
 tabulates them without a search (``runs/tuning/cells.txt``), and ``--corners`` limits a run to
 some corners. The characterisation takes about 20 CPU seconds a corner at tt and 30 at ss_hot
 and ff_cold. With ``--stage3`` and an extracted netlist the output stage is the drawn one. A
@@ -288,16 +290,142 @@ therefore judged on the cm bench alone. The tuner's tables are ``runs/tuning/cel
 ``cells_extracted.txt``, and the bench figures are beside them in ``cells.sp.txt`` and
 ``cells_extracted.sp.txt``.
 
+The tuner's rppd and smallest MIM
+  Through attempt 7 the tuner sized and read every rppd with 35 ohm um / w for one end only, so
+  the boost damping of stages 1 and 2 is drawn at 268 and 28 ohm where the search asked for 236
+  and 23 ohm (13 % and 21 % above), and the networks' feed resistors sit about 4 % above what
+  the tables say. The kit's rppd (resistors_mod.lib with cornerRES.lib) is the sheet resistance
+  over a width 12 nm wider than drawn, plus 35 ohm um / w at each end. The sheet follows the
+  corner (234, 260 and 286 ohm at bcs, typ and wcs) and rises by 170 ppm/K, while the ends keep
+  35 ohm um at every corner and fall by about 0.095 %/K. The tuner now sizes and reads every
+  rppd that way and takes each resistor to its corner's sheet and temperature. A test holds the
+  formula within 0.3 % of the kit's rppd in ngspice for five sizes at typ and 27 C, wcs and
+  105 C, and bcs and -40 C. The tuner also took a 7 um square (75 fF) as the smallest fixed
+  tank capacitor, which is cap_rfcmim's range. The smallest cap_cmim is a 1.145 um square of
+  about 2 fF (the kit's DRC asks for 1.14 um sides and 1.3 um2), and the search now starts
+  there.
+
+The driver
+  At the power bench's driven level at ss_hot, stage 2's unit current swung from 0.45 to
+  2.48 mA about its 1.47 mA (section Compression at ss_hot), near the class-A limit, and the
+  output stage needs more drive still once it runs in class AB with 27 to 34 mA of peak current
+  a half. Stage 2 now has 10 units a half instead of 7 at the same current density, which gives
+  it 10/7 of the class-A current a half, 3.1 dB more output capability into the same load.
+  Its base feeds are xrref / 10, its wire loads grow with the units, and its boost inductor
+  keeps 22 pH x unit until the networks are retuned. The dc bench at tt (signoff sim, code 8,
+  extracted stage 3, 2026-12-22) reads 27.78 mA in stage 2 (1.39 mA a unit) and 275.97 mW of DC power, against
+  254.9 mW in the CI rehearsal of commit 9864bda, which leaves 24 mW of the 300 mW limit for the
+  output stage. The cell keeps its name pa_cascode7.
+
+Attempts 8 to 10 were tuned on the cells with the 10-unit driver and the tuner's corrected
+rppd, against the extracted stage 3 (the netlist that signoff sim of the sp bench wrote at tt,
+2026-12-22). Each changes the circuit as well as the values:
+
+* Attempt 8 retunes the feeds, series arms, DC blocks and feed resistors of the three networks,
+  the boost and its damping in stages 1 and 2, and stage 3's lumped boost (0.1 to 0.8 pH).
+  Stage 2's boost stays at 26 pH x unit or less, because attempt 7 took it to 42 pH x unit and
+  its CB peak VCE past 3.5 V.
+* Attempt 9 also offers fixed cap_cmim across the feeds of stages 1 and 2, from the smallest
+  square up.
+* Attempt 10 starts from attempt 9 and lets stage 1 carry up to 16 pH of boost (128 pH x unit),
+  twice what it has, while stage 2's stays bounded.
+
+The output stage's collector feed (feed and resistors in omn) is held as the cells have it,
+because it is sized with the output stage. The search judges code 8 at every corner, code 0 at
+tt, ss_hot and ss_cold, code 15 at ff_cold and ff_hot, and the stability of the chain and of
+the core in both modes at code 15 at ff_cold and ff_hot, where the core's differential K now
+counts too. On top of the worst corner's shortfall it charges ten times the miss of every row
+that the committed cells meet (S21 and a 32 GHz band at tt, ss_cold, ff_cold and ff_hot, the
+lower edge at tt, ss_cold and ff_hot, and the upper edge at ff_cold and ff_hot). Seed 1,
+population 10 a parameter and 50 iterations took 7650 to 8670 evaluations, about 13
+CPU-minutes an attempt. Without the charge, attempt 8's search reached 15.53 dB at ss_hot in
+the tuner, but the core's differential K at ff_cold fell to -4.6 and ff_cold lost its band.
+
+The table gives S21 at 140 GHz in dB and the band in GHz at code 8, as the tuner predicted (T)
+and as the sp bench measured (B, extracted stage 3, signoff sim, 2026-12-22). The cells are
+the committed ones with the 7-unit driver (CI rehearsal of commit 9864bda).
+
+======= ==== =================== =================== =================== =================== ===================
+Attempt      tt                  ss_hot              ss_cold             ff_cold             ff_hot
+======= ==== =================== =================== =================== =================== ===================
+cells   B    28.42, 113 to 153   14.23, none         25.76, 109 to 146   37.17, 132 to 167   28.90, 117 to 162
+8       T    25.24, 111 to 159   12.74, 99 to 141    23.41, 108 to 151   33.69, 137 to 174   25.44, 114 to 169
+8       B    25.71, 112 to 158   12.60, none         23.67, 108 to 149   34.18, 139 to 172   26.02, 116 to 167
+9       T    26.89, 114 to 158   14.10, 103 to 141   24.86, 110 to 150   35.48, 136 to 171   27.21, 118 to 167
+9       B    27.16, 114 to 156   13.80, none         24.89, 110 to 149   35.84, 137 to 169   27.65, 119 to 165
+10      T    27.00, 116 to 155   13.79, 103 to 140   24.84, 112 to 148   35.66, 134 to 169   27.21, 120 to 164
+10      B    27.24, 116 to 154   13.42, none         24.83, 111 to 147   35.99, 135 to 167   27.63, 120 to 163
+======= ==== =================== =================== =================== =================== ===================
+
+The other figures of the same runs (S21 at ss_hot at codes 0 and 15, least K over codes 0 and
+15 on the sp bench, the stress bench at ff_cold and 2.7 V):
+
+======= ============= ========= =================================================
+Attempt ss_hot, 0/15  least K   peak CB VCE at ff_cold (stages 1, 2, 3)
+======= ============= ========= =================================================
+cells   12.26, 15.17  47.2      3.30 V (stage 2)
+8       10.56, 13.61  21.8      3.22, 2.46, 3.27 V
+9       11.75, 14.81  23.6      2.41, 2.41, 3.33 V
+10      11.48, 14.35  21.0      2.62, 2.51, 3.29 V
+======= ============= ========= =================================================
+
+The driver settles stage 2's stress: its CB peak at ff_cold falls from 3.30 V (3.52 V in
+attempt 7) to 2.41 to 2.51 V, because ten units carry the same swing at a lower impedance.
+What none of the three does is lift ss_hot. Every search spent its freedom on the band there
+(the tuner opens a band from 99 to 141 GHz in attempt 8) and on the fast corners' lower edge,
+and the bench, which reads the upper edge at ss_hot 1 to 2 GHz lower than the tuner, finds the
+centre just more than 3 dB under the peak at 121 GHz. In every attempt the larger driver's input
+loads stage 1 harder, and S21 at ss_hot ends 0.4 to 1.6 dB below the cells'.
+
+Attempt 9 is in the cells, except that stage 3's lumped boost stays at 0.23 pH where the
+search put 0.18 pH. It keeps every row that the cells meet on the sp, cm and stress
+benches, and its band at tt now reaches 156.3 GHz (155.9 to 156.6 at codes 0 and 15), so
+f3db_high and f3db_high_trim_ends are met at tt. It costs 0.43 dB at ss_hot, where S21 misses
+either way. The fixed tank is a 2.37 um cap_cmim square (about 8.8 fF) across each half of
+stage 1's feed. The cm bench (extracted stage 3, signoff sim, 2026-12-22, codes 0 and 15) reads:
+
+======== =========== ================= ================ =============== ===============
+Corner   least Kcm   Kcm, 20 pH gnd    Kcm, 100 pH gnd  least Kdd,      greatest
+         no wiring   500 pH supply     500 pH supply    20 pH gnd       abs(Delta) cm
+======== =========== ================= ================ =============== ===============
+tt       2050        1.229             1.138            180             0.450
+ss_hot   9449        1.232             1.137            1490            0.450
+ss_cold  2946        1.216             1.130            289             0.475
+ff_cold  531         1.231             1.129            11.8            0.443
+ff_hot   1499        1.244             1.147            129             0.430
+======== =========== ================= ================ =============== ===============
+
+against 1.138 and 1.082 as the least common-mode K with 20 and 100 pH of ground wiring in the CI
+rehearsal of commit 9864bda (both at ff_cold, code 15). The modes bench at ff_cold (same date) reads a least damping of 0.0378 without wiring
+and 0.0377 with 20 pH of ground and 500 pH of supply wiring (code 0 both), against 0.0409 and
+0.0392 in that rehearsal.
+
+Two searches give the tuner's bound after attempt 10, both over attempt 10's space from its
+values, at code 8, with the stability rows held (seed 1, population 10 a parameter, 50
+iterations, ``bound_s21`` and ``bound_band`` under runs/tuning):
+
+* With S21 of 17 dB and the band's rows held at tt, ss_cold, ff_cold and ff_hot, the best S21 at
+  ss_hot is 12.72 dB, with no band there. Even then the band at ss_cold ends at 154.1 GHz, so
+  the held rows are not all met (tt 108.9 to 162.2, ss_cold 105.4 to 154.1, ff_cold 124.5 to
+  180.4 and ff_hot 111.4 to 172.0 GHz).
+* With S21 at ss_hot held at 17 dB (17.06 dB), the best band leaves no band at ss_hot (peak
+  at 122 GHz) nor at ff_cold (peak at 154 GHz, 45.7 dB), and ends at 149.0 GHz at tt and
+  142.4 GHz at ss_cold, while ff_hot's starts at 126.1 GHz. The least K of the core in
+  differential drive falls to 1.79 at ff_cold, code 15.
+
+Both are the tuner's and were not run on the benches. The tuner reads S21 at ss_hot 0.3 to
+0.4 dB above the sp bench and the upper edges 1 to 2 GHz high.
+
 What limits the rows
   S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed, both with the
-  schematic stage 3. With the extracted stage it is 14.34 dB as committed and 15.08 dB in
-  attempt 7. Attempt 4 is
+  schematic stage 3. With the extracted stage it was 14.34 dB with the 7-unit driver and 15.08 dB in
+  attempt 7, and it is 13.80 dB with the 10-unit driver and attempt 9's networks. Attempt 4 is
   potentially unstable at ff_cold (cm bench, code 15: common-mode K -5.18 and differential K
   -7.77 near 187 GHz), because the boost that lifts ss_hot is far stronger at the fast
   corners. The tuner's stage three-ports show why. Without boost, one stage reaches 10.4 dB
   of maximum available gain at 140 GHz at ss_hot, and 27.3 dB of maximum stable gain at
   ff_cold, where it is already potentially unstable. Damping the boost of stages 1 and 2
-  (236 and 23 ohm) and holding stage 3 at 3 pH make every corner stable and cost 0.4 to
+  (drawn as 268 and 28 ohm, which the tuner then read as 236 and 23 ohm) and holding stage 3 at 3 pH make every corner stable and cost 0.4 to
   0.5 dB at ss_hot, and the wire load and the damped feed another 0.4 dB. The band is limited by how far the response's centre moves. The peak sits
   near 123 GHz at ss_hot and near 157 GHz at ff_cold, a ratio of 1.28, while the tanks move
   only about 5 % each way with the kit's capacitances. The rest comes from the devices (fT at

@@ -825,8 +825,37 @@ def shortfall(values):
 def stability_shortfall(values):
     """As shortfall, for the stability rows alone (the corners run at code 15)."""
     return (max(0.0, 1.5 - values["k"]) * 4 + max(0.0, 1.5 - values["kcm"]) * 4
+            + max(0.0, 1.5 - values.get("kdd", 99.0)) * 4
             + max(0.0, values["deltacm"] - 0.95) * 20
             + max(0.0, values["lf"] - values["s21"] + LOW_BAND_MARGIN) / 2)
+
+
+# Band edges that the cells of commit 9864bda meet, at code 8 and the trim ends (CI rehearsal of
+# that commit, extracted stage 3). S21 and the band's width are met at every corner but ss_hot.
+MET_EDGES = {"tt": ("low",), "ss_cold": ("low",), "ff_cold": ("high",), "ff_hot": ("low", "high")}
+KEEP_WIDTH = 32.0
+
+
+def kept_shortfall(values, name):
+    """Miss of the rows that the committed cells meet at this corner, in dB or GHz/5.
+
+    It counts once for every dB or 5 GHz that a met row would be missed by, plus a little of a
+    margin, and it is zero at ss_hot, where the committed cells meet none of them.
+    """
+    base = name.split("/")[0]
+    if base not in MET_EDGES:
+        return 0.0
+    miss = [max(0.0, GOAL_S21 - values["s21"]),
+            max(0.0, KEEP_WIDTH - (values["high"] - values["low"])) / 5,
+            max(0.0, 1.5 - values["k"]) * 4]
+    if "low" in MET_EDGES[base]:
+        miss.append(max(0.0, values["low"] - GOAL_LOW) / 5)
+    if "high" in MET_EDGES[base]:
+        miss.append(max(0.0, GOAL_HIGH - values["high"]) / 5)
+    return sum(miss)
+
+
+KEEP_WEIGHT = 10.0
 
 
 def worst(shortfalls):
@@ -857,6 +886,35 @@ ATTEMPT_SEARCH = {
     "7": ({"load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0),
            "boost3": (0.1e-12, 0.8e-12)}, "cells"),
 }
+# From attempt 8 on the driver has 10 units a half, and the search starts from the cells. Stage
+# 2's boost stays at 26 pH x unit or less, because attempt 7 took it to 42 pH x unit and stage
+# 2's CB peak VCE past the stress row's 3.5 V at ff_cold. Attempt 9 adds fixed cap_cmim across
+# the feeds of stages 1 and 2 from the smallest square up, and attempt 10 lets stage 1 carry up to twice its
+# boost while stage 2's stays bounded, starting from attempt 9.
+RETUNE = {"load1": (0.0, 1000.0), "load2": (0.0, 1000.0),
+          "damp1": (0.0, 400.0), "damp2": (0.0, 400.0), "boost2": (1e-12, 2.6e-12), "boost3": (0.1e-12, 0.8e-12)}
+# The cells' supply, coupling, decoupling and termination stand beside the values that these
+# attempts record.
+FROM_CELLS = {"8", "9", "10"}
+TANKS = {"tank1": (0.0, 25.0), "tank2": (0.0, 25.0)}
+# These attempts also keep every row that the committed cells meet, as a cost ten times the
+# worst corner's.
+KEEP_MET = {"8", "9", "10"}
+# The output stage's collector feed is sized with the output stage, so these attempts keep the
+# cells' feed3 and load3 and put no tank there.
+HELD = {"8": ("feed3", "load3", "tank3"), "9": ("feed3", "load3", "tank3"), "10": ("feed3", "load3", "tank3")}
+# The bounds search attempt 10's space from its values, one for S21 at ss_hot with the other
+# corners' S21 and band held, the other for the band with S21 at ss_hot held at 17 dB.
+BOUNDS = {"bound_s21": "s21", "bound_band": "band"}
+HELD.update({name: HELD["10"] for name in BOUNDS})
+FROM_CELLS |= set(BOUNDS)
+ATTEMPT_SEARCH.update({
+    "bound_s21": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "10"),
+    "bound_band": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "10"),
+    "8": (RETUNE, "cells"),
+    "9": (dict(RETUNE, **TANKS), "cells"),
+    "10": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "9"),
+})
 # Stage 3's CB-base bus alone will add about 3 pH once the stage is drawn, and the sp and cm
 # benches at ff_cold, code 15 showed stage 3 potentially unstable near 170 to 190 GHz from
 # 3.75 pH up, so from attempt 6 on its boost stays at 3 pH.
@@ -864,6 +922,14 @@ FIXED = {"6": {"boost3": 3e-12}}
 # Attempt 7 starts from the cells and keeps their circuit: the boost damping of stages 1 and 2
 # stays as drawn and no tank is added. Its lumped stage-3 boost stays under 0.8 pH, because
 # with the 1.77 pH CB-base bus 3 pH in all is unstable at ff_cold.
+
+
+def search_space(attempt):
+    """Bounds of every element that an attempt searches."""
+    if attempt not in ATTEMPT_SEARCH:
+        raise SystemExit(f"tune_chain: no attempt {attempt!r}")
+    return {name: bounds for name, bounds in dict(SEARCH, **ATTEMPT_SEARCH[attempt][0]).items()
+            if name not in HELD.get(attempt, ())}
 
 
 def read_chain(path):
@@ -887,7 +953,33 @@ def read_chain(path):
     return chain
 
 
-def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stability_corners=()):
+def edge_miss(values):
+    """GHz by which the band misses 125 to 155 GHz, the rows' own edges."""
+    return max(0.0, values["low"] - 125.0) + max(0.0, 155.0 - values["high"])
+
+
+def bound_cost(kind, values, names, stable):
+    """Cost of the two bounds: the best S21 at ss_hot with every other corner's rows met, or the
+    least band miss over the corners with S21 at ss_hot held at 17 dB. A miss of a held row costs
+    ten times a dB or 5 GHz of the figure sought."""
+    held, sought = 10.0 * sum(stable), []
+    for value, name in zip(values, names):
+        hot = name.split("/")[0] == "ss_hot"
+        if kind == "s21":
+            if hot:
+                sought.append(30.0 - value["s21"])
+            else:
+                held += 10.0 * (max(0.0, 17.0 - value["s21"]) + edge_miss(value) / 5 + max(0.0, 1.5 - value["k"]) * 4)
+        elif kind == "band":
+            sought.append(edge_miss(value) / 5)
+            held += 10.0 * (max(0.0, 17.0 - value["s21"]) + max(0.0, 1.5 - value["k"]) * 4)
+        else:
+            raise ValueError(f"no bound {kind!r}")
+    return held + max(sought) + 0.05 * sum(sought)
+
+
+def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stability_corners=(), keep=False,
+           bound=None):
     names = list(names_bounds)
     bounds = [names_bounds[name] for name in names]
     scale = np.array([high - low for low, high in bounds])
@@ -903,8 +995,15 @@ def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stabili
 
     def cost(x):
         chain = build(x)
-        return worst([shortfall(figures(chain, corner, common=False)) for corner in corners]
-                     + [stability_shortfall(figures(chain, corner)) for corner in stability_corners])
+        values = [figures(chain, corner, common=False) for corner in corners]
+        stable = [stability_shortfall(figures(chain, corner)) for corner in stability_corners]
+        if bound:
+            return bound_cost(bound, values, [corner.name for corner in corners], stable)
+        total = worst([shortfall(value) for value in values] + stable)
+        if keep:
+            total += KEEP_WEIGHT * (sum(kept_shortfall(value, corner.name) for value, corner in zip(values, corners))
+                                    + sum(stable))
+        return total
 
     x0 = np.clip([(getattr(start, name) - low) / width for name, low, width in zip(names, lows, scale)], 0, 1)
     result = differential_evolution(cost, [(0.0, 1.0)] * len(names), seed=seed, maxiter=maxiter,
@@ -1003,12 +1102,22 @@ def apply(chain):
         centre_tapped_line(text, "xlc", where)
         return re.sub(r"^(xlc \S+ \S+ \S+ ind_ct_q10 l=)\S+", rf"\g<1>{value * 1e12:.3g}p", text, flags=re.M)
 
+    # The output stage's collector feed is drawn with the output stage, so only its match is written.
+    cells = read_cells()
+    for name in ("feed3", "load3", "tank3"):
+        if not np.isclose(getattr(chain, name), getattr(cells, name), rtol=2e-3, atol=1e-15):
+            raise SystemExit(f"tune_chain: {name} of {getattr(chain, name):g} differs from the cells' "
+                             f"{getattr(cells, name):g}, and the output stage's collector feed is not written here")
     for number, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
         path = ROOT / "cells" / f"{cell}.sp"
-        text = feed_line(path.read_text(), getattr(chain, f"feed{number}"), f"cells/{cell}.sp")
+        text = path.read_text()
         for side in "pn":
             text = inductor_line(text, f"xls{side}", getattr(chain, f"series{number}"))
             text = cap_line(text, f"xcs{side}", getattr(chain, f"block{number}"))
+        if number == 3:
+            path.write_text(text)
+            continue
+        text = feed_line(text, getattr(chain, f"feed{number}"), f"cells/{cell}.sp")
 
         # optional elements, each line put in right under the feed, so n goes in first
         for side in "np":
@@ -1041,14 +1150,13 @@ def apply(chain):
             body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
         (ROOT / path).write_text(text.replace(match.group(0), body))
 
-    # The output stage's wires and buses come from its layout, so only its lumped boost is written.
+    # The output stage's wires, buses and lumped boost are drawn with the output stage, so
+    # pa_core is left as it is and a different boost is only reported.
     if chain.damp3:
         raise SystemExit("tune_chain: the output stage's boost inductors take no damping resistor")
-    core = ROOT / "cells" / "pa_core.sp"
-    text = core.read_text()
-    for side in "pn":
-        text = inductor_line(text, f"xlb3{side}", chain.boost3)
-    core.write_text(text)
+    if not np.isclose(chain.boost3, cells.boost3, rtol=2e-3):
+        print(f"tune_chain: the attempt's stage 3 boost of {chain.boost3 * 1e12:.2f} pH is not written; "
+              f"pa_core keeps {cells.boost3 * 1e12:.2f} pH")
 
 
 def read_cells():
@@ -1137,6 +1245,9 @@ def read_cells():
 
 
 STABILITY_CORNERS = ["ff_cold", "ff_hot"]
+# Code 0 lowers the gain, which binds at the slow corners, and code 15 raises the fast corners'
+# peaking, so each trim end is judged where it can bind.
+TRIM_END_CORNERS = {code: ("tt", "ss_hot", "ss_cold") if code < 8 else ("ff_cold", "ff_hot") for code in range(16)}
 
 
 def load_corners(code=8, cache=True, names=CORNERS, stage3=None):
@@ -1163,11 +1274,14 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners, all by default")
     parser.add_argument("--maxiter", type=int, default=60)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--popsize", type=int, default=12)
     parser.add_argument("--rerun", action="store_true", help="simulate the stages again")
     parser.add_argument("--apply", action="store_true", help="write the attempt's values into the cells")
     parser.add_argument("--evaluate", action="store_true", help="tabulate the attempt's recorded values again")
     parser.add_argument("--stage3", type=Path,
                         help="extracted netlist of the output stage, in place of cells/pa_stage3.sp")
+    parser.add_argument("--codes", default="8",
+                        help="comma-separated trim codes whose S21 and band the search judges at every corner")
     args = parser.parse_args(argv)
     if (args.attempt is None) == (not args.cells) or (args.cells and args.apply):
         parser.error("give an attempt or --cells, and --apply only with an attempt")
@@ -1179,7 +1293,12 @@ def main(argv=None):
     if args.apply:
         apply(read_chain(ROOT / "runs" / "tuning" / f"attempt_{args.attempt}.txt"))
         return
-    corners = load_corners(cache=not args.rerun, names=names, stage3=args.stage3)
+    codes = [int(code) for code in args.codes.split(",")]
+    if 8 not in codes or any(not 0 <= code <= 15 for code in codes):
+        parser.error("the codes must include 8 and lie in 0 to 15")
+    corners = [corner for code in sorted(codes, key=lambda code: code != 8)
+               for corner in load_corners(code, cache=not args.rerun, stage3=args.stage3,
+                                          names=[name for name in names if code == 8 or name in TRIM_END_CORNERS[code]])]
     stability_corners = load_corners(15, cache=not args.rerun, stage3=args.stage3,
                                      names=[name for name in STABILITY_CORNERS if name in names])
     drawn = ", extracted stage 3" if args.stage3 else ""
@@ -1195,6 +1314,10 @@ def main(argv=None):
         start = read_cells()
     elif args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
         start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
+        if args.attempt in FROM_CELLS:
+            cells = read_cells()
+            for name in CELL_ONLY:
+                setattr(start, name, getattr(cells, name))
         for name, value in FIXED.get(args.attempt, {}).items():
             setattr(start, name, value)
     if args.attempt == "now":
@@ -1202,13 +1325,20 @@ def main(argv=None):
     elif args.evaluate:
         recorded = out / f"attempt_{args.attempt}.txt"
         title = recorded.read_text().splitlines()[0].lstrip("# ").split("; written by")[0]
-        text = table(read_chain(recorded), corners + stability_corners, title)
+        chain = read_chain(recorded)
+        if args.attempt in FROM_CELLS:
+            cells = read_cells()
+            for name in CELL_ONLY:
+                setattr(chain, name, getattr(cells, name))
+        text = table(chain, corners + stability_corners, title)
     else:
-        space = dict(SEARCH, **ATTEMPT_SEARCH[args.attempt][0])
+        space = search_space(args.attempt)
         chain, cost, evaluations = search(corners, space, start, seed=args.seed, maxiter=args.maxiter,
-                                          stability_corners=stability_corners)
-        text = table(chain, corners + stability_corners, f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, "
-                                     f"{evaluations} evaluations, cost {cost:.3f}{drawn}")
+                                          popsize=args.popsize, stability_corners=stability_corners,
+                                          keep=args.attempt in KEEP_MET, bound=BOUNDS.get(args.attempt))
+        text = table(chain, corners + stability_corners,
+                     f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, popsize {args.popsize}, "
+                     f"codes {args.codes}, {evaluations} evaluations, cost {cost:.3f}{drawn}")
     (out / f"attempt_{args.attempt}.txt").write_text(text)
     print(text)
 

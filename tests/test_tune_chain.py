@@ -431,11 +431,11 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
     chain = tune.read_cells()
-    assert chain.feed2 == pytest.approx(587e-12)
-    assert chain.block3 == pytest.approx(8.41)
+    assert chain.feed2 == pytest.approx(593e-12)
+    assert chain.block3 == pytest.approx(30.0)
     assert chain.boost3 == pytest.approx(0.23e-12)
-    assert chain.damp2 == pytest.approx(28.42, rel=1e-3)
-    assert chain.load1 == pytest.approx(722.6, rel=1e-3)
+    assert chain.damp2 == pytest.approx(130 / 1.667 + 70 / 1.655, rel=1e-4)
+    assert chain.load1 == pytest.approx(839.4, rel=1e-3)
     assert chain.pad_line == pytest.approx(20e-6)
     assert chain.supply3 == pytest.approx((150.0, tune.rppd_ohm(40, 0.5), 75.0, tune.rppd_ohm(55, 0.5)))
     assert chain.coupling == pytest.approx((0.6, 0.6, 0.6))
@@ -449,8 +449,8 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert back.feed1 == pytest.approx(200e-12)
     assert back.damp1 == 0 and back.load2 == 0
     assert back.boost2 == pytest.approx(4e-12)
-    assert back.boost3 == pytest.approx(0.5e-12)
-    assert "xlb3n s3ln s3dn ind_q10 l=0.5p" in (root / "cells" / "pa_core.sp").read_text()
+    assert back.boost3 == pytest.approx(0.23e-12)
+    assert "xlb3n s3ln s3dn ind_q10 l=0.23p" in (root / "cells" / "pa_core.sp").read_text()
     assert "\nxlc inp inn vccf ind_ct_q10 l=200p k=0.6  $" in (root / "cells" / "ismn1.sp").read_text()
     assert (root / "cells" / "pa_stage3.sp").read_text() == stage3
 
@@ -458,10 +458,10 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
 def test_cells_with_unequal_halves_or_no_boost_fail(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
-    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=34.4p", "xlsn inn midn ind_q10 l=30p")
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=26.6p", "xlsn inn midn ind_q10 l=30p")
     with pytest.raises(SystemExit, match="xlsp and xlsn differ"):
         tune.read_cells()
-    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=30p", "xlsn inn midn ind_q10 l=34.4p")
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=30p", "xlsn inn midn ind_q10 l=26.6p")
     core = root / "cells" / "pa_core.sp"
     core.write_text(re.sub(r"^xlb3[pn] .*\n", "", core.read_text(), flags=re.M))
     with pytest.raises(SystemExit, match="no xlb3p line"):
@@ -480,25 +480,25 @@ def test_cells_with_one_half_missing_fail(tmp_path, monkeypatch):
 def test_feed_keeps_its_own_coupling(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
-    edit(root / "cells" / "ismn2.sp", "ind_ct_q10 l=587p k=0.6", "ind_ct_q10 l=587p k=0.45")
+    edit(root / "cells" / "ismn2.sp", "ind_ct_q10 l=593p k=0.6", "ind_ct_q10 l=593p k=0.45")
     chain = tune.read_cells()
     assert chain.coupling == pytest.approx((0.6, 0.45, 0.6))
     tune.apply(tune.Chain(**dict(vars(chain), feed2=500e-12)))
     assert "\nxlc inp inn vccf ind_ct_q10 l=500p k=0.45  $" in (root / "cells" / "ismn2.sp").read_text()
 
 
-FEED = "xlc inp inn vccf ind_ct_q10 l=587p k=0.6"
+FEED = "xlc inp inn vccf ind_ct_q10 l=593p k=0.6"
 
 
 @pytest.mark.parametrize("line, message", [
-    ("xlcp inp vccf ind_q10 l=587p\nxlcn inn vccf ind_q10 l=587p", "no xlc line in cells/ismn2.sp"),
-    ("xlc inp vccf ind_q10 l=587p", "xlc in cells/ismn2.sp is ind_q10, not ind_ct_q10"),
+    ("xlcp inp vccf ind_q10 l=593p\nxlcn inn vccf ind_q10 l=593p", "no xlc line in cells/ismn2.sp"),
+    ("xlc inp vccf ind_q10 l=593p", "xlc in cells/ismn2.sp is ind_q10, not ind_ct_q10"),
     (FEED + "\n" + FEED, "2 xlc lines"),
     ("xlc inp inn vccf ind_ct_q10 l=58x7p k=0.6", "'58x7p' in cells/ismn2.sp is not a number"),
-    ("xlc inp inn vccf ind_ct_q10 l=587p", "gives no k"),
-    ("xlc inp inn vccf ind_ct_q10 l=587p k=1.2", "has l=5.87e-10 and k=1.2"),
-    ("xlc inp inn ind_ct_q10 l=587p k=0.6", "connects 2 nodes"),
-    ("xlc inn inp vccf ind_ct_q10 l=587p k=0.6", "connects inn inp vccf, expected inp inn vccf"),
+    ("xlc inp inn vccf ind_ct_q10 l=593p", "gives no k"),
+    ("xlc inp inn vccf ind_ct_q10 l=593p k=1.2", "has l=5.93e-10 and k=1.2"),
+    ("xlc inp inn ind_ct_q10 l=593p k=0.6", "connects 2 nodes"),
+    ("xlc inn inp vccf ind_ct_q10 l=593p k=0.6", "connects inn inp vccf, expected inp inn vccf"),
 ])
 def test_feed_missing_garbled_or_of_another_model_fails(tmp_path, monkeypatch, line, message):
     root = tree(tmp_path)
@@ -590,3 +590,74 @@ def test_extracted_netlist_that_is_missing_or_garbled_fails(tmp_path, kit):
     twice.write_text(case + case)
     with pytest.raises(SystemExit, match="holds 2 pa_stage3 subcircuits"):
         tune.characterisation_deck(8, "tt", twice)
+
+
+def test_later_attempts_keep_the_output_feed_and_bound_stage_2_boost():
+    for attempt in ("8", "9", "10"):
+        space = tune.search_space(attempt)
+        assert not {"feed3", "load3", "tank3"} & set(space)
+        assert space["boost2"][1] <= 2.6e-12
+        assert {"damp1", "damp2", "series3", "block3"} <= set(space)
+    assert "tank1" in tune.search_space("9") and "tank1" not in tune.search_space("8")
+    assert tune.search_space("10")["boost1"][1] > tune.search_space("9")["boost1"][1]
+    assert "feed3" in tune.search_space("7")
+    with pytest.raises(SystemExit):
+        tune.search_space("11")
+
+
+def test_trim_ends_are_judged_where_they_bind():
+    assert set(tune.TRIM_END_CORNERS[0]) == {"tt", "ss_hot", "ss_cold"}
+    assert set(tune.TRIM_END_CORNERS[15]) == {"ff_cold", "ff_hot"}
+
+
+def test_kept_rows_are_the_ones_met_at_each_corner():
+    good = {"s21": 20.0, "low": 115.0, "high": 160.0, "k": 5.0}
+    assert tune.kept_shortfall(good, "tt") == 0
+    # the upper edge is not met at tt today, so missing it costs nothing there, but at ff_hot it does
+    assert tune.kept_shortfall(dict(good, high=150.0), "tt") == 0
+    assert tune.kept_shortfall(dict(good, high=152.0), "ff_hot/15") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, low=128.0), "ss_cold/0") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, low=128.0), "ff_cold") == 0
+    # a band narrower than 32 GHz and a low S21 count wherever S21 and the band are met
+    assert tune.kept_shortfall(dict(good, low=130.0, high=157.0), "ff_cold") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, s21=16.5), "ss_cold") == pytest.approx(1.0)
+    # nothing is met at ss_hot
+    assert tune.kept_shortfall({"s21": 10.0, "low": 140.0, "high": 140.0, "k": 0.5}, "ss_hot/0") == 0
+
+
+def test_stability_shortfall_reads_the_core_differential_k():
+    stable = {"s21": 20.0, "k": 3.0, "kcm": 3.0, "kdd": 3.0, "deltacm": 0.9, "lf": 0.0}
+    assert tune.stability_shortfall(stable) == 0
+    assert tune.stability_shortfall(dict(stable, kdd=-0.5)) == pytest.approx(8.0)
+
+
+def test_apply_leaves_the_output_feed_alone(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    chain = tune.read_cells()
+    omn = (root / "cells" / "omn.sp").read_text()
+    tune.apply(tune.Chain(**dict(vars(chain), series3=18e-12)))
+    after = (root / "cells" / "omn.sp").read_text()
+    assert "xlsp inp midp ind_q10 l=18p" in after
+    feed = [line for line in omn.splitlines() if line.startswith(("xlc ", "xrl"))]
+    assert feed and all(line in after.splitlines() for line in feed)
+    with pytest.raises(SystemExit, match="load3 of 128 differs"):
+        tune.apply(tune.Chain(**dict(vars(chain), load3=128.0)))
+    with pytest.raises(SystemExit, match="feed3"):
+        tune.apply(tune.Chain(**dict(vars(chain), feed3=30e-12)))
+
+
+def test_bounds_hold_the_other_rows_and_seek_their_own():
+    good = {"s21": 20.0, "low": 115.0, "high": 160.0, "k": 5.0}
+    names = ["tt", "ss_hot", "ff_cold"]
+    hot = dict(good, s21=14.0, low=140.0, high=140.0)
+    # S21 at ss_hot sought, the others held
+    assert tune.bound_cost("s21", [good, hot, good], names, []) == pytest.approx(16.0 + 0.05 * 16.0)
+    narrow = dict(good, low=130.0)
+    assert tune.bound_cost("s21", [narrow, hot, good], names, []) == pytest.approx(16.8 + 10.0)
+    # the band sought at every corner, S21 held at 17 dB everywhere
+    assert tune.bound_cost("band", [good, dict(hot, s21=17.5), good], names, []) == pytest.approx(6.0 + 0.3)
+    assert tune.bound_cost("band", [good, hot, good], names, []) == pytest.approx(6.3 + 30.0)
+    assert tune.bound_cost("band", [good, dict(good, s21=17.5), good], names, [0.5]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        tune.bound_cost("gain", [good], ["tt"], [])
