@@ -288,7 +288,8 @@ pH of supply wiring, the cm bench reads a common-mode K of 1.19 at tt and 1.10 a
 8, extracted stage 3), while the supply wiring alone moves it by less than 10 %. These rows are
 therefore judged on the cm bench alone. The tuner's tables are ``runs/tuning/cells.txt`` and
 ``cells_extracted.txt``, and the bench figures are beside them in ``cells.sp.txt`` and
-``cells_extracted.sp.txt``.
+``cells_extracted.sp.txt``. The last two now hold the cells with attempt 9 below, at codes 0, 8
+and 15.
 
 The tuner's rppd and smallest MIM
   Through attempt 7 the tuner sized and read every rppd with 35 ohm um / w for one end only, so
@@ -316,6 +317,18 @@ The driver
   extracted stage 3, 2026-12-22) reads 27.78 mA in stage 2 (1.39 mA a unit) and 275.97 mW of DC power, against
   254.9 mW in the CI rehearsal of commit 9864bda, which leaves 24 mW of the 300 mW limit for the
   output stage. The cell keeps its name pa_cascode7.
+
+  A short copy of the power bench's deck at ss_hot (code 8, 2.5 ns at the bench's driven level
+  aimed at 6.5 dBm, read over the last 0.5 ns, extracted stage 3, ngspice on the netlists that
+  signoff sim wrote, 2026-12-22, deck not kept) shows what the driver gives with the output
+  stage as it is. With 7 units and the old networks a stage 2 CE unit swings from 0.51 to
+  2.33 mA about 1.40 mA at 3.03 dBm out, 3.7 dB under the class-A limit, where the current
+  reaches zero. With 10 units and attempt 9's networks it swings from 0.62 to 2.25 mA about
+  1.43 mA at 3.22 dBm out, 4.9 dB under it. The retuned second network loads the driver at a
+  lower impedance, so each unit carries almost as much swing as before and the driver gains
+  1.2 dB of margin, not the 3.1 dB of its extra units, while its collectors swing less (stage
+  2's CB peak VCE falls, below). Whether that is 3 dB more than the output stage needs depends
+  on the class-AB output stage's own drive. The level is not thermally settled.
 
 Attempts 8 to 10 were tuned on the cells with the 10-unit driver and the tuner's corrected
 rppd, against the extracted stage 3 (the netlist that signoff sim of the sp bench wrote at tt,
@@ -399,6 +412,15 @@ against 1.138 and 1.082 as the least common-mode K with 20 and 100 pH of ground 
 rehearsal of commit 9864bda (both at ff_cold, code 15). The modes bench at ff_cold (same date) reads a least damping of 0.0378 without wiring
 and 0.0377 with 20 pH of ground and 500 pH of supply wiring (code 0 both), against 0.0409 and
 0.0392 in that rehearsal.
+
+On the cells as committed, with stage 3's boost at 0.23 pH, the sp bench at every corner reads
+within 0.03 dB and 0.1 GHz of attempt 9's run (13.81 dB at ss_hot, 156.25 GHz at tt), the cm
+bench at ff_cold reads a common-mode K of 1.128 with 100 pH and 1.231 with 20 pH of ground
+wiring, the modes bench at tt, where the rehearsal's least damping with wiring lay (0.0281),
+reads 0.0404 without and 0.0418 with the wiring, and the dc bench reads 275.97 mW at tt and
+0.15 and 0.19 V of CB headroom for stages 1 and 2 at ss_cold (signoff sim, extracted stage 3,
+2026-12-22, ``runs/tuning/cells_extracted.sp.txt``). The power, trim, bias and model benches
+were not run on the new cells.
 
 Two searches give the tuner's bound after attempt 10, both over attempt 10's space from its
 values, at code 8, with the stability rows held (seed 1, population 10 a parameter, 50
