@@ -1,19 +1,17 @@
 * Interstage network 1: stage 1 collectors to stage 2 bases
-* Element values from scripts/tune_chain.py, attempt 9 (runs/tuning/attempt_9.txt).
+* Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt ismn1 inp inn outp outn vcc vss
 
 * collector feed
-xlc inp inn vccf ind_ct_q10 l=91.5p k=0.6  $ tunes out the stage 1 output capacitance; a third of it is left in common mode
-xctp inp vccf cap_cmim w=2.37u l=2.37u  $ fixed tank capacitance, so the device's share of the tuning is smaller
-xctn inn vccf cap_cmim w=2.37u l=2.37u
-xrlp inp vccf vss rppd w=1u l=2.995u  $ about 839 ohm across the feed, lowers the tank's Q
-xrln inn vccf vss rppd w=1u l=2.995u
+xlc inp inn vccf ind_ct_q10 l=156p k=0.6  $ tunes out the stage 1 output capacitance; a third of it is left in common mode
+xrlp inp vccf vss rppd w=1u l=2.54u  $ about 723 ohm across the feed, lowers the tank's Q
+xrln inn vccf vss rppd w=1u l=2.54u
 
 * series match and DC blocks
-xlsp inp midp ind_q10 l=71.2p  $ series resonance with the next stage's input capacitance
-xlsn inn midn ind_q10 l=71.2p
-xcsp midp outp cap_cmim w=33.7u l=33.7u  $ DC block, also sets the low-frequency roll-off
-xcsn midn outn cap_cmim w=33.7u l=33.7u
+xlsp inp midp ind_q10 l=105p  $ series resonance with the next stage's input capacitance
+xlsn inn midn ind_q10 l=105p
+xcsp midp outp cap_cmim w=27.6u l=27.6u  $ DC block, also sets the low-frequency roll-off
+xcsn midn outn cap_cmim w=27.6u l=27.6u
 
 * damped supply decoupling
 xcf vccf vss cap_cmim w=50u l=50u  $ 3.75 pF, AC ground for both feeds

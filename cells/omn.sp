@@ -1,6 +1,5 @@
 * Output network: stage 3 collectors to the 100 ohm differential load
-* Element values from scripts/tune_chain.py, the feed from attempt 6 and the series match from
-* attempt 9 (runs/tuning).
+* Element values from scripts/tune_chain.py, attempt 6 (runs/tuning/attempt_6.txt).
 .subckt omn inp inn outp outn vcc vss
 
 * collector feed
@@ -9,10 +8,10 @@ xrlp inp vccf vss rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the
 xrln inn vccf vss rppd w=1u l=2.56u
 
 * series match and DC blocks
-xlsp inp midp ind_q10 l=14.8p  $ series arm of the match
-xlsn inn midn ind_q10 l=14.8p
-xcsp midp padp cap_cmim w=30u l=30u  $ 1.36 pF DC block
-xcsn midn padn cap_cmim w=30u l=30u
+xlsp inp midp ind_q10 l=26.1p  $ series arm of the match
+xlsn inn midn ind_q10 l=26.1p
+xcsp midp padp cap_cmim w=8.41u l=8.41u  $ 107 fF DC block, part of the match
+xcsn midn padn cap_cmim w=8.41u l=8.41u
 xtlp padp outp vss line_q10 z0=50 len=20u  $ route to the pad
 xtln padn outn vss line_q10 z0=50 len=20u
 

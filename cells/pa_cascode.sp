@@ -1,4 +1,4 @@
-* Stages 1 and 2: pseudo-differential cascode with gm-boosted common-base devices, 4 and 10 units a half
+* Stages 1 and 2: pseudo-differential cascode with gm-boosted common-base devices, 4 and 7 units a half
 .subckt pa_cascode4 inp inn outp outn vcc vcb ib vss
 * common-emitter units
 xcep1 midp inp tail vss npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
@@ -21,10 +21,10 @@ xcbn3 outn cbbn midn vss npn13G2 Nx=1
 xcbn4 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=9.73p  $ 39 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp vss rppd w=1.275u l=0.5u  $ about 156 ohm, damps the boost's peaking at the fast corners
-xlbn cbbn cbdn ind_q10 l=9.73p
-xrbn cbbn cbdn vss rppd w=1.275u l=0.5u
+xlbp cbbp cbdp ind_q10 l=8.03p  $ 32 pH x unit, from scripts/tune_chain.py, damped below
+xrbp cbbp cbdp vss rppd w=1u l=0.77u  $ 268 ohm, damps the boost's peaking at the fast corners
+xlbn cbbn cbdn ind_q10 l=8.03p
+xrbn cbbn cbdn vss rppd w=1u l=0.77u
 xcd cbdp cbdn cap_cmim w=21.2u l=21.2u  $ 0.67 pF across the halves: the CB base's AC ground in differential drive only
 xrdp cbdp vcb vss rppd w=4u l=0.5u  $ about 50 ohm, the CB base's common-mode loss
 xrdn cbdn vcb vss rppd w=4u l=0.5u
@@ -72,7 +72,6 @@ xwt tail vss cparasitic c=6f
 .ends pa_cascode4
 
 .subckt pa_cascode7 inp inn outp outn vcc vcb ib vss cbbp cbbn
-* The driver has 10 units a half, and the cell keeps the name that the benches and the model use.
 
 * common-emitter units
 xcep1 midp inp tail vss npn13G2 Nx=1  $ 1.5 mA a unit, 95 % of peak fT at tt, below the card's 2.25 mA knee
@@ -82,9 +81,6 @@ xcep4 midp inp tail vss npn13G2 Nx=1
 xcep5 midp inp tail vss npn13G2 Nx=1
 xcep6 midp inp tail vss npn13G2 Nx=1
 xcep7 midp inp tail vss npn13G2 Nx=1
-xcep8 midp inp tail vss npn13G2 Nx=1
-xcep9 midp inp tail vss npn13G2 Nx=1
-xcep10 midp inp tail vss npn13G2 Nx=1
 xcen1 midn inn tail vss npn13G2 Nx=1
 xcen2 midn inn tail vss npn13G2 Nx=1
 xcen3 midn inn tail vss npn13G2 Nx=1
@@ -92,9 +88,6 @@ xcen4 midn inn tail vss npn13G2 Nx=1
 xcen5 midn inn tail vss npn13G2 Nx=1
 xcen6 midn inn tail vss npn13G2 Nx=1
 xcen7 midn inn tail vss npn13G2 Nx=1
-xcen8 midn inn tail vss npn13G2 Nx=1
-xcen9 midn inn tail vss npn13G2 Nx=1
-xcen10 midn inn tail vss npn13G2 Nx=1
 
 * common-base units
 xcbp1 outp cbbp midp vss npn13G2 Nx=1  $ same unit as the CE, so the pair shares one current density
@@ -104,9 +97,6 @@ xcbp4 outp cbbp midp vss npn13G2 Nx=1
 xcbp5 outp cbbp midp vss npn13G2 Nx=1
 xcbp6 outp cbbp midp vss npn13G2 Nx=1
 xcbp7 outp cbbp midp vss npn13G2 Nx=1
-xcbp8 outp cbbp midp vss npn13G2 Nx=1
-xcbp9 outp cbbp midp vss npn13G2 Nx=1
-xcbp10 outp cbbp midp vss npn13G2 Nx=1
 xcbn1 outn cbbn midn vss npn13G2 Nx=1
 xcbn2 outn cbbn midn vss npn13G2 Nx=1
 xcbn3 outn cbbn midn vss npn13G2 Nx=1
@@ -114,15 +104,12 @@ xcbn4 outn cbbn midn vss npn13G2 Nx=1
 xcbn5 outn cbbn midn vss npn13G2 Nx=1
 xcbn6 outn cbbn midn vss npn13G2 Nx=1
 xcbn7 outn cbbn midn vss npn13G2 Nx=1
-xcbn8 outn cbbn midn vss npn13G2 Nx=1
-xcbn9 outn cbbn midn vss npn13G2 Nx=1
-xcbn10 outn cbbn midn vss npn13G2 Nx=1
 
 * gm-boost inductors and VCB decoupling
-xlbp cbbp cbdp ind_q10 l=2.2p  $ 22 pH x unit, from scripts/tune_chain.py, damped below
-xrbp cbbp cbdp vss rppd w=1.655u l=0.5u  $ about 120 ohm, damps the boost's peaking at the fast corners
-xlbn cbbn cbdn ind_q10 l=2.2p
-xrbn cbbn cbdn vss rppd w=1.655u l=0.5u
+xlbp cbbp cbdp ind_q10 l=3.17p  $ 22 pH x unit, from scripts/tune_chain.py, damped below
+xrbp cbbp cbdp vss rppd w=7.03u l=0.5u  $ 28 ohm, damps the boost's peaking at the fast corners
+xlbn cbbn cbdn ind_q10 l=3.17p
+xrbn cbbn cbdn vss rppd w=7.03u l=0.5u
 xcd cbdp cbdn cap_cmim w=21.2u l=21.2u  $ 0.67 pF across the halves: the CB base's AC ground in differential drive only
 xrdp cbdp vcb vss rppd w=4u l=0.5u  $ about 50 ohm, the CB base's common-mode loss
 xrdn cbdn vcb vss rppd w=4u l=0.5u
@@ -137,21 +124,21 @@ xcbias bias vss cap_cmim w=20u l=20u  $ 0.6 pF, keeps RF off the bias node
 xcref ib vss cap_cmim w=10u l=10u  $ 150 fF, helper loop compensation
 
 * base feeds, ballast scaled by current
-xrfp bias inp vss rppd w=0.5u l=5.15u  $ xrref / 10, 2.76 kohm
-xrfn bias inn vss rppd w=0.5u l=5.15u
+xrfp bias inp vss rppd w=0.5u l=7.71u  $ 28 kohm / n: Ic R / (beta VT) = 3 at tt
+xrfn bias inn vss rppd w=0.5u l=7.71u
 
 * estimated wire loads
-xwmp midp vss cparasitic c=15f
-xwmn midn vss cparasitic c=15f
-xwip inp vss cparasitic c=10f
-xwin inn vss cparasitic c=10f
-xwop outp vss cparasitic c=15f
-xwon outn vss cparasitic c=15f
-xwbp cbbp vss cparasitic c=10f
-xwbn cbbn vss cparasitic c=10f
+xwmp midp vss cparasitic c=10.5f
+xwmn midn vss cparasitic c=10.5f
+xwip inp vss cparasitic c=7f
+xwin inn vss cparasitic c=7f
+xwop outp vss cparasitic c=10.5f
+xwon outn vss cparasitic c=10.5f
+xwbp cbbp vss cparasitic c=7f
+xwbn cbbn vss cparasitic c=7f
 
 * common-mode tail
-xlt tail vss ind_q10 l=60p rdc=0.2  $ 23 ohm at 30 GHz against the stage's 4 ohm of emitter resistance; 6 mV at 29 mA
+xlt tail vss ind_q10 l=60p rdc=0.2  $ 23 ohm at 30 GHz against the stage's 6 ohm of emitter resistance; 4 mV at 20 mA
 xrt tail vss vss rppd w=4u l=0.5u  $ about 50 ohm, damps the tail's resonance
-xwt tail vss cparasitic c=14f
+xwt tail vss cparasitic c=10f
 .ends pa_cascode7

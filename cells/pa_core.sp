@@ -5,7 +5,7 @@ xbias vcc vss iref t3 t2 t1 t0 ib1 ib2 ib3 bias3 vcb pa_bias
 
 xstage1 inp inn c1p c1n vcc vcb ib1 vss pa_cascode4  $ 12 mA, input near 50 ohm a half
 xismn1 c1p c1n b2p b2n vcc vss ismn1
-xstage2 b2p b2n c2p c2n vcc vcb ib2 vss s2bp s2bn pa_cascode7  $ 29 mA, 10 units a half, CB bases brought out on nets of their own
+xstage2 b2p b2n c2p c2n vcc vcb ib2 vss s2bp s2bn pa_cascode7  $ 20 mA, CB bases brought out on nets of their own
 xismn2 c2p c2n b3p b3n vcc vss ismn2
 xstage3 s3ip s3in s3op s3on vcc vcb ib3 bias3 irep vss s3bp s3bn s3dp s3dn s3ep s3en pa_stage3
 xomn c3p c3n outp outn vcc vss omn

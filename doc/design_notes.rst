@@ -96,9 +96,10 @@ holds the core's common-mode K and the gain below 80 GHz (10 dB under the 140 GH
 5, 3 dB in attempt 6) at the code 15 corners.
 ``python3 scripts/tune_chain.py N`` writes ``runs/tuning/attempt_N.txt``, ``--apply`` writes
 the attempt's values into the cells, and ``runs/tuning/attempt_N.sp.txt`` keeps what the
-benches read on the whole amplifier. ``--apply`` leaves the output stage's collector feed in omn
-and its lumped boost in pa_core as they are, because both are drawn with the output stage, and
-``--codes 0,8,15`` makes the search judge the trim ends as well as code 8. ``--cells`` reads the values that the cells hold and
+benches read on the whole amplifier. ``--apply`` leaves the output stage's collector feed in
+omn and its lumped boost in pa_core as they are, because both are drawn with the output stage,
+and ``--codes 0,8,15`` makes the search judge the trim ends as well as code 8. ``--cells``
+reads the values that the cells hold and
 tabulates them without a search (``runs/tuning/cells.txt``), and ``--corners`` limits a run to
 some corners. The characterisation takes about 20 CPU seconds a corner at tt and 30 at ss_hot
 and ff_cold. With ``--stage3`` and an extracted netlist the output stage is the drawn one. A
@@ -288,13 +289,13 @@ pH of supply wiring, the cm bench reads a common-mode K of 1.19 at tt and 1.10 a
 8, extracted stage 3), while the supply wiring alone moves it by less than 10 %. These rows are
 therefore judged on the cm bench alone. The tuner's tables are ``runs/tuning/cells.txt`` and
 ``cells_extracted.txt``, and the bench figures are beside them in ``cells.sp.txt`` and
-``cells_extracted.sp.txt``. The last two now hold the cells with attempt 9 below, at codes 0, 8
-and 15.
+``cells_extracted.sp.txt``. ``cells_extracted.txt`` now reads the committed cells with the
+corrected rppd below, and its bench figures are still those of the table above.
 
 The tuner's rppd and smallest MIM
   Through attempt 7 the tuner sized and read every rppd with 35 ohm um / w for one end only, so
   the boost damping of stages 1 and 2 is drawn at 268 and 28 ohm where the search asked for 236
-  and 23 ohm (13 % and 21 % above), and the networks' feed resistors sit about 4 % above what
+  and 23 ohm (13 % and 21 % above), and the networks' feed resistors sit 3 to 4 % above what
   the tables say. The kit's rppd (resistors_mod.lib with cornerRES.lib) is the sheet resistance
   over a width 12 nm wider than drawn, plus 35 ohm um / w at each end. The sheet follows the
   corner (234, 260 and 286 ohm at bcs, typ and wcs) and rises by 170 ppm/K, while the ends keep
@@ -304,19 +305,23 @@ The tuner's rppd and smallest MIM
   105 C, and bcs and -40 C. The tuner also took a 7 um square (75 fF) as the smallest fixed
   tank capacitor, which is cap_rfcmim's range. The smallest cap_cmim is a 1.145 um square of
   about 2 fF (the kit's DRC asks for 1.14 um sides and 1.3 um2), and the search now starts
-  there.
+  there. On the committed cells the corrected tuner reads 28.07 dB at tt, 14.65 dB at ss_hot
+  and 36.69 dB at ff_cold (code 8, extracted stage 3, ``runs/tuning/cells_extracted.txt``),
+  0.09 and 0.07 dB above what it read at tt and ff_cold with one end.
 
 The driver
   At the power bench's driven level at ss_hot, stage 2's unit current swung from 0.45 to
   2.48 mA about its 1.47 mA (section Compression at ss_hot), near the class-A limit, and the
   output stage needs more drive still once it runs in class AB with 27 to 34 mA of peak current
-  a half. Stage 2 now has 10 units a half instead of 7 at the same current density, which gives
-  it 10/7 of the class-A current a half, 3.1 dB more output capability into the same load.
-  Its base feeds are xrref / 10, its wire loads grow with the units, and its boost inductor
-  keeps 22 pH x unit until the networks are retuned. The dc bench at tt (signoff sim, code 8,
-  extracted stage 3, 2026-12-22) reads 27.78 mA in stage 2 (1.39 mA a unit) and 275.97 mW of DC power, against
-  254.9 mW in the CI rehearsal of commit 9864bda, which leaves 24 mW of the 300 mW limit for the
-  output stage. The cell keeps its name pa_cascode7.
+  a half. Attempts 8 to 10 give stage 2 10 units a half instead of 7 at the same current
+  density, 10/7 of the class-A current a half, or 3.1 dB more output capability into the same
+  load. Its base feeds are xrref / 10, its wire loads grow with the units, and its boost
+  inductor starts at 22 pH x unit. The dc bench at tt (signoff sim, code 8,
+  extracted stage 3, 2026-12-22) reads 27.78 mA in stage 2 (1.39 mA a unit) and 275.97 mW of
+  DC power, against 254.9 mW in the CI rehearsal of commit 9864bda, which leaves 24 mW of the
+  300 mW limit for the output stage. With the old networks the driver would cost the rows
+  that the cells meet (the tuner puts ff_cold's upper edge at 152.8 GHz), so it goes in only
+  with a retune, and neither is in the cells (below).
 
   A short copy of the power bench's deck at ss_hot (code 8, 2.5 ns at the bench's driven level
   aimed at 6.5 dBm, read over the last 0.5 ns, extracted stage 3, ngspice on the netlists that
@@ -326,8 +331,8 @@ The driver
   reaches zero. With 10 units and attempt 9's networks it swings from 0.62 to 2.25 mA about
   1.43 mA at 3.22 dBm out, 4.9 dB under it. The retuned second network loads the driver at a
   lower impedance, so each unit carries almost as much swing as before and the driver gains
-  1.2 dB of margin, not the 3.1 dB of its extra units, while its collectors swing less (stage
-  2's CB peak VCE falls, below). Whether that is 3 dB more than the output stage needs depends
+  1.2 dB of margin, not the 3.1 dB of its extra units, while its collectors swing less (its CB
+  peak VCE falls, see below). Whether that is 3 dB more than the output stage needs depends
   on the class-AB output stage's own drive. The level is not thermally settled.
 
 Attempts 8 to 10 were tuned on the cells with the 10-unit driver and the tuner's corrected
@@ -390,12 +395,12 @@ and the bench, which reads the upper edge at ss_hot 1 to 2 GHz lower than the tu
 centre just more than 3 dB under the peak at 121 GHz. In every attempt the larger driver's input
 loads stage 1 harder, and S21 at ss_hot ends 0.4 to 1.6 dB below the cells'.
 
-Attempt 9 is in the cells, except that stage 3's lumped boost stays at 0.23 pH where the
-search put 0.18 pH. It keeps every row that the cells meet on the sp, cm and stress
-benches, and its band at tt now reaches 156.3 GHz (155.9 to 156.6 at codes 0 and 15), so
-f3db_high and f3db_high_trim_ends are met at tt. It costs 0.43 dB at ss_hot, where S21 misses
-either way. The fixed tank is a 2.37 um cap_cmim square (about 8.8 fF) across each half of
-stage 1's feed. The cm bench (extracted stage 3, signoff sim, 2026-12-22, codes 0 and 15) reads:
+Attempt 9 is the best of the three. It keeps every row that the cells meet on the sp, cm,
+modes and stress benches, and its band at tt reaches 156.3 GHz (155.9 to 156.6 at codes 0 and
+15), so f3db_high and f3db_high_trim_ends would be met at tt. It costs 0.43 dB at ss_hot,
+where S21 misses either way. The fixed tank is a 2.37 um cap_cmim square (about 8.8 fF)
+across each half of stage 1's feed. The cm bench (extracted stage 3, signoff sim, 2026-12-22,
+codes 0 and 15) reads:
 
 ======== =========== ================= ================ =============== ===============
 Corner   least Kcm   Kcm, 20 pH gnd    Kcm, 100 pH gnd  least Kdd,      greatest
@@ -409,22 +414,32 @@ ff_hot   1499        1.244             1.147            129             0.430
 ======== =========== ================= ================ =============== ===============
 
 against 1.138 and 1.082 as the least common-mode K with 20 and 100 pH of ground wiring in the CI
-rehearsal of commit 9864bda (both at ff_cold, code 15). The modes bench at ff_cold (same date) reads a least damping of 0.0378 without wiring
-and 0.0377 with 20 pH of ground and 500 pH of supply wiring (code 0 both), against 0.0409 and
-0.0392 in that rehearsal.
+rehearsal of commit 9864bda (both at ff_cold, code 15). The modes bench at ff_cold (same date)
+reads a least damping of 0.0378 without wiring and 0.0377 with 20 pH of ground and 500 pH of
+supply wiring (code 0 both), against 0.0409 and 0.0392 in that rehearsal.
 
-On the cells as committed, with stage 3's boost at 0.23 pH, the sp bench at every corner reads
-within 0.03 dB and 0.1 GHz of attempt 9's run (13.81 dB at ss_hot, 156.25 GHz at tt), the cm
-bench at ff_cold reads a common-mode K of 1.128 with 100 pH and 1.231 with 20 pH of ground
+With stage 3's lumped boost left at 0.23 pH (the search put 0.18 pH, and that inductor is
+drawn with the output stage), the sp bench at every corner reads within 0.03 dB and 0.1 GHz of
+attempt 9's run (13.81 dB at ss_hot, 156.25 GHz at tt), the cm bench at ff_cold reads a common-mode K of 1.128 with 100 pH and 1.231 with 20 pH of ground
 wiring, the modes bench at tt, where the rehearsal's least damping with wiring lay (0.0281),
 reads 0.0404 without and 0.0418 with the wiring, and the dc bench reads 275.97 mW at tt and
 0.15 and 0.19 V of CB headroom for stages 1 and 2 at ss_cold (signoff sim, extracted stage 3,
-2026-12-22, ``runs/tuning/cells_extracted.sp.txt``). The power, trim, bias and model benches
-were not run on the new cells.
+2026-12-22, the second part of ``runs/tuning/attempt_9.sp.txt``).
+
+Attempt 9 is not in the cells all the same, because the planted fault that ties stage 2's CB
+bases straight to VCB is no longer caught. With the fault the model bench reads a
+model_gain_error of 0.377, 0.356, 0.446, 0.250 and 0.281 dB at tt, ss_hot, ss_cold, ff_cold
+and ff_hot, all within the 0.5 dB that should fail (0.0003 dB without it at tt and ss_cold;
+model bench, signoff sim, 2026-12-22), where the committed cells are recorded at 0.537 dB at
+tt and 0.629 dB at ss_cold. Stage 2's boost is 2.2 pH against 3.17 pH, and the fault, which takes the
+boost and the CB decoupling out together, moves the whole amplifier less. Stage 2's boost
+can't simply grow, because that is what took its CB peak VCE past 3.5 V in attempt 7. The next
+attempt needs the fault's own effect among its checks, or a fault that a smaller boost still
+shows. The power, trim and bias benches were not run on attempt 9.
 
 Two searches give the tuner's bound after attempt 10, both over attempt 10's space from its
 values, at code 8, with the stability rows held (seed 1, population 10 a parameter, 50
-iterations, ``bound_s21`` and ``bound_band`` under runs/tuning):
+iterations, ``attempt_bound_s21.txt`` and ``attempt_bound_band.txt`` under runs/tuning):
 
 * With S21 of 17 dB and the band's rows held at tt, ss_cold, ff_cold and ff_hot, the best S21 at
   ss_hot is 12.72 dB, with no band there. Even then the band at ss_cold ends at 154.1 GHz, so
@@ -441,14 +456,15 @@ Both are the tuner's and were not run on the benches. The tuner reads S21 at ss_
 What limits the rows
   S21 at ss_hot is best at 17.21 dB (attempt 4), and 16.46 dB as committed, both with the
   schematic stage 3. With the extracted stage it was 14.34 dB with the 7-unit driver and 15.08 dB in
-  attempt 7, and it is 13.80 dB with the 10-unit driver and attempt 9's networks. Attempt 4 is
+  attempt 7, and 13.80 dB with the 10-unit driver and attempt 9's networks, which are not in
+  the cells. Attempt 4 is
   potentially unstable at ff_cold (cm bench, code 15: common-mode K -5.18 and differential K
   -7.77 near 187 GHz), because the boost that lifts ss_hot is far stronger at the fast
   corners. The tuner's stage three-ports show why. Without boost, one stage reaches 10.4 dB
   of maximum available gain at 140 GHz at ss_hot, and 27.3 dB of maximum stable gain at
   ff_cold, where it is already potentially unstable. Damping the boost of stages 1 and 2
-  (drawn as 268 and 28 ohm, which the tuner then read as 236 and 23 ohm) and holding stage 3 at 3 pH make every corner stable and cost 0.4 to
-  0.5 dB at ss_hot, and the wire load and the damped feed another 0.4 dB. The band is limited by how far the response's centre moves. The peak sits
+  (drawn as 268 and 28 ohm, which the tuner then read as 236 and 23 ohm) and holding stage 3
+  at 3 pH make every corner stable and cost 0.4 to 0.5 dB at ss_hot, and the wire load and the damped feed another 0.4 dB. The band is limited by how far the response's centre moves. The peak sits
   near 123 GHz at ss_hot and near 157 GHz at ff_cold, a ratio of 1.28, while the tanks move
   only about 5 % each way with the kit's capacitances. The rest comes from the devices (fT at
   1.5 mA from 236 to about 460 GHz) and from the boost's peaking. No set of values in the

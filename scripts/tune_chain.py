@@ -886,11 +886,13 @@ ATTEMPT_SEARCH = {
     "7": ({"load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0),
            "boost3": (0.1e-12, 0.8e-12)}, "cells"),
 }
-# From attempt 8 on the driver has 10 units a half, and the search starts from the cells. Stage
-# 2's boost stays at 26 pH x unit or less, because attempt 7 took it to 42 pH x unit and stage
-# 2's CB peak VCE past the stress row's 3.5 V at ff_cold. Attempt 9 adds fixed cap_cmim across
-# the feeds of stages 1 and 2 from the smallest square up, and attempt 10 lets stage 1 carry up to twice its
-# boost while stage 2's stays bounded, starting from attempt 9.
+# Attempts 8 to 10 were made on cells whose stage 2 had 10 units a half, which the committed
+# cells do not hold, so their tables stand as recorded and a rerun needs that driver back in
+# pa_cascode7. Each search starts from the cells. Stage 2's boost stays at 26 pH x unit or
+# less, because attempt 7 took it to 42 pH x unit and stage 2's CB peak VCE past the stress
+# row's 3.5 V at ff_cold. Attempt 9 adds fixed cap_cmim across the feeds of stages 1 and 2 from
+# the smallest square up, and attempt 10 lets stage 1 carry up to twice its boost while stage
+# 2's stays bounded, starting from attempt 9.
 RETUNE = {"load1": (0.0, 1000.0), "load2": (0.0, 1000.0),
           "damp1": (0.0, 400.0), "damp2": (0.0, 400.0), "boost2": (1e-12, 2.6e-12), "boost3": (0.1e-12, 0.8e-12)}
 # The cells' supply, coupling, decoupling and termination stand beside the values that these

@@ -431,11 +431,11 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
     chain = tune.read_cells()
-    assert chain.feed2 == pytest.approx(593e-12)
-    assert chain.block3 == pytest.approx(30.0)
+    assert chain.feed2 == pytest.approx(587e-12)
+    assert chain.block3 == pytest.approx(8.41)
     assert chain.boost3 == pytest.approx(0.23e-12)
-    assert chain.damp2 == pytest.approx(130 / 1.667 + 70 / 1.655, rel=1e-4)
-    assert chain.load1 == pytest.approx(839.4, rel=1e-3)
+    assert chain.damp2 == pytest.approx(130 / 7.042 + 70 / 7.03, rel=1e-4)
+    assert chain.load1 == pytest.approx(260 * 2.54 / 1.012 + 70, rel=1e-4)
     assert chain.pad_line == pytest.approx(20e-6)
     assert chain.supply3 == pytest.approx((150.0, tune.rppd_ohm(40, 0.5), 75.0, tune.rppd_ohm(55, 0.5)))
     assert chain.coupling == pytest.approx((0.6, 0.6, 0.6))
@@ -458,10 +458,10 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
 def test_cells_with_unequal_halves_or_no_boost_fail(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
-    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=26.6p", "xlsn inn midn ind_q10 l=30p")
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=34.4p", "xlsn inn midn ind_q10 l=30p")
     with pytest.raises(SystemExit, match="xlsp and xlsn differ"):
         tune.read_cells()
-    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=30p", "xlsn inn midn ind_q10 l=26.6p")
+    edit(root / "cells" / "ismn2.sp", "xlsn inn midn ind_q10 l=30p", "xlsn inn midn ind_q10 l=34.4p")
     core = root / "cells" / "pa_core.sp"
     core.write_text(re.sub(r"^xlb3[pn] .*\n", "", core.read_text(), flags=re.M))
     with pytest.raises(SystemExit, match="no xlb3p line"):
@@ -480,25 +480,25 @@ def test_cells_with_one_half_missing_fail(tmp_path, monkeypatch):
 def test_feed_keeps_its_own_coupling(tmp_path, monkeypatch):
     root = tree(tmp_path)
     monkeypatch.setattr(tune, "ROOT", root)
-    edit(root / "cells" / "ismn2.sp", "ind_ct_q10 l=593p k=0.6", "ind_ct_q10 l=593p k=0.45")
+    edit(root / "cells" / "ismn2.sp", "ind_ct_q10 l=587p k=0.6", "ind_ct_q10 l=587p k=0.45")
     chain = tune.read_cells()
     assert chain.coupling == pytest.approx((0.6, 0.45, 0.6))
     tune.apply(tune.Chain(**dict(vars(chain), feed2=500e-12)))
     assert "\nxlc inp inn vccf ind_ct_q10 l=500p k=0.45  $" in (root / "cells" / "ismn2.sp").read_text()
 
 
-FEED = "xlc inp inn vccf ind_ct_q10 l=593p k=0.6"
+FEED = "xlc inp inn vccf ind_ct_q10 l=587p k=0.6"
 
 
 @pytest.mark.parametrize("line, message", [
-    ("xlcp inp vccf ind_q10 l=593p\nxlcn inn vccf ind_q10 l=593p", "no xlc line in cells/ismn2.sp"),
-    ("xlc inp vccf ind_q10 l=593p", "xlc in cells/ismn2.sp is ind_q10, not ind_ct_q10"),
+    ("xlcp inp vccf ind_q10 l=587p\nxlcn inn vccf ind_q10 l=587p", "no xlc line in cells/ismn2.sp"),
+    ("xlc inp vccf ind_q10 l=587p", "xlc in cells/ismn2.sp is ind_q10, not ind_ct_q10"),
     (FEED + "\n" + FEED, "2 xlc lines"),
     ("xlc inp inn vccf ind_ct_q10 l=58x7p k=0.6", "'58x7p' in cells/ismn2.sp is not a number"),
-    ("xlc inp inn vccf ind_ct_q10 l=593p", "gives no k"),
-    ("xlc inp inn vccf ind_ct_q10 l=593p k=1.2", "has l=5.93e-10 and k=1.2"),
-    ("xlc inp inn ind_ct_q10 l=593p k=0.6", "connects 2 nodes"),
-    ("xlc inn inp vccf ind_ct_q10 l=593p k=0.6", "connects inn inp vccf, expected inp inn vccf"),
+    ("xlc inp inn vccf ind_ct_q10 l=587p", "gives no k"),
+    ("xlc inp inn vccf ind_ct_q10 l=587p k=1.2", "has l=5.87e-10 and k=1.2"),
+    ("xlc inp inn ind_ct_q10 l=587p k=0.6", "connects 2 nodes"),
+    ("xlc inn inp vccf ind_ct_q10 l=587p k=0.6", "connects inn inp vccf, expected inp inn vccf"),
 ])
 def test_feed_missing_garbled_or_of_another_model_fails(tmp_path, monkeypatch, line, message):
     root = tree(tmp_path)
