@@ -28,7 +28,7 @@ W0 = 2 * np.pi * CENTRE
 PORT = 50.0
 DIFF = 100.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
-RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+RES_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}  # rppd sheet, 234 and 286 ohm at bcs and wcs
 OMN_ENTRY = 3e-15   # wire load where the stage-3 wire meets the output network, added after attempt 6
 STAGES = [("stage1", "pa_cascode4", "cells/pa_cascode.sp"),
           ("stage2", "pa_cascode7", "cells/pa_cascode.sp"),
@@ -167,15 +167,47 @@ def centre_tapped(l, k, frequency, mode, rdc_per_henry=8e9):
     return rdc + 1j * w * coupled + 1j * w * lshunt * rshunt / (rshunt + 1j * w * lshunt)
 
 
-def rppd_ohm(width_um, length_um, sheet=260.0):
-    """Resistance of an rppd at typ, with the kit's 35 ohm um at each end.
+# rppd as resistors_mod.lib and cornerRES.lib have it: the sheet over a width 12 nm wider than
+# drawn, and 35 ohm um / w at each end, whose own temperature coefficient is negative.
+RPPD_SHEET = 260.0
+RPPD_END = 35.0
+RPPD_WIDEN = 0.012
+RPPD_TC = (170e-6, 0.4e-6)
+RPPD_END_TC = -9.5e-4
+TNOM = 27.0
 
-    rppd() and the ohm reader in read_cells still count one end, so the feed, damping and
-    supply resistors that they handle read about 35 ohm um / w low.
-    """
+
+def rppd_ohm(width_um, length_um, sheet=RPPD_SHEET, temperature=TNOM):
+    """Resistance of an rppd of the drawn w and l in um, both ends counted."""
     if width_um <= 0 or length_um <= 0:
         raise ValueError(f"rppd of w={width_um}u l={length_um}u")
-    return (sheet * length_um + 2 * 35.0) / width_um
+    rise = temperature - TNOM
+    body = sheet * length_um / (width_um + RPPD_WIDEN) * (1 + RPPD_TC[0] * rise + RPPD_TC[1] * rise ** 2)
+    return body + 2 * RPPD_END / width_um * (1 + RPPD_END_TC * rise)
+
+
+def rppd_size(ohm):
+    """w and l in um of an rppd of this many ohms at typ and 27 C, unrounded.
+
+    Below 200 ohm the length stays at 0.5 um and the width sets the value, above it the width
+    stays at 1 um, which is how every rppd in the networks is drawn.
+    """
+    if ohm <= 0:
+        raise ValueError(f"rppd of {ohm} ohm")
+    if ohm > 200:
+        return 1.0, (ohm - 2 * RPPD_END) * (1 + RPPD_WIDEN) / RPPD_SHEET
+    body = RPPD_SHEET * 0.5
+    # ohm w (w + widen) = body w + 2 end (w + widen)
+    b = ohm * RPPD_WIDEN - body - 2 * RPPD_END
+    width = (-b + np.sqrt(b * b + 4 * ohm * 2 * RPPD_END * RPPD_WIDEN)) / (2 * ohm)
+    return float(width), 0.5
+
+
+def resistor(ohm, corner):
+    """A resistor of this many ohms at typ as the corner's sheet and temperature leave it."""
+    if ohm == 0:
+        return 0.0
+    return rppd_ohm(*rppd_size(ohm), sheet=RPPD_SHEET * corner.res, temperature=corner.temperature)
 
 
 def mim(side_um, frequency, scale):
@@ -540,6 +572,7 @@ class CornerData:
     balun: np.ndarray
     stages: list = field(default_factory=list)
     commons: list = field(default_factory=list)
+    temperature: float = TNOM
 
 
 def split(voltages, corner):
@@ -582,7 +615,8 @@ def split(voltages, corner):
                 s[:, row, column] = common(column + 4, f"{name}_{pair}")
         commons.append(s)
     entry = corner_process(corner)
-    return CornerData(corner, CAP_SCALE[entry["cap"]], RES_SCALE[entry["res"]], balun, stages, commons)
+    return CornerData(corner, CAP_SCALE[entry["cap"]], RES_SCALE[entry["res"]], balun, stages, commons,
+                      float(entry["temp"]))
 
 
 # The chain
@@ -631,11 +665,11 @@ def cb_decoupling(decoupling, corner, frequency, mode):
     The capacitor lies across the halves, so differential drive sees twice it to the virtual
     ground and common mode sees only the resistor to VCB.
     """
-    side, resistor = decoupling
+    side, ohm = decoupling
     if mode == "differential":
-        return 1 / (2 / mim(side, frequency, corner.cap) + 1 / (resistor * corner.res))
+        return 1 / (2 / mim(side, frequency, corner.cap) + 1 / resistor(ohm, corner))
     if mode == "common":
-        return resistor * corner.res + 0j * frequency
+        return resistor(ohm, corner) + 0j * frequency
     raise ValueError(f"no drive mode {mode!r}")
 
 
@@ -645,7 +679,7 @@ def boost_gamma(chain_value, damp, corner, frequency, decoupled=False, decouplin
     behind = 0 if decoupled else cb_decoupling(decoupling, corner, frequency, mode)
     coil = inductor(chain_value, frequency) if chain_value > 0 else 1e-6 + 0j * frequency
     if damp > 0:
-        coil = 1 / (1 / coil + 1 / (damp * corner.res))
+        coil = 1 / (1 / coil + 1 / resistor(damp, corner))
     z = coil + behind
     return (2 * z - DIFF) / (2 * z + DIFF)
 
@@ -661,9 +695,9 @@ def output_termination(chain, corner, frequency, mode):
 
     In common mode both halves' currents meet in the resistor, so a half sees it twice.
     """
-    l, k, resistor = chain.termination
+    l, k, ohm = chain.termination
     z = centre_tapped(l, k, frequency, mode)
-    return z + 2 * resistor * corner.res if mode == "common" else z
+    return z + 2 * resistor(ohm, corner) if mode == "common" else z
 
 
 def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
@@ -671,7 +705,7 @@ def interstage(feed, series_l, block, tank, load, corner, frequency, entry=0.0):
     w = 2 * np.pi * frequency
     feed_y = 1 / inductor(feed, frequency) + 1j * w * entry * corner.cap
     if load > 0:
-        feed_y = feed_y + 1 / (load * corner.res)
+        feed_y = feed_y + 1 / resistor(load, corner)
     if tank > 0:
         feed_y = feed_y + 1 / mim(tank, frequency, corner.cap)
     return cascade(shunt(feed_y), series(inductor(series_l, frequency)),
@@ -702,8 +736,8 @@ def feed_node(supply, corner, frequency, wiring=0.0):
     side, damping, damping_side, to_supply = supply
     w = 2 * np.pi * frequency
     y = 1 / mim(side, frequency, corner.cap)
-    y = y + 1 / (damping * corner.res + mim(damping_side, frequency, corner.cap))
-    y = y + 1 / (to_supply * corner.res + 1j * w * wiring)
+    y = y + 1 / (resistor(damping, corner) + mim(damping_side, frequency, corner.cap))
+    y = y + 1 / (resistor(to_supply, corner) + 1j * w * wiring)
     return 1 / y
 
 
@@ -725,7 +759,7 @@ def core_s(chain, corner, mode, frequency=FREQUENCY, wiring=0.0):
         feed_y = 1 / feed + (1j * w * OMN_ENTRY * corner.cap if index == 3 else 0)
         load = getattr(chain, f"load{index}")
         if load > 0:
-            feed_y = feed_y + 1 / (load * corner.res + shared)
+            feed_y = feed_y + 1 / (resistor(load, corner) + shared)
         tank = getattr(chain, f"tank{index}")
         if tank > 0:
             feed_y = feed_y + 1 / (mim(tank, frequency, corner.cap) + shared)
@@ -791,8 +825,37 @@ def shortfall(values):
 def stability_shortfall(values):
     """As shortfall, for the stability rows alone (the corners run at code 15)."""
     return (max(0.0, 1.5 - values["k"]) * 4 + max(0.0, 1.5 - values["kcm"]) * 4
+            + max(0.0, 1.5 - values.get("kdd", 99.0)) * 4
             + max(0.0, values["deltacm"] - 0.95) * 20
             + max(0.0, values["lf"] - values["s21"] + LOW_BAND_MARGIN) / 2)
+
+
+# Band edges that the cells of commit 9864bda meet, at code 8 and the trim ends (CI rehearsal of
+# that commit, extracted stage 3). S21 and the band's width are met at every corner but ss_hot.
+MET_EDGES = {"tt": ("low",), "ss_cold": ("low",), "ff_cold": ("high",), "ff_hot": ("low", "high")}
+KEEP_WIDTH = 32.0
+
+
+def kept_shortfall(values, name):
+    """Miss of the rows that the committed cells meet at this corner, in dB or GHz/5.
+
+    It counts once for every dB or 5 GHz that a met row would be missed by, plus a little of a
+    margin, and it is zero at ss_hot, where the committed cells meet none of them.
+    """
+    base = name.split("/")[0]
+    if base not in MET_EDGES:
+        return 0.0
+    miss = [max(0.0, GOAL_S21 - values["s21"]),
+            max(0.0, KEEP_WIDTH - (values["high"] - values["low"])) / 5,
+            max(0.0, 1.5 - values["k"]) * 4]
+    if "low" in MET_EDGES[base]:
+        miss.append(max(0.0, values["low"] - GOAL_LOW) / 5)
+    if "high" in MET_EDGES[base]:
+        miss.append(max(0.0, GOAL_HIGH - values["high"]) / 5)
+    return sum(miss)
+
+
+KEEP_WEIGHT = 10.0
 
 
 def worst(shortfalls):
@@ -808,10 +871,12 @@ SEARCH = {
     "feed3": (20e-12, 200e-12), "series3": (5e-12, 150e-12), "block3": (8.0, 40.0),
     "boost1": (1e-12, 10e-12), "boost2": (1e-12, 8e-12),
 }
-# Optional elements search from zero, and a value below the threshold stands for no element,
-# because the smallest cap_cmim is a 7 um square and a resistor above 1 kohm damps nothing.
+# Optional elements search from zero, and a value below the threshold stands for no element.
+# The smallest cap_cmim is a 1.145 um square (about 2 fF), the kit's DRC floor of 1.14 um sides
+# and 1.3 um2.
+MIM_SMALLEST = 1.145
 OPTIONAL = {"damp1": 5.0, "damp2": 5.0, "load1": 20.0, "load2": 20.0, "load3": 20.0,
-            "tank1": 7.0, "tank2": 7.0, "tank3": 7.0}
+            "tank1": MIM_SMALLEST, "tank2": MIM_SMALLEST, "tank3": MIM_SMALLEST}
 DAMPING = {"damp1": (0.0, 400.0), "damp2": (0.0, 400.0),
            "load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0)}
 ATTEMPT_SEARCH = {
@@ -821,6 +886,37 @@ ATTEMPT_SEARCH = {
     "7": ({"load1": (0.0, 1000.0), "load2": (0.0, 1000.0), "load3": (0.0, 1000.0),
            "boost3": (0.1e-12, 0.8e-12)}, "cells"),
 }
+# Attempts 8 to 10 were made on cells whose stage 2 had 10 units a half, which the committed
+# cells do not hold, so their tables stand as recorded and a rerun needs that driver back in
+# pa_cascode7. Each search starts from the cells. Stage 2's boost stays at 26 pH x unit or
+# less, because attempt 7 took it to 42 pH x unit and stage 2's CB peak VCE past the stress
+# row's 3.5 V at ff_cold. Attempt 9 adds fixed cap_cmim across the feeds of stages 1 and 2 from
+# the smallest square up, and attempt 10 lets stage 1 carry up to twice its boost while stage
+# 2's stays bounded, starting from attempt 9.
+RETUNE = {"load1": (0.0, 1000.0), "load2": (0.0, 1000.0),
+          "damp1": (0.0, 400.0), "damp2": (0.0, 400.0), "boost2": (1e-12, 2.6e-12), "boost3": (0.1e-12, 0.8e-12)}
+# The cells' supply, coupling, decoupling and termination stand beside the values that these
+# attempts record.
+FROM_CELLS = {"8", "9", "10"}
+TANKS = {"tank1": (0.0, 25.0), "tank2": (0.0, 25.0)}
+# These attempts also keep every row that the committed cells meet, as a cost ten times the
+# worst corner's.
+KEEP_MET = {"8", "9", "10"}
+# The output stage's collector feed is sized with the output stage, so these attempts keep the
+# cells' feed3 and load3 and put no tank there.
+HELD = {"8": ("feed3", "load3", "tank3"), "9": ("feed3", "load3", "tank3"), "10": ("feed3", "load3", "tank3")}
+# The bounds search attempt 10's space from its values, one for S21 at ss_hot with the other
+# corners' S21 and band held, the other for the band with S21 at ss_hot held at 17 dB.
+BOUNDS = {"bound_s21": "s21", "bound_band": "band"}
+HELD.update({name: HELD["10"] for name in BOUNDS})
+FROM_CELLS |= set(BOUNDS)
+ATTEMPT_SEARCH.update({
+    "bound_s21": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "10"),
+    "bound_band": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "10"),
+    "8": (RETUNE, "cells"),
+    "9": (dict(RETUNE, **TANKS), "cells"),
+    "10": (dict(RETUNE, **TANKS, boost1=(1e-12, 16e-12)), "9"),
+})
 # Stage 3's CB-base bus alone will add about 3 pH once the stage is drawn, and the sp and cm
 # benches at ff_cold, code 15 showed stage 3 potentially unstable near 170 to 190 GHz from
 # 3.75 pH up, so from attempt 6 on its boost stays at 3 pH.
@@ -828,6 +924,14 @@ FIXED = {"6": {"boost3": 3e-12}}
 # Attempt 7 starts from the cells and keeps their circuit: the boost damping of stages 1 and 2
 # stays as drawn and no tank is added. Its lumped stage-3 boost stays under 0.8 pH, because
 # with the 1.77 pH CB-base bus 3 pH in all is unstable at ff_cold.
+
+
+def search_space(attempt):
+    """Bounds of every element that an attempt searches."""
+    if attempt not in ATTEMPT_SEARCH:
+        raise SystemExit(f"tune_chain: no attempt {attempt!r}")
+    return {name: bounds for name, bounds in dict(SEARCH, **ATTEMPT_SEARCH[attempt][0]).items()
+            if name not in HELD.get(attempt, ())}
 
 
 def read_chain(path):
@@ -851,7 +955,33 @@ def read_chain(path):
     return chain
 
 
-def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stability_corners=()):
+def edge_miss(values):
+    """GHz by which the band misses 125 to 155 GHz, the rows' own edges."""
+    return max(0.0, values["low"] - 125.0) + max(0.0, 155.0 - values["high"])
+
+
+def bound_cost(kind, values, names, stable):
+    """Cost of the two bounds: the best S21 at ss_hot with every other corner's rows met, or the
+    least band miss over the corners with S21 at ss_hot held at 17 dB. A miss of a held row costs
+    ten times a dB or 5 GHz of the figure sought."""
+    held, sought = 10.0 * sum(stable), []
+    for value, name in zip(values, names):
+        hot = name.split("/")[0] == "ss_hot"
+        if kind == "s21":
+            if hot:
+                sought.append(30.0 - value["s21"])
+            else:
+                held += 10.0 * (max(0.0, 17.0 - value["s21"]) + edge_miss(value) / 5 + max(0.0, 1.5 - value["k"]) * 4)
+        elif kind == "band":
+            sought.append(edge_miss(value) / 5)
+            held += 10.0 * (max(0.0, 17.0 - value["s21"]) + max(0.0, 1.5 - value["k"]) * 4)
+        else:
+            raise ValueError(f"no bound {kind!r}")
+    return held + max(sought) + 0.05 * sum(sought)
+
+
+def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stability_corners=(), keep=False,
+           bound=None):
     names = list(names_bounds)
     bounds = [names_bounds[name] for name in names]
     scale = np.array([high - low for low, high in bounds])
@@ -867,8 +997,15 @@ def search(corners, names_bounds, start, seed=1, maxiter=60, popsize=12, stabili
 
     def cost(x):
         chain = build(x)
-        return worst([shortfall(figures(chain, corner, common=False)) for corner in corners]
-                     + [stability_shortfall(figures(chain, corner)) for corner in stability_corners])
+        values = [figures(chain, corner, common=False) for corner in corners]
+        stable = [stability_shortfall(figures(chain, corner)) for corner in stability_corners]
+        if bound:
+            return bound_cost(bound, values, [corner.name for corner in corners], stable)
+        total = worst([shortfall(value) for value in values] + stable)
+        if keep:
+            total += KEEP_WEIGHT * (sum(kept_shortfall(value, corner.name) for value, corner in zip(values, corners))
+                                    + sum(stable))
+        return total
 
     x0 = np.clip([(getattr(start, name) - low) / width for name, low, width in zip(names, lows, scale)], 0, 1)
     result = differential_evolution(cost, [(0.0, 1.0)] * len(names), seed=seed, maxiter=maxiter,
@@ -899,10 +1036,9 @@ def table(chain, corners, title):
 
 
 def rppd(ohm):
-    """w and l in um of an rppd of about this many ohms at typ (260 ohm a square and 35 ohm um of ends)."""
-    if ohm > 150:
-        return 1.0, round((ohm - 35) / 260, 2)
-    return round(165 / ohm, 2), 0.5
+    """w and l in um of an rppd of about this many ohms at typ, on the kit's 5 nm grid."""
+    width, length = rppd_size(ohm)
+    return round(width * 200) / 200, round(length * 200) / 200
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -968,12 +1104,22 @@ def apply(chain):
         centre_tapped_line(text, "xlc", where)
         return re.sub(r"^(xlc \S+ \S+ \S+ ind_ct_q10 l=)\S+", rf"\g<1>{value * 1e12:.3g}p", text, flags=re.M)
 
+    # The output stage's collector feed is drawn with the output stage, so only its match is written.
+    cells = read_cells()
+    for name in ("feed3", "load3", "tank3"):
+        if not np.isclose(getattr(chain, name), getattr(cells, name), rtol=2e-3, atol=1e-15):
+            raise SystemExit(f"tune_chain: {name} of {getattr(chain, name):g} differs from the cells' "
+                             f"{getattr(cells, name):g}, and the output stage's collector feed is not written here")
     for number, cell in ((1, "ismn1"), (2, "ismn2"), (3, "omn")):
         path = ROOT / "cells" / f"{cell}.sp"
-        text = feed_line(path.read_text(), getattr(chain, f"feed{number}"), f"cells/{cell}.sp")
+        text = path.read_text()
         for side in "pn":
             text = inductor_line(text, f"xls{side}", getattr(chain, f"series{number}"))
             text = cap_line(text, f"xcs{side}", getattr(chain, f"block{number}"))
+        if number == 3:
+            path.write_text(text)
+            continue
+        text = feed_line(text, getattr(chain, f"feed{number}"), f"cells/{cell}.sp")
 
         # optional elements, each line put in right under the feed, so n goes in first
         for side in "np":
@@ -1006,14 +1152,13 @@ def apply(chain):
             body = optional_line(body, f"xrb{side}", f"xlb{side}", line)
         (ROOT / path).write_text(text.replace(match.group(0), body))
 
-    # The output stage's wires and buses come from its layout, so only its lumped boost is written.
+    # The output stage's wires, buses and lumped boost are drawn with the output stage, so
+    # pa_core is left as it is and a different boost is only reported.
     if chain.damp3:
         raise SystemExit("tune_chain: the output stage's boost inductors take no damping resistor")
-    core = ROOT / "cells" / "pa_core.sp"
-    text = core.read_text()
-    for side in "pn":
-        text = inductor_line(text, f"xlb3{side}", chain.boost3)
-    core.write_text(text)
+    if not np.isclose(chain.boost3, cells.boost3, rtol=2e-3):
+        print(f"tune_chain: the attempt's stage 3 boost of {chain.boost3 * 1e12:.2f} pH is not written; "
+              f"pa_core keeps {cells.boost3 * 1e12:.2f} pH")
 
 
 def read_cells():
@@ -1036,17 +1181,13 @@ def read_cells():
             raise SystemExit(f"tune_chain: no {names[0]} line with {key}= in {where}")
         return value
 
-    def ohm(text, names, where):
-        """An rppd line's resistance at typ, 0 where there is none."""
-        width = values(text, names, "w", where)
-        return 0.0 if width is None else (260 * required(text, names, "l", where) + 35e-6) / width
+    def ohm(text, names, where, needed=False):
+        """An rppd line's resistance at typ, both ends counted, 0 where there is none."""
+        width = (required if needed else values)(text, names, "w", where)
+        return 0.0 if width is None else rppd_ohm(width * 1e6, required(text, names, "l", where) * 1e6)
 
     def halves(name):
         return [name + "p", name + "n"]
-
-    def kit_ohm(text, names, where):
-        """An rppd line's resistance at typ, both ends counted."""
-        return rppd_ohm(required(text, names, "w", where) * 1e6, required(text, names, "l", where) * 1e6)
 
     def nodes_of(text, name, where):
         match = re.search(rf"^{name} .*$", text, re.M)
@@ -1087,7 +1228,7 @@ def read_cells():
     nodes, l, k = centre_tapped_line(omn, "xlcm", "cells/omn.sp")
     if nodes[:2] != ["outp", "outn"] or sorted(nodes_of(omn, "xrcm", "cells/omn.sp")[:2]) != sorted([nodes[2], "vss"]):
         raise SystemExit("tune_chain: xlcm and xrcm in cells/omn.sp do not run from the outputs through one resistor to vss")
-    chain.termination = (l, k, kit_ohm(omn, ["xrcm"], "cells/omn.sp"))
+    chain.termination = (l, k, ohm(omn, ["xrcm"], "cells/omn.sp", needed=True))
 
     for index, (_, cell, path) in enumerate(STAGES[:2], start=1):
         text = body((ROOT / path).read_text(), cell)
@@ -1098,7 +1239,7 @@ def read_cells():
         if nodes_of(text, "xcd", cell) != ["cbdp", "cbdn"]:
             raise SystemExit(f"tune_chain: xcd in {cell} does not lie across cbdp and cbdn")
         side = float(np.sqrt(required(text, ["xcd"], "w", cell) * required(text, ["xcd"], "l", cell))) * 1e6
-        setattr(chain, f"decoupling{index}", (side, kit_ohm(text, halves("xrd"), cell)))
+        setattr(chain, f"decoupling{index}", (side, ohm(text, halves("xrd"), cell, needed=True)))
     core = body((ROOT / "cells" / "pa_core.sp").read_text(), "pa_core")
     chain.boost3 = required(core, halves("xlb3"), "l", "pa_core")
     chain.damp3 = ohm(core, halves("xrb3"), "pa_core")
@@ -1106,6 +1247,9 @@ def read_cells():
 
 
 STABILITY_CORNERS = ["ff_cold", "ff_hot"]
+# Code 0 lowers the gain, which binds at the slow corners, and code 15 raises the fast corners'
+# peaking, so each trim end is judged where it can bind.
+TRIM_END_CORNERS = {code: ("tt", "ss_hot", "ss_cold") if code < 8 else ("ff_cold", "ff_hot") for code in range(16)}
 
 
 def load_corners(code=8, cache=True, names=CORNERS, stage3=None):
@@ -1132,11 +1276,14 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners, all by default")
     parser.add_argument("--maxiter", type=int, default=60)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--popsize", type=int, default=12)
     parser.add_argument("--rerun", action="store_true", help="simulate the stages again")
     parser.add_argument("--apply", action="store_true", help="write the attempt's values into the cells")
     parser.add_argument("--evaluate", action="store_true", help="tabulate the attempt's recorded values again")
     parser.add_argument("--stage3", type=Path,
                         help="extracted netlist of the output stage, in place of cells/pa_stage3.sp")
+    parser.add_argument("--codes", default="8",
+                        help="comma-separated trim codes whose S21 and band the search judges at every corner")
     args = parser.parse_args(argv)
     if (args.attempt is None) == (not args.cells) or (args.cells and args.apply):
         parser.error("give an attempt or --cells, and --apply only with an attempt")
@@ -1148,7 +1295,12 @@ def main(argv=None):
     if args.apply:
         apply(read_chain(ROOT / "runs" / "tuning" / f"attempt_{args.attempt}.txt"))
         return
-    corners = load_corners(cache=not args.rerun, names=names, stage3=args.stage3)
+    codes = [int(code) for code in args.codes.split(",")]
+    if 8 not in codes or any(not 0 <= code <= 15 for code in codes):
+        parser.error("the codes must include 8 and lie in 0 to 15")
+    corners = [corner for code in sorted(codes, key=lambda code: code != 8)
+               for corner in load_corners(code, cache=not args.rerun, stage3=args.stage3,
+                                          names=[name for name in names if code == 8 or name in TRIM_END_CORNERS[code]])]
     stability_corners = load_corners(15, cache=not args.rerun, stage3=args.stage3,
                                      names=[name for name in STABILITY_CORNERS if name in names])
     drawn = ", extracted stage 3" if args.stage3 else ""
@@ -1164,6 +1316,10 @@ def main(argv=None):
         start = read_cells()
     elif args.attempt not in ("now", "4") and ATTEMPT_SEARCH[args.attempt][1]:
         start = read_chain(ROOT / "runs" / "tuning" / f"attempt_{ATTEMPT_SEARCH[args.attempt][1]}.txt")
+        if args.attempt in FROM_CELLS:
+            cells = read_cells()
+            for name in CELL_ONLY:
+                setattr(start, name, getattr(cells, name))
         for name, value in FIXED.get(args.attempt, {}).items():
             setattr(start, name, value)
     if args.attempt == "now":
@@ -1171,13 +1327,20 @@ def main(argv=None):
     elif args.evaluate:
         recorded = out / f"attempt_{args.attempt}.txt"
         title = recorded.read_text().splitlines()[0].lstrip("# ").split("; written by")[0]
-        text = table(read_chain(recorded), corners + stability_corners, title)
+        chain = read_chain(recorded)
+        if args.attempt in FROM_CELLS:
+            cells = read_cells()
+            for name in CELL_ONLY:
+                setattr(chain, name, getattr(cells, name))
+        text = table(chain, corners + stability_corners, title)
     else:
-        space = dict(SEARCH, **ATTEMPT_SEARCH[args.attempt][0])
+        space = search_space(args.attempt)
         chain, cost, evaluations = search(corners, space, start, seed=args.seed, maxiter=args.maxiter,
-                                          stability_corners=stability_corners)
-        text = table(chain, corners + stability_corners, f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, "
-                                     f"{evaluations} evaluations, cost {cost:.3f}{drawn}")
+                                          popsize=args.popsize, stability_corners=stability_corners,
+                                          keep=args.attempt in KEEP_MET, bound=BOUNDS.get(args.attempt))
+        text = table(chain, corners + stability_corners,
+                     f"attempt {args.attempt}: seed {args.seed}, maxiter {args.maxiter}, popsize {args.popsize}, "
+                     f"codes {args.codes}, {evaluations} evaluations, cost {cost:.3f}{drawn}")
     (out / f"attempt_{args.attempt}.txt").write_text(text)
     print(text)
 

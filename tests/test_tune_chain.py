@@ -96,11 +96,74 @@ def test_centre_tapped_half_in_each_mode():
 
 
 def test_rppd_ohm_counts_both_ends():
-    assert tune.rppd_ohm(2.6, 0.5) == pytest.approx(76.9, rel=1e-3)
-    assert tune.rppd_ohm(8, 0.5) == pytest.approx(25.0)
-    assert tune.rppd_ohm(4, 0.5) == pytest.approx(50.0)
+    # figures of the kit's rppd in ngspice at typ and 27 C
+    assert tune.rppd_ohm(2.6, 0.5) == pytest.approx(76.69, rel=1e-3)
+    assert tune.rppd_ohm(1, 0.77) == pytest.approx(267.83, rel=1e-3)
+    assert tune.rppd_ohm(7.03, 0.5) == pytest.approx(28.42, rel=1e-3)
+    assert tune.rppd_ohm(4, 0.5) == pytest.approx(49.90, rel=1e-3)
+    # one end counted would read 235 and 23.5 ohm
+    assert tune.rppd_ohm(1, 0.77) > 260
+    assert tune.rppd_ohm(7.03, 0.5) > 28
     with pytest.raises(ValueError):
         tune.rppd_ohm(0, 0.5)
+    with pytest.raises(ValueError):
+        tune.rppd_ohm(1, -0.5)
+
+
+def test_rppd_sheet_and_ends_move_apart_over_the_corners():
+    # the ends keep 35 ohm um at every corner, and only the sheet follows cornerRES
+    assert tune.rppd_ohm(4, 0.5, sheet=286) == pytest.approx(53.14, rel=1e-3)
+    assert tune.rppd_ohm(4, 0.5, sheet=234) == pytest.approx(46.66, rel=1e-3)
+    assert tune.rppd_ohm(10, 20, temperature=-40) == pytest.approx(521.84, rel=1e-3)
+    assert tune.rppd_ohm(10, 20, temperature=105) == pytest.approx(534.01, rel=1e-3)
+    # the ends fall with temperature while the sheet rises
+    assert tune.rppd_ohm(10, 0.5, temperature=105) < tune.rppd_ohm(10, 0.5) < tune.rppd_ohm(10, 0.5, temperature=-40)
+
+
+@pytest.mark.parametrize("ohm", [3.0, 23.0, 50.0, 199.0, 201.0, 268.0, 957.0])
+def test_rppd_size_gives_back_its_value(ohm):
+    width, length = tune.rppd_size(ohm)
+    assert tune.rppd_ohm(width, length) == pytest.approx(ohm, rel=1e-9)
+    assert length == 0.5 if ohm <= 200 else width == 1.0
+    rounded = tune.rppd(ohm)
+    assert tune.rppd_ohm(*rounded) == pytest.approx(ohm, rel=0.02)
+    with pytest.raises(ValueError):
+        tune.rppd_size(0)
+
+
+def test_resistor_at_the_corner():
+    slow = tune.CornerData("ss_hot", 1.1, 1.1, None, temperature=105.0)
+    width, length = tune.rppd_size(50.0)
+    assert tune.resistor(50.0, slow) == pytest.approx(tune.rppd_ohm(width, length, 286, 105))
+    assert tune.resistor(50.0, tune.CornerData("tt", 1.0, 1.0, None)) == pytest.approx(50.0)
+    assert tune.resistor(0.0, slow) == 0
+
+
+SIZES = {"a": (1, 0.77), "b": (7.03, 0.5), "c": (0.5, 54), "d": (4, 0.5), "e": (10, 20)}
+
+
+@pytest.mark.parametrize("section, sheet, temperature", [("res_typ", 260, 27), ("res_wcs", 286, 105),
+                                                         ("res_bcs", 234, -40)])
+def test_rppd_ohm_against_the_kit_in_ngspice(tmp_path, section, sheet, temperature):
+    import os
+    import shutil
+    import subprocess
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's rppd cannot be found"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {kit / 'osdi' / 'r3_cmc.osdi'}\n")
+    (tmp_path / "deck.cir").write_text(f"* rppd at {section}\n.lib {kit / 'models' / 'cornerRES.lib'} {section}\n"
+                                       f".temp {temperature}\n.include {tune.ROOT / 'tests' / 'cases' / 'rppd_sizes.cir'}\n.end\n")
+    run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    simulated = {name: float(value) * 1e6 for name, value in re.findall(r"^ohm_(\w) = (\S+)", run.stdout, re.M)}
+    assert sorted(simulated) == sorted(SIZES), run.stdout + run.stderr
+    for name, (width, length) in SIZES.items():
+        assert tune.rppd_ohm(width, length, sheet, temperature) == pytest.approx(simulated[name], rel=3e-3), name
+
+
+def test_smallest_tank_is_the_smallest_cap_cmim():
+    assert tune.OPTIONAL["tank1"] == pytest.approx(1.145)
+    assert tune.mim_farad(tune.MIM_SMALLEST) == pytest.approx(2.2e-15, rel=0.05)
 
 
 def test_cb_decoupling_across_the_halves():
@@ -110,8 +173,8 @@ def test_cb_decoupling_across_the_halves():
     to_ground = 1 / (1 / tune.mim(30, F, 1.0) + 1 / 50)
     assert np.allclose(across.imag, to_ground.imag, rtol=0.01)
     assert np.allclose(tune.cb_decoupling((21.2, 50.0), corner, F, "common"), 50)
-    slow = tune.CornerData("ss_hot", 1.1, 1.1, None)
-    assert np.allclose(tune.cb_decoupling((21.2, 50.0), slow, F, "common"), 55)
+    slow = tune.CornerData("ss_hot", 1.1, 1.1, None, temperature=105.0)
+    assert np.allclose(tune.cb_decoupling((21.2, 50.0), slow, F, "common"), 52.5, rtol=2e-3)
     # no boost: common mode sees 50 ohm, a match, and differential drive almost a short
     assert np.allclose(tune.boost_gamma(0.0, 0, corner, F, mode="common"), 0, atol=1e-6)
     assert np.all(tune.boost_gamma(0.0, 0, corner, F, mode="differential").real < -0.9)
@@ -371,14 +434,14 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert chain.feed2 == pytest.approx(587e-12)
     assert chain.block3 == pytest.approx(8.41)
     assert chain.boost3 == pytest.approx(0.23e-12)
-    assert chain.damp2 == pytest.approx((260 * 0.5 + 35) / 7.03)
-    assert chain.load1 == pytest.approx(260 * 2.54 + 35)
+    assert chain.damp2 == pytest.approx(130 / 7.042 + 70 / 7.03, rel=1e-4)
+    assert chain.load1 == pytest.approx(260 * 2.54 / 1.012 + 70, rel=1e-4)
     assert chain.pad_line == pytest.approx(20e-6)
-    assert chain.supply3 == pytest.approx((150.0, 165 / 40, 75.0, 165 / 55))
+    assert chain.supply3 == pytest.approx((150.0, tune.rppd_ohm(40, 0.5), 75.0, tune.rppd_ohm(55, 0.5)))
     assert chain.coupling == pytest.approx((0.6, 0.6, 0.6))
-    assert chain.decoupling1 == pytest.approx((21.2, 50.0))
-    assert chain.decoupling2 == pytest.approx((21.2, 50.0))
-    assert chain.termination == pytest.approx((600e-12, 0.6, 25.0))
+    assert chain.decoupling1 == pytest.approx((21.2, 49.90), rel=1e-3)
+    assert chain.decoupling2 == pytest.approx((21.2, 49.90), rel=1e-3)
+    assert chain.termination == pytest.approx((600e-12, 0.6, 24.97), rel=1e-3)
     stage3 = (root / "cells" / "pa_stage3.sp").read_text()
     changed = tune.Chain(**dict(vars(chain), feed1=200e-12, damp1=0.0, load2=0.0, boost3=0.5e-12, boost2=4e-12))
     tune.apply(changed)
@@ -386,8 +449,8 @@ def test_cells_read_back_what_apply_writes(tmp_path, monkeypatch):
     assert back.feed1 == pytest.approx(200e-12)
     assert back.damp1 == 0 and back.load2 == 0
     assert back.boost2 == pytest.approx(4e-12)
-    assert back.boost3 == pytest.approx(0.5e-12)
-    assert "xlb3n s3ln s3dn ind_q10 l=0.5p" in (root / "cells" / "pa_core.sp").read_text()
+    assert back.boost3 == pytest.approx(0.23e-12)
+    assert "xlb3n s3ln s3dn ind_q10 l=0.23p" in (root / "cells" / "pa_core.sp").read_text()
     assert "\nxlc inp inn vccf ind_ct_q10 l=200p k=0.6  $" in (root / "cells" / "ismn1.sp").read_text()
     assert (root / "cells" / "pa_stage3.sp").read_text() == stage3
 
@@ -487,7 +550,7 @@ def test_output_termination_reads_back_and_must_be_whole(tmp_path, monkeypatch):
     monkeypatch.setattr(tune, "ROOT", root)
     omn = root / "cells" / "omn.sp"
     edit(omn, "xrcm cmo vss vss rppd w=8u l=0.5u", "xrcm cmo vss vss rppd w=4u l=1u")
-    assert tune.read_cells().termination == pytest.approx((600e-12, 0.6, (260 + 70) / 4))
+    assert tune.read_cells().termination == pytest.approx((600e-12, 0.6, 260 / 4.012 + 70 / 4))
     edit(omn, "xrcm cmo vss vss rppd w=4u l=1u", "xrcm cmo outp vss rppd w=4u l=1u")
     with pytest.raises(SystemExit, match="xlcm and xrcm"):
         tune.read_cells()
@@ -527,3 +590,74 @@ def test_extracted_netlist_that_is_missing_or_garbled_fails(tmp_path, kit):
     twice.write_text(case + case)
     with pytest.raises(SystemExit, match="holds 2 pa_stage3 subcircuits"):
         tune.characterisation_deck(8, "tt", twice)
+
+
+def test_later_attempts_keep_the_output_feed_and_bound_stage_2_boost():
+    for attempt in ("8", "9", "10"):
+        space = tune.search_space(attempt)
+        assert not {"feed3", "load3", "tank3"} & set(space)
+        assert space["boost2"][1] <= 2.6e-12
+        assert {"damp1", "damp2", "series3", "block3"} <= set(space)
+    assert "tank1" in tune.search_space("9") and "tank1" not in tune.search_space("8")
+    assert tune.search_space("10")["boost1"][1] > tune.search_space("9")["boost1"][1]
+    assert "feed3" in tune.search_space("7")
+    with pytest.raises(SystemExit):
+        tune.search_space("11")
+
+
+def test_trim_ends_are_judged_where_they_bind():
+    assert set(tune.TRIM_END_CORNERS[0]) == {"tt", "ss_hot", "ss_cold"}
+    assert set(tune.TRIM_END_CORNERS[15]) == {"ff_cold", "ff_hot"}
+
+
+def test_kept_rows_are_the_ones_met_at_each_corner():
+    good = {"s21": 20.0, "low": 115.0, "high": 160.0, "k": 5.0}
+    assert tune.kept_shortfall(good, "tt") == 0
+    # the upper edge is not met at tt today, so missing it costs nothing there, but at ff_hot it does
+    assert tune.kept_shortfall(dict(good, high=150.0), "tt") == 0
+    assert tune.kept_shortfall(dict(good, high=152.0), "ff_hot/15") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, low=128.0), "ss_cold/0") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, low=128.0), "ff_cold") == 0
+    # a band narrower than 32 GHz and a low S21 count wherever S21 and the band are met
+    assert tune.kept_shortfall(dict(good, low=130.0, high=157.0), "ff_cold") == pytest.approx(1.0)
+    assert tune.kept_shortfall(dict(good, s21=16.5), "ss_cold") == pytest.approx(1.0)
+    # nothing is met at ss_hot
+    assert tune.kept_shortfall({"s21": 10.0, "low": 140.0, "high": 140.0, "k": 0.5}, "ss_hot/0") == 0
+
+
+def test_stability_shortfall_reads_the_core_differential_k():
+    stable = {"s21": 20.0, "k": 3.0, "kcm": 3.0, "kdd": 3.0, "deltacm": 0.9, "lf": 0.0}
+    assert tune.stability_shortfall(stable) == 0
+    assert tune.stability_shortfall(dict(stable, kdd=-0.5)) == pytest.approx(8.0)
+
+
+def test_apply_leaves_the_output_feed_alone(tmp_path, monkeypatch):
+    root = tree(tmp_path)
+    monkeypatch.setattr(tune, "ROOT", root)
+    chain = tune.read_cells()
+    omn = (root / "cells" / "omn.sp").read_text()
+    tune.apply(tune.Chain(**dict(vars(chain), series3=18e-12)))
+    after = (root / "cells" / "omn.sp").read_text()
+    assert "xlsp inp midp ind_q10 l=18p" in after
+    feed = [line for line in omn.splitlines() if line.startswith(("xlc ", "xrl"))]
+    assert feed and all(line in after.splitlines() for line in feed)
+    with pytest.raises(SystemExit, match="load3 of 128 differs"):
+        tune.apply(tune.Chain(**dict(vars(chain), load3=128.0)))
+    with pytest.raises(SystemExit, match="feed3"):
+        tune.apply(tune.Chain(**dict(vars(chain), feed3=30e-12)))
+
+
+def test_bounds_hold_the_other_rows_and_seek_their_own():
+    good = {"s21": 20.0, "low": 115.0, "high": 160.0, "k": 5.0}
+    names = ["tt", "ss_hot", "ff_cold"]
+    hot = dict(good, s21=14.0, low=140.0, high=140.0)
+    # S21 at ss_hot sought, the others held
+    assert tune.bound_cost("s21", [good, hot, good], names, []) == pytest.approx(16.0 + 0.05 * 16.0)
+    narrow = dict(good, low=130.0)
+    assert tune.bound_cost("s21", [narrow, hot, good], names, []) == pytest.approx(16.8 + 10.0)
+    # the band sought at every corner, S21 held at 17 dB everywhere
+    assert tune.bound_cost("band", [good, dict(hot, s21=17.5), good], names, []) == pytest.approx(6.0 + 0.3)
+    assert tune.bound_cost("band", [good, hot, good], names, []) == pytest.approx(6.3 + 30.0)
+    assert tune.bound_cost("band", [good, dict(good, s21=17.5), good], names, [0.5]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        tune.bound_cost("gain", [good], ["tt"], [])
