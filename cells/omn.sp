@@ -4,7 +4,7 @@
 
 * collector feed
 xlc inp inn vccf ind_ct_q10 l=20.4p k=0.6  $ tunes out the stage 3 collector capacitance, sets the 40 ohm load line
-xrlp inp vccf vss rppd w=1u l=2.56u  $ about 702 ohm across the feed, lowers the tank's Q
+xrlp inp vccf vss rppd w=1u l=2.56u  $ about 728 ohm across the feed, lowers the tank's Q
 xrln inn vccf vss rppd w=1u l=2.56u
 
 * series match and DC blocks
@@ -29,9 +29,9 @@ xcf1 vccf vss cap_cmim w=75u l=75u  $ 34 pF in four squares, 0.14 ohm at 33 GHz
 xcf2 vccf vss cap_cmim w=75u l=75u
 xcf3 vccf vss cap_cmim w=75u l=75u
 xcf4 vccf vss cap_cmim w=75u l=75u
-xrdamp vccf damp vss rppd w=40u l=0.5u  $ about 4 ohm, damps the feed capacitance against the supply wiring
+xrdamp vccf damp vss rppd w=40u l=0.5u  $ about 5 ohm, damps the feed capacitance against the supply wiring
 xcdamp damp vss cap_cmim w=75u l=75u  $ 8.4 pF damping capacitor
-xrsup vcc vccf vss rppd w=55u l=0.5u  $ about 3 ohm, 108 mV at 36 mA
+xrsup vcc vccf vss rppd w=55u l=0.5u  $ about 3.6 ohm, 130 mV at 36 mA
 
 * estimated wire loads
 xwip inp vss cparasitic c=3f  $ junction of the stage-3 wire, feed and series arm

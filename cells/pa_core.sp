@@ -18,9 +18,9 @@ xw3on s3on c3n ind_q10 l=10.01p
 
 * A lumped wire inductance with the wire's capacitance at its ends rings near 1 THz, which a
 * drawn line does not, so each wire carries a shunt resistor that damps it there.
-xr3ip b3p s3ip vss rppd w=2.6u l=0.5u  $ about 50 ohm, 44 ohm of the wire's 7 pH at 1 THz
+xr3ip b3p s3ip vss rppd w=2.6u l=0.5u  $ about 77 ohm, against 44 ohm of the wire's 7 pH at 1 THz
 xr3in b3n s3in vss rppd w=2.6u l=0.5u
-xr3op s3op c3p vss rppd w=2.6u l=0.5u  $ about 50 ohm, 63 ohm of the wire's 10 pH at 1 THz
+xr3op s3op c3p vss rppd w=2.6u l=0.5u  $ about 77 ohm, against 63 ohm of the wire's 10 pH at 1 THz
 xr3on s3on c3n vss rppd w=2.6u l=0.5u
 xw3ep s3ep vss ind_q10 l=0.88p  $ emitter bus
 xw3en s3en vss ind_q10 l=0.88p

@@ -83,7 +83,7 @@ xcref ib vss cap_cmim w=10u l=10u  $ 150 fF on the sensed node
 * base feeds, two segments a 12-unit device
 * The drop (about 0.29 V at ss_hot, where beta is near 190) sits under the helper in pa_bias
 * and takes the IB3 output's headroom. Longer segments lose the operating point at ff_cold.
-xrfp1 bias inp1 vss rppd w=1u l=5u  $ 2.6 kohm a half, 1.15 times the old feed
+xrfp1 bias inp1 vss rppd w=1u l=5u  $ 2.7 kohm a half, 1.15 times the old feed
 xrfp2 inp1 inp vss rppd w=1u l=5u
 xrfn1 bias inn1 vss rppd w=1u l=5u
 xrfn2 inn1 inn vss rppd w=1u l=5u
