@@ -148,9 +148,11 @@ Review of the drawn and extracted design
 The committed design, with the output stage drawn and extracted and the model and datasheet
 built, was read and run by a reviewer outside the project, with the ground named as a port in a
 copy of the cells. Findings 26 to 39 come from that reading. The rows below are the ones that
-the ground pin and the helpers' limits answer. The rest (output power, the band, the tuner's
-passives, the redrawn stage and the model's compression) are still open and are not in this
-table yet.
+the ground pin and the helpers' limits answer, and the ones that the work on output power and
+the tuner has a test or run for so far. Findings 27 and 36 have their runs but not their fix,
+so their rows stand in signoff/pending. The rest (the band's attempts beyond the tuner's
+bounds, the redrawn stage, findings 32 to 35 and 38, and the model's compression, finding 28)
+are still open and are not in this table yet.
 
 == ======== ======================================== ============================================ ============================================
 #  Severity Failing case                             Fix                                          Covered by
@@ -167,6 +169,31 @@ table yet.
                                                                                                   kcm_min_supply_wiring), and the modes
                                                                                                   bench with 500 pH and 20 pH (row
                                                                                                   modes_damping_wiring)
+27 high     OP1dB about 5.3 dBm at tt against the    The stage that compresses first is read      power bench at every corner (row
+            plan's 9 dBm, and 2.2 dB of gain change  from each stage's swing against its          gain_change_5dbm, pending at ss_hot and
+            at ss_hot.                               headroom. Not fixed yet.                     ss_cold); make power-sweep at tt and
+                                                                                                  ss_hot (runs/power_sweep_tt.txt and
+                                                                                                  runs/power_sweep_ss_hot.txt), which prints
+                                                                                                  each stage's gain change and swing; design
+                                                                                                  notes, Which stage compresses first
+29 medium   The tuner took 75 fF as the smallest     The tuner uses the kit's rppd formula with   test_rppd_ohm_against_the_kit_in_ngspice
+            cap_cmim and counted one end of an       both ends and the drawn width's offset,      (five sizes at three corners within
+            rppd's end resistance.                   and fixed tank capacitance starts at a       0.3 %); attempts 8 to 10 under
+                                                     1.145 um square.                             runs/tuning
+31 medium   The power bench judged settling on       The bench finds every CE and CB unit of the  power bench at every corner, which fails a
+            stage 2's junctions only.                three stages in the run's netlist, the       level whose unit is missing or unsettled
+                                                     extracted stage 3 included, and judges all   (design notes, Power bench settling)
+                                                     of them.
+36 high     At ss_hot the output stage saturates by  Not fixed yet. Headroom, VCB and the supply  design notes, Output stage compression
+            itself near 5 dBm in class A.            resistor move its 1-dB point by at most      (scratch decks of the output stage alone,
+                                                     0.1 dB. A stiff base feed breaks tracking,   tracking sweeps); power bench at ss_hot
+                                                     and the extracted stage's capacitance        (row gain_change_5dbm, pending)
+                                                     costs 2.3 dB against an output network
+                                                     matched to the schematic.
+37 high     A 15 ns hold is about one thermal time   Settled values come from an exponential      power bench's CPU in the README's budget
+            constant, and judging stage 3 too        fit over a 6.5 ns hold. psat and pae_op1db   table; the fit checked against the 15 ns
+            would push the power bench past its      come from the model bench.                   records of a CI rehearsal (design notes,
+            budget.                                                                               Power bench settling)
 30 medium   The beta helpers of all three stages     The three helpers are npn13G2v, whose card   stress bench at 2.7 V at every corner,
             sit at 1.73 to 1.82 V of VCE at 2.7 V,   allows 2.2 V of VCE.                         printing helper1_vce_v to helper3_vce_v
             beyond the npn13G2 card's 1.6 V, with                                                 (row helper_vce, largest 1.82 V at ff_hot);
