@@ -290,6 +290,7 @@ make targets run outside the sign-off and record their results under `runs`:
 | `make junction` | the settled junction temperatures at ss_hot and ff_hot, `runs/junction.txt` |
 | `make tracking` | the replica's tracking of the output stage, 20 mismatch samples at each corner, `runs/tracking.txt` |
 | `make stress-long` | full drive held for 30 ns at ff_cold and 2.7 V, the settled peak voltages, `runs/stress_long.txt` |
+| `make power-sweep` | the settled 140 GHz transistor sweep at tt and ss_hot (OP1dB, Psat, PAE, AM-PM and each stage's swing), `runs/power_sweep_tt.txt` and `runs/power_sweep_ss_hot.txt` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, `runs/crossings.txt` |
 | `make layout-plot` | the picture of the drawn stage, `doc/pa_stage3_layout.png` |
 | `make model-sweeps` | the model's band sweeps and 16-QAM EVM at tt, `runs/model_sweeps.txt` and `runs/model_evm.csv` |
