@@ -100,42 +100,38 @@ figures are in the bias document and the stability benches' in the stability doc
 
 ## CPU budget
 
-The CI rehearsal of commit cb6b574 (the same circuit and benches as 9864bda, whose figures fill
-the results table) took 32.2 minutes on 8 cores and 209 CPU-minutes (user and system time of
-`bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault reruns, and the tests).
-That is over the 200 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, and
-it stands in `signoff/pending` as cpu_budget. The rehearsal of 9864bda took 242 CPU-minutes on a
-slower machine, where the benches whose circuit did not change took 1.3 to 1.7 times as long.
-`scripts/cpu_budget.py` sums the minutes below from each run folder's first to last file. The
-longest run, the power bench at ss_hot, took 14.1 minutes.
+The CI rehearsal of commit 2705f68 took 28.7 minutes on 8 cores and 182 CPU-minutes (user and
+system time of `bash .ci/run`: set-up, the drawn stage, both sign-offs with their fault reruns,
+and the tests), inside the 200 CPU-minutes that a 2-core machine can finish within CI's
+120 minutes. `scripts/cpu_budget.py` sums the minutes below from each run folder's first to
+last file. The longest run, the trim bench's nominal part and samples aside, is the stress
+bench at ff_cold at 9.7 minutes.
 
 | Configuration | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot | Runs | Minutes |
 |---|---|---|---|---|---|---|---|---|
-| mudflat_pa | bias_dc | 3.2 | 3.1 | 3.4 | 3.5 | 3.3 | 15 | 16.5 |
-| mudflat_pa | cm | 1.0 | 1.5 | 0.9 | 1.8 | 1.1 | 30 | 6.2 |
-| mudflat_pa | dc | 0.6 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.6 |
+| mudflat_pa | bias_dc | 2.0 | 2.0 | 1.8 | 1.9 | 1.9 | 10 | 9.6 |
+| mudflat_pa | cm | 1.1 | 1.9 | 1.1 | 2.0 | 1.4 | 30 | 7.6 |
+| mudflat_pa | dc | 0.4 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.4 |
 | mudflat_pa | ground | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.2 |
-| mudflat_pa | ib_loop | 0.9 | 1.0 | 0.9 | 1.1 | 1.1 | 10 | 4.9 |
-| mudflat_pa | model | 1.2 | 1.2 | 1.3 | 1.7 | 1.6 | 5 | 7.0 |
-| mudflat_pa | modes | 3.1 | 5.1 | 4.0 | 8.7 | 4.0 | 20 | 25.0 |
-| mudflat_pa | power | 11.0 | 14.1 | 13.0 | 13.7 | 13.2 | 5 | 65.1 |
-| mudflat_pa | sp | 0.7 | 0.8 | 0.7 | 0.7 | 0.8 | 15 | 3.7 |
-| mudflat_pa | stress | 3.4 | 2.0 | 4.7 | 9.4 | 4.6 | 5 | 24.0 |
-| mudflat_pa | trim | 21.7 | 3.5 | 3.3 | 5.0 | 5.2 | 33 | 38.7 |
-| mudflat_pa | vcb_loop | 0.8 | 0.7 | 0.7 | 0.7 | 0.6 | 5 | 3.4 |
-| mudflat_pa fault ground_port_global | ground | 0.2 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.2 |
-| mudflat_pa fault replica_feed_unscaled | trim | 1.0 | 1.1 | 1.0 | 1.1 | 1.2 | 5 | 5.3 |
-| mudflat_pa fault stage2_gm_boost_bypass | model | 1.0 | 1.1 | 1.1 | 1.4 | 1.3 | 5 | 6.0 |
-| pa_stage3 | stage3_dc | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 3 | 0.1 |
-| all | | 49.8 | 35.2 | 35.0 | 48.8 | 38.0 | 159 | 206.8 |
+| mudflat_pa | ib_loop | 1.0 | 1.1 | 0.9 | 1.1 | 1.1 | 10 | 5.2 |
+| mudflat_pa | model | 1.0 | 1.2 | 1.5 | 1.6 | 1.7 | 5 | 7.1 |
+| mudflat_pa | modes | 3.6 | 5.9 | 4.0 | 9.3 | 4.3 | 20 | 27.0 |
+| mudflat_pa | power | 6.0 | 7.8 | 6.9 | 7.1 | 7.2 | 5 | 35.0 |
+| mudflat_pa | sp | 0.7 | 0.8 | 0.7 | 0.8 | 1.0 | 15 | 4.0 |
+| mudflat_pa | stress | 3.5 | 2.0 | 4.7 | 9.7 | 5.0 | 5 | 25.0 |
+| mudflat_pa | trim | 22.9 | 3.4 | 3.1 | 5.3 | 5.2 | 33 | 39.9 |
+| mudflat_pa | vcb_loop | 0.5 | 0.6 | 0.5 | 0.8 | 0.8 | 5 | 3.1 |
+| mudflat_pa fault ground_port_global | ground | 0.1 | 0.0 | 0.0 | 0.0 | 0.0 | 1 | 0.1 |
+| mudflat_pa fault replica_feed_unscaled | trim | 0.9 | 0.9 | 0.9 | 0.9 | 1.1 | 5 | 4.7 |
+| mudflat_pa fault stage2_gm_boost_bypass | model | 0.9 | 0.9 | 1.2 | 1.4 | 1.5 | 5 | 5.9 |
+| pa_stage3 | stage3_dc | 0.0 | 0.1 | 0.0 | 0.1 | 0.0 | 3 | 0.2 |
+| all | | 44.8 | 28.7 | 27.4 | 41.9 | 32.2 | 154 | 175.1 |
 
-Against the rehearsal of commit e5d4f45 (176 CPU-minutes), the common-mode work added ten modes
-runs with supply and ground wiring (the modes bench went from 7.7 to 25.0 minutes), ten cm runs
-and the ground bench with its fault, while the helpers' VCE moved into the stress bench's runs.
-The power bench holds its driven level 15 ns, because the CB units' junctions settle with their
-own thermal time constant of 9 to 12 ns in ngspice (design notes, sections Slow settling under
-drive and Power bench step control), and the solver's fill-in sets much of its cost (design
-notes, section Power bench CPU and the matrix's fill-in).
+Against the rehearsal of commit cb6b574 (209 CPU-minutes), the power bench went from 65.1 to
+35.0 minutes, because it now reads each level's settled values from an exponential fit over a
+6.5 ns hold instead of holding 15 ns (design notes, section Power bench settling), and the
+bias_dc bench from 16.5 to 9.6 minutes, because its drift rows are read at codes 0 and 15 in
+the runs that the compliance rows make anyway.
 
 ## Junction temperature
 
