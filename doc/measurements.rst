@@ -247,13 +247,14 @@ to 15 and logs one ``code reading_mA`` pair a line. Comments start with ``#``.
 ::
 
     # IREP at 27 C, 2.5 V
-    0 3.6592
-    1 3.7812
+    0 READING_0
+    1 READING_1
     ...
-    15 5.4888
+    15 READING_15
 
-``python3 -m mudflat_pa.trim LOGFILE [--ratio 8]`` prints ``code = N``, the code whose reading
-is nearest 36 mA divided by the replica ratio (4.5 mA at the nominal ratio of 8). Two codes
+``python3 -m mudflat_pa.trim LOGFILE [--ratio 1.5]`` prints ``code = N``, the code whose
+reading is nearest 36 mA divided by the replica ratio: 24 mA at the nominal ratio of 1.5, since
+the replica carries 2/3 of the output stage's current. Two codes
 within 1e-9 mA of the same distance are a tie, and the lower code is taken. The procedure
 exits non-zero with a ``TrimError`` for any of these:
 

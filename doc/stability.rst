@@ -277,6 +277,8 @@ ff_hot   1.411              1.179               0.0422
 ======== ================== =================== ===================
 
 All with 500 pH of supply wiring. deltacm_max stays at or below 0.32 with 20 pH, and kdd_min
-at or above 24.8. The least damped mode with wiring is a common mode at stage 2's input near
-45 GHz at tt, code 15. The ground bench moves S21 by up to 0.38 dB with 1 uH at the pin (row
-ground_pin_acts), and by 8e-11 dB with the planted fault that names pa_top's ground gnd.
+at or above 24.8. Of the modes that the bench reads against the macro's own ground, the least
+damped with wiring is a common mode at stage 2's input near 45 GHz at tt, code 15. A mode in
+which the macro moves against the board ground on that wiring rings down with less damping.
+The ground bench moves S21 by up to 0.38 dB with 1 uH at the pin (row ground_pin_acts), and by
+8e-11 dB with the planted fault that names pa_top's ground gnd.

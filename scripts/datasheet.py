@@ -30,6 +30,10 @@ PLOTS = [
                    "behavioural model, as make model-sweeps recorded it."),
 ]
 
+# the recorded transistor power sweep (make power-sweep) that the model's power rows are read against
+SWEEP = ROOT / "runs" / "power_sweep_tt.txt"
+SWEEP_FIGURES = {"psat_dbm": "Psat, dBm", "pae_op1db_pct": "PAE at OP1dB, %"}
+
 # inductor footprints
 SPIRAL_WIDTH_UM = 5.0
 SPIRAL_SPACE_UM = 2.0
@@ -379,6 +383,85 @@ def passive_areas(subcircuits, top=TOP):
     return areas
 
 
+# recorded transistor power sweep
+
+def read_sweep(path):
+    """The run, the summary figures and the levels of a record of make power-sweep.
+
+    Returns {"run": text, "corner": name, "figures": {key: value}, "levels": [(pin, pout, settled)]},
+    the figures keyed as in SWEEP_FIGURES, and fails on a record without its run line, a figure
+    or its level table.
+    """
+    path = Path(path)
+    run, corner, figures, levels = None, None, {}, []
+    labels = {label: key for key, label in SWEEP_FIGURES.items()}
+    in_levels = False
+    for line in path.read_text().splitlines():
+        match = re.match(r"# corner (\w+), code (\d+), ([^,]+), commit (\w+), (\d{4}-\d\d-\d\d)", line)
+        if match:
+            corner = match.group(1)
+            shown = path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path.name
+            run = (f"make power-sweep on commit {match.group(4)}, {match.group(5)}, {shown}, "
+                   f"{corner}, code {match.group(2)}, {match.group(3)}")
+            continue
+        if line.startswith("level  pin_dbm  pout_dbm"):
+            in_levels = True
+            continue
+        if in_levels:
+            if not line.strip():
+                in_levels = False
+                continue
+            fields = line.split(None, 7)
+            try:
+                levels.append((float(fields[1]), float(fields[2]), fields[7] == "yes"))
+            except (ValueError, IndexError):
+                raise DatasheetError(f"{path}: garbled level line {line[:60]}")
+            continue
+        match = re.match(r"(\S.*?)\s+(-?\d+\.\d+)$", line)
+        if match and match.group(1) in labels:
+            figures[labels[match.group(1)]] = float(match.group(2))
+    if run is None:
+        raise DatasheetError(f"{path}: no '# corner ..., commit ...' line naming the run")
+    missing = [label for key, label in SWEEP_FIGURES.items() if key not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    if not levels:
+        raise DatasheetError(f"{path}: no level table")
+    return {"run": run, "corner": corner, "figures": figures, "levels": levels}
+
+
+def psat_note(values, sweep, pending):
+    """The model's Psat against the transistor sweep's highest level, or None without both."""
+    if "psat" not in values:
+        return None
+    model = max(value for value, _ in values["psat"])
+    transistors = sweep["figures"]["psat_dbm"]
+    found = [number for number, level in enumerate(sweep["levels"]) if abs(level[1] - transistors) < 0.006]
+    if not found:
+        raise DatasheetError(f"no level of {sweep['run']} reaches its Psat of {transistors:.2f} dBm")
+    pin, _, settled = sweep["levels"][found[0]]
+    where = "at its highest level, " if found[0] == len(sweep["levels"]) - 1 else "at "
+    reason = (" The model compresses too little (open item model_compression_5dbm)."
+              if any(key == "model_compression_5dbm" for key, _ in pending) else "")
+    return (f"psat is the behavioural model's figure.{reason} The {'settled ' if settled else ''}transistor "
+            f"sweep ({sweep['run']}) reaches {transistors:.2f} dBm {where}{pin:.2f} dBm in, "
+            f"so the model reads Psat {abs(model - transistors):.2f} dB {'high' if model > transistors else 'low'}.")
+
+
+def sweep_reason(row, sweep):
+    """What the transistor sweep gives for a model row that has no figure, or None."""
+    bench, _, figure = row["figure"].partition(".")
+    if bench != "model" or figure not in sweep["figures"]:
+        return None
+    value = sweep["figures"][figure]
+    unit = row.get("unit", "")
+    verdict = "met" if ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"]) \
+        else "missed"
+    limit = limit_text({key: row[key] for key in ("min", "max") if key in row}).replace(" and ", f" {unit} and ")
+    return f"the model bench prints no figure; {verdict} on transistors: {value:.2f} {unit} against {limit} {unit} " \
+           f"({sweep['run']})"
+
+
 # junction temperatures
 
 def read_junction(path, corners):
@@ -480,7 +563,7 @@ def spec_table(rows, values, units, status, pending, config, label, config_name)
     return list_table(header, lines), missing
 
 
-def open_items(pending, rows, values, missing, config_name):
+def open_items(pending, rows, values, missing, config_name, sweep=None):
     lines = []
     for key, reason in pending:
         parts = key.split(":")
@@ -499,6 +582,9 @@ def open_items(pending, rows, values, missing, config_name):
     for name in missing:
         if pending_reason(pending, name, config_name) is None:
             reason = "a stretch row, printed only" if rows[name].get("stretch") else "not on the pending list"
+            transistors = sweep_reason(rows[name], sweep) if sweep else None
+            if transistors:
+                reason += "; " + transistors
             lines.append([f"{config_name}:spec:{name}", reason, "no figure"])
     return list_table(["Key", "Reason", "This run"], lines, widths=[20, 65, 15])
 
@@ -562,7 +648,7 @@ def plots_section(label, image_dir, evm=None):
 
 
 def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, readme=None,
-              stage_run=None, layout_python=None, image_dir=None, junction=None, evm=None):
+              stage_run=None, layout_python=None, image_dir=None, junction=None, evm=None, power_sweep=None):
     run = Path(run)
     config_name = Path(config).name.split(".")[0]
     loaded = load_config(config)
@@ -580,6 +666,8 @@ def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, r
     subcircuits = read_subcircuits(sorted(path for pattern in NETLISTS for path in ROOT.glob(pattern)))
     areas = passive_areas(subcircuits)
     table, missing = spec_table(rows, values, units, status, pending, loaded, label, config_name)
+    sweep = read_sweep(power_sweep or SWEEP)
+    note = psat_note(values, sweep, pending)
 
     corners = [[corner["name"], corner["process"], corner["res"], corner["cap"], corner["hbt"],
                 f"{corner['vdd']:g} V", f"{corner['temp']:g} C"] for corner in loaded["corner"]]
@@ -641,12 +729,13 @@ def datasheet(run, label, config="signoff/mudflat_pa.toml", pending_path=None, r
         "",
         table,
         "",
+        *([paragraph(inline(note)), ""] if note else []),
         heading("Open items"),
         "",
         paragraph("Every row of the pending list stands here with its reason, and a specification row "
                   "also with the range that this run gave. A row that gave no figure says so."),
         "",
-        open_items(pending, rows, values, missing, config_name),
+        open_items(pending, rows, values, missing, config_name, sweep),
         "",
         area_section(stage_um2, stage_source, areas),
         "",
@@ -665,10 +754,12 @@ def main(argv=None):
     parser.add_argument("--stage-run", help="folder of the pa_stage3 sign-off run, beside the run by default")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.rst"), help="the plots must be beside it")
     parser.add_argument("--evm", default=str(ROOT / "runs" / "model_evm.csv"), help="EVM file of make model-sweeps")
+    parser.add_argument("--power-sweep", default=str(SWEEP), help="record of make power-sweep at tt")
     arguments = parser.parse_args(argv)
     try:
         text = datasheet(arguments.run, arguments.label, arguments.config, arguments.pending,
-                         stage_run=arguments.stage_run, image_dir=Path(arguments.out).parent, evm=arguments.evm)
+                         stage_run=arguments.stage_run, image_dir=Path(arguments.out).parent, evm=arguments.evm,
+                         power_sweep=arguments.power_sweep)
     except (DatasheetError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

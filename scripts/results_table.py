@@ -52,6 +52,16 @@ def cell(numbers):
     return text + (f" ({len(numbers)})" if len(numbers) > 2 else "")
 
 
+def source(row, netlists):
+    """Where a row's figure comes from: "model" for the behavioural model's own figures, else the
+    netlists that the values file names. model_gain_error compares the model with transistor runs,
+    so it keeps the netlists."""
+    bench, _, figure = row.get("figure", "").partition(".")
+    if bench == "model" and figure != "gain_error_db":
+        return "model"
+    return ", ".join(sorted(netlists))
+
+
 def table(values, sources, rows):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
@@ -59,7 +69,7 @@ def table(values, sources, rows):
         if name not in values:
             continue
         cells = [cell(values[name].get(corner, [])) for corner in CORNERS]
-        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {', '.join(sorted(sources[name]))} |")
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {source(row, sources[name])} |")
     return "\n".join(lines)
 
 

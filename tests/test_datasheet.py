@@ -17,6 +17,7 @@ import plots  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 RUN = CASES / "datasheet_run"
 LABEL = "made-up run of the tests"
+SWEEP = CASES / "power_sweep_small.txt"
 
 
 def table_rows(text):
@@ -43,7 +44,7 @@ def images(tmp_path):
 def sheet(images):
     return datasheet.datasheet(RUN, LABEL, pending_path=CASES / "datasheet_pending",
                                stage_run=CASES / "datasheet_stage", image_dir=images,
-                               junction=CASES / "junction_small.txt")
+                               junction=CASES / "junction_small.txt", power_sweep=SWEEP)
 
 
 def spec_row(sheet, name):
@@ -123,7 +124,80 @@ def test_every_pending_row_is_an_open_item(sheet):
     assert open_item(sheet, "mudflat_pa:spec:s21")[2] == "15.25 to 31.75"
     assert open_item(sheet, "cpu_budget")[1] == "the made-up run took too long"
     assert open_item(sheet, "mudflat_pa:spec:f3db_low")[1] == "not on the pending list"
-    assert open_item(sheet, "mudflat_pa:spec:psat")[1] == "a stretch row, printed only"
+    assert open_item(sheet, "mudflat_pa:spec:psat")[1] == (
+        "a stretch row, printed only; the model bench prints no figure; missed on transistors: 7.50 dBm "
+        "against at least 9 dBm (make power-sweep on commit 0000000, 2026-12-01, tests/cases/power_sweep_small.txt, "
+        "tt, code 8, extracted stage 3)")
+    assert open_item(sheet, "mudflat_pa:spec:pae_op1db")[1].startswith(
+        "a stretch row, printed only; the model bench prints no figure; missed on transistors: 2.25 % "
+        "against at least 4 %")
+
+
+# the recorded transistor power sweep
+
+def test_sweep_figures_and_levels():
+    sweep = datasheet.read_sweep(SWEEP)
+    assert sweep["figures"] == {"psat_dbm": 7.5, "pae_op1db_pct": 2.25}
+    assert sweep["corner"] == "tt"
+    assert sweep["levels"][1] == (-16.0, 4.0, False)
+    assert sweep["levels"][2] == (-10.0, 7.5, True)
+
+
+@pytest.mark.parametrize("model, verdict", [([(9.0, "tt"), (8.0, "ss_hot")], "1.50 dB high"),
+                                            ([(6.0, "ss_hot"), (7.0, "tt")], "0.50 dB low")])
+def test_psat_note_reads_the_model_against_the_sweep(model, verdict):
+    note = datasheet.psat_note({"psat": model}, datasheet.read_sweep(SWEEP),
+                               [("model_compression_5dbm", "made up")])
+    # Psat at level 3 of 4, a settled level that is not the highest
+    assert "The model compresses too little (open item model_compression_5dbm)." in note
+    assert "The settled transistor sweep" in note
+    assert "reaches 7.50 dBm at -10.00 dBm in" in note
+    assert note.endswith(f"so the model reads Psat {verdict}.")
+    assert datasheet.psat_note({}, datasheet.read_sweep(SWEEP), []) is None
+    assert "compresses too little" not in datasheet.psat_note({"psat": model}, datasheet.read_sweep(SWEEP), [])
+
+
+def test_psat_note_of_the_last_level_not_settled(tmp_path):
+    record = SWEEP.read_text().replace("Psat, dBm                            7.50",
+                                       "Psat, dBm                            4.00")
+    (tmp_path / "sweep.txt").write_text(record)
+    note = datasheet.psat_note({"psat": [(9.0, "tt")]}, datasheet.read_sweep(tmp_path / "sweep.txt"), [])
+    assert note.startswith("psat is the behavioural model's figure. The transistor sweep")
+    assert "reaches 4.00 dBm at -16.00 dBm in" in note
+
+
+def test_psat_that_no_level_reaches_fails(tmp_path):
+    record = SWEEP.read_text().replace("Psat, dBm                            7.50",
+                                       "Psat, dBm                            7.90")
+    (tmp_path / "sweep.txt").write_text(record)
+    with pytest.raises(datasheet.DatasheetError, match="Psat"):
+        datasheet.psat_note({"psat": [(9.0, "tt")]}, datasheet.read_sweep(tmp_path / "sweep.txt"), [])
+
+
+def test_sweep_reason_met_and_missed():
+    sweep = datasheet.read_sweep(SWEEP)
+    met = datasheet.sweep_reason({"name": "psat", "figure": "model.psat_dbm", "unit": "dBm", "min": 7}, sweep)
+    assert met.startswith("the model bench prints no figure; met on transistors: 7.50 dBm against at least 7 dBm")
+    missed = datasheet.sweep_reason({"name": "psat", "figure": "model.psat_dbm", "unit": "dBm", "min": 8}, sweep)
+    assert missed.startswith("the model bench prints no figure; missed on transistors: 7.50 dBm")
+    assert datasheet.sweep_reason({"name": "s21", "figure": "sp.s21_db", "min": 17}, sweep) is None
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("# corner tt, code 8", "# the tt corner, code 8", "naming the run"),
+    ("PAE at OP1dB, %                      2.25", "PAE at OP1dB, %                      n/a", "PAE at OP1dB"),
+    ("    3   -10.00      7.50", "    3   -10.00      seven", "garbled level"),
+    ("level  pin_dbm", "levels pin_dbm", "no level table"),
+])
+def test_garbled_sweep_fails(tmp_path, old, new, match):
+    (tmp_path / "sweep.txt").write_text(SWEEP.read_text().replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.read_sweep(tmp_path / "sweep.txt")
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(OSError):
+        datasheet.read_sweep(tmp_path / "absent.txt")
 
 
 def test_garbled_pending_row_fails(tmp_path):

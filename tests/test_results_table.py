@@ -26,3 +26,13 @@ def test_limits_come_from_the_locked_rows():
 def test_garbled_or_missing_values_fail(name):
     with pytest.raises((ValueError, OSError)):
         read_values(CASES / name)
+
+
+def test_source_of_the_models_own_rows():
+    values, sources = read_values(CASES / "values_model.csv")
+    text = table(values, sources, spec_rows("signoff/mudflat_pa.toml"))
+    assert "| psat | >= 9 (stretch) | 11.5 |  |  |  |  | model |" in text
+    assert "| pae_op1db | >= 4 (stretch) | 3.5 |  |  |  |  | model |" in text
+    # the model against transistor runs, and a transistor row, keep the values file's netlist
+    assert "| model_gain_error | <= 0.5 | 0.0002 |  |  |  |  | schematic |" in text
+    assert "| s21 | >= 17 | 26.5 |  |  |  |  | schematic |" in text

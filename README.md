@@ -31,7 +31,7 @@ made by `scripts/results_table.py` from `spec/values.csv` of one CI rehearsal: `
 a clean clone of commit 9864bda with an empty HOME, 2026-12-22, whose cells are those of this
 release. It ended in SIGNOFF OPEN for mudflat_pa, with every failure on the pending list, and
 SIGNOFF PASS for pa_stage3. The row model_gain_error comes from the behavioural model against
-the transistors, and psat from the model alone (section Behavioural model).
+the transistors (section Behavioural model).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ the transistors, and psat from the model alone (section Behavioural model).
 | iq_untrimmed | >= 33.12 and <= 38.88 (stretch) | 36.29 | 36.18 | 36.18 | 36.09 | 36.53 | schematic |
 | iq_untrimmed_spread | <= 0.0267 (stretch) |  |  |  |  |  | schematic |
 | pdc | <= 300 | 254.9 |  |  |  |  | schematic |
-| psat | >= 9 (stretch) | 11.53 |  |  |  |  | schematic |
+| psat | >= 9 (stretch) | 11.53 |  |  |  |  | model |
 | vce_cb_peak | <= 3.5 | 2.912 | 2.425 | 2.738 | 3.3 | 3.06 | schematic |
 | vce_ce_peak | <= 1.6 | 1.251 | 1.208 | 1.282 | 1.304 | 1.242 | schematic |
 | model_gain_error | <= 0.5 | 0.000141 | 0.0006975 | 0.0001781 | 0.0006234 | 0.000505 | schematic |
@@ -84,15 +84,24 @@ the transistors, and psat from the model alone (section Behavioural model).
 | deltacm_max_wiring | <= 1 | 0.2845 to 0.2886 | 0.2962 to 0.3007 | 0.3122 to 0.3159 | 0.2864 to 0.3244 | 0.2565 to 0.2611 | schematic |
 | modes_damping_wiring | >= 0.025 | 0.02814 to 0.02933 | 0.04477 to 0.04768 | 0.03352 to 0.04085 | 0.03924 to 0.04088 | 0.04216 to 0.04658 | schematic |
 
+psat comes from the behavioural model alone, and the model compresses too little (pending item
+model_compression_5dbm), so it reads Psat high: the settled transistor sweep (`make power-sweep`
+on commit a516b5f, `runs/power_sweep_tt.txt`, tt, code 8, extracted stage 3) gives 9.29 dBm at
+its highest level, -11.42 dBm in.
+
 Rows that a run could not give a value stay out of the values file:
 
 - gain_change_5dbm: the power bench read 0.89 dB at tt (5.34 dBm out), 0.39 dB at ff_cold and
   0.64 dB at ff_hot in that rehearsal, but the row failed as a whole, so the values file holds
-  none of them. At ss_hot and ss_cold the driven level's junctions still moved by 0.123 K and
-  0.057 K between the last two windows (limit 0.05 K), and at ss_hot the output saturates near
-  5 dBm, so those corners have no figure (design notes, sections Slow settling under drive and
-  Compression at ss_hot).
-- pae_op1db (stretch, tt) is to come from the model bench, which does not print it yet.
+  none of them. The row fails at ss_hot: the transistor sweep there (`make power-sweep` on
+  commit a516b5f, `runs/power_sweep_ss_hot.txt`, code 8, extracted stage 3) reaches 4.58 dBm
+  out at most, with OP1dB at 1.71 dBm, so no drive gives 5 dBm (design notes, section
+  Compression at ss_hot). At ss_cold the driven level's junctions still moved by 0.057 K between
+  the last two windows (limit 0.05 K), so that corner has no figure (design notes, section Slow
+  settling under drive).
+- pae_op1db (stretch, tt) is missed on transistors: the settled sweep at tt (`make power-sweep`
+  on commit a516b5f, `runs/power_sweep_tt.txt`, code 8, extracted stage 3) gives 1.41 % PAE at
+  OP1dB, against 4 %. The model bench prints no figure for the row.
 - iq_untrimmed_spread (stretch) is 4.1 % of the mean over the 20 tt samples, against 2.67 %.
 
 Every row that is not met stands in `signoff/pending` with its reason. The bias block's own
@@ -251,11 +260,13 @@ The macro tolerates 500 pH in series with VCC and 100 pH in series with VSS. Eve
 returns to VSS, and the benches put the ground wiring between that pin and the ground of the
 source, the load and the supply. With 500 pH and 20 pH the core's K and abs(Delta) stay
 within 1 in both modes at every corner, codes 0 and 15 (least common-mode K 1.14 at ff_cold),
-and the natural modes ring down with a damping ratio of at least 0.028 (rows kdd_min_wiring,
-deltadd_max_wiring, kcm_min_wiring, deltacm_max_wiring and modes_damping_wiring). With
-100 pH at VSS the common-mode K stays at 1.08 or more (row kcm_min_supply_wiring). These
-figures come from the CI rehearsal of commit 9864bda. A modes run with 500 pH and 100 pH
-outside CI read a least damping of 0.029 (signoff sim, 2026-12-22). The ground bench shows
+and the natural modes read against the macro's own ground ring down with a damping ratio of at
+least 0.028 (rows kdd_min_wiring, deltadd_max_wiring, kcm_min_wiring, deltacm_max_wiring and
+modes_damping_wiring), and a mode in which the macro moves against the board ground on that
+wiring rings down with less damping. With 100 pH at VSS the common-mode K stays at 1.08 or
+more (row kcm_min_supply_wiring). These figures come from the CI rehearsal of commit 9864bda.
+A modes run with 500 pH and 100 pH outside CI read a least damping of 0.029 against the
+macro's own ground (signoff sim, 2026-12-22). The ground bench shows
 that the pin acts: 1 uH in series with it moves S21 by up to 0.38 dB (row ground_pin_acts).
 
 ## Getting started
